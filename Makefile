@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, test and sign off the delay line
+# ----------------------------------------------------------------------------
+SHELL     := /bin/bash
+KIT       ?= ihp-sg13g2
+TCLSH     ?= tclsh
+MONTAGE    = $(TCLSH) bin/montage
+MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+JOBS      ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
+CELLS      = gdc
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      = ihp-sg13g2
+
+.PHONY: all setup characterise cell schematic netlist layout signoff test regenerated clean
+
+# ----------------------------------------------------------------------------
+# Main job
+# ----------------------------------------------------------------------------
+all: setup characterise cell netlist layout signoff
+
+# xschem needs a home folder of its own, or parallel runs exit without a netlist
+setup:
+	@mkdir -p $(HOME)/.xschem build
+
+characterise: setup
+	$(MONTAGE) characterise -kit $(KIT) -jobs $(JOBS)
+
+cell:
+	$(MONTAGE) size cell -kit $(KIT) -td 312.5p -vdd 1.2 -fanout 1 -objective area
+
+# ----------------------------------------------------------------------------
+# Schematics and netlists
+# ----------------------------------------------------------------------------
+schematic:
+	$(MONTAGE) bench gdc
+
+netlist: setup schematic
+	@mkdir -p build/xschem
+	for cell in $(CELLS); do \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set lvs_netlist 1' \
+	    -o build/xschem -N $$cell.spice xschem/$$cell.sch || exit 1; \
+	  test -s build/xschem/$$cell.spice || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+layout:
+	@mkdir -p build/gds
+	for cell in $(CELLS); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null || exit 1; \
+	  test -s build/gds/$$cell.gds || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+signoff:
+	signoff run signoff/dll.toml -j $(JOBS)
+
+test: setup
+	$(TCLSH) tests/all.tcl
+
+# Committed generated files against a fresh run of their generators
+regenerated:
+	@mkdir -p build/regenerated
+	$(MONTAGE) size cell -kit $(KIT) -td 312.5p -vdd 1.2 -fanout 1 -objective area -out build/regenerated/gdc.tcl
+	tail -n +2 cells/gdc.tcl | diff - <(tail -n +2 build/regenerated/gdc.tcl)
+	$(MONTAGE) bench gdc -cell cells/gdc.tcl -out build/regenerated
+	diff xschem/gdc.sch build/regenerated/gdc.sch
+	diff xschem/gdc.sym build/regenerated/gdc.sym
+
+clean:
+	rm -rf build

@@ -1,0 +1,139 @@
+# ----------------------------------------------------------------------------
+# cellfile.tcl  Gated delay cell netlist and its cell file
+# ----------------------------------------------------------------------------
+namespace eval ::montage::cellfile {
+    variable ports {IN OUT EN VCN VCP VDD VSS}
+
+    # Switch and tap-buffer sizes in um; the sizer chooses the starving pair.
+    variable fixed {
+        wn 0.30  wp 0.60  lsw 0.13
+        tap_wn1 0.20  tap_wp1 0.40  tap_wn2 0.50  tap_wp2 1.00  tap_l 0.13
+        wsp_ratio 2.0
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Devices of one gdc
+# ----------------------------------------------------------------------------
+# Stage one is gated by an NMOS switch in its pull-down, under the input
+# device, so EN low freezes a rising edge at IN as the gated line needs.
+proc ::montage::cellfile::devices {sizes} {
+    set sn [list w [dict get $sizes wsn] l [dict get $sizes ls]]
+    set sp [list w [dict get $sizes wsp] l [dict get $sizes ls]]
+    set n  [list w [dict get $sizes wn]  l [dict get $sizes lsw]]
+    set p  [list w [dict get $sizes wp]  l [dict get $sizes lsw]]
+    return [list \
+        MP1S [list model pmos d p1  g VCP s VDD b VDD {*}$sp] \
+        MP1  [list model pmos d X   g IN  s p1  b VDD {*}$p] \
+        MN1  [list model nmos d X   g IN  s n1e b VSS {*}$n] \
+        MN1E [list model nmos d n1e g EN  s n1  b VSS {*}$n] \
+        MN1S [list model nmos d n1  g VCN s VSS b VSS {*}$sn] \
+        MP2S [list model pmos d p2  g VCP s VDD b VDD {*}$sp] \
+        MP2  [list model pmos d OUT g X   s p2  b VDD {*}$p] \
+        MN2  [list model nmos d OUT g X   s n2  b VSS {*}$n] \
+        MN2S [list model nmos d n2  g VCN s VSS b VSS {*}$sn]]
+}
+
+# Tap buffer (two inverters) with ports A Y VDD VSS.
+proc ::montage::cellfile::tap_devices {} {
+    variable fixed
+    set l [dict get $fixed tap_l]
+    return [list \
+        MP1 [list model pmos d M g A s VDD b VDD w [dict get $fixed tap_wp1] l $l] \
+        MN1 [list model nmos d M g A s VSS b VSS w [dict get $fixed tap_wn1] l $l] \
+        MP2 [list model pmos d Y g M s VDD b VDD w [dict get $fixed tap_wp2] l $l] \
+        MN2 [list model nmos d Y g M s VSS b VSS w [dict get $fixed tap_wn2] l $l]]
+}
+
+# Bias replica with ports VCTRL VCP VDD VSS: VCN is VCTRL itself, and a
+# copy of the starving pair sets VCP so both edges carry the same current.
+proc ::montage::cellfile::bias_devices {sizes} {
+    set sn [list w [dict get $sizes wsn] l [dict get $sizes ls]]
+    set sp [list w [dict get $sizes wsp] l [dict get $sizes ls]]
+    return [list \
+        MBN [list model nmos d VCP g VCTRL s VSS b VSS {*}$sn] \
+        MBP [list model pmos d VCP g VCP   s VDD b VDD {*}$sp]]
+}
+
+proc ::montage::cellfile::full_sizes {wsn ls} {
+    variable fixed
+    return [dict create wsn $wsn ls $ls \
+        wsp [format %.3f [expr {[dict get $fixed wsp_ratio] * $wsn}]] \
+        wn [dict get $fixed wn] wp [dict get $fixed wp] lsw [dict get $fixed lsw]]
+}
+
+# ----------------------------------------------------------------------------
+# SPICE subcircuits
+# ----------------------------------------------------------------------------
+proc ::montage::cellfile::subckt {name ports devices kit} {
+    set lines [list ".subckt $name [join $ports { }]"]
+    foreach {device info} $devices {
+        set model [dict get $kit [dict get $info model]]
+        lappend lines [format "X%s %s %s %s %s %s w=%.3fu l=%.3fu ng=1 m=1" $device \
+            [dict get $info d] [dict get $info g] [dict get $info s] [dict get $info b] \
+            $model [dict get $info w] [dict get $info l]]
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
+# Cell file
+# ----------------------------------------------------------------------------
+# A Tcl dict with a comment header; read back without evaluating it.
+proc ::montage::cellfile::read {path} {
+    if {![file readable $path]} {
+        ::montage::fail -cell "cannot read cell file '$path'"
+    }
+    set text [::montage::read_text $path]
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match {#*} [string trimleft $line]]} { continue }
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        ::montage::fail -cell "cell file '$path' does not parse as a dict"
+    }
+    foreach key {cell kit sizes devices} {
+        if {![dict exists $body $key]} {
+            ::montage::fail -cell "cell file '$path' has no '$key' entry"
+        }
+    }
+    if {[catch {dict size [dict get $body devices]}] || [catch {dict size [dict get $body sizes]}]} {
+        ::montage::fail -cell "cell file '$path' has a garbled devices or sizes entry"
+    }
+    foreach key {wsn wsp ls wn wp lsw} {
+        if {![dict exists $body sizes $key] || ![string is double -strict [dict get $body sizes $key]]} {
+            ::montage::fail -cell "cell file '$path' has no numeric size '$key'"
+        }
+    }
+    dict for {device info} [dict get $body devices] {
+        foreach key {model d g s b w l} {
+            if {[catch {dict get $info $key}]} {
+                ::montage::fail -cell "cell file '$path': device $device has no '$key'"
+            }
+        }
+    }
+    return $body
+}
+
+proc ::montage::cellfile::format_cell {cell header} {
+    set lines [list "# $header" "# Regenerate with the command above; never edit."]
+    foreach key {cell kit command} {
+        lappend lines [format "%-8s %s" $key [list [dict get $cell $key]]]
+    }
+    lappend lines "sizes {"
+    dict for {key value} [dict get $cell sizes] {
+        lappend lines [format "    %-4s %s" $key $value]
+    }
+    lappend lines "}" "devices {"
+    dict for {device info} [dict get $cell devices] {
+        lappend lines [format "    %-5s {%s}" $device $info]
+    }
+    lappend lines "}" "predict {"
+    dict for {corner info} [dict get $cell predict] {
+        lappend lines [format "    %-8s {%s}" $corner $info]
+    }
+    lappend lines "}"
+    return [join $lines \n]\n
+}

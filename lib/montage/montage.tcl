@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# montage.tcl  Delay-line sizing tool, command ensemble
+# ----------------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval ::montage {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable libdir [file dirname [file normalize [info script]]]
+}
+
+foreach part {util kit model fit optimise spice characterise cellfile sizecell schematic} {
+    source [file join $::montage::libdir $part.tcl]
+}
+
+# ----------------------------------------------------------------------------
+# Command dispatch
+# ----------------------------------------------------------------------------
+proc ::montage::size {what args} {
+    switch -- $what {
+        cell    { return [size_cell {*}$args] }
+        default { fail size "unknown target '$what'; expected cell (dll comes with the loop blocks)" }
+    }
+}
+
+proc ::montage::bench {what args} {
+    switch -- $what {
+        gdc     { return [schematic::write_cell {*}$args] }
+        default { fail bench "target '$what' is not built yet; only gdc has a schematic writer" }
+    }
+}
+
+namespace eval ::montage {
+    namespace export size characterise bench
+    namespace ensemble create -command ::montage \
+        -map {size ::montage::size characterise ::montage::characterise bench ::montage::bench}
+}
+
+package provide montage 0.1

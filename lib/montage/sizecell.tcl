@@ -1,0 +1,258 @@
+# ----------------------------------------------------------------------------
+# sizecell.tcl  montage size cell
+# ----------------------------------------------------------------------------
+namespace eval ::montage::sizecell {
+    # Range rule margins, DNL and jitter shares
+    variable rules {
+        tau_min_of_period 0.85
+        tau_max_of_period 1.15
+        dnl_sigma_lsb     0.075
+        node_jitter_share 3.5e-12
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Prediction at one corner
+# ----------------------------------------------------------------------------
+proc ::montage::sizecell::line_delay {fit corner info device coefficients vctrl stages} {
+    set vdd [dict get $info vdd]
+    set current [::montage::model::current $device $vctrl [expr {0.5 * $vdd}] [dict get $info temp]]
+    return [expr {$stages * [::montage::model::cell_delay [dict get $coefficients csum] $vdd $current [dict get $coefficients t0]]}]
+}
+
+# VCTRL at which the line spans one period; delay falls as VCTRL rises.
+proc ::montage::sizecell::lock_vctrl {fit corner info device coefficients period stages low high} {
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[line_delay $fit $corner $info $device $coefficients $middle $stages] > $period} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# PMOS source-gate voltage that carries the given current
+proc ::montage::sizecell::pmos_vsg {device current vdd temp} {
+    set low 0.0
+    set high $vdd
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[::montage::model::current $device $middle [expr {0.5 * $vdd}] $temp] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+proc ::montage::sizecell::predict {fit kit corner sizes td stages} {
+    set info [dict get $kit corners $corner]
+    set vdd [dict get $info vdd]
+    set temp [dict get $info temp]
+    set vlow [dict get $fit vctrl_low]
+    set wsn [dict get $sizes wsn]
+    set wsp [dict get $sizes wsp]
+    set ls [dict get $sizes ls]
+    set period [expr {$stages * $td}]
+    set nmos [::montage::fit::device_at $fit $corner nmos $wsn $ls]
+    set pmos [::montage::fit::device_at $fit $corner pmos $wsp $ls]
+    set coefficients [::montage::fit::delay_at $fit $corner $wsn $ls]
+
+    set tau_min [line_delay $fit $corner $info $nmos $coefficients $vdd $stages]
+    set tau_max [line_delay $fit $corner $info $nmos $coefficients $vlow $stages]
+    set result [dict create tau_min $tau_min tau_max $tau_max]
+    if {$period < $tau_min || $period > $tau_max} {
+        return [dict replace $result locks 0]
+    }
+
+    set vlock [lock_vctrl $fit $corner $info $nmos $coefficients $period $stages $vlow $vdd]
+    set step 1e-3
+    set slope [expr {([line_delay $fit $corner $info $nmos $coefficients [expr {$vlock + $step}] $stages] \
+        - [line_delay $fit $corner $info $nmos $coefficients [expr {$vlock - $step}] $stages]) / (2 * $step)}]
+
+    # Mismatch of the starving pair at the lock current
+    set current [::montage::model::current $nmos $vlock [expr {0.5 * $vdd}] $temp]
+    set t_current [expr {[dict get $coefficients csum] * $vdd / (2.0 * $current)}]
+    set mismatch [dict get $fit mismatch]
+    set gm_n [::montage::model::gm_over_id $nmos $vlock [expr {0.5 * $vdd}] $temp]
+    set vsg [pmos_vsg $pmos $current $vdd $temp]
+    set gm_p [::montage::model::gm_over_id $pmos $vsg [expr {0.5 * $vdd}] $temp]
+    set spread_n [::montage::model::current_spread $gm_n \
+        [::montage::model::sigma_vt [dict get $mismatch nmos avt_mv_um] $wsn $ls] \
+        [::montage::model::sigma_beta [dict get $mismatch nmos abeta_pct_um] $wsn $ls]]
+    set spread_p [::montage::model::current_spread $gm_p \
+        [::montage::model::sigma_vt [dict get $mismatch pmos avt_mv_um] $wsp $ls] \
+        [::montage::model::sigma_beta [dict get $mismatch pmos abeta_pct_um] $wsp $ls]]
+    set sigma_cell [::montage::model::cell_delay_spread $t_current $spread_n $spread_p]
+
+    # Switching-node jitter at the last tap, two nodes a cell
+    set gamma [expr {0.5 * ([dict get $fit corners $corner gamma nmos] + [dict get $fit corners $corner gamma pmos])}]
+    set node [::montage::model::node_jitter $gamma [expr {0.5 * [dict get $coefficients csum]}] $current $temp]
+    set jitter [::montage::model::line_jitter $node [expr {2 * $stages}]]
+
+    return [dict replace $result locks 1 vlock $vlock kdl [expr {abs($slope)}] \
+        tcell_min [expr {$tau_min / $stages}] tcell_max [expr {$tau_max / $stages}] \
+        current $current sigma_cell $sigma_cell jitter $jitter \
+        csum [dict get $coefficients csum] t0 [dict get $coefficients t0]]
+}
+
+# ----------------------------------------------------------------------------
+# Area
+# ----------------------------------------------------------------------------
+# Cell outline from the layout generator's pitches: the starving devices set
+# the column width, the switches and rails a fixed part.
+proc ::montage::sizecell::cell_area {sizes} {
+    variable pitch
+    set ls [dict get $sizes ls]
+    set wsn [dict get $sizes wsn]
+    set wsp [dict get $sizes wsp]
+    set width [expr {[dict get $pitch width_fixed] + 2.0 * [dict get $pitch width_per_l] * $ls}]
+    set height [expr {[dict get $pitch height_fixed] + $wsn + $wsp}]
+    return [expr {$width * $height}]
+}
+
+namespace eval ::montage::sizecell {
+    variable pitch {width_fixed 3.0 width_per_l 1.0 height_fixed 6.0}
+}
+
+# ----------------------------------------------------------------------------
+# Candidate evaluation
+# ----------------------------------------------------------------------------
+proc ::montage::sizecell::evaluate {fit kit td stages point} {
+    variable rules
+    set sizes [::montage::cellfile::full_sizes [dict get $point wsn] [dict get $point ls]]
+    set period [expr {$stages * $td}]
+    set violations {}
+    set predictions {}
+    dict for {corner info} [dict get $kit corners] {
+        set figures [predict $fit $kit $corner $sizes $td $stages]
+        dict set predictions $corner $figures
+        set tau_min_limit [expr {[dict get $rules tau_min_of_period] * $period}]
+        set tau_max_limit [expr {[dict get $rules tau_max_of_period] * $period}]
+        if {[dict get $figures tau_min] > $tau_min_limit} {
+            dict set violations "tau_min at $corner" [list [dict get $figures tau_min] $tau_min_limit max]
+        }
+        if {[dict get $figures tau_max] < $tau_max_limit} {
+            dict set violations "tau_max at $corner" [list [dict get $figures tau_max] $tau_max_limit min]
+        }
+        if {![dict get $figures locks]} { continue }
+        set sigma_limit [expr {[dict get $rules dnl_sigma_lsb] * $td}]
+        if {[dict get $figures sigma_cell] > $sigma_limit} {
+            dict set violations "cell delay sigma at $corner" [list [dict get $figures sigma_cell] $sigma_limit max]
+        }
+        if {[dict get $figures jitter] > [dict get $rules node_jitter_share]} {
+            dict set violations "switching-node jitter at $corner" \
+                [list [dict get $figures jitter] [dict get $rules node_jitter_share] max]
+        }
+    }
+    return [dict create sizes [dict create wsn [dict get $sizes wsn] ls [dict get $sizes ls]] \
+        area [cell_area $sizes] violations $violations predictions $predictions]
+}
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+proc ::montage::size_cell {args} {
+    set options [parse_options "size cell" {
+        -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area -stages 16
+        -fit "" -out cells/gdc.tcl
+    } $args]
+    set kit [kit::get [dict get $options -kit]]
+    set td [parse_positive -td [dict get $options -td]]
+    set vdd [parse_positive -vdd [dict get $options -vdd]]
+    if {abs($vdd - [dict get $kit vdd]) > 1e-6} {
+        fail -vdd "[dict get $options -vdd] is not the kit's core supply [dict get $kit vdd] V"
+    }
+    if {[dict get $options -fanout] ne "1"} {
+        fail -fanout "'[dict get $options -fanout]' is not characterised; the sweeps load each cell with one cell and one tap buffer"
+    }
+    if {[dict get $options -objective] ne "area"} {
+        fail -objective "'[dict get $options -objective]' is not known; the objective is area"
+    }
+    set stages [dict get $options -stages]
+    if {![string is integer -strict $stages] || $stages < 1} {
+        fail -stages "'$stages' is not a positive whole number"
+    }
+    set fit_path [dict get $options -fit]
+    if {$fit_path eq ""} {
+        set fit_path [file join $::montage::root char [dict get $kit name] fit.tcl]
+    }
+    set fit [fit::read_fit $fit_path]
+
+    lassign [fit::grid_axes [dict get $fit corners tt nmos]] widths lengths
+    set axes [dict create wsn [list [lindex $widths 0] [lindex $widths end]] \
+        ls [list [lindex $lengths 0] [lindex $lengths end]]]
+    lassign [optimise::search $axes [list ::montage::sizecell::evaluate $fit $kit $td $stages] \
+        [dict get $kit grid]] best nearest
+    if {$best eq ""} {
+        set worst ""
+        set worst_share -1
+        dict for {name info} [dict get $nearest violations] {
+            lassign $info value limit
+            set share [expr {abs($value - $limit) / abs($limit)}]
+            if {$share > $worst_share} { set worst $name; set worst_share $share }
+        }
+        lassign [dict get $nearest violations $worst] value limit sense
+        fail -td [format "no size within W %s and L %s um meets %s at -td %s: best %s against a %s of %s (W %s, L %s um)" \
+            [dict get $axes wsn] [dict get $axes ls] $worst [dict get $options -td] \
+            [format_figure $worst $value] $sense [format_figure $worst $limit] \
+            [dict get $nearest sizes wsn] [dict get $nearest sizes ls]]
+    }
+
+    set sizes [cellfile::full_sizes [dict get $best sizes wsn] [dict get $best sizes ls]]
+    set command "montage size cell -kit [dict get $kit name] -td [dict get $options -td] -vdd [dict get $options -vdd] -fanout 1 -objective area"
+    set predict {}
+    dict for {corner figures} [dict get $best predictions] {
+        set entry {}
+        foreach key {vlock kdl tau_min tau_max tcell_min tcell_max sigma_cell jitter csum t0} {
+            lappend entry $key [format %.5g [dict get $figures $key]]
+        }
+        dict set predict $corner $entry
+    }
+    set cell [dict create cell gdc kit [dict get $kit name] command $command sizes $sizes \
+        devices [cellfile::devices $sizes] predict $predict]
+    set out [dict get $options -out]
+    write_files [list $out [cellfile::format_cell $cell "[file tail $out]  Generated by $command"]]
+    return [sizecell::report $cell [dict get $best area] $td $stages]
+}
+
+proc ::montage::format_figure {name value} {
+    if {[string match *jitter* $name] || [string match *sigma* $name] || [string match tau* $name]} {
+        return [format_si $value s]
+    }
+    return $value
+}
+
+proc ::montage::sizecell::report {cell area td stages} {
+    variable rules
+    set period [expr {$stages * $td}]
+    set lines {}
+    lappend lines "gdc sized for [format %.1f [expr {$td * 1e12}]] ps a cell, $stages cells, [format %.3f [expr {$period * 1e9}]] ns"
+    lappend lines ""
+    lappend lines [format "%-6s %-5s %8s %8s" device type "W um" "L um"]
+    dict for {device info} [dict get $cell devices] {
+        lappend lines [format "%-6s %-5s %8.3f %8.3f" $device [dict get $info model] [dict get $info w] [dict get $info l]]
+    }
+    lappend lines ""
+    lappend lines [format "%-8s %8s %10s %10s %10s %10s %9s %10s %10s" corner "lock V" "tcell ps" \
+        "tau_min ns" "tau_max ns" "K_DL ns/V" "range" "sigma ps" "jitter ps"]
+    dict for {corner figures} [dict get $cell predict] {
+        set range_ok [expr {[dict get $figures tau_min] <= [dict get $rules tau_min_of_period] * $period + 1e-15
+            && [dict get $figures tau_max] >= [dict get $rules tau_max_of_period] * $period - 1e-15}]
+        lappend lines [format "%-8s %8.3f %10.1f %10.3f %10.3f %10.2f %9s %10.2f %10.2f" $corner \
+            [dict get $figures vlock] [expr {$td * 1e12}] \
+            [expr {[dict get $figures tau_min] * 1e9}] [expr {[dict get $figures tau_max] * 1e9}] \
+            [expr {[dict get $figures kdl] * 1e9}] [expr {$range_ok ? "met" : "missed"}] \
+            [expr {[dict get $figures sigma_cell] * 1e12}] [expr {[dict get $figures jitter] * 1e12}]]
+    }
+    lappend lines ""
+    lappend lines [format "range rule: tau_min <= %.3f ns at VCTRL = VDD, tau_max >= %.3f ns at the lowest VCTRL" \
+        [expr {[dict get $rules tau_min_of_period] * $period * 1e9}] [expr {[dict get $rules tau_max_of_period] * $period * 1e9}]]
+    lappend lines [format "DNL share: cell delay sigma <= %.1f ps; jitter share: switching nodes <= %.1f ps at tap %d" \
+        [expr {[dict get $rules dnl_sigma_lsb] * $td * 1e12}] [expr {[dict get $rules node_jitter_share] * 1e12}] $stages]
+    lappend lines [format "cell area %.2f um2" $area]
+    return [join $lines \n]
+}

@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# sizecell.test  Cell sizing rules, bad input and repeatability
+# ----------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+
+set device {n 1.3 beta 3e-4 vt 0.35 theta 0.3 lambda 0.05}
+set kit [montage::kit::get ihp-sg13g2]
+set period 5e-9
+set td 312.5e-12
+
+# t0 that puts the tt line delay at VCTRL = VDD on the given multiple of T
+proc fit_with_tau_min {multiple} {
+    global device kit period
+    set csum 5e-15
+    set probe [synthetic_fit $device {csum 5e-15 t0 0}]
+    set nmos [montage::fit::device_at $probe tt nmos 0.6 0.5]
+    set current [montage::model::current $nmos 1.2 0.6 27]
+    set t0 [expr {($multiple * $period / 16.0 - $csum * 1.2 / (2.0 * $current)) / 2.0}]
+    return [synthetic_fit $device [list csum $csum t0 $t0]]
+}
+
+test sizecell-1.1 {tau_min just past 0.85 T is a violation} -body {
+    set fit [fit_with_tau_min [expr {0.85 * 1.001}]]
+    set candidate [montage::sizecell::evaluate $fit $kit $td 16 {wsn 0.6 ls 0.5}]
+    dict exists $candidate violations {tau_min at tt}
+} -result 1
+
+test sizecell-1.2 {tau_min just inside 0.85 T is not} -body {
+    set fit [fit_with_tau_min [expr {0.85 * 0.999}]]
+    set candidate [montage::sizecell::evaluate $fit $kit $td 16 {wsn 0.6 ls 0.5}]
+    dict exists $candidate violations {tau_min at tt}
+} -result 0
+
+test sizecell-1.3 {tau_max just short of 1.15 T is a violation} -body {
+    # Scale csum so the line at the lowest VCTRL spans 1.149 T at tt
+    set probe [synthetic_fit $device {csum 1e-15 t0 0}]
+    set nmos [montage::fit::device_at $probe tt nmos 0.6 0.5]
+    set current [montage::model::current $nmos 0.40 0.6 27]
+    set csum [expr {1.149 * $period / 16.0 * 2.0 * $current / 1.2}]
+    set fit [synthetic_fit $device [list csum $csum t0 0]]
+    set candidate [montage::sizecell::evaluate $fit $kit $td 16 {wsn 0.6 ls 0.5}]
+    dict exists $candidate violations {tau_max at tt}
+} -result 1
+
+test sizecell-1.4 {lock VCTRL puts the line on one period} -body {
+    set fit [fit_with_tau_min 0.7]
+    set figures [montage::sizecell::predict $fit $kit tt [montage::cellfile::full_sizes 0.6 0.5] $td 16]
+    set nmos [montage::fit::device_at $fit tt nmos 0.6 0.5]
+    set line [montage::sizecell::line_delay $fit tt [dict get $kit corners tt] $nmos \
+        [montage::fit::delay_at $fit tt 0.6 0.5] [dict get $figures vlock] 16]
+    near $line $period 1e-6
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Command and bad input
+# ----------------------------------------------------------------------------
+set scratch [makeDirectory sizecell_scratch]
+set fit_file [file join $scratch fit.tcl]
+montage::write_files [list $fit_file [montage::fit::format_fit [fit_with_tau_min 0.6] "synthetic fit for tests"]]
+
+test sizecell-2.1 {unknown kit names -kit and writes nothing} -body {
+    set out [file join $scratch nokit.tcl]
+    list [failure {montage size cell -kit nokit -fit $fit_file -out $out}] [file exists $out]
+} -match glob -result {{MONTAGE {-kit: kit 'nokit' is not known*}} 0}
+
+test sizecell-2.2 {negative -td} -body {
+    failure {montage size cell -td -5p -fit $fit_file -out [file join $scratch x.tcl]}
+} -result {MONTAGE {-td: '-5p' must be positive}}
+
+test sizecell-2.3 {garbled -td} -body {
+    failure {montage size cell -td 3x2p -fit $fit_file -out [file join $scratch x.tcl]}
+} -result {MONTAGE {-td: '3x2p' is not a number}}
+
+test sizecell-2.4 {a target no size reaches names -td and the constraint, writes nothing} -body {
+    set out [file join $scratch short.tcl]
+    list [failure {montage size cell -td 20p -fit $fit_file -out $out}] [file exists $out]
+} -match glob -result {{MONTAGE {-td: no size within * meets tau_min at * best *}} 0}
+
+test sizecell-2.5 {supply other than the kit's} -body {
+    failure {montage size cell -vdd 3.3 -fit $fit_file -out [file join $scratch x.tcl]}
+} -match glob -result {MONTAGE {-vdd: 3.3 is not the kit's core supply*}}
+
+test sizecell-2.6 {fan-out that was not characterised} -body {
+    failure {montage size cell -fanout 2 -fit $fit_file -out [file join $scratch x.tcl]}
+} -match glob -result {MONTAGE {-fanout: '2' is not characterised*}}
+
+test sizecell-2.7 {missing fit file} -body {
+    failure {montage size cell -fit [file join $scratch none.tcl] -out [file join $scratch x.tcl]}
+} -match glob -result {MONTAGE {-kit: no fit at *}}
+
+test sizecell-2.8 {same inputs give the same cell file} -body {
+    montage size cell -fit $fit_file -out [file join $scratch a.tcl]
+    montage size cell -fit $fit_file -out [file join $scratch b.tcl]
+    # The first line names the file itself
+    string equal [lrange [split [montage::read_text [file join $scratch a.tcl]] \n] 1 end] \
+        [lrange [split [montage::read_text [file join $scratch b.tcl]] \n] 1 end]
+} -result 1
+
+test sizecell-2.9 {printout holds every field} -body {
+    set text [montage size cell -fit $fit_file -out [file join $scratch c.tcl]]
+    set found {}
+    foreach field {MP1S MN2S "lock V" "tau_min ns" "tau_max ns" "K_DL ns/V" "jitter ps" "sigma ps" "cell area" ss_cold} {
+        lappend found [expr {[string first $field $text] >= 0}]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# Cell files
+# ----------------------------------------------------------------------------
+test cellfile-1.1 {a cell file that does not parse} -body {
+    failure {montage::cellfile::read [file join $test_root tests cases garbled_cell.tcl]}
+} -match glob -result {MONTAGE {-cell: cell file * does not parse as a dict}}
+
+test cellfile-1.2 {a cell file with a device missing its width} -body {
+    failure {montage::cellfile::read [file join $test_root tests cases cell_no_width.tcl]}
+} -match glob -result {MONTAGE {-cell: cell file *: device MN1 has no 'w'}}
+
+test cellfile-1.3 {a missing cell file} -body {
+    failure {montage::cellfile::read [file join $scratch none.tcl]}
+} -match glob -result {MONTAGE {-cell: cannot read cell file *}}
+
+test cellfile-1.4 {the committed cell file reads back} -body {
+    dict get [montage::cellfile::read [file join $test_root cells gdc.tcl]] cell
+} -result gdc
+
+cleanupTests

@@ -1,0 +1,59 @@
+# montage-delay
+
+montage-delay sizes, benches, lays out and signs off a delay-locked delay line on IHP SG13G2 at 1.2 V. The tool is a Tcl package, `montage`, run from tclsh or through `bin/montage`. It turns a timing target into device sizes from fitted ngspice characterisation, writes xschem schematics, draws layouts with Magic Tcl generators, and hands the result to `signoff`.
+
+The first block is a line of 16 current-starved gated delay cells locked to a 200 MHz reference (312.5 ps taps, 5 ns span), built for time-gated SPAD readouts in fluorescence lifetime imaging. Its circuit follows the gated delay line of the reference thesis, Design of a Time-to-Digital Converter and Multi-Time-Gated SPAD Arrays Towards Biomedical Imaging Applications, section 3.2.2.
+
+## 1. Commands
+
+Two commands do all set-up on a fresh machine with the tools below.
+
+| Command | What it does |
+|---|---|
+| `make all` | Main job: characterise the kit, size the cell, netlist, draw and run `signoff run signoff/dll.toml` |
+| `make test` | Runs every tcltest suite and ends with a line `N passed, N failed` |
+
+The steps of the main job can also be run alone.
+
+| Target | Command |
+|---|---|
+| `make characterise` | `montage characterise -kit ihp-sg13g2` |
+| `make cell` | `montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area` |
+| `make netlist` | `montage bench gdc`, then xschem netlists `xschem/gdc.sch` to `build/xschem/gdc.spice` |
+| `make layout` | Magic runs `layout/gdc.tcl` and writes `build/gds/gdc.gds` |
+| `make signoff` | `signoff run signoff/dll.toml` |
+| `make regenerated` | Reruns the generators of the committed cell file and schematic and compares |
+
+In tclsh:
+
+    lappend auto_path lib
+    package require montage
+    montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area
+
+## 2. Tools
+
+The project needs the following tools on PATH, with the IHP SG13G2 kit under `PDK_ROOT`.
+
+| Tool | Use |
+|---|---|
+| tclsh 8.6 | The tool and its tests |
+| ngspice with OSDI | Characterisation sweeps and benches |
+| xschem | Schematic netlists |
+| Magic | Layout generators |
+| `signoff` | Sign-off of DRC, LVS, extraction and the specification |
+
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which lists every open item.
+
+## 3. Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `lib/montage/` | The Tcl package |
+| `bin/montage` | Shell entry point |
+| `char/ihp-sg13g2/` | Sweep tables, fitted coefficients and the fit report |
+| `cells/` | Sized cells |
+| `xschem/` | Generated schematics and symbols |
+| `layout/` | Magic Tcl generators |
+| `signoff/` | `dll.toml`, the locked `dll.limits.toml`, `pending` |
+| `doc/` | Design review, CI budget and reports |
+| `tests/` | tcltest suites, `tests/cases/`, `tests/fixtures/`, `tests/faults/` |
