@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 
-set device {n 1.3 beta 3e-4 vt 0.35 theta 0.3 lambda 0.05}
+set device {n 1.3 beta 3e-4 vt 0.35 theta 0.3 lambda 0.05 sigma 0.02}
 set kit [montage::kit::get ihp-sg13g2]
 set period 5e-9
 set td 312.5e-12
@@ -11,12 +11,11 @@ set td 312.5e-12
 # t0 that puts the tt line delay at VCTRL = VDD on the given multiple of T
 proc fit_with_tau_min {multiple} {
     global device kit period
-    set csum 5e-15
-    set probe [synthetic_fit $device {csum 5e-15 t0 0}]
-    set nmos [montage::fit::device_at $probe tt nmos 0.6 0.5]
-    set current [montage::model::current $nmos 1.2 0.6 27]
-    set t0 [expr {($multiple * $period / 16.0 - $csum * 1.2 / (2.0 * $current)) / 2.0}]
-    return [synthetic_fit $device [list csum $csum t0 $t0]]
+    set law {csum 5e-15 t0 0 slope 0 veff 0.6}
+    set probe [synthetic_fit $device $law]
+    set line [montage::sizecell::line $probe $kit tt [montage::cellfile::full_sizes 0.6 0.5]]
+    set t0 [expr {($multiple * $period - [montage::sizecell::line_delay $line 1.2 16]) / 32.0}]
+    return [synthetic_fit $device [dict replace $law t0 $t0]]
 }
 
 test sizecell-1.1 {tau_min just past 0.85 T is a violation} -body {
@@ -33,22 +32,20 @@ test sizecell-1.2 {tau_min just inside 0.85 T is not} -body {
 
 test sizecell-1.3 {tau_max just short of 1.15 T is a violation} -body {
     # Scale csum so the line at the lowest VCTRL spans 1.149 T at tt
-    set probe [synthetic_fit $device {csum 1e-15 t0 0}]
-    set nmos [montage::fit::device_at $probe tt nmos 0.6 0.5]
-    set current [montage::model::current $nmos 0.40 0.6 27]
-    set csum [expr {1.149 * $period / 16.0 * 2.0 * $current / 1.2}]
-    set fit [synthetic_fit $device [list csum $csum t0 0]]
+    set probe [synthetic_fit $device {csum 1e-15 t0 0 slope 0 veff 0.6}]
+    set line [montage::sizecell::line $probe $kit tt [montage::cellfile::full_sizes 0.6 0.5]]
+    set csum [expr {1e-15 * 1.149 * $period / [montage::sizecell::line_delay $line 0.40 16]}]
+    set fit [synthetic_fit $device [list csum $csum t0 0 slope 0 veff 0.6]]
     set candidate [montage::sizecell::evaluate $fit $kit $td 16 {wsn 0.6 ls 0.5}]
     dict exists $candidate violations {tau_max at tt}
 } -result 1
 
 test sizecell-1.4 {lock VCTRL puts the line on one period} -body {
     set fit [fit_with_tau_min 0.7]
-    set figures [montage::sizecell::predict $fit $kit tt [montage::cellfile::full_sizes 0.6 0.5] $td 16]
-    set nmos [montage::fit::device_at $fit tt nmos 0.6 0.5]
-    set line [montage::sizecell::line_delay $fit tt [dict get $kit corners tt] $nmos \
-        [montage::fit::delay_at $fit tt 0.6 0.5] [dict get $figures vlock] 16]
-    near $line $period 1e-6
+    set sizes [montage::cellfile::full_sizes 0.6 0.5]
+    set figures [montage::sizecell::predict $fit $kit tt $sizes $td 16]
+    set line [montage::sizecell::line $fit $kit tt $sizes]
+    near [montage::sizecell::line_delay $line [dict get $figures vlock] 16] $period 1e-6
 } -result 1
 
 # ----------------------------------------------------------------------------

@@ -97,9 +97,14 @@ proc ::montage::characterise {args} {
     puts $channel $text
     close $channel
 
-    # Fit, once every table is fresh
+    # Fit from the fresh tables; the fit writes its own files only when its
+    # residuals pass, and the tables stay for a look when they do not.
     if {$only eq "" && [info commands ::montage::fit::fit_kit] ne ""} {
-        return [::montage::fit::fit_kit $name $out]
+        set fitted [::montage::fit::fit_kit $kit $out]
+        write_files $fitted
+        foreach {path content} $fitted {
+            if {[file tail $path] eq "fit_report.txt"} { append text \n $content }
+        }
     }
     return $text
 }
@@ -308,10 +313,12 @@ proc ::montage::sweep::iv {kit rundir slots} {
                 check_sweep $path $last [lrange $grid end end]
                 lappend data {*}$last
             }
-            foreach size $sizes column [lsearch -all [lrepeat [llength $sizes] x] x] {
+            set column 0
+            foreach size $sizes {
                 lassign $size type w l
+                incr column
                 foreach row $data vgs $grid {
-                    set current [expr {-[lindex $row [expr {$column + 1}]]}]
+                    set current [expr {-[lindex $row $column]}]
                     if {!($current > 0)} {
                         ::montage::fail characterise "$job: $type $w/$l at vgs $vgs vds $vds\
                             gave a drain current of $current A"
@@ -332,7 +339,7 @@ proc ::montage::sweep::iv {kit rundir slots} {
 # ----------------------------------------------------------------------------
 # Delay sweep
 # ----------------------------------------------------------------------------
-proc ::montage::sweep::delay_deck {kit corner sizes vctrl half stop} {
+proc ::montage::sweep::delay_deck {kit corner sizes vctrl half stop {taps 1}} {
     variable tap_load
     variable edge
     variable tran_step
@@ -355,9 +362,10 @@ proc ::montage::sweep::delay_deck {kit corner sizes vctrl half stop} {
             [expr {($half - 50e-12) * 1e9}] [expr {2 * $half * 1e9}]]]
     set previous in
     foreach stage {1 2 3} {
-        lappend lines "xcell$stage $previous n$stage vdd vcn vcp vdd 0 gdc" \
-            "xtap$stage n$stage t$stage vdd 0 tap" \
-            "cload$stage t$stage 0 $tap_load"
+        lappend lines "xcell$stage $previous n$stage vdd vcn vcp vdd 0 gdc"
+        if {$taps} {
+            lappend lines "xtap$stage n$stage t$stage vdd 0 tap" "cload$stage t$stage 0 $tap_load"
+        }
         set previous n$stage
     }
 
@@ -497,4 +505,187 @@ proc ::montage::sweep::delay {kit rundir slots currents} {
         incr rows
     }
     return [dict create table $table rows $rows runs $runs notes $notes found $found]
+}
+
+# ----------------------------------------------------------------------------
+# Mismatch sweep
+# ----------------------------------------------------------------------------
+# The kit draws each instance on its own through agauss in the device
+# subcircuit; .option seed fixes the draws (set rndseed in a control block
+# comes too late, after the netlist is expanded).
+proc ::montage::sweep::mismatch {kit rundir slots} {
+    variable mismatch
+    variable pmos_ratio
+    dict with mismatch {}
+    set vdd [dict get $kit corners tt vdd]
+    set sweep_step 0.1
+    set sweep_vgs {}
+    for {set k 0} {$k <= round(($vdd - 0.5) / $sweep_step)} {incr k} {
+        lappend sweep_vgs [format %.3f [expr {0.5 + $k * $sweep_step}]]
+    }
+    foreach value $vgs {
+        if {[format %.3f $value] ni $sweep_vgs} {
+            ::montage::fail characterise "mismatch VGS $value is off the sweep grid"
+        }
+    }
+
+    # Devices: one instance per size in the nominal deck, one per sample
+    # and size in the mismatch deck
+    set jobs {}
+    set columns {}
+    foreach {job section count} [list nominal mos_tt 1 samples mos_tt_mismatch $samples] {
+        set lines [list "* Mismatch sweep, $section, $count samples" \
+            {*}[model_lines $kit tt $section] ".option seed=$seed" \
+            "vdd vdd 0 $vdd" "vg g 0 0.5" "egp vdd gp g 0 1"]
+        set currents {}
+        set index 0
+        set map {}
+        foreach type {nmos pmos} {
+            foreach size $sizes {
+                lassign $size w l
+                if {$type eq "pmos"} { set w [expr {$pmos_ratio * $w}] }
+                for {set sample 1} {$sample <= $count} {incr sample} {
+                    incr index
+                    if {$type eq "nmos"} {
+                        lappend lines "vd$index d$index 0 $vds" \
+                            [device $kit nmos $index d$index g 0 $w $l]
+                    } else {
+                        lappend lines "vd$index vdd d$index [expr {$vdd - $vds}]" \
+                            [device $kit pmos $index d$index gp vdd $w $l]
+                    }
+                    lappend currents "i(vd$index)"
+                    lappend map [list [expr {$count == 1 ? 0 : $sample}] $type $w $l]
+                }
+            }
+        }
+        lappend lines .control "set wr_singlescale" "set wr_vecnames" \
+            "dc vg [lindex $sweep_vgs 0] [lindex $sweep_vgs end] $sweep_step" \
+            "wrdata currents.txt $currents" .endc .end
+        dict set jobs mismatch_$job [join $lines \n]\n
+        dict set columns mismatch_$job $map
+    }
+    run_all $rundir $jobs $slots
+
+    # Rows by sample, nominal first
+    set rows {}
+    dict for {job map} $columns {
+        set path [file join $rundir $job currents.txt]
+        set data [read_wrdata $path [expr {1 + [llength $map]}] [llength $sweep_vgs]]
+        check_sweep $path $data $sweep_vgs
+        set column 0
+        foreach entry $map {
+            lassign $entry sample type w l
+            incr column
+            foreach row $data value $sweep_vgs {
+                if {$value ni [lmap v $vgs {format %.3f $v}]} { continue }
+                set current [expr {-[lindex $row $column]}]
+                if {!($current > 0)} {
+                    ::montage::fail characterise "$job: $type $w/$l at vgs $value gave $current A"
+                }
+                lappend rows [list $sample $type $w $l $value $current]
+            }
+        }
+    }
+    set table "sample,type,w_um,l_um,vgs,id_a\n"
+    foreach row [lsort -integer -index 0 $rows] {
+        append table [format "%d,%s,%.3f,%.3f,%.3f,%.6e\n" {*}$row]
+    }
+
+    # Every sample must differ from the nominal device
+    set spread [mismatch_spread $rows]
+    return [dict create table $table rows [llength $rows] runs [dict size $jobs] \
+        notes [list "seed $seed, relative sigma of id: $spread"]]
+}
+
+proc ::montage::sweep::mismatch_spread {rows} {
+    set nominal {}
+    set groups {}
+    foreach row $rows {
+        lassign $row sample type w l vgs current
+        if {$sample == 0} {
+            dict set nominal [list $type $w $l $vgs] $current
+        } else {
+            dict lappend groups [list $type $w $l $vgs] $current
+        }
+    }
+    set summary {}
+    dict for {key currents} $groups {
+        set reference [dict get $nominal $key]
+        set sum 0.0
+        foreach current $currents {
+            set sum [expr {$sum + ($current / $reference - 1) ** 2}]
+        }
+        set sigma [expr {sqrt($sum / [llength $currents])}]
+        if {$sigma == 0 || [llength [lsort -unique $currents]] < [llength $currents]} {
+            ::montage::fail characterise "mismatch samples of $key do not differ from each other"
+        }
+        lassign $key type w l vgs
+        if {$vgs == 0.6} {
+            lappend summary [format "%s %.1f/%.1f %.2f%%" $type $w $l [expr {100 * $sigma}]]
+        }
+    }
+    return "[join $summary {, }] at vgs 0.6"
+}
+
+# ----------------------------------------------------------------------------
+# Noise sweep
+# ----------------------------------------------------------------------------
+# Drain current is sensed by a one-ohm CCVS on the drain source, so output
+# noise in V/rtHz reads as A/rtHz and the AC gain as gm.
+proc ::montage::sweep::noise {kit rundir slots} {
+    variable noise
+    variable pmos_ratio
+    dict with noise {}
+
+    set jobs {}
+    set points {}
+    dict for {corner info} [dict get $kit corners] {
+        set vdd [dict get $info vdd]
+        set half [format %.3f [expr {$vdd / 2.0}]]
+        foreach type {nmos pmos} {
+            set width [expr {$type eq "nmos" ? $w : $pmos_ratio * $w}]
+            set lines [list "* Noise, corner $corner, $type" {*}[model_lines $kit $corner] \
+                "vdd vdd 0 $vdd" "hsense out 0 vd 1"]
+            if {$type eq "nmos"} {
+                lappend lines "vg g 0 [lindex $vgs 0] ac 1" "vd d 0 $half" \
+                    [device $kit nmos 1 d g 0 $width $l]
+            } else {
+                lappend lines "vg vdd g [lindex $vgs 0] ac 1" "vd vdd d $half" \
+                    [device $kit pmos 1 d g vdd $width $l]
+            }
+            lappend lines .control
+            foreach value $vgs position {1 2 3} {
+                lappend lines "alter vg dc=$value" \
+                    op "let id_$position = -i(vd)" "print id_$position" \
+                    "ac lin 1 1k 1k" "let gm_$position = mag(v(out))" "print gm_$position" \
+                    "noise v(out) vg lin 1 $frequency $frequency" \
+                    "let sid_$position = onoise_spectrum^2" "print sid_$position"
+            }
+            lappend lines .endc .end
+            dict set jobs noise_${corner}_$type [join $lines \n]\n
+            dict set points noise_${corner}_$type [list $corner $type $width $l $half]
+        }
+    }
+    set results [run_all $rundir $jobs $slots]
+
+    set table "corner,type,w_um,l_um,vgs,vds,id_a,gm_s,sid_a2hz\n"
+    set rows 0
+    dict for {job point} $points {
+        lassign $point corner type width length vds
+        set names {}
+        foreach position {1 2 3} { lappend names id_$position gm_$position sid_$position }
+        set values [::montage::spice::require [dict get $results $job output] $names]
+        foreach value $vgs position {1 2 3} {
+            set id [dict get $values id_$position]
+            set gm [dict get $values gm_$position]
+            set sid [dict get $values sid_$position]
+            if {!($id > 0 && $gm > 0 && $sid > 0)} {
+                ::montage::fail characterise "$job at vgs $value: id $id, gm $gm, sid $sid"
+            }
+            append table [format "%s,%s,%.3f,%.3f,%.3f,%.3f,%.6e,%.6e,%.6e\n" \
+                $corner $type $width $length $value $vds $id $gm $sid]
+            incr rows
+        }
+    }
+    return [dict create table $table rows $rows runs [dict size $jobs] notes {}]
 }

@@ -4,6 +4,9 @@
 namespace eval ::montage::fit {
     # Largest residual a fitted quantity may leave over the used range
     variable residual_limit 0.05
+
+    # Drain voltages of the starving devices tried by the delay fit
+    variable veff_choices {0.10 0.15 0.20 0.25 0.30 0.40 0.50 0.60}
 }
 
 # ----------------------------------------------------------------------------
@@ -175,17 +178,16 @@ proc ::montage::fit::sumsq {values} {
 # ----------------------------------------------------------------------------
 # Current model
 # ----------------------------------------------------------------------------
-# Parameters are vt, ln n, ln beta, theta, lambda; beta here is the device's
-# own (already times W/L).
+# Parameters are vt, ln n, ln beta, theta, lambda, sigma; beta here is the
+# device's own (already times W/L).
 proc ::montage::fit::device_from {params} {
-    lassign $params vt log_n log_beta theta lambda
+    lassign $params vt log_n log_beta theta lambda sigma
     return [dict create vt $vt n [expr {exp($log_n)}] beta [expr {exp($log_beta)}] \
-        theta $theta lambda $lambda]
+        theta $theta lambda $lambda sigma $sigma]
 }
 
 proc ::montage::fit::current_residuals {points temp params} {
     set device [device_from $params]
-    if {[dict get $device theta] < 0 || [dict get $device lambda] < -0.5} { error "out of range" }
     set errors {}
     foreach point $points {
         lassign $point vgs vds id
@@ -195,14 +197,15 @@ proc ::montage::fit::current_residuals {points temp params} {
     return $errors
 }
 
-# Fit one device at one corner on its saturated points (vds >= vdd/2) with
-# vgs from vlow to vdd, the range the line uses.
-proc ::montage::fit::fit_device {rows temp vdd vlow} {
+# Fit one device at one corner on its points with vds >= vds_low (the
+# saturated ones, vdd/2 and up, for characterise) and vgs from vlow to vdd,
+# the range the line uses.
+proc ::montage::fit::fit_device {rows temp vdd vlow {vds_low 0.0}} {
     set points {}
     foreach row $rows {
         set vgs [dict get $row vgs]
         set vds [dict get $row vds]
-        if {$vds < 0.5 * $vdd - 1e-6 || $vgs < $vlow - 1e-6 || $vgs > $vdd + 1e-6} { continue }
+        if {$vds < $vds_low - 1e-6 || $vgs < $vlow - 1e-6 || $vgs > $vdd + 1e-6} { continue }
         lappend points [list $vgs $vds [dict get $row id_a]]
     }
     if {[llength $points] < 8} {
@@ -212,7 +215,7 @@ proc ::montage::fit::fit_device {rows temp vdd vlow} {
     # Starting point from the top of the sweep
     set top [lindex [lsort -real -index 0 $points] end]
     lassign $top vgs_top vds_top id_top
-    set start [list 0.35 [expr {log(1.3)}] [expr {log(2.0 * $id_top / pow($vgs_top - 0.35, 2))}] 0.3 0.05]
+    set start [list 0.35 [expr {log(1.3)}] [expr {log(2.0 * $id_top / pow($vgs_top - 0.35, 2))}] 0.3 0.05 0.02]
     set params [levenberg [list ::montage::fit::current_residuals $points $temp] $start]
 
     set worst 0.0
@@ -223,36 +226,48 @@ proc ::montage::fit::fit_device {rows temp vdd vlow} {
 }
 
 # ----------------------------------------------------------------------------
-# Delay model
+# Delay law
 # ----------------------------------------------------------------------------
-# t_cell = csum vdd / (2 I) + 2 t0, with I from the fitted NMOS at
-# vgs = vctrl and vds = vdd/2, fitted with relative weights.
-proc ::montage::fit::fit_delay {rows device temp vdd vlow} {
-    set basis {}
-    set targets {}
-    set weights {}
+# t_cell = csum x + 2 t0 + slope x^2, x = vdd/4 (1/I_n + 1/I_p), with the
+# edge currents from the fitted devices and the bias replica. csum, t0 and
+# slope are linear; the drain voltage veff is taken from a fixed list.
+proc ::montage::fit::fit_delay {rows nmos pmos temp vdd vlow} {
+    variable veff_choices
     set used {}
     foreach row $rows {
-        set vctrl [dict get $row vctrl]
-        if {$vctrl < $vlow - 1e-6} { continue }
-        set current [::montage::model::current $device $vctrl [expr {0.5 * $vdd}] $temp]
-        set measured [dict get $row t_cell_s]
-        lappend basis [list [expr {$vdd / (2.0 * $current)}] 2.0]
-        lappend targets $measured
-        lappend weights [expr {1.0 / $measured}]
-        lappend used [list $vctrl $current $measured]
+        if {[dict get $row vctrl] < $vlow - 1e-6} { continue }
+        lappend used $row
     }
     if {[llength $used] < 4} {
         ::montage::fail characterise "only [llength $used] delay points in the used range"
     }
-    lassign [linear $basis $targets $weights] csum t0
-    set worst 0.0
-    foreach point $used {
-        lassign $point vctrl current measured
-        set model [::montage::model::cell_delay $csum $vdd $current $t0]
-        set worst [expr {max($worst, abs($model / $measured - 1.0))}]
+    set best {}
+    foreach veff $veff_choices {
+        if {$veff > 0.5 * $vdd + 1e-9} { continue }
+        set basis {}
+        set targets {}
+        set weights {}
+        foreach row $used {
+            lassign [::montage::model::edge_currents $nmos $pmos [dict get $row vctrl] $vdd $veff $temp] i_n i_p
+            set x [::montage::model::current_term $vdd $i_n $i_p]
+            # slope column scaled for conditioning
+            lappend basis [list $x 2.0 [expr {$x * $x * 1e-10}]]
+            lappend targets [dict get $row t_cell_s]
+            lappend weights [expr {1.0 / [dict get $row t_cell_s]}]
+        }
+        lassign [linear $basis $targets $weights] csum t0 slope
+        set law [dict create csum $csum t0 $t0 slope [expr {$slope * 1e-10}] veff $veff]
+        set worst 0.0
+        foreach row $used {
+            lassign [::montage::model::edge_currents $nmos $pmos [dict get $row vctrl] $vdd $veff $temp] i_n i_p
+            set model [::montage::model::cell_delay $law $vdd $i_n $i_p]
+            set worst [expr {max($worst, abs($model / [dict get $row t_cell_s] - 1.0))}]
+        }
+        if {$best eq "" || $worst < [lindex $best 1]} {
+            set best [list $law $worst]
+        }
     }
-    return [list $csum $t0 $worst]
+    return $best
 }
 
 # ----------------------------------------------------------------------------
@@ -346,7 +361,8 @@ proc ::montage::fit::fit_tables {kit folder} {
     set fit [dict create kit [dict get $kit name] vctrl_low $vlow residual_limit $residual_limit]
     set report {}
     set ok 1
-    lappend report [format "%-8s %-6s %12s %12s" corner type "current max" "delay max"]
+    lappend report "largest residual over the used range, of each fitted quantity"
+    lappend report [format "%-8s %14s %14s %14s" corner "NMOS current" "PMOS current" "cell delay"]
 
     dict for {corner info} [dict get $kit corners] {
         set temp [dict get $info temp]
@@ -362,7 +378,7 @@ proc ::montage::fit::fit_tables {kit folder} {
         set worst {nmos 0.0 pmos 0.0}
         dict for {key rows} $groups {
             lassign $key type w l
-            lassign [fit_device $rows $temp $vdd $vlow] device residual
+            lassign [fit_device $rows $temp $vdd $vlow [expr {0.5 * $vdd}]] device residual
             dict set device beta [expr {[dict get $device beta] * $l / $w}]
             dict set device residual [format %.4f $residual]
             dict set fit corners $corner $type [list $w $l] $device
@@ -380,9 +396,11 @@ proc ::montage::fit::fit_tables {kit folder} {
         }
         dict for {key rows} $delay_groups {
             lassign $key wsn ls
-            set device [device_at $fit $corner nmos $wsn $ls]
-            lassign [fit_delay $rows $device $temp $vdd $vlow] csum t0 residual
-            dict set fit corners $corner delay $key [dict create csum $csum t0 $t0 residual [format %.4f $residual]]
+            set nmos [device_at $fit $corner nmos $wsn $ls]
+            set pmos [device_at $fit $corner pmos [format %.3f [expr {[dict get $::montage::cellfile::fixed wsp_ratio] * $wsn}]] $ls]
+            lassign [fit_delay $rows $nmos $pmos $temp $vdd $vlow] law residual
+            dict set law residual [format %.4f $residual]
+            dict set fit corners $corner delay $key $law
             set delay_worst [expr {max($delay_worst, $residual)}]
         }
 
@@ -399,13 +417,12 @@ proc ::montage::fit::fit_tables {kit folder} {
             dict set fit corners $corner gamma $type [format %.4f [mean $gammas]]
         }
 
-        foreach type {nmos pmos} {
-            set flag [expr {[dict get $worst $type] > $residual_limit || $delay_worst > $residual_limit}]
-            if {$flag} { set ok 0 }
-            lappend report [format "%-8s %-6s %11.2f%% %11.2f%%%s" $corner $type \
-                [expr {100 * [dict get $worst $type]}] [expr {100 * $delay_worst}] \
-                [expr {$flag ? "  over the limit" : ""}]]
-        }
+        set flag [expr {[dict get $worst nmos] > $residual_limit || [dict get $worst pmos] > $residual_limit
+            || $delay_worst > $residual_limit}]
+        if {$flag} { set ok 0 }
+        lappend report [format "%-8s %13.2f%% %13.2f%% %13.2f%%%s" $corner \
+            [expr {100 * [dict get $worst nmos]}] [expr {100 * [dict get $worst pmos]}] \
+            [expr {100 * $delay_worst}] [expr {$flag ? "  over the limit" : ""}]]
     }
 
     set tt_devices [dict create \
@@ -425,8 +442,11 @@ proc ::montage::fit::fit_tables {kit folder} {
 # ----------------------------------------------------------------------------
 # Interpolation
 # ----------------------------------------------------------------------------
-# Coefficients between characterised sizes are interpolated bilinearly in
-# log W and log L; outside the characterised box the fit refuses.
+# The fitted coefficients trade against each other (n, theta and beta most),
+# so they are never interpolated themselves. Between characterised sizes the
+# model is evaluated at the surrounding sizes and the results are blended,
+# bilinearly in log W and log L. Outside the characterised box the fit
+# refuses.
 proc ::montage::fit::grid_axes {table} {
     set widths {}
     set lengths {}
@@ -453,35 +473,61 @@ proc ::montage::fit::bracket {axis value name} {
     return [list $a $b [expr {min(max($fraction, 0.0), 1.0)}]]
 }
 
-proc ::montage::fit::interpolate {table w l keys} {
+# Grid keys around a size with their weights; weights of zero are left out.
+proc ::montage::fit::neighbours {table w l} {
     lassign [grid_axes $table] widths lengths
     lassign [bracket $widths $w width] w0 w1 fw
     lassign [bracket $lengths $l length] l0 l1 fl
     set result {}
-    foreach key $keys {
-        set value 0.0
-        foreach wk [list $w0 $w1] wf [list [expr {1 - $fw}] $fw] {
-            foreach lk [list $l0 $l1] lf [list [expr {1 - $fl}] $fl] {
-                set corner_value [dict get $table [list $wk $lk] $key]
-                if {$key eq "beta"} { set corner_value [expr {log($corner_value)}] }
-                set value [expr {$value + $wf * $lf * $corner_value}]
+    foreach wk [list $w0 $w1] wf [list [expr {1 - $fw}] $fw] {
+        foreach lk [list $l0 $l1] lf [list [expr {1 - $fl}] $fl] {
+            set weight [expr {$wf * $lf}]
+            if {$weight <= 1e-12} { continue }
+            set key [list $wk $lk]
+            if {[dict exists $result $key]} {
+                dict set result $key [expr {[dict get $result $key] + $weight}]
+            } else {
+                dict set result $key $weight
             }
         }
-        if {$key eq "beta"} { set value [expr {exp($value)}] }
-        dict set result $key $value
     }
     return $result
 }
 
-# Device of the given size at a corner, beta scaled to W/L
-proc ::montage::fit::device_at {fit corner type w l} {
-    set device [interpolate [dict get $fit corners $corner $type] $w $l {vt n beta theta lambda}]
-    dict set device beta [expr {[dict get $device beta] * $w / $l}]
-    return $device
+# Plain bilinear blend of named values (tables of numbers that are safe to mix)
+proc ::montage::fit::interpolate {table w l keys} {
+    set result {}
+    foreach key $keys { dict set result $key 0.0 }
+    dict for {size weight} [neighbours $table $w $l] {
+        foreach key $keys {
+            dict set result $key [expr {[dict get $result $key] + $weight * [dict get $table $size $key]}]
+        }
+    }
+    return $result
 }
 
+# Device of the given size at a corner: each neighbouring fit with beta
+# scaled to this W/L, blended in log current by the model.
+proc ::montage::fit::device_at {fit corner type w l} {
+    set table [dict get $fit corners $corner $type]
+    set blend {}
+    dict for {size weight} [neighbours $table $w $l] {
+        set device [dict get $table $size]
+        dict set device beta [expr {[dict get $device beta] * $w / $l}]
+        lappend blend [list $device $weight]
+    }
+    if {[llength $blend] == 1} { return [lindex $blend 0 0] }
+    return [dict create blend $blend]
+}
+
+# Delay laws around a size with their weights
 proc ::montage::fit::delay_at {fit corner wsn ls} {
-    return [interpolate [dict get $fit corners $corner delay] $wsn $ls {csum t0}]
+    set table [dict get $fit corners $corner delay]
+    set laws {}
+    dict for {size weight} [neighbours $table $wsn $ls] {
+        lappend laws [list [dict get $table $size] $weight]
+    }
+    return $laws
 }
 
 # ----------------------------------------------------------------------------

@@ -56,7 +56,7 @@ proc ::montage::optimise::nearest {candidates} {
 # Coarse grid over every axis, then zooming grids around the best point
 # down to the kit grid. axes is a dict name -> {low high};
 # evaluate is a command prefix taking a sizes dict and returning a candidate.
-proc ::montage::optimise::search {axes evaluate grid {coarse 9}} {
+proc ::montage::optimise::search {axes evaluate grid {coarse 7}} {
     set names [dict keys $axes]
     set points [list {}]
     foreach name $names {
@@ -87,7 +87,7 @@ proc ::montage::optimise::search {axes evaluate grid {coarse 9}} {
         lassign [dict get $axes $name] low high
         dict set half $name [expr {($high - $low) / ($coarse - 1.0)}]
     }
-    set points_per_side 4
+    set points_per_side 3
     for {set round 0} {$round < 40} {incr round} {
         set box [list {}]
         set finest 1

@@ -14,32 +14,56 @@ namespace eval ::montage::sizecell {
 # ----------------------------------------------------------------------------
 # Prediction at one corner
 # ----------------------------------------------------------------------------
-proc ::montage::sizecell::line_delay {fit corner info device coefficients vctrl stages} {
-    set vdd [dict get $info vdd]
-    set current [::montage::model::current $device $vctrl [expr {0.5 * $vdd}] [dict get $info temp]]
-    return [expr {$stages * [::montage::model::cell_delay [dict get $coefficients csum] $vdd $current [dict get $coefficients t0]]}]
+# A line is the corner's supply and temperature, its two fitted devices and
+# the delay laws around its size with their weights, in one dict. law is
+# the numeric blend of those laws, used only for the spread and jitter
+# estimates.
+proc ::montage::sizecell::line {fit kit corner sizes} {
+    set info [dict get $kit corners $corner]
+    set wsn [dict get $sizes wsn]
+    set ls [dict get $sizes ls]
+    set laws [::montage::fit::delay_at $fit $corner $wsn $ls]
+    set law {csum 0.0 t0 0.0 slope 0.0 veff 0.0}
+    foreach entry $laws {
+        lassign $entry part weight
+        foreach key {csum t0 slope veff} {
+            dict set law $key [expr {[dict get $law $key] + $weight * [dict get $part $key]}]
+        }
+    }
+    return [dict create vdd [dict get $info vdd] temp [dict get $info temp] \
+        nmos [::montage::fit::device_at $fit $corner nmos $wsn $ls] \
+        pmos [::montage::fit::device_at $fit $corner pmos [dict get $sizes wsp] $ls] \
+        laws $laws law $law]
+}
+
+proc ::montage::sizecell::edge_currents {line vctrl} {
+    return [::montage::model::edge_currents [dict get $line nmos] [dict get $line pmos] $vctrl \
+        [dict get $line vdd] [dict get $line law veff] [dict get $line temp]]
+}
+
+# Each neighbouring law at its own drain voltage, blended by weight
+proc ::montage::sizecell::line_delay {line vctrl stages} {
+    set vdd [dict get $line vdd]
+    set temp [dict get $line temp]
+    set nmos [dict get $line nmos]
+    set pmos [dict get $line pmos]
+    set vcp [::montage::model::bias_vcp $nmos $pmos $vctrl $vdd $temp]
+    set delay 0.0
+    foreach entry [dict get $line laws] {
+        lassign $entry law weight
+        set veff [dict get $law veff]
+        set i_n [::montage::model::current $nmos $vctrl $veff $temp]
+        set i_p [::montage::model::current $pmos [expr {$vdd - $vcp}] $veff $temp]
+        set delay [expr {$delay + $weight * [::montage::model::cell_delay $law $vdd $i_n $i_p]}]
+    }
+    return [expr {$stages * $delay}]
 }
 
 # VCTRL at which the line spans one period; delay falls as VCTRL rises.
-proc ::montage::sizecell::lock_vctrl {fit corner info device coefficients period stages low high} {
-    for {set i 0} {$i < 60} {incr i} {
+proc ::montage::sizecell::lock_vctrl {line period stages low high} {
+    for {set i 0} {$i < 32} {incr i} {
         set middle [expr {0.5 * ($low + $high)}]
-        if {[line_delay $fit $corner $info $device $coefficients $middle $stages] > $period} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {0.5 * ($low + $high)}]
-}
-
-# PMOS source-gate voltage that carries the given current
-proc ::montage::sizecell::pmos_vsg {device current vdd temp} {
-    set low 0.0
-    set high $vdd
-    for {set i 0} {$i < 60} {incr i} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[::montage::model::current $device $middle [expr {0.5 * $vdd}] $temp] < $current} {
+        if {[line_delay $line $middle $stages] > $period} {
             set low $middle
         } else {
             set high $middle
@@ -49,54 +73,53 @@ proc ::montage::sizecell::pmos_vsg {device current vdd temp} {
 }
 
 proc ::montage::sizecell::predict {fit kit corner sizes td stages} {
-    set info [dict get $kit corners $corner]
-    set vdd [dict get $info vdd]
-    set temp [dict get $info temp]
+    set line [line $fit $kit $corner $sizes]
+    set vdd [dict get $line vdd]
+    set temp [dict get $line temp]
     set vlow [dict get $fit vctrl_low]
-    set wsn [dict get $sizes wsn]
-    set wsp [dict get $sizes wsp]
-    set ls [dict get $sizes ls]
     set period [expr {$stages * $td}]
-    set nmos [::montage::fit::device_at $fit $corner nmos $wsn $ls]
-    set pmos [::montage::fit::device_at $fit $corner pmos $wsp $ls]
-    set coefficients [::montage::fit::delay_at $fit $corner $wsn $ls]
 
-    set tau_min [line_delay $fit $corner $info $nmos $coefficients $vdd $stages]
-    set tau_max [line_delay $fit $corner $info $nmos $coefficients $vlow $stages]
+    set tau_min [line_delay $line $vdd $stages]
+    set tau_max [line_delay $line $vlow $stages]
     set result [dict create tau_min $tau_min tau_max $tau_max]
     if {$period < $tau_min || $period > $tau_max} {
         return [dict replace $result locks 0]
     }
 
-    set vlock [lock_vctrl $fit $corner $info $nmos $coefficients $period $stages $vlow $vdd]
+    set vlock [lock_vctrl $line $period $stages $vlow $vdd]
     set step 1e-3
-    set slope [expr {([line_delay $fit $corner $info $nmos $coefficients [expr {$vlock + $step}] $stages] \
-        - [line_delay $fit $corner $info $nmos $coefficients [expr {$vlock - $step}] $stages]) / (2 * $step)}]
+    set slope [expr {([line_delay $line [expr {$vlock + $step}] $stages] \
+        - [line_delay $line [expr {$vlock - $step}] $stages]) / (2 * $step)}]
 
-    # Mismatch of the starving pair at the lock current
-    set current [::montage::model::current $nmos $vlock [expr {0.5 * $vdd}] $temp]
-    set t_current [expr {[dict get $coefficients csum] * $vdd / (2.0 * $current)}]
+    # Mismatch of the starving devices at the lock currents
+    lassign [edge_currents $line $vlock] i_n i_p vcp
+    set veff [dict get $line law veff]
+    set law [dict get $line law]
     set mismatch [dict get $fit mismatch]
-    set gm_n [::montage::model::gm_over_id $nmos $vlock [expr {0.5 * $vdd}] $temp]
-    set vsg [pmos_vsg $pmos $current $vdd $temp]
-    set gm_p [::montage::model::gm_over_id $pmos $vsg [expr {0.5 * $vdd}] $temp]
+    set wsn [dict get $sizes wsn]
+    set wsp [dict get $sizes wsp]
+    set ls [dict get $sizes ls]
+    set gm_n [::montage::model::gm_over_id [dict get $line nmos] $vlock $veff $temp]
+    set gm_p [::montage::model::gm_over_id [dict get $line pmos] [expr {$vdd - $vcp}] $veff $temp]
     set spread_n [::montage::model::current_spread $gm_n \
         [::montage::model::sigma_vt [dict get $mismatch nmos avt_mv_um] $wsn $ls] \
         [::montage::model::sigma_beta [dict get $mismatch nmos abeta_pct_um] $wsn $ls]]
     set spread_p [::montage::model::current_spread $gm_p \
         [::montage::model::sigma_vt [dict get $mismatch pmos avt_mv_um] $wsp $ls] \
         [::montage::model::sigma_beta [dict get $mismatch pmos abeta_pct_um] $wsp $ls]]
-    set sigma_cell [::montage::model::cell_delay_spread $t_current $spread_n $spread_p]
+    set sigma_cell [::montage::model::cell_delay_spread $law $vdd $i_n $i_p $spread_n $spread_p]
 
-    # Switching-node jitter at the last tap, two nodes a cell
+    # Switching-node jitter at the last tap, two nodes a cell, each at the
+    # harmonic mean of the edge currents
+    set current [expr {2.0 / (1.0 / $i_n + 1.0 / $i_p)}]
     set gamma [expr {0.5 * ([dict get $fit corners $corner gamma nmos] + [dict get $fit corners $corner gamma pmos])}]
-    set node [::montage::model::node_jitter $gamma [expr {0.5 * [dict get $coefficients csum]}] $current $temp]
+    set node [::montage::model::node_jitter $gamma [expr {0.5 * [dict get $law csum]}] $current $temp]
     set jitter [::montage::model::line_jitter $node [expr {2 * $stages}]]
 
-    return [dict replace $result locks 1 vlock $vlock kdl [expr {abs($slope)}] \
+    return [dict replace $result locks 1 vlock $vlock vcp $vcp kdl [expr {abs($slope)}] \
         tcell_min [expr {$tau_min / $stages}] tcell_max [expr {$tau_max / $stages}] \
-        current $current sigma_cell $sigma_cell jitter $jitter \
-        csum [dict get $coefficients csum] t0 [dict get $coefficients t0]]
+        i_n $i_n i_p $i_p sigma_cell $sigma_cell jitter $jitter \
+        csum [dict get $law csum] t0 [dict get $law t0] slope [dict get $law slope] veff $veff]
 }
 
 # ----------------------------------------------------------------------------
@@ -207,7 +230,7 @@ proc ::montage::size_cell {args} {
     set predict {}
     dict for {corner figures} [dict get $best predictions] {
         set entry {}
-        foreach key {vlock kdl tau_min tau_max tcell_min tcell_max sigma_cell jitter csum t0} {
+        foreach key {vlock vcp kdl tau_min tau_max tcell_min tcell_max i_n i_p sigma_cell jitter csum t0 slope veff} {
             lappend entry $key [format %.5g [dict get $figures $key]]
         }
         dict set predict $corner $entry
