@@ -3,6 +3,7 @@
 cell     gdc
 kit      ihp-sg13g2
 command  {montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area}
+td       3.125e-10
 sizes {
     wsn  0.370
     ls   0.300

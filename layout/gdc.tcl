@@ -159,20 +159,21 @@ proc ::gdc::check_devices {devices} {
             }
         }
         if {!$matched} {
-            error "device $name connects to [join [lrange $actual 0 3] { }], the layout draws [join $wanted { }]"
+            set found [lmap key {d g s b} {dict get $info $key}]
+            error "device $name connects d g s b to [join $found { }], the layout draws [join $wanted { }]"
         }
         foreach key {w l} least {0.15 0.13} {
             set value [dict get $info $key]
-            if {![string is double -strict $value] || $value < $least - 1e-9} {
+            if {![string is double -strict $value]} {
+                error "device $name has $key '$value', which is not a number"
+            }
+            if {$value < $least - 1e-9} {
                 error "device $name has $key $value, below $least um"
             }
             if {abs($value / [rule grid] - round($value / [rule grid])) > 1e-6} {
                 error "device $name has $key $value, off the 5 nm grid"
             }
         }
-    }
-    if {[llength [lsort -unique [dict values $renamed]]] != [dict size $renamed]} {
-        error "the cell file joins internal nets that the layout keeps apart"
     }
 }
 
@@ -184,6 +185,8 @@ proc ::gdc::match_nets {wanted actual mapping} {
             if {$want ne $have} { return 0 }
         } elseif {[dict exists $renamed $want]} {
             if {[dict get $renamed $want] ne $have} { return 0 }
+        } elseif {$have in [dict values $renamed]} {
+            return 0
         } else {
             dict set renamed $want $have
         }

@@ -119,7 +119,7 @@ proc ::montage::cellfile::read {path} {
 
 proc ::montage::cellfile::format_cell {cell header} {
     set lines [list "# $header" "# Regenerate with the command above; never edit."]
-    foreach key {cell kit command} {
+    foreach key {cell kit command td} {
         lappend lines [format "%-8s %s" $key [list [dict get $cell $key]]]
     }
     lappend lines "sizes {"

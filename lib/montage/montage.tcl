@@ -8,7 +8,7 @@ namespace eval ::montage {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {util kit model fit optimise spice characterise cellfile sizecell schematic} {
+foreach part {util kit model fit optimise spice characterise cellfile sizecell schematic checkcell} {
     source [file join $::montage::libdir $part.tcl]
 }
 
@@ -22,6 +22,13 @@ proc ::montage::size {what args} {
     }
 }
 
+proc ::montage::check {what args} {
+    switch -- $what {
+        cell    { return [check_cell {*}$args] }
+        default { fail check "unknown target '$what'; expected cell" }
+    }
+}
+
 proc ::montage::bench {what args} {
     switch -- $what {
         gdc     { return [schematic::write_cell {*}$args] }
@@ -30,9 +37,13 @@ proc ::montage::bench {what args} {
 }
 
 namespace eval ::montage {
-    namespace export size characterise bench
-    namespace ensemble create -command ::montage \
-        -map {size ::montage::size characterise ::montage::characterise bench ::montage::bench}
+    namespace export size characterise bench check
+    namespace ensemble create -command ::montage -map {
+        size         ::montage::size
+        characterise ::montage::characterise
+        bench        ::montage::bench
+        check        ::montage::check
+    }
 }
 
 package provide montage 0.1
