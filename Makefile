@@ -13,12 +13,12 @@ CELLS      = gdc
 export PDK_ROOT ?= /opt/pdk
 export PDK      = ihp-sg13g2
 
-.PHONY: all setup characterise cell schematic netlist layout signoff test regenerated clean
+.PHONY: all setup characterise cell schematic netlist layout signoff check-cell test regenerated clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
-all: setup characterise cell netlist layout signoff
+all: setup characterise cell netlist layout signoff check-cell
 
 # xschem needs a home folder of its own, or parallel runs exit without a netlist
 setup:
@@ -59,6 +59,11 @@ layout:
 # ----------------------------------------------------------------------------
 signoff:
 	signoff run signoff/dll.toml -j $(JOBS)
+
+# Predicted cell delay at tt against the extracted cell in the sweep fixture
+check-cell: netlist layout
+	signoff extract signoff/dll.toml gdc
+	$(MONTAGE) check cell -extracted build/extracted/gdc.spice
 
 test: setup
 	$(TCLSH) tests/all.tcl

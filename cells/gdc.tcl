@@ -5,28 +5,28 @@ kit      ihp-sg13g2
 command  {montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area}
 td       3.125e-10
 sizes {
-    wsn  0.370
+    wsn  0.520
     ls   0.300
-    wsp  0.740
+    wsp  1.040
     wn   0.30
     wp   0.60
     lsw  0.13
 }
 devices {
-    MP1S  {model pmos d p1 g VCP s VDD b VDD w 0.740 l 0.300}
+    MP1S  {model pmos d p1 g VCP s VDD b VDD w 1.040 l 0.300}
     MP1   {model pmos d X g IN s p1 b VDD w 0.60 l 0.13}
     MN1   {model nmos d X g IN s n1e b VSS w 0.30 l 0.13}
     MN1E  {model nmos d n1e g EN s n1 b VSS w 0.30 l 0.13}
-    MN1S  {model nmos d n1 g VCN s VSS b VSS w 0.370 l 0.300}
-    MP2S  {model pmos d p2 g VCP s VDD b VDD w 0.740 l 0.300}
+    MN1S  {model nmos d n1 g VCN s VSS b VSS w 0.520 l 0.300}
+    MP2S  {model pmos d p2 g VCP s VDD b VDD w 1.040 l 0.300}
     MP2   {model pmos d OUT g X s p2 b VDD w 0.60 l 0.13}
     MN2   {model nmos d OUT g X s n2 b VSS w 0.30 l 0.13}
-    MN2S  {model nmos d n2 g VCN s VSS b VSS w 0.370 l 0.300}
+    MN2S  {model nmos d n2 g VCN s VSS b VSS w 0.520 l 0.300}
 }
 predict {
-    tt       {vlock 0.63182 vcp 0.44363 kdl 2.0009e-08 tau_min 2.5809e-09 tau_max 3.4591e-08 tcell_min 1.6131e-10 tcell_max 2.162e-09 i_n 1.4695e-05 i_p 1.427e-05 sigma_cell 8.9388e-12 jitter 1.8943e-12 csum 4.8504e-15 t0 5.3082e-11 slope 2.8556e-21 veff 0.36974}
-    ss_hot   {vlock 0.81351 vcp 0.20875 kdl 5.748e-09 tau_min 4.2476e-09 tau_max 4.9291e-08 tcell_min 2.6547e-10 tcell_max 3.0807e-09 i_n 2.4292e-05 i_p 1.844e-05 sigma_cell 3.5487e-12 jitter 1.4927e-12 csum 5.2887e-15 t0 8.2282e-11 slope 4.5469e-22 veff 0.40923}
-    ss_cold  {vlock 0.76719 vcp 0.23 kdl 1.1685e-08 tau_min 3.5612e-09 tau_max 1.6939e-07 tcell_min 2.2257e-10 tcell_max 1.0587e-08 i_n 1.828e-05 i_p 1.3586e-05 sigma_cell 5.057e-12 jitter 1.727e-12 csum 5.2318e-15 t0 2.458e-11 slope 1.84e-23 veff 0.22103}
-    ff_cold  {vlock 0.55238 vcp 0.6222 kdl 2.8249e-08 tau_min 1.716e-09 tau_max 1.9801e-08 tcell_min 1.0725e-10 tcell_max 1.2376e-09 i_n 1.4174e-05 i_p 1.4501e-05 sigma_cell 1.2646e-11 jitter 1.9575e-12 csum 5.5218e-15 t0 2.6158e-11 slope 2.8142e-21 veff 0.4}
-    ff_hot   {vlock 0.54407 vcp 0.63027 kdl 2.3512e-08 tau_min 1.9205e-09 tau_max 1.3554e-08 tcell_min 1.2003e-10 tcell_max 8.4715e-10 i_n 1.4255e-05 i_p 1.457e-05 sigma_cell 1.0823e-11 jitter 2.1912e-12 csum 5.2419e-15 t0 2.8218e-11 slope 7.6197e-21 veff 0.4}
+    tt       {vlock 0.60172 vcp 0.47664 kdl 2.1684e-08 tau_min 2.5379e-09 tau_max 2.8007e-08 tcell_min 1.5862e-10 tcell_max 1.7504e-09 i_n 1.6598e-05 i_p 1.6359e-05 sigma_cell 8.2092e-12 jitter 1.7531e-12 csum 5.3798e-15 t0 5.5429e-11 slope 4.0481e-21 veff 0.32065}
+    ss_hot   {vlock 0.78122 vcp 0.21881 kdl 5.9458e-09 tau_min 4.2348e-09 tau_max 3.9507e-08 tcell_min 2.6468e-10 tcell_max 2.4692e-09 i_n 2.8175e-05 i_p 2.022e-05 sigma_cell 2.8801e-12 jitter 1.4213e-12 csum 6.0471e-15 t0 8.0382e-11 slope 2.934e-22 veff 0.26194}
+    ss_cold  {vlock 0.74388 vcp 0.24016 kdl 1.1453e-08 tau_min 3.7275e-09 tau_max 1.2706e-07 tcell_min 2.3297e-10 tcell_max 7.9413e-09 i_n 2.5667e-05 i_p 2.2128e-05 sigma_cell 4.503e-12 jitter 1.2657e-12 csum 6.5327e-15 t0 6.9487e-11 slope -2.2837e-23 veff 0.33806}
+    ff_cold  {vlock 0.52373 vcp 0.65964 kdl 3.1379e-08 tau_min 1.6554e-09 tau_max 1.6407e-08 tcell_min 1.0346e-10 tcell_max 1.0254e-09 i_n 1.5521e-05 i_p 1.6125e-05 sigma_cell 1.1805e-11 jitter 1.8225e-12 csum 5.8271e-15 t0 3.0824e-11 slope 4.4255e-21 veff 0.4}
+    ff_hot   {vlock 0.50909 vcp 0.67327 kdl 2.6379e-08 tau_min 1.8344e-09 tau_max 1.109e-08 tcell_min 1.1465e-10 tcell_max 6.9314e-10 i_n 1.5535e-05 i_p 1.6175e-05 sigma_cell 1.0127e-11 jitter 2.0257e-12 csum 5.419e-15 t0 3.3576e-11 slope 1.1346e-20 veff 0.4}
 }

@@ -11,7 +11,7 @@ namespace eval ::gdc {
     variable output   build/gds/gdc.gds
     variable partial  build/gds/gdc_partial.gds
 
-    # Layout rules in um (SG13G2 rule names)
+    # Layout rules in um
     variable rule {
         grid        0.005
         act_space   0.21
@@ -28,10 +28,14 @@ namespace eval ::gdc {
         psd_tap     0.03
         cont        0.16
         act_cont    0.07
-        pad_left    0.155
-        pad_right   0.105
-        pad_half    0.175
         via         0.20
+    }
+
+    # Gate via pad around the via centre, at least 0.09 um2 (M1.d)
+    variable pad {
+        left        0.155
+        right       0.105
+        half        0.175
     }
 
     # Cell dimensions in um
@@ -75,6 +79,11 @@ proc ::gdc::dimension {key} {
     return [dict get $size $key]
 }
 
+proc ::gdc::pad {key} {
+    variable pad
+    return [dict get $pad $key]
+}
+
 # Round up to the kit's grid, with a little slack for float noise.
 proc ::gdc::snap_up {value} {
     set grid [rule grid]
@@ -95,14 +104,6 @@ proc ::gdc::max_of {values} {
     set result [lindex $values 0]
     foreach value $values {
         if {$value > $result} { set result $value }
-    }
-    return $result
-}
-
-proc ::gdc::min_of {values} {
-    set result [lindex $values 0]
-    foreach value $values {
-        if {$value < $result} { set result $value }
     }
     return $result
 }
@@ -329,8 +330,8 @@ proc ::gdc::depths {shape} {
 proc ::gdc::via_shift {shape} {
     set pc [relative $shape pc]
     set middle [expr {([lindex $pc 1] + [lindex $pc 3]) / 2.0}]
-    set right [rule pad_right]
-    set half_h [rule pad_half]
+    set right [pad right]
+    set half_h [pad half]
     set space [rule m1_space]
     set shift 0.0
     foreach side {low high} {
@@ -349,9 +350,9 @@ proc ::gdc::via_shift {shape} {
 proc ::gdc::gate_via {column shift y} {
     set x [snap [expr {$column - $shift}]]
     set y [snap $y]
-    set half_h [rule pad_half]
+    set half_h [pad half]
     set half_via [expr {[rule via] / 2.0}]
-    paint_box m1 [- $x [rule pad_left]] [- $y $half_h] [+ $x [rule pad_right]] [+ $y $half_h]
+    paint_box m1 [- $x [pad left]] [- $y $half_h] [+ $x [pad right]] [+ $y $half_h]
     if {$shift > 0} {
         paint_box m1 $x [- $y [/ [rule cont] 2.0]] $column [+ $y [/ [rule cont] 2.0]]
     }
@@ -380,16 +381,22 @@ proc ::gdc::build {} {
     load gdc_parts
     units microns
 
-    # Horizontal margins per layer, from the cell side or the other column
-    set left_rule  {poly 0.09 metal 0.09 ndiff 0.105 pdiff 0.31 pchannel 0.455}
+    # Margins to the cell side. A PMOS gate keeps half of pSD.b beyond the
+    # 0.30 um of pSD that Magic draws around it, so that abutted cells pass.
+    set side_rule [list \
+        poly     [/ [rule poly_space] 2.0] \
+        metal    [/ [rule m1_space] 2.0] \
+        ndiff    [/ [rule act_space] 2.0] \
+        pdiff    [rule nw_pact] \
+        pchannel [+ [rule psd_gate] [/ [rule psd_space] 2.0]]]
     foreach name {a b} { set edge($name) {} }
     dict for {name side} $column {
         set item [dict get $shape $name]
         set type [string index [dict get $item model] 0]
         set shift [expr {$name in {MP1S MN1E MN1S MP2S MN2S} ? [via_shift $item] : 0.0}]
         dict set shape $name shift $shift
-        set via_left  [expr {-$shift - [rule pad_left]}]
-        set via_right [expr {-$shift + [rule pad_right]}]
+        set via_left  [expr {-$shift - [pad left]}]
+        set via_right [expr {-$shift + [pad right]}]
         foreach {layer key} [list poly poly metal metal ${type}diff diff ${type}channel channel] {
             lassign [relative $item $key] x0 y0 x1 y1
             if {$layer eq "metal"} {
@@ -401,9 +408,9 @@ proc ::gdc::build {} {
     }
     set margins {}
     dict for {layer spans} $edge(a) {
-        if {![dict exists $left_rule $layer]} { continue }
+        if {![dict exists $side_rule $layer]} { continue }
         foreach span $spans {
-            lappend margins [expr {[dict get $left_rule $layer] - [lindex $span 0]}]
+            lappend margins [expr {[dict get $side_rule $layer] - [lindex $span 0]}]
         }
     }
     set column_a [snap_up [max_of $margins]]
@@ -418,7 +425,8 @@ proc ::gdc::build {} {
         }
         dict set reach $layer [expr {$column_a + [max_of $rights]}]
     }
-    set pairs {poly poly 0.18  poly diff 0.07  diff poly 0.07  diff diff 0.21  metal metal 0.18}
+    set pairs [list poly poly [rule poly_space]  poly diff [rule poly_act]  diff poly [rule poly_act] \
+                    diff diff [rule act_space]    metal metal [rule m1_space]]
     set needs {}
     foreach {mine theirs space} $pairs {
         dict for {kind spans} $edge(b) {
@@ -431,12 +439,11 @@ proc ::gdc::build {} {
     set column_b [snap_up [max_of $needs]]
 
     # Cell width
-    set right_rule {poly 0.09 metal 0.09 ndiff 0.105 pdiff 0.31 pchannel 0.455}
     set rights {}
     dict for {layer spans} $edge(b) {
-        if {![dict exists $right_rule $layer]} { continue }
+        if {![dict exists $side_rule $layer]} { continue }
         foreach span $spans {
-            lappend rights [expr {$column_b + [lindex $span 1] + [dict get $right_rule $layer]}]
+            lappend rights [expr {$column_b + [lindex $span 1] + [dict get $side_rule $layer]}]
         }
     }
     set width [snap_up [max_of $rights]]
@@ -448,8 +455,7 @@ proc ::gdc::build {} {
     foreach name {MP1S MP2S MN1S MN2S MN1E MP1 MP2 MN1 MN2} {
         lassign [depths [dict get $shape $name]] centre($name) height($name)
     }
-    set vcp [max $centre(MP1S) $centre(MP2S)]
-    set vcp [expr {$p_top + $vcp}]
+    set vcp [expr {$p_top + [max $centre(MP1S) $centre(MP2S)]}]
     foreach name {MP1S MP2S} { set top($name) [expr {$vcp - $centre($name)}] }
     set top(MP1) [expr {$top(MP1S) + $height(MP1S) + [rule act_space]}]
     set top(MP2) [expr {$top(MP2S) + $height(MP2S) + [rule act_space]}]
@@ -480,7 +486,6 @@ proc ::gdc::build {} {
     }
 
     # Rails and taps
-    set cont [rule cont]
     set act_cont [rule act_cont]
     set well_y [expr {$height_all - $well}]
     paint_box nwell 0 $well_y $width $height_all
@@ -492,7 +497,8 @@ proc ::gdc::build {} {
     paint_box m1 0 [+ $ntap_bottom $act_cont] $width $height_all
     set vdd_bottom [+ $ntap_bottom $act_cont]
 
-    set inset [expr {([rule psd_space] + 0.01) / 2.0 + [rule psd_tap]}]
+    # The ptap's pSD stops short of the side, so that abutted taps keep pSD.b
+    set inset [snap_up [expr {[rule psd_space] / 2.0 + [rule psd_tap]}]]
     set ptap_bottom [rule psd_tap]
     set ptap_upper [+ $ptap_bottom $tap]
     paint_box psd $inset $ptap_bottom [- $width $inset] $ptap_upper

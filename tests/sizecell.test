@@ -103,6 +103,16 @@ test sizecell-2.9 {printout holds every field} -body {
 } -result {1 1 1 1 1 1 1 1 1 1}
 
 # ----------------------------------------------------------------------------
+# Area
+# ----------------------------------------------------------------------------
+# Outlines drawn by layout/gdc.tcl: 3.650 x 7.330 um at 0.5/1.0/0.5 and
+# 2.850 x 6.650 um at 0.15/0.30/0.13 (dogbone NMOS, 60 nm taller)
+test sizecell-3.1 {cell area against the drawn outline} -body {
+    list [near [montage::sizecell::cell_area {wsn 0.5 wsp 1.0 ls 0.5}] [expr {3.650 * 7.330}] 1e-6] \
+         [near [montage::sizecell::cell_area {wsn 0.15 wsp 0.30 ls 0.13}] [expr {2.850 * 6.650}] 1e-6]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
 # Cell files
 # ----------------------------------------------------------------------------
 test cellfile-1.1 {a cell file that does not parse} -body {

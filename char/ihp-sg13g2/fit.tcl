@@ -3,8 +3,8 @@ kit             ihp-sg13g2
 vctrl_low       0.40
 residual_limit  0.05
 mismatch {
-    nmos {avt_mv_um 4.246681467078679 abeta_pct_um 0.6530852736039973 samples 40 sizes 3}
-    pmos {avt_mv_um 2.2419543073192365 abeta_pct_um 0.535486790204887 samples 40 sizes 3}
+    nmos {avt_mv_um 4.246681467078766 abeta_pct_um 0.6530852736040035 samples 40 sizes 3}
+    pmos {avt_mv_um 2.241954307319189 abeta_pct_um 0.5354867902048888 samples 40 sizes 3}
 }
 corners {
     tt {
@@ -31,15 +31,15 @@ corners {
             {2.400 0.800} {vt 0.338949 n 1.14055 beta 8.88572e-5 theta 0.121947 lambda 0.0611961 sigma -0.000283459 residual 0.0125}
         }
         delay {
-            {0.300 0.300} {csum 5.0169e-15 t0 5.60664e-11 slope 2.46678e-21 veff 0.4 residual 0.0038}
-            {0.300 0.500} {csum 4.59906e-15 t0 6.81355e-11 slope 3.22426e-21 veff 0.4 residual 0.0058}
-            {0.300 0.800} {csum 4.90075e-15 t0 6.22819e-11 slope 1.4444e-21 veff 0.4 residual 0.0075}
-            {0.600 0.300} {csum 4.4667e-15 t0 4.62036e-11 slope 3.75185e-21 veff 0.3 residual 0.0049}
-            {0.600 0.500} {csum 3.91504e-15 t0 5.63056e-11 slope 5.93432e-21 veff 0.4 residual 0.0073}
-            {0.600 0.800} {csum 4.05978e-15 t0 4.7219e-11 slope 2.57646e-21 veff 0.3 residual 0.0081}
-            {1.200 0.300} {csum 3.74396e-15 t0 4.31719e-11 slope 6.79001e-21 veff 0.3 residual 0.0063}
-            {1.200 0.500} {csum 3.70905e-15 t0 4.15788e-11 slope 1.13814e-21 veff 0.25 residual 0.0051}
-            {1.200 0.800} {csum 2.92977e-15 t0 4.44721e-11 slope 3.78361e-21 veff 0.25 residual 0.0066}
+            {0.300 0.300} {csum 5.78307e-15 t0 6.37765e-11 slope 2.74002e-21 veff 0.4 residual 0.0038}
+            {0.300 0.500} {csum 5.35086e-15 t0 7.7142e-11 slope 3.50953e-21 veff 0.4 residual 0.0052}
+            {0.300 0.800} {csum 5.75762e-15 t0 6.9436e-11 slope 1.38335e-21 veff 0.4 residual 0.0051}
+            {0.600 0.300} {csum 5.27486e-15 t0 5.32575e-11 slope 4.38836e-21 veff 0.3 residual 0.0059}
+            {0.600 0.500} {csum 4.69416e-15 t0 6.49496e-11 slope 6.75044e-21 veff 0.4 residual 0.007}
+            {0.600 0.800} {csum 4.98909e-15 t0 5.34014e-11 slope 2.419e-21 veff 0.3 residual 0.0062}
+            {1.200 0.300} {csum 4.61428e-15 t0 5.15673e-11 slope 9.32979e-21 veff 0.3 residual 0.0073}
+            {1.200 0.500} {csum 4.67479e-15 t0 5.19836e-11 slope 1.9735e-21 veff 0.3 residual 0.0062}
+            {1.200 0.800} {csum 3.86816e-15 t0 5.24743e-11 slope 4.47037e-21 veff 0.25 residual 0.0065}
         }
         gamma {nmos 0.8361 pmos 1.5032}
     }
@@ -67,15 +67,15 @@ corners {
             {2.400 0.800} {vt 0.343492 n 1.12432 beta 6.6389e-5 theta 0.00980449 lambda 0.0601331 sigma -0.000203246 residual 0.0054}
         }
         delay {
-            {0.300 0.300} {csum 5.45313e-15 t0 9.02494e-11 slope 5.69125e-22 veff 0.5 residual 0.0087}
-            {0.300 0.500} {csum 4.69754e-15 t0 4.13618e-11 slope 6.716e-22 veff 0.15 residual 0.0056}
-            {0.300 0.800} {csum 5.00886e-15 t0 4.1319e-11 slope 1.58058e-22 veff 0.2 residual 0.0043}
-            {0.600 0.300} {csum 4.90978e-15 t0 6.39152e-11 slope 1.90918e-22 veff 0.2 residual 0.0056}
-            {0.600 0.500} {csum 4.11849e-15 t0 6.07919e-11 slope 1.65047e-21 veff 0.15 residual 0.0077}
-            {0.600 0.800} {csum 4.23572e-15 t0 6.30915e-11 slope 5.49301e-22 veff 0.2 residual 0.0047}
-            {1.200 0.300} {csum 4.22396e-15 t0 6.53729e-11 slope 1.75009e-21 veff 0.2 residual 0.0062}
-            {1.200 0.500} {csum 4.00704e-15 t0 6.60984e-11 slope -2.6827e-22 veff 0.2 residual 0.0059}
-            {1.200 0.800} {csum 2.05012e-15 t0 6.30046e-11 slope 3.69782e-21 veff 0.1 residual 0.0053}
+            {0.300 0.300} {csum 6.45472e-15 t0 1.03811e-10 slope 5.82085e-22 veff 0.5 residual 0.0099}
+            {0.300 0.500} {csum 5.65653e-15 t0 4.22777e-11 slope 5.98836e-22 veff 0.15 residual 0.0067}
+            {0.300 0.800} {csum 6.1022e-15 t0 3.90068e-11 slope -7.05954e-23 veff 0.2 residual 0.0032}
+            {0.600 0.300} {csum 5.94107e-15 t0 7.42863e-11 slope 2.18292e-22 veff 0.2 residual 0.0064}
+            {0.600 0.500} {csum 5.09253e-15 t0 6.84637e-11 slope 1.78898e-21 veff 0.15 residual 0.0078}
+            {0.600 0.800} {csum 5.37424e-15 t0 6.90579e-11 slope 2.21283e-22 veff 0.2 residual 0.0041}
+            {1.200 0.300} {csum 5.3694e-15 t0 8.26089e-11 slope 3.27992e-21 veff 0.25 residual 0.007}
+            {1.200 0.500} {csum 5.2003e-15 t0 7.88828e-11 slope -7.77949e-23 veff 0.2 residual 0.0052}
+            {1.200 0.800} {csum 3.93347e-15 t0 7.63394e-11 slope 2.78862e-21 veff 0.15 residual 0.0058}
         }
         gamma {nmos 0.8412 pmos 1.4995}
     }
@@ -103,15 +103,15 @@ corners {
             {2.400 0.800} {vt 0.393995 n 1.05511 beta 8.05729e-5 theta -0.04268 lambda 0.0588327 sigma 0.000451957 residual 0.0124}
         }
         delay {
-            {0.300 0.300} {csum 5.04774e-15 t0 2.72774e-12 slope -2.78146e-23 veff 0.1 residual 0.0302}
-            {0.300 0.500} {csum 5.53321e-15 t0 1.02626e-10 slope 1.18845e-22 veff 0.5 residual 0.0157}
-            {0.300 0.800} {csum 5.03305e-15 t0 3.38786e-11 slope 8.46905e-23 veff 0.15 residual 0.0098}
-            {0.600 0.300} {csum 5.65596e-15 t0 7.49507e-11 slope 1.24928e-22 veff 0.5 residual 0.0135}
-            {0.600 0.500} {csum 5.02525e-15 t0 8.04775e-11 slope 1.16362e-22 veff 0.3 residual 0.0083}
-            {0.600 0.800} {csum 4.47001e-15 t0 9.87611e-11 slope 1.04534e-21 veff 0.5 residual 0.0136}
-            {1.200 0.300} {csum 4.86214e-15 t0 6.63444e-11 slope -2.91736e-22 veff 0.25 residual 0.0091}
-            {1.200 0.500} {csum 4.26244e-15 t0 7.21961e-11 slope 1.06417e-21 veff 0.25 residual 0.0098}
-            {1.200 0.800} {csum 3.36977e-15 t0 6.87889e-11 slope 2.34836e-21 veff 0.15 residual 0.016}
+            {0.300 0.300} {csum 5.96792e-15 t0 7.66674e-13 slope -3.96686e-23 veff 0.1 residual 0.0303}
+            {0.300 0.500} {csum 6.61215e-15 t0 1.1708e-10 slope 7.49751e-23 veff 0.5 residual 0.0184}
+            {0.300 0.800} {csum 6.12681e-15 t0 1.43734e-10 slope 2.64867e-22 veff 0.5 residual 0.0161}
+            {0.600 0.300} {csum 6.6796e-15 t0 8.73651e-11 slope -1.8458e-23 veff 0.4 residual 0.0148}
+            {0.600 0.500} {csum 6.16735e-15 t0 9.33211e-11 slope 7.67942e-23 veff 0.3 residual 0.0086}
+            {0.600 0.800} {csum 5.59598e-15 t0 1.14838e-10 slope 1.09174e-21 veff 0.5 residual 0.0128}
+            {1.200 0.300} {csum 6.11921e-15 t0 7.70444e-11 slope -3.45047e-22 veff 0.2 residual 0.0127}
+            {1.200 0.500} {csum 5.508e-15 t0 8.70108e-11 slope 1.57129e-21 veff 0.25 residual 0.0106}
+            {1.200 0.800} {csum 4.48691e-15 t0 8.16256e-11 slope 3.0822e-21 veff 0.15 residual 0.0146}
         }
         gamma {nmos 0.8211 pmos 1.4745}
     }
@@ -139,15 +139,15 @@ corners {
             {2.400 0.800} {vt 0.307961 n 1.07815 beta 9.97922e-5 theta 0.199716 lambda 0.0434097 sigma 0.000927468 residual 0.0239}
         }
         delay {
-            {0.300 0.300} {csum 5.79086e-15 t0 2.54191e-11 slope 2.08788e-21 veff 0.4 residual 0.018}
-            {0.300 0.500} {csum 5.14772e-15 t0 3.79922e-11 slope 5.03618e-21 veff 0.5 residual 0.018}
-            {0.300 0.800} {csum 5.16156e-15 t0 3.08881e-11 slope 4.05558e-21 veff 0.4 residual 0.0181}
-            {0.600 0.300} {csum 4.90151e-15 t0 2.78615e-11 slope 4.48828e-21 veff 0.4 residual 0.017}
-            {0.600 0.500} {csum 4.36393e-15 t0 3.14515e-11 slope 7.46241e-21 veff 0.4 residual 0.0149}
-            {0.600 0.800} {csum 3.81693e-15 t0 3.3973e-11 slope 9.49464e-21 veff 0.4 residual 0.0191}
-            {1.200 0.300} {csum 4.04094e-15 t0 2.61194e-11 slope 3.43539e-21 veff 0.3 residual 0.0113}
-            {1.200 0.500} {csum 3.20938e-15 t0 3.07479e-11 slope 1.16138e-20 veff 0.4 residual 0.0085}
-            {1.200 0.800} {csum 2.42337e-15 t0 3.30342e-11 slope 1.47992e-20 veff 0.4 residual 0.0077}
+            {0.300 0.300} {csum 6.51311e-15 t0 2.83063e-11 slope 2.19245e-21 veff 0.4 residual 0.0175}
+            {0.300 0.500} {csum 5.81568e-15 t0 4.22651e-11 slope 5.43668e-21 veff 0.5 residual 0.0174}
+            {0.300 0.800} {csum 5.85952e-15 t0 3.40925e-11 slope 4.28878e-21 veff 0.4 residual 0.0166}
+            {0.600 0.300} {csum 5.64865e-15 t0 3.14786e-11 slope 5.00651e-21 veff 0.4 residual 0.0172}
+            {0.600 0.500} {csum 5.08588e-15 t0 3.55011e-11 slope 8.1146e-21 veff 0.4 residual 0.0142}
+            {0.600 0.800} {csum 4.53431e-15 t0 3.83821e-11 slope 1.01163e-20 veff 0.4 residual 0.0176}
+            {1.200 0.300} {csum 4.88686e-15 t0 3.04656e-11 slope 4.69259e-21 veff 0.3 residual 0.0129}
+            {1.200 0.500} {csum 3.99081e-15 t0 3.59603e-11 slope 1.38201e-20 veff 0.4 residual 0.0097}
+            {1.200 0.800} {csum 3.14899e-15 t0 3.8751e-11 slope 1.72181e-20 veff 0.4 residual 0.008}
         }
         gamma {nmos 0.8412 pmos 1.5222}
     }
@@ -175,15 +175,15 @@ corners {
             {2.400 0.800} {vt 0.257042 n 1.11243 beta 7.99098e-5 theta 0.198406 lambda 0.04676 sigma -0.000248913 residual 0.0165}
         }
         delay {
-            {0.300 0.300} {csum 5.54731e-15 t0 2.72671e-11 slope 6.04773e-21 veff 0.4 residual 0.0106}
-            {0.300 0.500} {csum 4.9471e-15 t0 4.23847e-11 slope 8.69024e-21 veff 0.5 residual 0.0093}
-            {0.300 0.800} {csum 4.83943e-15 t0 4.70733e-11 slope 7.47424e-21 veff 0.5 residual 0.0096}
-            {0.600 0.300} {csum 4.53786e-15 t0 3.04084e-11 slope 1.12434e-20 veff 0.4 residual 0.0073}
-            {0.600 0.500} {csum 4.07886e-15 t0 3.43234e-11 slope 1.34762e-20 veff 0.4 residual 0.0072}
-            {0.600 0.800} {csum 3.60871e-15 t0 3.67402e-11 slope 1.41338e-20 veff 0.4 residual 0.0101}
-            {1.200 0.300} {csum 3.54825e-15 t0 3.03846e-11 slope 1.47718e-20 veff 0.4 residual 0.0045}
-            {1.200 0.500} {csum 2.89217e-15 t0 3.09558e-11 slope 1.90277e-20 veff 0.3 residual 0.0034}
-            {1.200 0.800} {csum 1.9762e-15 t0 3.37297e-11 slope 2.25773e-20 veff 0.3 residual 0.0056}
+            {0.300 0.300} {csum 6.22925e-15 t0 3.0317e-11 slope 6.4522e-21 veff 0.4 residual 0.01}
+            {0.300 0.500} {csum 5.57301e-15 t0 4.70184e-11 slope 9.41219e-21 veff 0.5 residual 0.009}
+            {0.300 0.800} {csum 5.47602e-15 t0 5.19139e-11 slope 8.03629e-21 veff 0.5 residual 0.0091}
+            {0.600 0.300} {csum 5.20825e-15 t0 3.44242e-11 slope 1.26189e-20 veff 0.4 residual 0.0077}
+            {0.600 0.500} {csum 4.7371e-15 t0 3.87972e-11 slope 1.47735e-20 veff 0.4 residual 0.007}
+            {0.600 0.800} {csum 4.28035e-15 t0 4.13972e-11 slope 1.5172e-20 veff 0.4 residual 0.0094}
+            {1.200 0.300} {csum 4.25967e-15 t0 3.56151e-11 slope 1.86035e-20 veff 0.4 residual 0.0043}
+            {1.200 0.500} {csum 3.59445e-15 t0 3.61136e-11 slope 2.24848e-20 veff 0.3 residual 0.0042}
+            {1.200 0.800} {csum 2.64601e-15 t0 3.91167e-11 slope 2.57745e-20 veff 0.3 residual 0.0051}
         }
         gamma {nmos 0.8627 pmos 1.5414}
     }

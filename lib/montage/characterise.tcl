@@ -339,7 +339,7 @@ proc ::montage::sweep::iv {kit rundir slots} {
 # ----------------------------------------------------------------------------
 # Delay sweep
 # ----------------------------------------------------------------------------
-proc ::montage::sweep::delay_deck {kit corner sizes vctrl half stop {taps 1}} {
+proc ::montage::sweep::delay_deck {kit corner sizes vctrl half stop {taps 1} {extracted ""}} {
     variable tap_load
     variable edge
     variable tran_step
@@ -350,7 +350,8 @@ proc ::montage::sweep::delay_deck {kit corner sizes vctrl half stop {taps 1}} {
     set lines [list \
         "* Cell delay, corner $corner, wsn [dict get $sizes wsn] ls [dict get $sizes ls] vctrl $vctrl" \
         {*}[model_lines $kit $corner] \
-        [${cell}::subckt gdc [set ${cell}::ports] [${cell}::devices $sizes] $kit] \
+        [expr {$extracted ne "" ? [::montage::checkcell::wrap $extracted] :
+            [${cell}::subckt gdc [set ${cell}::ports] [${cell}::devices $sizes] $kit]}] \
         [${cell}::subckt tap {A Y VDD VSS} [${cell}::tap_devices] $kit] \
         [${cell}::subckt bias {VCTRL VCP VDD VSS} [${cell}::bias_devices $sizes] $kit] \
         "" \
@@ -418,6 +419,19 @@ proc ::montage::sweep::delay_estimate {kit currents corner wsn ls vctrl} {
 proc ::montage::sweep::delay {kit rundir slots currents} {
     variable retries
 
+    # Every size is drawn and extracted once, so the fit carries the wiring
+    # of the layout that the line will use.
+    variable widths
+    variable lengths
+    set extracted {}
+    foreach wsn $widths {
+        foreach ls $lengths {
+            set folder [file join $rundir layout [format "w%.3f_l%.3f" $wsn $ls]]
+            dict set extracted [list $wsn $ls] \
+                [::montage::drawn::extract $kit [::montage::cellfile::full_sizes $wsn $ls] $folder]
+        }
+    }
+
     # Window from the estimate: four estimated delays per half period, and
     # a stop time a full period after the second falling edge.
     set pending {}
@@ -446,7 +460,7 @@ proc ::montage::sweep::delay {kit rundir slots currents} {
             set half [dict get $job half]
             set stop [expr {100e-12 + 4 * $half}]
             dict set jobs $name [delay_deck $kit $corner [::montage::cellfile::full_sizes $wsn $ls] \
-                $vctrl $half $stop]
+                $vctrl $half $stop 1 [dict get $extracted [list $wsn $ls]]]
         }
         incr runs [dict size $jobs]
         set results [::montage::spice::run_batch $rundir $jobs -jobs $slots]

@@ -9,14 +9,17 @@ proc ::montage::checkcell::extracted_subckt {path} {
     if {![file readable $path]} {
         ::montage::fail -extracted "cannot read extracted netlist '$path'"
     }
-    set text [::montage::read_text $path]
+    return [wrap [::montage::read_text $path] $path]
+}
+
+proc ::montage::checkcell::wrap {text {source "the extracted netlist"}} {
     if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $text -> name ports]} {
-        ::montage::fail -extracted "'$path' holds no .subckt line"
+        ::montage::fail -extracted "'$source' holds no .subckt line"
     }
     set ports [string map {+ ""} $ports]
     foreach port $::montage::cellfile::ports {
         if {[string toupper $port] ni [string toupper $ports]} {
-            ::montage::fail -extracted "'$path' has no port $port"
+            ::montage::fail -extracted "'$source' has no port $port"
         }
     }
     regsub -all -line {^\.end\s*$} $text "" text
@@ -49,15 +52,17 @@ proc ::montage::check_cell {args} {
 
     # Fixture of the sweeps, at the predicted lock VCTRL
     set half 2e-9
-    set deck [sweep::delay_deck $kit $corner [dict get $cell sizes] $vlock $half [expr {100e-12 + 4 * $half}]]
     set source schematic
+    set extracted ""
     if {[dict get $options -extracted] ne ""} {
-        set replacement [checkcell::extracted_subckt [dict get $options -extracted]]
-        if {![regsub {\.subckt gdc .*?\.ends gdc} $deck [string map {& \\& \\ \\\\} $replacement] deck]} {
-            fail -extracted "the fixture deck holds no gdc subcircuit to replace"
+        if {![file readable [dict get $options -extracted]]} {
+            fail -extracted "cannot read extracted netlist '[dict get $options -extracted]'"
         }
+        set extracted [read_text [dict get $options -extracted]]
         set source "extracted [dict get $options -extracted]"
     }
+    set deck [sweep::delay_deck $kit $corner [dict get $cell sizes] $vlock $half \
+        [expr {100e-12 + 4 * $half}] 1 $extracted]
     set results [spice::run_batch [dict get $options -run] [dict create fixture $deck] -jobs 1]
     set result [dict get $results fixture]
     if {[dict get $result status] ne "ok"} {

@@ -125,20 +125,23 @@ proc ::montage::sizecell::predict {fit kit corner sizes td stages} {
 # ----------------------------------------------------------------------------
 # Area
 # ----------------------------------------------------------------------------
-# Cell outline from the layout generator's pitches: the starving devices set
-# the column width, the switches and rails a fixed part.
+# Cell outline from the layout generator's pitches: the wider PMOS column
+# sets the width and the two starving lengths the height.
 proc ::montage::sizecell::cell_area {sizes} {
     variable pitch
-    set ls [dict get $sizes ls]
-    set wsn [dict get $sizes wsn]
-    set wsp [dict get $sizes wsp]
-    set width [expr {[dict get $pitch width_fixed] + 2.0 * [dict get $pitch width_per_l] * $ls}]
-    set height [expr {[dict get $pitch height_fixed] + $wsn + $wsp}]
+    set width [expr {[dict get $pitch width_fixed] + 2.0 * max([dict get $sizes wsp], [dict get $pitch wsp_floor])}]
+    set height [expr {[dict get $pitch height_fixed] + 2.0 * [dict get $sizes ls]}]
+    if {[dict get $sizes wsn] < [dict get $pitch dogbone_below] - 1e-9} {
+        set height [expr {$height + [dict get $pitch dogbone_height]}]
+    }
     return [expr {$width * $height}]
 }
 
 namespace eval ::montage::sizecell {
-    variable pitch {width_fixed 3.0 width_per_l 1.0 height_fixed 6.0}
+    variable pitch {
+        width_fixed 1.65  wsp_floor 0.60
+        height_fixed 6.33  dogbone_below 0.30  dogbone_height 0.06
+    }
 }
 
 # ----------------------------------------------------------------------------

@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine with the tools below.
 
 | Command | What it does |
 |---|---|
-| `make all` | Main job: characterise the kit, size the cell, netlist, draw and run `signoff run signoff/dll.toml` |
+| `make all` | Main job: characterise the kit, size the cell, netlist, draw, run `signoff run signoff/dll.toml` and check the predicted delay |
 | `make test` | Runs every tcltest suite and ends with a line `N passed, N failed` |
 
 The steps of the main job can also be run alone.
@@ -22,6 +22,7 @@ The steps of the main job can also be run alone.
 | `make netlist` | `montage bench gdc`, then xschem netlists `xschem/gdc.sch` to `build/xschem/gdc.spice` |
 | `make layout` | Magic runs `layout/gdc.tcl` and writes `build/gds/gdc.gds` |
 | `make signoff` | `signoff run signoff/dll.toml` |
+| `make check-cell` | `montage check cell`: the predicted cell delay at tt against the extracted `gdc` in the sweep fixture |
 | `make regenerated` | Reruns the generators of the committed cell file and schematic and compares |
 
 In tclsh:
