@@ -69,8 +69,10 @@ test: setup
 	$(TCLSH) tests/all.tcl
 
 # Committed generated files against a fresh run of their generators
-regenerated:
+regenerated: setup
 	@mkdir -p build/regenerated
+	$(MONTAGE) characterise -kit $(KIT) -jobs $(JOBS) -out build/regenerated/char
+	diff -r char/$(KIT) build/regenerated/char
 	$(MONTAGE) size cell -kit $(KIT) -td 312.5p -vdd 1.2 -fanout 1 -objective area -out build/regenerated/gdc.tcl
 	tail -n +2 cells/gdc.tcl | diff - <(tail -n +2 build/regenerated/gdc.tcl)
 	$(MONTAGE) bench gdc -cell cells/gdc.tcl -out build/regenerated

@@ -29,4 +29,16 @@ test checkcell-1.5 {unknown corner} -body {
     failure {montage check cell -corner nocorner -cell [file join $test_root cells gdc.tcl]}
 } -match glob -result {MONTAGE {-corner: 'nocorner' is not a corner of ihp-sg13g2}}
 
+test checkcell-1.6 {VCTRL above the corner supply} -body {
+    failure {montage check cell -corner ss_hot -vctrl 1.2 -cell [file join $test_root cells gdc.tcl]}
+} -result {MONTAGE {-vctrl: 1.2 is above the corner's supply 1.08 V}}
+
+test checkcell-1.7 {two equal VCTRL values give no slope} -body {
+    failure {montage check cell -vctrl {0.6 0.6} -cell [file join $test_root cells gdc.tcl]}
+} -result {MONTAGE {-vctrl: the first two values are equal, so they give no slope}}
+
+test checkcell-1.8 {garbled VCTRL} -body {
+    failure {montage check cell -vctrl 0.6q -cell [file join $test_root cells gdc.tcl]}
+} -result {MONTAGE {-vctrl: '0.6q' has an unknown unit 'q'}}
+
 cleanupTests
