@@ -64,4 +64,19 @@ test fit-3.3 {a size outside the characterised box is refused} -body {
     failure {montage::fit::interpolate $table 2.0 0.5 a}
 } -match glob -result {MONTAGE {width: 2.0 um is outside the characterised range 0.3 to 1.2 um}}
 
+# ----------------------------------------------------------------------------
+# Residual gate
+# ----------------------------------------------------------------------------
+test fit-4.1 {a residual just past 5% fails the gate, in either place} -body {
+    list [montage::fit::over_limit {0.0501 0.01 0.02} 0.05] [montage::fit::over_limit {0.01 0.02 0.0501} 0.05]
+} -result {1 1}
+
+test fit-4.2 {residuals just inside 5% pass the gate} -body {
+    montage::fit::over_limit {0.0499 0.0499 0.0499} 0.05
+} -result 0
+
+test fit-4.3 {an undecided residual fails the gate} -body {
+    montage::fit::over_limit {0.01 nan 0.02} 0.05
+} -result 1
+
 cleanupTests

@@ -65,6 +65,13 @@ test model-2.5 {bias replica of matched devices} -body {
     near [montage::model::bias_vcp $device $device 0.6 1.2 27] 0.6 2e-3
 } -result 1
 
+# Matched devices: both edges carry the same current at VCP = VDD - VCTRL
+test model-2.7 {edge currents of a matched replica} -body {
+    set device {n 1.3 beta 2e-4 vt 0.35 theta 0.3 lambda 0 sigma 0}
+    lassign [montage::model::edge_currents $device $device 0.6 1.2 0.3 27] i_n i_p vcp
+    list [near $i_n $i_p 2e-3] [near $vcp 0.6 2e-3] [near $i_n [montage::model::current $device 0.6 0.3 27] 1e-9]
+} -result {1 1 1}
+
 test model-2.6 {a stronger bias NMOS pulls VCP lower} -body {
     set weak {n 1.3 beta 2e-4 vt 0.35 theta 0.3 lambda 0 sigma 0}
     set strong {n 1.3 beta 4e-4 vt 0.35 theta 0.3 lambda 0 sigma 0}
@@ -74,6 +81,11 @@ test model-2.6 {a stronger bias NMOS pulls VCP lower} -body {
 # sigma_VT = 3.9 mV um / sqrt(0.25 um2) = 7.8 mV
 test model-3.1 {Pelgrom threshold spread} -body {
     near [montage::model::sigma_vt 3.9 0.5 0.5] 7.8e-3 1e-9
+} -result 1
+
+# sigma_beta = 0.5 % um / sqrt(0.5 * 0.5) = 1 %
+test model-3.1b {Pelgrom beta spread} -body {
+    near [montage::model::sigma_beta 0.5 0.5 0.5] 0.01 1e-9
 } -result 1
 
 # gm/I = 20 /V: 20 * 7.8 mV = 15.6 %, with 1 % beta: hypot = 15.632 %

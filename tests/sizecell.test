@@ -48,6 +48,48 @@ test sizecell-1.4 {lock VCTRL puts the line on one period} -body {
     near [montage::sizecell::line_delay $line [dict get $figures vlock] 16] $period 1e-6
 } -result 1
 
+# DNL share: with A_beta at zero the cell delay sigma scales with A_VT, so
+# A_VT is set to put it 0.2% either side of 0.075 LSB = 23.4375 ps
+proc fit_with_sigma {multiple} {
+    global device kit td
+    set fit [fit_with_tau_min 0.7]
+    dict set fit mismatch {nmos {avt_mv_um 1.0 abeta_pct_um 0} pmos {avt_mv_um 1.0 abeta_pct_um 0}}
+    set sigma [dict get [montage::sizecell::predict $fit $kit tt [montage::cellfile::full_sizes 0.6 0.5] $td 16] sigma_cell]
+    set avt [expr {$multiple * 0.075 * $td / $sigma}]
+    dict set fit mismatch [list nmos [list avt_mv_um $avt abeta_pct_um 0] pmos [list avt_mv_um $avt abeta_pct_um 0]]
+    return $fit
+}
+
+test sizecell-1.5 {cell delay sigma just past the DNL share is a violation} -body {
+    set candidate [montage::sizecell::evaluate [fit_with_sigma 1.002] $kit $td 16 {wsn 0.6 ls 0.5}]
+    dict exists $candidate violations {cell delay sigma at tt}
+} -result 1
+
+test sizecell-1.6 {cell delay sigma just inside the DNL share is not} -body {
+    set candidate [montage::sizecell::evaluate [fit_with_sigma 0.998] $kit $td 16 {wsn 0.6 ls 0.5}]
+    dict exists $candidate violations {cell delay sigma at tt}
+} -result 0
+
+# Jitter share: jitter scales with the square root of gamma
+proc fit_with_jitter {multiple} {
+    global device kit td
+    set fit [fit_with_tau_min 0.7]
+    set jitter [dict get [montage::sizecell::predict $fit $kit tt [montage::cellfile::full_sizes 0.6 0.5] $td 16] jitter]
+    set gamma [expr {pow($multiple * 3.5e-12 / $jitter, 2)}]
+    dict set fit corners tt gamma [list nmos $gamma pmos $gamma]
+    return $fit
+}
+
+test sizecell-1.7 {switching-node jitter just past its share is a violation} -body {
+    set candidate [montage::sizecell::evaluate [fit_with_jitter 1.002] $kit $td 16 {wsn 0.6 ls 0.5}]
+    dict exists $candidate violations {switching-node jitter at tt}
+} -result 1
+
+test sizecell-1.8 {switching-node jitter just inside its share is not} -body {
+    set candidate [montage::sizecell::evaluate [fit_with_jitter 0.998] $kit $td 16 {wsn 0.6 ls 0.5}]
+    dict exists $candidate violations {switching-node jitter at tt}
+} -result 0
+
 # ----------------------------------------------------------------------------
 # Command and bad input
 # ----------------------------------------------------------------------------
@@ -126,6 +168,12 @@ test cellfile-1.2 {a cell file with a device missing its width} -body {
 test cellfile-1.3 {a missing cell file} -body {
     failure {montage::cellfile::read [file join $scratch none.tcl]}
 } -match glob -result {MONTAGE {-cell: cannot read cell file *}}
+
+test cellfile-1.5 {bench with a garbled cell file fails and writes nothing} -body {
+    set out [file join $scratch bench_out]
+    list [failure {montage bench gdc -cell [file join $test_root tests cases garbled_cell.tcl] -out $out}] \
+        [file exists $out]
+} -match glob -result {{MONTAGE {-cell: cell file * does not parse as a dict}} 0}
 
 test cellfile-1.4 {the committed cell file reads back} -body {
     dict get [montage::cellfile::read [file join $test_root cells gdc.tcl]] cell

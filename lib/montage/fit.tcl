@@ -344,6 +344,14 @@ proc ::montage::fit::stdev {values} {
     return [expr {sqrt($sum / ([llength $values] - 1))}]
 }
 
+# 1 when any residual is past the limit
+proc ::montage::fit::over_limit {residuals limit} {
+    foreach residual $residuals {
+        if {[catch {expr {$residual <= $limit}} inside] || !$inside} { return 1 }
+    }
+    return 0
+}
+
 # ----------------------------------------------------------------------------
 # Whole kit
 # ----------------------------------------------------------------------------
@@ -417,8 +425,7 @@ proc ::montage::fit::fit_tables {kit folder} {
             dict set fit corners $corner gamma $type [format %.4f [mean $gammas]]
         }
 
-        set flag [expr {[dict get $worst nmos] > $residual_limit || [dict get $worst pmos] > $residual_limit
-            || $delay_worst > $residual_limit}]
+        set flag [over_limit [list [dict get $worst nmos] [dict get $worst pmos] $delay_worst] $residual_limit]
         if {$flag} { set ok 0 }
         lappend report [format "%-8s %13.2f%% %13.2f%% %13.2f%%%s" $corner \
             [expr {100 * [dict get $worst nmos]}] [expr {100 * [dict get $worst pmos]}] \
