@@ -8,7 +8,8 @@ MONTAGE    = $(TCLSH) bin/montage
 MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 JOBS      ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
-CELLS      = gdc
+CELLS      = gdc tbuf vcdl
+LAYOUTS    = gdc
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      = ihp-sg13g2
@@ -34,12 +35,13 @@ cell:
 # Schematics and netlists
 # ----------------------------------------------------------------------------
 schematic:
-	$(MONTAGE) bench gdc
+	$(MONTAGE) bench line
 
 netlist: setup schematic
 	@mkdir -p build/xschem
 	for cell in $(CELLS); do \
-	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set lvs_netlist 1' \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl "set top_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
 	    -o build/xschem -N $$cell.spice xschem/$$cell.sch || exit 1; \
 	  test -s build/xschem/$$cell.spice || exit 1; \
 	done
@@ -49,7 +51,7 @@ netlist: setup schematic
 # ----------------------------------------------------------------------------
 layout:
 	@mkdir -p build/gds
-	for cell in $(CELLS); do \
+	for cell in $(LAYOUTS); do \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null || exit 1; \
 	  test -s build/gds/$$cell.gds || exit 1; \
 	done
@@ -73,11 +75,15 @@ regenerated: setup
 	@mkdir -p build/regenerated
 	$(MONTAGE) characterise -kit $(KIT) -jobs $(JOBS) -out build/regenerated/char
 	diff -r char/$(KIT) build/regenerated/char
-	$(MONTAGE) size cell -kit $(KIT) -td 312.5p -vdd 1.2 -fanout 1 -objective area -out build/regenerated/gdc.tcl
+	$(MONTAGE) size cell -kit $(KIT) -td 312.5p -vdd 1.2 -fanout 1 -objective area \
+	  -out build/regenerated/gdc.tcl -predict build/regenerated/vcdl.predict.csv
 	tail -n +2 cells/gdc.tcl | diff - <(tail -n +2 build/regenerated/gdc.tcl)
-	$(MONTAGE) bench gdc -cell cells/gdc.tcl -out build/regenerated
-	diff xschem/gdc.sch build/regenerated/gdc.sch
-	diff xschem/gdc.sym build/regenerated/gdc.sym
+	diff design/vcdl.predict.csv build/regenerated/vcdl.predict.csv
+	$(MONTAGE) bench line -cell cells/gdc.tcl -out build/regenerated
+	for cell in $(CELLS); do \
+	  diff xschem/$$cell.sch build/regenerated/$$cell.sch || exit 1; \
+	  diff xschem/$$cell.sym build/regenerated/$$cell.sym || exit 1; \
+	done
 
 clean:
 	rm -rf build

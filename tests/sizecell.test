@@ -99,50 +99,53 @@ montage::write_files [list $fit_file [montage::fit::format_fit [fit_with_tau_min
 
 test sizecell-2.1 {unknown kit names -kit and writes nothing} -body {
     set out [file join $scratch nokit.tcl]
-    list [failure {montage size cell -kit nokit -fit $fit_file -out $out}] [file exists $out]
-} -match glob -result {{MONTAGE {-kit: kit 'nokit' is not known*}} 0}
+    list [failure {montage size cell -kit nokit -fit $fit_file -out $out -predict $out.csv}] \
+        [file exists $out] [file exists $out.csv]
+} -match glob -result {{MONTAGE {-kit: kit 'nokit' is not known*}} 0 0}
 
 test sizecell-2.2 {negative -td} -body {
-    failure {montage size cell -td -5p -fit $fit_file -out [file join $scratch x.tcl]}
+    failure {montage size cell -td -5p -fit $fit_file -out [file join $scratch x.tcl] -predict [file join $scratch x.tcl.csv]}
 } -result {MONTAGE {-td: '-5p' must be positive}}
 
 test sizecell-2.3 {garbled -td} -body {
-    failure {montage size cell -td 3x2p -fit $fit_file -out [file join $scratch x.tcl]}
+    failure {montage size cell -td 3x2p -fit $fit_file -out [file join $scratch x.tcl] -predict [file join $scratch x.tcl.csv]}
 } -result {MONTAGE {-td: '3x2p' is not a number}}
 
 test sizecell-2.4 {a target no size reaches names -td and the constraint, writes nothing} -body {
     set out [file join $scratch short.tcl]
-    list [failure {montage size cell -td 20p -fit $fit_file -out $out}] [file exists $out]
-} -match glob -result {{MONTAGE {-td: no size within * meets tau_min at * best *}} 0}
+    list [failure {montage size cell -td 20p -fit $fit_file -out $out -predict $out.csv}] \
+        [file exists $out] [file exists $out.csv]
+} -match glob -result {{MONTAGE {-td: no size within * meets tau_min at * best *}} 0 0}
 
 test sizecell-2.5 {supply other than the kit's} -body {
-    failure {montage size cell -vdd 3.3 -fit $fit_file -out [file join $scratch x.tcl]}
+    failure {montage size cell -vdd 3.3 -fit $fit_file -out [file join $scratch x.tcl] -predict [file join $scratch x.tcl.csv]}
 } -match glob -result {MONTAGE {-vdd: 3.3 is not the kit's core supply*}}
 
 test sizecell-2.6 {fan-out that was not characterised} -body {
-    failure {montage size cell -fanout 2 -fit $fit_file -out [file join $scratch x.tcl]}
+    failure {montage size cell -fanout 2 -fit $fit_file -out [file join $scratch x.tcl] -predict [file join $scratch x.tcl.csv]}
 } -match glob -result {MONTAGE {-fanout: '2' is not characterised*}}
 
 test sizecell-2.7 {missing fit file} -body {
-    failure {montage size cell -fit [file join $scratch none.tcl] -out [file join $scratch x.tcl]}
+    failure {montage size cell -fit [file join $scratch none.tcl] -out [file join $scratch x.tcl] -predict [file join $scratch x.tcl.csv]}
 } -match glob -result {MONTAGE {-kit: no fit at *}}
 
 test sizecell-2.8 {same inputs give the same cell file} -body {
-    montage size cell -fit $fit_file -out [file join $scratch a.tcl]
-    montage size cell -fit $fit_file -out [file join $scratch b.tcl]
+    montage size cell -fit $fit_file -out [file join $scratch a.tcl] -predict [file join $scratch a.csv]
+    montage size cell -fit $fit_file -out [file join $scratch b.tcl] -predict [file join $scratch b.csv]
     # The first line names the file itself
     string equal [lrange [split [montage::read_text [file join $scratch a.tcl]] \n] 1 end] \
         [lrange [split [montage::read_text [file join $scratch b.tcl]] \n] 1 end]
 } -result 1
 
 test sizecell-2.9 {printout holds every field} -body {
-    set text [montage size cell -fit $fit_file -out [file join $scratch c.tcl]]
+    set text [montage size cell -fit $fit_file -out [file join $scratch c.tcl] -predict [file join $scratch c.tcl.csv]]
+    lappend text [montage::read_text [file join $scratch c.tcl.csv]]
     set found {}
-    foreach field {MP1S MN2S "lock V" "tau_min ns" "tau_max ns" "K_DL ns/V" "jitter ps" "sigma ps" "cell area" ss_cold} {
+    foreach field {MP1S MN2S "lock V" "tau_min ns" "tau_max ns" "K_DL ns/V" "jitter ps" "sigma ps" "cell area" ss_cold vctrl_lock_v} {
         lappend found [expr {[string first $field $text] >= 0}]
     }
     set found
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 # ----------------------------------------------------------------------------
 # Area

@@ -9,7 +9,11 @@ namespace eval ::montage::cellfile {
         wn 0.30  wp 0.60  lsw 0.13
         tap_wn1 0.20  tap_wp1 0.40  tap_wn2 0.50  tap_wp2 1.00  tap_l 0.13
         wsp_ratio 2.0
+        decap_w 2.00  decap_l 2.00
     }
+
+    # Line ports, and the port order of each xschem netlist
+    variable line_ports [concat CLK_REF VCTRL [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {string cat TAP $k}] VDD VSS]
 }
 
 # ----------------------------------------------------------------------------
@@ -53,6 +57,32 @@ proc ::montage::cellfile::bias_devices {sizes} {
     return [list \
         MBN [list model nmos d VCP g VCTRL s VSS b VSS {*}$sn] \
         MBP [list model pmos d VCP g VCP   s VDD b VDD {*}$sp]]
+}
+
+# Decoupling of VCN (which is VCTRL) to VSS and of VCP to VDD, as MOS gates
+proc ::montage::cellfile::decap_devices {} {
+    variable fixed
+    set size [list w [dict get $fixed decap_w] l [dict get $fixed decap_l]]
+    return [list \
+        MCN [list model nmos d VSS g VCTRL s VSS b VSS {*}$size] \
+        MCP [list model pmos d VDD g VCP   s VDD b VDD {*}$size]]
+}
+
+# Instances of the open-loop line: an input stage, a front dummy, sixteen
+# cells, an end dummy, and one tap buffer after the front dummy and after
+# each cell. Each entry is {cell {port net ...}}.
+proc ::montage::cellfile::line_instances {} {
+    set instances [list XIN [list tbuf {A CLK_REF Y d0 VDD VDD VSS VSS}]]
+    set previous d0
+    for {set k 0} {$k <= 17} {incr k} {
+        set name [expr {$k == 0 ? "XD0" : ($k == 17 ? "XD17" : "XC$k")}]
+        lappend instances $name [list gdc [list IN $previous OUT c$k EN VDD VCN VCTRL VCP VCP VDD VDD VSS VSS]]
+        if {$k <= 16} {
+            lappend instances XT$k [list tbuf [list A c$k Y TAP$k VDD VDD VSS VSS]]
+        }
+        set previous c$k
+    }
+    return $instances
 }
 
 proc ::montage::cellfile::full_sizes {wsn ls} {

@@ -8,7 +8,7 @@ namespace eval ::montage {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {util kit model fit optimise spice characterise cellfile drawn sizecell schematic checkcell} {
+foreach part {util kit model fit optimise spice characterise cellfile drawn sizecell schematic checkcell accuracy} {
     source [file join $::montage::libdir $part.tcl]
 }
 
@@ -30,10 +30,7 @@ proc ::montage::check {what args} {
 }
 
 proc ::montage::bench {what args} {
-    switch -- $what {
-        gdc     { return [schematic::write_cell {*}$args] }
-        default { fail bench "target '$what' is not built yet; only gdc has a schematic writer" }
-    }
+    return [schematic::write_cells $what {*}$args]
 }
 
 namespace eval ::montage {

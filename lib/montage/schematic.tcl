@@ -9,7 +9,14 @@ namespace eval ::montage::schematic {
         nmos {d {20 -30} g {-20 0} s {20 30} b {20 0}}
         pmos {d {20 30} g {-20 0} s {20 -30} b {20 0}}
     }
-    variable directions {IN in EN in VCN in VCP in OUT out VDD inout VSS inout}
+    variable directions {IN in EN in VCN in VCP in OUT out VDD inout VSS inout A in Y out CLK_REF in VCTRL in}
+}
+
+proc ::montage::schematic::direction {port} {
+    variable directions
+    if {[dict exists $directions $port]} { return [dict get $directions $port] }
+    if {[string match TAP* $port]} { return out }
+    ::montage::fail bench "port '$port' has no direction"
 }
 
 proc ::montage::schematic::device_lines {devices x y} {
@@ -18,7 +25,8 @@ proc ::montage::schematic::device_lines {devices x y} {
     set rows {}
     foreach {device info} $devices {
         set type [dict get $info model]
-        set stage [string index $device 2]
+        set stage 1
+        regexp {[0-9]} $device stage
         dict incr rows $stage
         set column [expr {$x + 300 * ($stage - 1)}]
         set place_y [expr {$y + 100 * ([dict get $rows $stage] - 1)}]
@@ -40,7 +48,7 @@ proc ::montage::schematic::port_lines {ports x y} {
     set lines {}
     set row 0
     foreach port $ports {
-        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} [dict get $directions $port]]
+        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} [direction $port]]
         lappend lines [format "C {%s} %d %d 0 0 {name=p%d lab=%s}" $symbol $x [expr {$y + 40 * $row}] $row $port]
         incr row
     }
@@ -53,7 +61,7 @@ proc ::montage::schematic::symbol {name ports} {
     set inputs {}
     set outputs {}
     foreach port $ports {
-        if {[dict get $directions $port] eq "out"} { lappend outputs $port } else { lappend inputs $port }
+        if {[direction $port] eq "out"} { lappend outputs $port } else { lappend inputs $port }
     }
     set rows [expr {max([llength $inputs], [llength $outputs])}]
     set height [expr {20 * $rows + 20}]
@@ -65,7 +73,7 @@ proc ::montage::schematic::symbol {name ports} {
     set row 0
     foreach port $inputs {
         set y [expr {20 * $row}]
-        lappend lines [format "B 5 -82.5 %.1f -77.5 %.1f {name=%s dir=%s}" [expr {$y - 2.5}] [expr {$y + 2.5}] $port [dict get $directions $port]]
+        lappend lines [format "B 5 -82.5 %.1f -77.5 %.1f {name=%s dir=%s}" [expr {$y - 2.5}] [expr {$y + 2.5}] $port [direction $port]]
         lappend lines [format "L 4 -80 %d -60 %d {}" $y $y]
         lappend lines [format "T {%s} -55 %d 0 0 0.2 0.2 {}" $port [expr {$y - 6}]]
         incr row
@@ -83,22 +91,79 @@ proc ::montage::schematic::symbol {name ports} {
     return [join $lines \n]\n
 }
 
+# Pin positions of a symbol written by symbol: inputs down the left side,
+# outputs down the right, 20 units apart
+proc ::montage::schematic::symbol_pins {ports} {
+    set pins {}
+    set left 0
+    set right 0
+    foreach port $ports {
+        if {[direction $port] eq "out"} {
+            dict set pins $port [list 80 [expr {20 * $right}]]
+            incr right
+        } else {
+            dict set pins $port [list -80 [expr {20 * $left}]]
+            incr left
+        }
+    }
+    return $pins
+}
+
+# Subcell instances in a row, each pin joined to its net by a label
+proc ::montage::schematic::instance_lines {instances ports_of x y} {
+    set lines {}
+    set column 0
+    foreach {name info} $instances {
+        lassign $info cell connections
+        set place_x [expr {$x + 250 * $column}]
+        set place_y [expr {$y + ($cell eq "tbuf" ? 250 : 0)}]
+        if {$cell ne "tbuf" || $name eq "XIN"} { incr column }
+        lappend lines [format "C {%s.sym} %d %d 0 0 {name=%s}" $cell $place_x $place_y $name]
+        dict for {pin offset} [symbol_pins [dict get $ports_of $cell]] {
+            lassign $offset dx dy
+            lappend lines [format "C {lab_pin.sym} %d %d 0 %d {name=l_%s_%s sig_type=std_logic lab=%s}" \
+                [expr {$place_x + $dx}] [expr {$place_y + $dy}] [expr {$dx < 0 ? 0 : 1}] \
+                $name $pin [dict get $connections $pin]]
+        }
+    }
+    return $lines
+}
+
+proc ::montage::schematic::schematic_text {generator ports body} {
+    set lines [list "v {xschem version=3.4.8RC file_version=1.3 $generator}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend lines {*}[port_lines $ports -400 -200]
+    lappend lines {*}$body
+    return [join $lines \n]\n
+}
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
-proc ::montage::schematic::write_cell {args} {
-    variable version
-    set options [::montage::parse_options "bench gdc" {-cell cells/gdc.tcl -out xschem} $args]
+# Writes the schematics and symbols of gdc, tbuf and vcdl from the cell file.
+proc ::montage::schematic::write_cells {what args} {
+    set options [::montage::parse_options "bench $what" {-cell cells/gdc.tcl -out xschem} $args]
     set cell [::montage::cellfile::read [dict get $options -cell]]
-    set name [dict get $cell cell]
-    set ports $::montage::cellfile::ports
-    set generator "Generated by montage bench gdc from [dict get $options -cell]; do not edit"
-    set lines [list "v {xschem version=3.4.8RC file_version=1.3 $generator}" "G {}" "K {}" "V {}" "S {}" "E {}"]
-    lappend lines {*}[port_lines $ports -200 -200]
-    lappend lines {*}[device_lines [dict get $cell devices] 0 -200]
+    set sizes [dict get $cell sizes]
     set out [dict get $options -out]
-    ::montage::write_files [list \
-        [file join $out $name.sch] [join $lines \n]\n \
-        [file join $out $name.sym] [symbol $name $ports]]
-    return "wrote [file join $out $name.sch] and [file join $out $name.sym]"
+    set ports_of [dict create \
+        gdc $::montage::cellfile::ports tbuf {A Y VDD VSS} vcdl $::montage::cellfile::line_ports]
+    set bodies [dict create \
+        gdc [device_lines [dict get $cell devices] 0 -200] \
+        tbuf [device_lines [::montage::cellfile::tap_devices] 0 -200] \
+        vcdl [concat \
+            [instance_lines [::montage::cellfile::line_instances] $ports_of 0 -200] \
+            [device_lines [concat [::montage::cellfile::bias_devices $sizes] [::montage::cellfile::decap_devices]] -300 200]]]
+    set names [expr {$what eq "line" ? {gdc tbuf vcdl} : [list $what]}]
+    set files {}
+    foreach name $names {
+        if {![dict exists $bodies $name]} {
+            ::montage::fail bench "target '$name' is not built yet; known: gdc, tbuf, vcdl, line"
+        }
+        set generator "Generated by montage bench $name from [dict get $options -cell]; do not edit"
+        lappend files [file join $out $name.sch] \
+            [schematic_text $generator [dict get $ports_of $name] [dict get $bodies $name]]
+        lappend files [file join $out $name.sym] [symbol $name [dict get $ports_of $name]]
+    }
+    ::montage::write_files $files
+    return "wrote [join [lmap {path text} $files {set path}] {, }]"
 }

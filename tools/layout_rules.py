@@ -1,0 +1,420 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# layout_rules.py  Row, dummy and layer rules of drawn cells
+# ----------------------------------------------------------------------------
+import argparse
+import collections
+import os
+import re
+import sys
+
+import klayout.db as db
+
+PASS_LINE = "layout rules: pass"
+FAIL_LINE = "layout rules: fail"
+
+# ----------------------------------------------------------------------------
+# Kit layers
+# ----------------------------------------------------------------------------
+# GDS numbers of the IHP SG13G2 layers that Magic writes (ihp-sg13g2-cifout).
+LAYERS = {
+    "Activ":        (1, 0),
+    "Activ.pin":    (1, 2),
+    "GatPoly":      (5, 0),
+    "GatPoly.pin":  (5, 2),
+    "Cont":         (6, 0),
+    "nSD":          (7, 0),
+    "Metal1":       (8, 0),
+    "Metal1.pin":   (8, 2),
+    "Metal1.text":  (8, 25),
+    "Metal2":       (10, 0),
+    "Metal2.pin":   (10, 2),
+    "Metal2.text":  (10, 25),
+    "pSD":          (14, 0),
+    "Via1":         (19, 0),
+    "Via2":         (29, 0),
+    "Metal3":       (30, 0),
+    "Metal3.pin":   (30, 2),
+    "Metal3.text":  (30, 25),
+    "NWell":        (31, 0),
+    "NWell.pin":    (31, 2),
+    "Substrate":    (40, 0),
+    "Substrate.text": (40, 25),
+    "prBoundary":   (189, 4),
+}
+
+# Magic names a kit device cell after its generator, with a suffix of six
+# characters hashed from its parameters (magic::get_gencell_hash).
+GENCELL_SUFFIX = r"_[A-HJ-NP-Z2-9]{6}"
+
+
+class RuleError(Exception):
+    """A layout that cannot be checked at all."""
+
+
+# ----------------------------------------------------------------------------
+# Geometry helpers
+# ----------------------------------------------------------------------------
+class Placement:
+    """One placed cell: an instance, or one member of an array."""
+
+    def __init__(self, cell_name, trans, outline):
+        self.cell_name = cell_name
+        self.trans = trans
+        self.box = outline.transformed(trans)
+
+    @property
+    def orientation(self):
+        return (round(self.trans.angle) % 360, self.trans.is_mirror(), self.trans.mag)
+
+    @property
+    def x(self):
+        return self.trans.disp.x
+
+    @property
+    def y(self):
+        return self.trans.disp.y
+
+    @property
+    def centre_x(self):
+        return (self.box.left + self.box.right) / 2.0
+
+    def spans(self, x):
+        return self.box.left <= x < self.box.right
+
+
+def outline(layout, cell):
+    """The prBoundary of a cell when it has one, else its bounding box."""
+    layer, datatype = LAYERS["prBoundary"]
+    index = layout.find_layer(layer, datatype)
+    if index is not None:
+        region = db.Region(cell.begin_shapes_rec(index))
+        if not region.is_empty():
+            return region.bbox()
+    return cell.bbox()
+
+
+def placements(layout, top):
+    """Every placed subcell of top, with arrays expanded member by member."""
+    outlines = {}
+    found = []
+    for instance in top.each_inst():
+        cell = instance.cell
+        if cell.cell_index() not in outlines:
+            outlines[cell.cell_index()] = outline(layout, cell)
+        base = instance.cplx_trans
+        if instance.is_regular_array():
+            columns, rows = instance.na, instance.nb
+            step_a, step_b = instance.a, instance.b
+        else:
+            columns, rows = 1, 1
+            step_a, step_b = db.Vector(), db.Vector()
+        for column in range(columns):
+            for row in range(rows):
+                shift = db.ICplxTrans(step_a * column + step_b * row)
+                found.append(Placement(cell.name, shift * base, outlines[cell.cell_index()]))
+    return found
+
+
+def labels(layout, top):
+    """Top-level texts as (string, x, y), once per string and position."""
+    seen = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            position = shape.text.trans.disp
+            seen.add((shape.text.string, position.x, position.y))
+    return sorted(seen)
+
+
+def most_common(values):
+    return collections.Counter(values).most_common(1)[0][0]
+
+
+class Report:
+    def __init__(self, layout):
+        self.dbu = layout.dbu
+        self.notes = []
+        self.violations = []
+
+    def um(self, value):
+        return f"{value * self.dbu:.3f}"
+
+    def note(self, text):
+        self.notes.append(text)
+
+    def fail(self, text):
+        self.violations.append(text)
+
+
+# ----------------------------------------------------------------------------
+# Common rule: known cells and layers
+# ----------------------------------------------------------------------------
+def check_known(layout, top, report, cells, devices, layers):
+    """Every top-level instance is of a known cell, every shape on a known layer."""
+    device_pattern = re.compile("^(" + "|".join(devices) + ")" + GENCELL_SUFFIX + "$")
+    known_layers = {LAYERS[name] for name in layers}
+
+    counts = collections.Counter()
+    for placement in placements(layout, top):
+        name = placement.cell_name
+        if name in cells:
+            counts[name] += 1
+        elif device_pattern.match(name):
+            counts["device"] += 1
+        else:
+            report.fail(f"instance of unknown cell {name} at "
+                        f"({report.um(placement.x)}, {report.um(placement.y)}) um")
+    report.note(f"{top.name}: " + ", ".join(f"{counts[name]} {name}" for name in cells)
+                + f", {counts['device']} kit device cells")
+
+    for index in layout.layer_indexes():
+        shapes = top.shapes(index)
+        if shapes.is_empty():
+            continue
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in known_layers:
+            count = shapes.size()
+            report.fail(f"{count} shape{'s' if count > 1 else ''} on layer "
+                        f"{info.layer}/{info.datatype}, which the check cannot classify")
+
+
+# ----------------------------------------------------------------------------
+# Rule set of vcdl
+# ----------------------------------------------------------------------------
+class DelayLine:
+    """The open-loop line: one row of gdc with a dummy at each end."""
+
+    stages = 18
+    taps = 17
+    cells = ("gdc", "tbuf")
+    devices = ("sg13_lv_nmos", "sg13_lv_pmos")
+    layers = tuple(LAYERS)
+
+    def __init__(self, layout, top, report):
+        self.layout = layout
+        self.top = top
+        self.report = report
+        placed = placements(layout, top)
+        self.row = sorted((p for p in placed if p.cell_name == "gdc"), key=lambda p: p.box.left)
+        self.buffers = sorted((p for p in placed if p.cell_name == "tbuf"), key=lambda p: p.box.left)
+        self.texts = [(text, x, y) for text, x, y in labels(layout, top)
+                      if re.fullmatch(r"TAP\d+", text)]
+
+    def check(self):
+        check_known(self.layout, self.top, self.report, self.cells, self.devices, self.layers)
+        self.check_row()
+        if self.row:
+            self.check_dummies()
+            self.check_buffers()
+
+    # Row of gdc
+    def check_row(self):
+        report = self.report
+        row = self.row
+        if self.layout.cell("gdc") is None:
+            report.fail("the layout holds no cell gdc")
+            return
+        report.note(f"row: {len(row)} gdc found, {self.stages} wanted")
+        if len(row) != self.stages:
+            report.fail(f"row: {len(row)} gdc found, {self.stages} wanted")
+        if not row:
+            return
+
+        level = most_common([p.box.bottom for p in row])
+        orientation = most_common([p.orientation for p in row])
+        for position, placement in enumerate(row, 1):
+            if placement.box.bottom != level:
+                report.fail(f"row: gdc {position} at y {report.um(placement.box.bottom)} um, "
+                            f"the row is at y {report.um(level)} um")
+            if placement.orientation != orientation:
+                angle, mirror, mag = placement.orientation
+                report.fail(f"row: gdc {position} is placed at {angle} degrees"
+                            f"{', mirrored' if mirror else ''}"
+                            f"{f', magnified {mag:g}' if mag != 1 else ''}, unlike the row")
+
+        pitch = next(p.box.width() for p in row if p.orientation == orientation)
+        report.note(f"row: pitch {report.um(pitch)} um (gdc width), "
+                    f"x from {report.um(row[0].box.left)} to {report.um(row[-1].box.right)} um, "
+                    f"y {report.um(level)} um")
+        for position in range(1, len(row)):
+            step = row[position].box.left - row[position - 1].box.left
+            if step != pitch:
+                report.fail(f"row: step from gdc {position} to gdc {position + 1} is "
+                            f"{report.um(step)} um, the gdc width is {report.um(pitch)} um")
+
+    def over(self, x):
+        """Position (1 on the left) of the gdc whose span holds x, or None."""
+        for position, placement in enumerate(self.row, 1):
+            if placement.spans(x):
+                return position
+        return None
+
+    # Dummies and tap labels
+    def check_dummies(self):
+        report = self.report
+        places = collections.defaultdict(list)
+        for text, x, y in self.texts:
+            places[text].append(x)
+        carried = collections.defaultdict(list)
+        for text, x, y in self.texts:
+            position = self.over(x)
+            if position is not None:
+                carried[position].append(text)
+
+        for text, xs in sorted(places.items()):
+            if len(xs) > 1:
+                report.fail(f"taps: {text} is placed {len(xs)} times")
+            if int(text[3:]) >= self.taps:
+                report.fail(f"taps: {text} is no tap of the line")
+
+        # Front dummy
+        first = carried.get(1, [])
+        if "TAP0" in first:
+            pass
+        elif first:
+            report.fail(f"front dummy missing: the first gdc carries {', '.join(sorted(first))}, "
+                        f"not TAP0")
+        elif "TAP0" not in places:
+            report.fail("front dummy: there is no TAP0 label")
+        elif self.over(places["TAP0"][0]) is None:
+            report.fail(f"front dummy missing: TAP0 at x {report.um(places['TAP0'][0])} um "
+                        f"lies over no gdc")
+        else:
+            report.fail(f"front dummy: TAP0 lies over gdc {self.over(places['TAP0'][0])}, "
+                        f"not over the first")
+
+        # End dummy
+        last = carried.get(len(self.row), []) if len(self.row) > 1 else []
+        if last:
+            report.fail(f"end dummy missing: the last gdc carries {', '.join(sorted(last))}")
+
+        # Every tap over its own gdc
+        missing = [f"TAP{tap}" for tap in range(self.taps) if f"TAP{tap}" not in places]
+        if missing:
+            report.fail(f"taps: no label {', '.join(missing)}")
+        astray = []
+        for tap in range(1, self.taps):
+            for x in places.get(f"TAP{tap}", []):
+                position = self.over(x)
+                if position != tap + 1:
+                    where = f"gdc {position}" if position else "no gdc"
+                    astray.append(f"TAP{tap} over {where}")
+        if astray:
+            report.fail("taps: labels off their gdc (TAPk belongs over gdc k+1): "
+                        + ", ".join(astray))
+
+    # Tap buffers
+    def check_buffers(self):
+        report = self.report
+        if self.layout.cell("tbuf") is None:
+            report.fail("the layout holds no cell tbuf")
+            return
+
+        # The input stage is told apart by position: it is the one tbuf
+        # that lies wholly left of the first gdc.
+        front = self.row[0].box.left
+        bottom = most_common([p.box.bottom for p in self.row])
+        inputs = [p for p in self.buffers if p.box.right <= front]
+        tapped = [p for p in self.buffers if p.box.right > front]
+        report.note(f"tbuf: {len(inputs)} input stage, {len(tapped)} under the row, "
+                    f"{self.taps} wanted")
+        if len(inputs) != 1:
+            report.fail(f"tbuf: {len(inputs)} tbuf left of the row, the input stage is one")
+
+        under = collections.defaultdict(int)
+        for placement in tapped:
+            position = self.over(placement.centre_x)
+            where = f"({report.um(placement.x)}, {report.um(placement.y)}) um"
+            if position is None:
+                report.fail(f"tbuf at {where} is under no gdc")
+            elif placement.box.top > bottom:
+                report.fail(f"tbuf at {where} reaches above the bottom of the row")
+            else:
+                under[position] += 1
+        for position in range(1, len(self.row) + 1):
+            wanted = 0 if position == len(self.row) else 1
+            if under[position] != wanted:
+                report.fail(f"tbuf: {under[position]} under gdc {position}, {wanted} wanted")
+        if len(tapped) != self.taps:
+            report.fail(f"tbuf: {len(tapped)} under the row, {self.taps} wanted")
+
+
+RULE_SETS = {
+    "vcdl": DelayLine,
+}
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def read_layout(path):
+    if not os.path.isfile(path):
+        raise RuleError(f"no GDS file {path}")
+    try:
+        with open(path, "rb") as stream:
+            header = stream.read(4)
+    except OSError as error:
+        raise RuleError(f"cannot read {path}: {error.strerror}")
+
+    # KLayout reads several formats by content, so a garbled file could pass
+    # as some other one. A GDS stream opens with a HEADER record.
+    if header != b"\x00\x06\x00\x02":
+        raise RuleError(f"{path} is not a GDS file (no HEADER record)")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise RuleError(f"cannot read {path}: {str(error).splitlines()[0]}")
+    return layout
+
+
+def check(path, cell_name):
+    layout = read_layout(path)
+    top = layout.cell(cell_name)
+    if top is None:
+        raise RuleError(f"{path} holds no cell {cell_name}")
+    if cell_name not in RULE_SETS:
+        raise RuleError(f"there are no layout rules for cell {cell_name}")
+    report = Report(layout)
+    RULE_SETS[cell_name](layout, top, report).check()
+    return report
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"{self.prog}: {message}")
+        print(FAIL_LINE)
+        sys.exit(1)
+
+
+def main():
+    parser = Parser(prog="layout_rules.py", description="Own layout rules of the drawn cells.")
+    parser.add_argument("gds", help="GDS file to check")
+    parser.add_argument("--cell", help="cell to check (default: the file name without .gds)")
+    args = parser.parse_args()
+    cell_name = args.cell or os.path.splitext(os.path.basename(args.gds))[0]
+
+    try:
+        report = check(args.gds, cell_name)
+    except RuleError as error:
+        print(f"error: {error}")
+        print(FAIL_LINE)
+        return 1
+    except Exception as error:
+        print(f"error: the check stopped on {type(error).__name__}: {error}")
+        print(FAIL_LINE)
+        return 1
+
+    for line in report.notes:
+        print(line)
+    for line in report.violations:
+        print(f"violation: {line}")
+    if report.violations:
+        print(FAIL_LINE)
+        return 1
+    print(PASS_LINE)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
