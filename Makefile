@@ -8,18 +8,19 @@ MONTAGE    = $(TCLSH) bin/montage
 MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 JOBS      ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
+PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS      = gdc tbuf vcdl
-LAYOUTS    = gdc
+LAYOUTS    = gdc tbuf vcdl
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      = ihp-sg13g2
 
-.PHONY: all setup characterise cell schematic netlist layout signoff check-cell test regenerated clean
+.PHONY: all setup characterise cell schematic netlist layout rules signoff check-cell test regenerated clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
-all: setup characterise cell netlist layout signoff check-cell
+all: setup characterise cell netlist layout rules signoff check-cell
 
 # xschem needs a home folder of its own, or parallel runs exit without a netlist
 setup:
@@ -59,13 +60,17 @@ layout:
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
+# Row, pitch and dummies of the drawn line
+rules: layout
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/vcdl.gds
+
 signoff:
 	signoff run signoff/dll.toml -j $(JOBS)
 
 # Predicted cell delay at tt against the extracted cell in the sweep fixture
 check-cell: netlist layout
-	signoff extract signoff/dll.toml gdc
-	$(MONTAGE) check cell -extracted build/extracted/gdc.spice
+	signoff extract signoff/dll.toml gdc tbuf
+	$(MONTAGE) check cell -extracted build/extracted/gdc.spice -tap build/extracted/tbuf.spice
 
 test: setup
 	$(TCLSH) tests/all.tcl

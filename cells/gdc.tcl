@@ -24,9 +24,9 @@ devices {
     MN2S  {model nmos d n2 g VCN s VSS b VSS w 0.520 l 0.300}
 }
 predict {
-    tt       {vlock 0.60172 vcp 0.47664 kdl 2.1684e-08 tau_min 2.5379e-09 tau_max 2.8007e-08 tcell_min 1.5862e-10 tcell_max 1.7504e-09 i_n 1.6598e-05 i_p 1.6359e-05 sigma_cell 8.2092e-12 jitter 1.7531e-12 csum 5.3798e-15 t0 5.5429e-11 slope 4.0481e-21 veff 0.32065}
-    ss_hot   {vlock 0.78122 vcp 0.21881 kdl 5.9458e-09 tau_min 4.2348e-09 tau_max 3.9507e-08 tcell_min 2.6468e-10 tcell_max 2.4692e-09 i_n 2.8175e-05 i_p 2.022e-05 sigma_cell 2.8801e-12 jitter 1.4213e-12 csum 6.0471e-15 t0 8.0382e-11 slope 2.934e-22 veff 0.26194}
-    ss_cold  {vlock 0.74388 vcp 0.24016 kdl 1.1453e-08 tau_min 3.7275e-09 tau_max 1.2706e-07 tcell_min 2.3297e-10 tcell_max 7.9413e-09 i_n 2.5667e-05 i_p 2.2128e-05 sigma_cell 4.503e-12 jitter 1.2657e-12 csum 6.5327e-15 t0 6.9487e-11 slope -2.2837e-23 veff 0.33806}
-    ff_cold  {vlock 0.52373 vcp 0.65964 kdl 3.1379e-08 tau_min 1.6554e-09 tau_max 1.6407e-08 tcell_min 1.0346e-10 tcell_max 1.0254e-09 i_n 1.5521e-05 i_p 1.6125e-05 sigma_cell 1.1805e-11 jitter 1.8225e-12 csum 5.8271e-15 t0 3.0824e-11 slope 4.4255e-21 veff 0.4}
-    ff_hot   {vlock 0.50909 vcp 0.67327 kdl 2.6379e-08 tau_min 1.8344e-09 tau_max 1.109e-08 tcell_min 1.1465e-10 tcell_max 6.9314e-10 i_n 1.5535e-05 i_p 1.6175e-05 sigma_cell 1.0127e-11 jitter 2.0257e-12 csum 5.419e-15 t0 3.3576e-11 slope 1.1346e-20 veff 0.4}
+    tt       {vlock 0.62122 vcp 0.45353 kdl 1.9478e-08 tau_min 2.7087e-09 tau_max 3.0546e-08 tcell_min 1.6929e-10 tcell_max 1.9091e-09 i_n 1.8926e-05 i_p 1.8376e-05 sigma_cell 7.4183e-12 jitter 1.6275e-12 csum 5.9376e-15 t0 5.8297e-11 slope 4.2072e-21 veff 0.32065}
+    ss_hot   {vlock 0.79917 vcp 0.20906 kdl 5.748e-09 tau_min 4.2405e-09 tau_max 4.294e-08 tcell_min 2.6503e-10 tcell_max 2.6837e-09 i_n 2.5239e-05 i_p 1.5948e-05 sigma_cell 2.9238e-12 jitter 1.7597e-12 csum 6.3884e-15 t0 6.3675e-11 slope 1.8773e-22 veff 0.17935}
+    ss_cold  {vlock 0.78176 vcp 0.21198 kdl 8.5506e-09 tau_min 3.9532e-09 tau_max 1.3984e-07 tcell_min 2.4708e-10 tcell_max 8.7397e-09 i_n 3.1912e-05 i_p 2.6158e-05 sigma_cell 3.7699e-12 jitter 1.1103e-12 csum 7.3564e-15 t0 7.275e-11 slope 7.0402e-23 veff 0.41742}
+    ff_cold  {vlock 0.53702 vcp 0.64309 kdl 2.9263e-08 tau_min 1.7593e-09 tau_max 1.7749e-08 tcell_min 1.0996e-10 tcell_max 1.1093e-09 i_n 1.7186e-05 i_p 1.7719e-05 sigma_cell 1.1014e-11 jitter 1.733e-12 csum 6.4119e-15 t0 3.1991e-11 slope 4.1835e-21 veff 0.4}
+    ff_hot   {vlock 0.52463 vcp 0.65534 kdl 2.4434e-08 tau_min 1.9502e-09 tau_max 1.1988e-08 tcell_min 1.2189e-10 tcell_max 7.4923e-10 i_n 1.7138e-05 i_p 1.7694e-05 sigma_cell 9.4098e-12 jitter 1.9369e-12 csum 5.9799e-15 t0 3.4783e-11 slope 1.1318e-20 veff 0.4}
 }

@@ -157,6 +157,18 @@ test sizecell-3.1 {cell area against the drawn outline} -body {
          [near [montage::sizecell::cell_area {wsn 0.15 wsp 0.30 ls 0.13}] [expr {2.850 * 6.650}] 1e-6]
 } -result {1 1}
 
+# signoff gave vcdl.area_um2 = 657.87 for the line drawn at 0.52/1.04/0.30:
+# (18 x 3.73 + 2.38 + 0.30 + 2.00) x (6.93 + 2.23) um
+test sizecell-3.2 {line area against the drawn line} -body {
+    near [montage::sizecell::line_area {wsn 0.52 wsp 1.04 ls 0.30}] 657.87 1e-4
+} -result 1
+
+test sizecell-3.3 {a cell too narrow for its tap buffer is a violation} -body {
+    set fit [fit_with_tau_min 0.7]
+    list [dict exists [dict get [montage::sizecell::evaluate $fit $kit $td 16 {wsn 0.445 ls 0.5}] violations] {tap buffer under the cell}] \
+         [dict exists [dict get [montage::sizecell::evaluate $fit $kit $td 16 {wsn 0.450 ls 0.5}] violations] {tap buffer under the cell}]
+} -result {1 0}
+
 # ----------------------------------------------------------------------------
 # Cell files
 # ----------------------------------------------------------------------------

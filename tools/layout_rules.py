@@ -18,11 +18,6 @@ FAIL_LINE = "layout rules: fail"
 # ----------------------------------------------------------------------------
 # GDS numbers of the IHP SG13G2 layers that Magic writes (ihp-sg13g2-cifout).
 LAYERS = {
-    "Activ":        (1, 0),
-    "Activ.pin":    (1, 2),
-    "GatPoly":      (5, 0),
-    "GatPoly.pin":  (5, 2),
-    "Cont":         (6, 0),
     "nSD":          (7, 0),
     "Metal1":       (8, 0),
     "Metal1.pin":   (8, 2),
@@ -37,9 +32,6 @@ LAYERS = {
     "Metal3.pin":   (30, 2),
     "Metal3.text":  (30, 25),
     "NWell":        (31, 0),
-    "NWell.pin":    (31, 2),
-    "Substrate":    (40, 0),
-    "Substrate.text": (40, 25),
     "prBoundary":   (189, 4),
 }
 
@@ -65,7 +57,8 @@ class Placement:
 
     @property
     def orientation(self):
-        return (round(self.trans.angle) % 360, self.trans.is_mirror(), self.trans.mag)
+        """Rotation, mirror and magnification in KLayout notation (m90 *1)."""
+        return " ".join(self.trans.to_s().split()[:2])
 
     @property
     def x(self):
@@ -188,7 +181,12 @@ class DelayLine:
     taps = 17
     cells = ("gdc", "tbuf")
     devices = ("sg13_lv_nmos", "sg13_lv_pmos")
-    layers = tuple(LAYERS)
+
+    # Devices sit in their own cells, so the top level carries only wiring,
+    # wells, labels and the implants that Magic derives across cells.
+    layers = ("NWell", "nSD", "pSD", "Metal1", "Metal1.pin", "Metal1.text", "Via1",
+              "Metal2", "Metal2.pin", "Metal2.text", "Via2",
+              "Metal3", "Metal3.pin", "Metal3.text", "prBoundary")
 
     def __init__(self, layout, top, report):
         self.layout = layout
@@ -211,10 +209,9 @@ class DelayLine:
     def check_row(self):
         report = self.report
         row = self.row
+        report.note(f"row: {len(row)} gdc found, {self.stages} wanted")
         if self.layout.cell("gdc") is None:
             report.fail("the layout holds no cell gdc")
-            return
-        report.note(f"row: {len(row)} gdc found, {self.stages} wanted")
         if len(row) != self.stages:
             report.fail(f"row: {len(row)} gdc found, {self.stages} wanted")
         if not row:
@@ -227,10 +224,8 @@ class DelayLine:
                 report.fail(f"row: gdc {position} at y {report.um(placement.box.bottom)} um, "
                             f"the row is at y {report.um(level)} um")
             if placement.orientation != orientation:
-                angle, mirror, mag = placement.orientation
-                report.fail(f"row: gdc {position} is placed at {angle} degrees"
-                            f"{', mirrored' if mirror else ''}"
-                            f"{f', magnified {mag:g}' if mag != 1 else ''}, unlike the row")
+                report.fail(f"row: gdc {position} has orientation {placement.orientation}, "
+                            f"the row has {orientation}")
 
         pitch = next(p.box.width() for p in row if p.orientation == orientation)
         report.note(f"row: pitch {report.um(pitch)} um (gdc width), "
@@ -310,16 +305,17 @@ class DelayLine:
             report.fail("the layout holds no cell tbuf")
             return
 
-        # The input stage is told apart by position: it is the one tbuf
-        # that lies wholly left of the first gdc.
+        # The input stage is told apart by position: it is the one tbuf that
+        # starts left of the first gdc. It may reach under that gdc, because
+        # its output is brought up to the IN stub at the row's left edge.
         front = self.row[0].box.left
         bottom = most_common([p.box.bottom for p in self.row])
-        inputs = [p for p in self.buffers if p.box.right <= front]
-        tapped = [p for p in self.buffers if p.box.right > front]
+        inputs = [p for p in self.buffers if p.box.left < front]
+        tapped = [p for p in self.buffers if p.box.left >= front]
         report.note(f"tbuf: {len(inputs)} input stage, {len(tapped)} under the row, "
                     f"{self.taps} wanted")
         if len(inputs) != 1:
-            report.fail(f"tbuf: {len(inputs)} tbuf left of the row, the input stage is one")
+            report.fail(f"tbuf: {len(inputs)} tbuf start left of the row, the input stage is one")
 
         under = collections.defaultdict(int)
         for placement in tapped:
@@ -382,7 +378,7 @@ def check(path, cell_name):
 
 class Parser(argparse.ArgumentParser):
     def error(self, message):
-        print(f"{self.prog}: {message}")
+        print(f"error: {message}")
         print(FAIL_LINE)
         sys.exit(1)
 
@@ -401,7 +397,8 @@ def main():
         print(FAIL_LINE)
         return 1
     except Exception as error:
-        print(f"error: the check stopped on {type(error).__name__}: {error}")
+        first = str(error).splitlines()[0] if str(error) else ""
+        print(f"error: the check stopped on {type(error).__name__}: {first}")
         print(FAIL_LINE)
         return 1
 

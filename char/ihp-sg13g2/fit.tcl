@@ -31,15 +31,15 @@ corners {
             {2.400 0.800} {vt 0.338949 n 1.14055 beta 8.88572e-5 theta 0.121947 lambda 0.0611961 sigma -0.000283459 residual 0.0125}
         }
         delay {
-            {0.300 0.300} {csum 5.78307e-15 t0 6.37765e-11 slope 2.74002e-21 veff 0.4 residual 0.0038}
-            {0.300 0.500} {csum 5.35086e-15 t0 7.7142e-11 slope 3.50953e-21 veff 0.4 residual 0.0052}
-            {0.300 0.800} {csum 5.75762e-15 t0 6.9436e-11 slope 1.38335e-21 veff 0.4 residual 0.0051}
-            {0.600 0.300} {csum 5.27486e-15 t0 5.32575e-11 slope 4.38836e-21 veff 0.3 residual 0.0059}
-            {0.600 0.500} {csum 4.69416e-15 t0 6.49496e-11 slope 6.75044e-21 veff 0.4 residual 0.007}
-            {0.600 0.800} {csum 4.98909e-15 t0 5.34014e-11 slope 2.419e-21 veff 0.3 residual 0.0062}
-            {1.200 0.300} {csum 4.61428e-15 t0 5.15673e-11 slope 9.32979e-21 veff 0.3 residual 0.0073}
-            {1.200 0.500} {csum 4.67479e-15 t0 5.19836e-11 slope 1.9735e-21 veff 0.3 residual 0.0062}
-            {1.200 0.800} {csum 3.86816e-15 t0 5.24743e-11 slope 4.47037e-21 veff 0.25 residual 0.0065}
+            {0.300 0.300} {csum 6.36277e-15 t0 6.7073e-11 slope 2.80495e-21 veff 0.4 residual 0.004}
+            {0.300 0.500} {csum 5.95596e-15 t0 8.02959e-11 slope 3.52516e-21 veff 0.4 residual 0.0063}
+            {0.300 0.800} {csum 6.80211e-15 t0 4.0645e-11 slope 4.12269e-22 veff 0.3 residual 0.0042}
+            {0.600 0.300} {csum 5.82697e-15 t0 5.60142e-11 slope 4.57195e-21 veff 0.3 residual 0.0068}
+            {0.600 0.500} {csum 5.24496e-15 t0 6.82729e-11 slope 7.06646e-21 veff 0.4 residual 0.007}
+            {0.600 0.800} {csum 5.67168e-15 t0 5.39067e-11 slope 2.0871e-21 veff 0.3 residual 0.0048}
+            {1.200 0.300} {csum 5.10225e-15 t0 5.43924e-11 slope 1.01781e-20 veff 0.3 residual 0.0082}
+            {1.200 0.500} {csum 5.231e-15 t0 5.44753e-11 slope 1.96654e-21 veff 0.3 residual 0.0062}
+            {1.200 0.800} {csum 4.40137e-15 t0 5.44349e-11 slope 4.75048e-21 veff 0.25 residual 0.0064}
         }
         gamma {nmos 0.8361 pmos 1.5032}
     }
@@ -67,15 +67,15 @@ corners {
             {2.400 0.800} {vt 0.343492 n 1.12432 beta 6.6389e-5 theta 0.00980449 lambda 0.0601331 sigma -0.000203246 residual 0.0054}
         }
         delay {
-            {0.300 0.300} {csum 6.45472e-15 t0 1.03811e-10 slope 5.82085e-22 veff 0.5 residual 0.0099}
-            {0.300 0.500} {csum 5.65653e-15 t0 4.22777e-11 slope 5.98836e-22 veff 0.15 residual 0.0067}
-            {0.300 0.800} {csum 6.1022e-15 t0 3.90068e-11 slope -7.05954e-23 veff 0.2 residual 0.0032}
-            {0.600 0.300} {csum 5.94107e-15 t0 7.42863e-11 slope 2.18292e-22 veff 0.2 residual 0.0064}
-            {0.600 0.500} {csum 5.09253e-15 t0 6.84637e-11 slope 1.78898e-21 veff 0.15 residual 0.0078}
-            {0.600 0.800} {csum 5.37424e-15 t0 6.90579e-11 slope 2.21283e-22 veff 0.2 residual 0.0041}
-            {1.200 0.300} {csum 5.3694e-15 t0 8.26089e-11 slope 3.27992e-21 veff 0.25 residual 0.007}
-            {1.200 0.500} {csum 5.2003e-15 t0 7.88828e-11 slope -7.77949e-23 veff 0.2 residual 0.0052}
-            {1.200 0.800} {csum 3.93347e-15 t0 7.63394e-11 slope 2.78862e-21 veff 0.15 residual 0.0058}
+            {0.300 0.300} {csum 5.55735e-15 t0 1.18869e-11 slope 7.56156e-22 veff 0.1 residual 0.0099}
+            {0.300 0.500} {csum 6.35907e-15 t0 3.57867e-11 slope 4.57164e-22 veff 0.15 residual 0.0079}
+            {0.300 0.800} {csum 6.93623e-15 t0 2.62255e-11 slope -3.3727e-22 veff 0.2 residual 0.0045}
+            {0.600 0.300} {csum 6.60455e-15 t0 7.71482e-11 slope 3.98514e-23 veff 0.2 residual 0.0063}
+            {0.600 0.500} {csum 5.73735e-15 t0 6.8532e-11 slope 1.70024e-21 veff 0.15 residual 0.008}
+            {0.600 0.800} {csum 6.1327e-15 t0 6.64133e-11 slope -9.26393e-23 veff 0.2 residual 0.0031}
+            {1.200 0.300} {csum 5.96336e-15 t0 8.70249e-11 slope 3.51038e-21 veff 0.25 residual 0.0069}
+            {1.200 0.500} {csum 5.82725e-15 t0 8.20354e-11 slope -1.17987e-22 veff 0.2 residual 0.004}
+            {1.200 0.800} {csum 4.44286e-15 t0 7.8223e-11 slope 3.32262e-21 veff 0.15 residual 0.0041}
         }
         gamma {nmos 0.8412 pmos 1.4995}
     }
@@ -103,15 +103,15 @@ corners {
             {2.400 0.800} {vt 0.393995 n 1.05511 beta 8.05729e-5 theta -0.04268 lambda 0.0588327 sigma 0.000451957 residual 0.0124}
         }
         delay {
-            {0.300 0.300} {csum 5.96792e-15 t0 7.66674e-13 slope -3.96686e-23 veff 0.1 residual 0.0303}
-            {0.300 0.500} {csum 6.61215e-15 t0 1.1708e-10 slope 7.49751e-23 veff 0.5 residual 0.0184}
-            {0.300 0.800} {csum 6.12681e-15 t0 1.43734e-10 slope 2.64867e-22 veff 0.5 residual 0.0161}
-            {0.600 0.300} {csum 6.6796e-15 t0 8.73651e-11 slope -1.8458e-23 veff 0.4 residual 0.0148}
-            {0.600 0.500} {csum 6.16735e-15 t0 9.33211e-11 slope 7.67942e-23 veff 0.3 residual 0.0086}
-            {0.600 0.800} {csum 5.59598e-15 t0 1.14838e-10 slope 1.09174e-21 veff 0.5 residual 0.0128}
-            {1.200 0.300} {csum 6.11921e-15 t0 7.70444e-11 slope -3.45047e-22 veff 0.2 residual 0.0127}
-            {1.200 0.500} {csum 5.508e-15 t0 8.70108e-11 slope 1.57129e-21 veff 0.25 residual 0.0106}
-            {1.200 0.800} {csum 4.48691e-15 t0 8.16256e-11 slope 3.0822e-21 veff 0.15 residual 0.0146}
+            {0.300 0.300} {csum 6.56986e-15 t0 -3.84932e-12 slope -5.72245e-23 veff 0.1 residual 0.0334}
+            {0.300 0.500} {csum 6.18403e-15 t0 -1.31796e-11 slope 1.98932e-22 veff 0.1 residual 0.0193}
+            {0.300 0.800} {csum 6.86425e-15 t0 1.49036e-10 slope 1.86021e-22 veff 0.5 residual 0.0223}
+            {0.600 0.300} {csum 7.56109e-15 t0 9.26776e-11 slope 1.03606e-22 veff 0.5 residual 0.0156}
+            {0.600 0.500} {csum 6.85956e-15 t0 1.03956e-10 slope 3.37899e-22 veff 0.4 residual 0.0077}
+            {0.600 0.800} {csum 6.33827e-15 t0 1.19569e-10 slope 9.54643e-22 veff 0.5 residual 0.0121}
+            {1.200 0.300} {csum 6.78275e-15 t0 8.10016e-11 slope -4.64188e-22 veff 0.2 residual 0.013}
+            {1.200 0.500} {csum 6.17602e-15 t0 9.12992e-11 slope 1.51676e-21 veff 0.25 residual 0.0099}
+            {1.200 0.800} {csum 5.34021e-15 t0 1.07538e-10 slope 4.322e-21 veff 0.5 residual 0.0146}
         }
         gamma {nmos 0.8211 pmos 1.4745}
     }
@@ -139,15 +139,15 @@ corners {
             {2.400 0.800} {vt 0.307961 n 1.07815 beta 9.97922e-5 theta 0.199716 lambda 0.0434097 sigma 0.000927468 residual 0.0239}
         }
         delay {
-            {0.300 0.300} {csum 6.51311e-15 t0 2.83063e-11 slope 2.19245e-21 veff 0.4 residual 0.0175}
-            {0.300 0.500} {csum 5.81568e-15 t0 4.22651e-11 slope 5.43668e-21 veff 0.5 residual 0.0174}
-            {0.300 0.800} {csum 5.85952e-15 t0 3.40925e-11 slope 4.28878e-21 veff 0.4 residual 0.0166}
-            {0.600 0.300} {csum 5.64865e-15 t0 3.14786e-11 slope 5.00651e-21 veff 0.4 residual 0.0172}
-            {0.600 0.500} {csum 5.08588e-15 t0 3.55011e-11 slope 8.1146e-21 veff 0.4 residual 0.0142}
-            {0.600 0.800} {csum 4.53431e-15 t0 3.83821e-11 slope 1.01163e-20 veff 0.4 residual 0.0176}
-            {1.200 0.300} {csum 4.88686e-15 t0 3.04656e-11 slope 4.69259e-21 veff 0.3 residual 0.0129}
-            {1.200 0.500} {csum 3.99081e-15 t0 3.59603e-11 slope 1.38201e-20 veff 0.4 residual 0.0097}
-            {1.200 0.800} {csum 3.14899e-15 t0 3.8751e-11 slope 1.72181e-20 veff 0.4 residual 0.008}
+            {0.300 0.300} {csum 7.13754e-15 t0 2.90218e-11 slope 1.82838e-21 veff 0.4 residual 0.0179}
+            {0.300 0.500} {csum 6.42985e-15 t0 4.35127e-11 slope 5.20387e-21 veff 0.5 residual 0.0161}
+            {0.300 0.800} {csum 6.19611e-15 t0 4.84811e-11 slope 5.22708e-21 veff 0.5 residual 0.0152}
+            {0.600 0.300} {csum 6.22307e-15 t0 3.27636e-11 slope 4.79618e-21 veff 0.4 residual 0.0167}
+            {0.600 0.500} {csum 5.66451e-15 t0 3.67473e-11 slope 7.98413e-21 veff 0.4 residual 0.0135}
+            {0.600 0.800} {csum 5.13541e-15 t0 3.92708e-11 slope 9.93559e-21 veff 0.4 residual 0.0162}
+            {1.200 0.300} {csum 5.3943e-15 t0 3.1816e-11 slope 4.78072e-21 veff 0.3 residual 0.0142}
+            {1.200 0.500} {csum 4.47239e-15 t0 3.76346e-11 slope 1.45715e-20 veff 0.4 residual 0.0107}
+            {1.200 0.800} {csum 3.603e-15 t0 4.04908e-11 slope 1.82922e-20 veff 0.4 residual 0.0091}
         }
         gamma {nmos 0.8412 pmos 1.5222}
     }
@@ -175,15 +175,15 @@ corners {
             {2.400 0.800} {vt 0.257042 n 1.11243 beta 7.99098e-5 theta 0.198406 lambda 0.04676 sigma -0.000248913 residual 0.0165}
         }
         delay {
-            {0.300 0.300} {csum 6.22925e-15 t0 3.0317e-11 slope 6.4522e-21 veff 0.4 residual 0.01}
-            {0.300 0.500} {csum 5.57301e-15 t0 4.70184e-11 slope 9.41219e-21 veff 0.5 residual 0.009}
-            {0.300 0.800} {csum 5.47602e-15 t0 5.19139e-11 slope 8.03629e-21 veff 0.5 residual 0.0091}
-            {0.600 0.300} {csum 5.20825e-15 t0 3.44242e-11 slope 1.26189e-20 veff 0.4 residual 0.0077}
-            {0.600 0.500} {csum 4.7371e-15 t0 3.87972e-11 slope 1.47735e-20 veff 0.4 residual 0.007}
-            {0.600 0.800} {csum 4.28035e-15 t0 4.13972e-11 slope 1.5172e-20 veff 0.4 residual 0.0094}
-            {1.200 0.300} {csum 4.25967e-15 t0 3.56151e-11 slope 1.86035e-20 veff 0.4 residual 0.0043}
-            {1.200 0.500} {csum 3.59445e-15 t0 3.61136e-11 slope 2.24848e-20 veff 0.3 residual 0.0042}
-            {1.200 0.800} {csum 2.64601e-15 t0 3.91167e-11 slope 2.57745e-20 veff 0.3 residual 0.0051}
+            {0.300 0.300} {csum 6.84494e-15 t0 3.09148e-11 slope 6.0754e-21 veff 0.4 residual 0.0105}
+            {0.300 0.500} {csum 6.17459e-15 t0 4.82149e-11 slope 9.23993e-21 veff 0.5 residual 0.0081}
+            {0.300 0.800} {csum 6.13262e-15 t0 5.15444e-11 slope 7.72037e-21 veff 0.5 residual 0.0075}
+            {0.600 0.300} {csum 5.7549e-15 t0 3.57891e-11 slope 1.26818e-20 veff 0.4 residual 0.0076}
+            {0.600 0.500} {csum 5.29486e-15 t0 4.00537e-11 slope 1.48388e-20 veff 0.4 residual 0.007}
+            {0.600 0.800} {csum 4.87289e-15 t0 4.20176e-11 slope 1.50427e-20 veff 0.4 residual 0.0086}
+            {1.200 0.300} {csum 4.69871e-15 t0 3.73785e-11 slope 2.02627e-20 veff 0.4 residual 0.0054}
+            {1.200 0.500} {csum 4.0753e-15 t0 4.08723e-11 slope 2.30344e-20 veff 0.4 residual 0.0057}
+            {1.200 0.800} {csum 3.05134e-15 t0 4.05433e-11 slope 2.772e-20 veff 0.3 residual 0.0057}
         }
         gamma {nmos 0.8627 pmos 1.5414}
     }

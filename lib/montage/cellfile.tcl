@@ -12,6 +12,13 @@ namespace eval ::montage::cellfile {
         decap_w 2.00  decap_l 2.00
     }
 
+    # Tap wire of layout/vcdl.tcl in F: a Via1 and Via2 pad on OUT and 5.2 um
+    # of Metal3 down to the tap buffer. It is the wiring of a tap net of the
+    # extracted line (1.837 fF) less that of the gdc output and input and of
+    # the tbuf input drawn alone (0.475, 0.532 and 0.422 fF), all at the
+    # sizes of cells/gdc.tcl; the sweeps add it at every cell output.
+    variable tap_wire 0.41e-15
+
     # Line ports, and the port order of each xschem netlist
     variable line_ports [concat CLK_REF VCTRL [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {string cat TAP $k}] VDD VSS]
 }

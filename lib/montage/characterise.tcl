@@ -339,7 +339,7 @@ proc ::montage::sweep::iv {kit rundir slots} {
 # ----------------------------------------------------------------------------
 # Delay sweep
 # ----------------------------------------------------------------------------
-proc ::montage::sweep::delay_deck {kit corner sizes vctrl half stop {taps 1} {extracted ""}} {
+proc ::montage::sweep::delay_deck {kit corner sizes vctrl half stop {taps 1} {extracted ""} {tap_extracted ""}} {
     variable tap_load
     variable edge
     variable tran_step
@@ -352,7 +352,8 @@ proc ::montage::sweep::delay_deck {kit corner sizes vctrl half stop {taps 1} {ex
         {*}[model_lines $kit $corner] \
         [expr {$extracted ne "" ? [::montage::checkcell::wrap $extracted] :
             [${cell}::subckt gdc [set ${cell}::ports] [${cell}::devices $sizes] $kit]}] \
-        [${cell}::subckt tap {A Y VDD VSS} [${cell}::tap_devices] $kit] \
+        [expr {$tap_extracted ne "" ? [::montage::checkcell::wrap $tap_extracted tbuf tap {A Y VDD VSS}] :
+            [${cell}::subckt tap {A Y VDD VSS} [${cell}::tap_devices] $kit]}] \
         [${cell}::subckt bias {VCTRL VCP VDD VSS} [${cell}::bias_devices $sizes] $kit] \
         "" \
         "vdd vdd 0 $vdd" \
@@ -366,6 +367,9 @@ proc ::montage::sweep::delay_deck {kit corner sizes vctrl half stop {taps 1} {ex
         lappend lines "xcell$stage $previous n$stage vdd vcn vcp vdd 0 gdc"
         if {$taps} {
             lappend lines "xtap$stage n$stage t$stage vdd 0 tap" "cload$stage t$stage 0 $tap_load"
+            if {$extracted ne ""} {
+                lappend lines [format "cwire$stage n$stage 0 %.4gf" [expr {$::montage::cellfile::tap_wire * 1e15}]]
+            }
         }
         set previous n$stage
     }
@@ -419,8 +423,8 @@ proc ::montage::sweep::delay_estimate {kit currents corner wsn ls vctrl} {
 proc ::montage::sweep::delay {kit rundir slots currents} {
     variable retries
 
-    # Every size is drawn and extracted once, so the fit carries the wiring
-    # of the layout that the line will use.
+    # Every size is drawn and extracted once, and the tap buffer with it, so
+    # the fit carries the wiring of the layout that the line will use.
     variable widths
     variable lengths
     set extracted {}
@@ -428,9 +432,10 @@ proc ::montage::sweep::delay {kit rundir slots currents} {
         foreach ls $lengths {
             set folder [file join $rundir layout [format "w%.3f_l%.3f" $wsn $ls]]
             dict set extracted [list $wsn $ls] \
-                [::montage::drawn::extract $kit [::montage::cellfile::full_sizes $wsn $ls] $folder]
+                [::montage::drawn::extract $kit gdc [::montage::cellfile::full_sizes $wsn $ls] $folder]
         }
     }
+    set tap_extracted [::montage::drawn::extract $kit tbuf {} [file join $rundir layout tbuf]]
 
     # Window from the estimate: four estimated delays per half period, and
     # a stop time a full period after the second falling edge.
@@ -460,7 +465,7 @@ proc ::montage::sweep::delay {kit rundir slots currents} {
             set half [dict get $job half]
             set stop [expr {100e-12 + 4 * $half}]
             dict set jobs $name [delay_deck $kit $corner [::montage::cellfile::full_sizes $wsn $ls] \
-                $vctrl $half $stop 1 [dict get $extracted [list $wsn $ls]]]
+                $vctrl $half $stop 1 [dict get $extracted [list $wsn $ls]] $tap_extracted]
         }
         incr runs [dict size $jobs]
         set results [::montage::spice::run_batch $rundir $jobs -jobs $slots]

@@ -12,13 +12,16 @@ proc ::montage::checkcell::extracted_subckt {path} {
     return [wrap [::montage::read_text $path] $path]
 }
 
-proc ::montage::checkcell::wrap {text {source "the extracted netlist"}} {
-    if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $text -> name ports]} {
+# Renames the extracted subcircuit and wraps it in one named cell with the
+# given port order, which is the order the fixtures use.
+proc ::montage::checkcell::wrap {text {source "the extracted netlist"} {cell gdc} {ports ""}} {
+    if {$ports eq ""} { set ports $::montage::cellfile::ports }
+    if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $text -> name extracted_ports]} {
         ::montage::fail -extracted "'$source' holds no .subckt line"
     }
-    set ports [string map {+ ""} $ports]
-    foreach port $::montage::cellfile::ports {
-        if {[string toupper $port] ni [string toupper $ports]} {
+    set extracted_ports [string map {+ ""} $extracted_ports]
+    foreach port $ports {
+        if {[string toupper $port] ni [string toupper $extracted_ports]} {
             ::montage::fail -extracted "'$source' has no port $port"
         }
     }
@@ -26,8 +29,8 @@ proc ::montage::checkcell::wrap {text {source "the extracted netlist"}} {
     set renamed extracted_$name
     regsub -line "^\\.subckt\\s+$name\\s" $text ".subckt $renamed " text
     regsub -all -line "^\\.ends\\s+$name\\s*$" $text ".ends $renamed" text
-    set wrapper [list ".subckt gdc [join $::montage::cellfile::ports { }]" \
-        "xextracted $ports $renamed" ".ends gdc"]
+    set wrapper [list ".subckt $cell [join $ports { }]" \
+        "xextracted $extracted_ports $renamed" ".ends $cell"]
     return "$text\n[join $wrapper \n]"
 }
 
@@ -36,7 +39,7 @@ proc ::montage::checkcell::wrap {text {source "the extracted netlist"}} {
 # the line's delay gain, 16 times the slope between them.
 proc ::montage::check_cell {args} {
     set options [parse_options "check cell" {
-        -cell cells/gdc.tcl -corner tt -vctrl lock -extracted "" -fit "" -stages 16
+        -cell cells/gdc.tcl -corner tt -vctrl lock -extracted "" -tap "" -fit "" -stages 16
         -run build/run/check_cell
     } $args]
     set cell [cellfile::read [dict get $options -cell]]
@@ -85,6 +88,17 @@ proc ::montage::check_cell {args} {
         set extracted [read_text [dict get $options -extracted]]
         set source "extracted [dict get $options -extracted]"
     }
+    set tap_extracted ""
+    if {[dict get $options -tap] ne ""} {
+        if {$extracted eq ""} {
+            fail -tap "an extracted tap buffer needs an extracted cell (-extracted) too"
+        }
+        if {![file readable [dict get $options -tap]]} {
+            fail -tap "cannot read extracted netlist '[dict get $options -tap]'"
+        }
+        set tap_extracted [read_text [dict get $options -tap]]
+        append source " with [dict get $options -tap] and the tap wire"
+    }
 
     # Prediction from the fit, and the sweep fixture at each VCTRL
     set line [sizecell::line $fit $kit $corner [dict get $cell sizes]]
@@ -95,7 +109,7 @@ proc ::montage::check_cell {args} {
         lappend predicted $delay
         set half [expr {max(1e-9, 4 * $delay)}]
         dict set jobs [format "v%.4f" $volts] [sweep::delay_deck $kit $corner [dict get $cell sizes] \
-            $volts $half [expr {100e-12 + 4 * $half}] 1 $extracted]
+            $volts $half [expr {100e-12 + 4 * $half}] 1 $extracted $tap_extracted]
     }
     set results [spice::run_batch [file join [dict get $options -run] $corner] $jobs -jobs [spice::default_jobs]]
 

@@ -6,9 +6,10 @@ namespace eval ::montage::drawn {
     variable ports {IN EN VCN VCP VDD VSS OUT}
 }
 
-# Draws gdc at the given sizes with layout/gdc.tcl in a scratch project under
-# folder, extracts it with signoff, and returns the extracted netlist text.
-proc ::montage::drawn::extract {kit sizes folder} {
+# Draws a cell (gdc at the given sizes, or tbuf) with its generator under
+# layout/ in a scratch project under folder, extracts it with signoff, and
+# returns the extracted netlist text.
+proc ::montage::drawn::extract {kit cell sizes folder} {
     variable ports
     foreach tool {magic signoff} {
         if {[auto_execok $tool] eq ""} {
@@ -17,34 +18,47 @@ proc ::montage::drawn::extract {kit sizes folder} {
     }
     set folder [file normalize $folder]
     file delete -force $folder
-    set cell [dict create cell gdc kit [dict get $kit name] command "montage characterise" td 0 \
-        sizes $sizes devices [::montage::cellfile::devices $sizes] predict {}]
-    set config [join {
-        {kind = "analog"}
-        {kit  = "ihp-sg13g2"}
-        {[library]}
-        {cells     = ["gdc"]}
-        {layout    = "build/gds/{cell}.gds"}
-        {schematic = "build/xschem/{cell}.spice"}
-    } \n]
-    ::montage::write_files [list \
-        [file join $folder cells gdc.tcl] [::montage::cellfile::format_cell $cell "gdc.tcl  scratch size for the delay sweep"] \
-        [file join $folder build xschem gdc.spice] "* gdc at the sweep size\n[::montage::cellfile::subckt gdc $ports [dict get $cell devices] $kit]\n" \
-        [file join $folder signoff cell.toml] $config\n]
+    set config [join [list \
+        {kind = "analog"} \
+        {kit  = "ihp-sg13g2"} \
+        {[library]} \
+        "cells     = \[\"$cell\"\]" \
+        {layout    = "build/gds/{cell}.gds"} \
+        {schematic = "build/xschem/{cell}.spice"}] \n]
+    switch -- $cell {
+        gdc {
+            set devices [::montage::cellfile::devices $sizes]
+            set order $ports
+            set entry [dict create cell gdc kit [dict get $kit name] command "montage characterise" td 0 \
+                sizes $sizes devices $devices predict {}]
+            set extra [list [file join $folder cells gdc.tcl] \
+                [::montage::cellfile::format_cell $entry "gdc.tcl  scratch size for the delay sweep"]]
+        }
+        tbuf {
+            set devices [::montage::cellfile::tap_devices]
+            set order {A VDD VSS Y}
+            set extra [list [file join $folder lib montage cellfile.tcl] \
+                [::montage::read_text [file join $::montage::libdir cellfile.tcl]]]
+        }
+        default { ::montage::fail characterise "no generator for cell '$cell'" }
+    }
+    ::montage::write_files [concat $extra [list \
+        [file join $folder build xschem $cell.spice] "* $cell for the delay sweep\n[::montage::cellfile::subckt $cell $order $devices $kit]\n" \
+        [file join $folder signoff cell.toml] $config\n]]
     file mkdir [file join $folder build gds]
 
-    set generator [file join $::montage::root layout gdc.tcl]
+    set generator [file join $::montage::root layout $cell.tcl]
     set magicrc [file join $::env(PDK_ROOT) [dict get $kit folder] libs.tech magic [dict get $kit folder].magicrc]
     set here [pwd]
     cd $folder
-    set drawn [catch {exec magic -dnull -noconsole -rcfile $magicrc $generator </dev/null >& magic.log} message]
-    if {!$drawn} {
-        set drawn [catch {exec signoff extract signoff/cell.toml gdc >& extract.log} message]
+    set failed [catch {exec magic -dnull -noconsole -rcfile $magicrc $generator </dev/null >& magic.log} message]
+    if {!$failed} {
+        set failed [catch {exec signoff extract signoff/cell.toml $cell >& extract.log} message]
     }
     cd $here
-    set netlist [file join $folder build extracted gdc.spice]
-    if {$drawn || ![file readable $netlist]} {
-        ::montage::fail characterise "drawing or extracting gdc at $sizes failed; see $folder: $message"
+    set netlist [file join $folder build extracted $cell.spice]
+    if {$failed || ![file readable $netlist]} {
+        ::montage::fail characterise "drawing or extracting $cell at {$sizes} failed; see $folder: $message"
     }
     return [::montage::read_text $netlist]
 }

@@ -3,11 +3,15 @@
 # ----------------------------------------------------------------------------
 namespace eval ::montage::kit {
     # Corners as the specification names them; MIM scale from cornerCAP.lib.
+    # The sizer keeps W and L on 10 nm, a multiple of the 5 nm grid, because
+    # the kit's device generator centres a device on its origin and the line
+    # generator draws its bias devices from those sizes as they are.
     variable table {
         ihp-sg13g2 {
             folder   ihp-sg13g2
             vdd      1.2
             grid     0.005
+            size_grid 0.010
             vctrl_low 0.40
             lmin     0.13   lmax 10.0
             wmin     0.15   wmax 10.0

@@ -127,20 +127,38 @@ proc ::montage::sizecell::predict {fit kit corner sizes td stages} {
 # ----------------------------------------------------------------------------
 # Cell outline from the layout generator's pitches: the wider PMOS column
 # sets the width and the two starving lengths the height.
-proc ::montage::sizecell::cell_area {sizes} {
+proc ::montage::sizecell::cell_outline {sizes} {
     variable pitch
     set width [expr {[dict get $pitch width_fixed] + 2.0 * max([dict get $sizes wsp], [dict get $pitch wsp_floor])}]
     set height [expr {[dict get $pitch height_fixed] + 2.0 * [dict get $sizes ls]}]
     if {[dict get $sizes wsn] < [dict get $pitch dogbone_below] - 1e-9} {
         set height [expr {$height + [dict get $pitch dogbone_height]}]
     }
+    return [list $width $height]
+}
+
+proc ::montage::sizecell::cell_area {sizes} {
+    lassign [cell_outline $sizes] width height
     return [expr {$width * $height}]
 }
 
+# Outline of layout/vcdl.tcl: eighteen cells in a row with the input stage,
+# bias and decoupling at the left end, over the tap-buffer row.
+proc ::montage::sizecell::line_area {sizes} {
+    variable pitch
+    lassign [cell_outline $sizes] width height
+    set line_width [expr {18 * $width + [dict get $pitch line_width_fixed] + [dict get $sizes ls] \
+        + [dict get $::montage::cellfile::fixed decap_l]}]
+    return [expr {$line_width * ($height + [dict get $pitch tap_row_height])}]
+}
+
 namespace eval ::montage::sizecell {
+    # The tap buffer (3.45 um wide) must fit under one cell, so the cell
+    # must be at least that wide, which needs a starving PMOS of 0.90 um.
     variable pitch {
         width_fixed 1.65  wsp_floor 0.60
         height_fixed 6.33  dogbone_below 0.30  dogbone_height 0.06
+        line_width_fixed 2.38  tap_row_height 2.23  wsp_row_min 0.90
     }
 }
 
@@ -153,6 +171,10 @@ proc ::montage::sizecell::evaluate {fit kit td stages point} {
     set period [expr {$stages * $td}]
     set violations {}
     set predictions {}
+    variable pitch
+    if {[dict get $sizes wsp] < [dict get $pitch wsp_row_min] - 1e-9} {
+        dict set violations "tap buffer under the cell" [list [dict get $sizes wsp] [dict get $pitch wsp_row_min] min]
+    }
     dict for {corner info} [dict get $kit corners] {
         set figures [predict $fit $kit $corner $sizes $td $stages]
         dict set predictions $corner $figures
@@ -175,7 +197,7 @@ proc ::montage::sizecell::evaluate {fit kit td stages point} {
         }
     }
     return [dict create sizes [dict create wsn [dict get $sizes wsn] ls [dict get $sizes ls]] \
-        area [cell_area $sizes] violations $violations predictions $predictions]
+        area [line_area $sizes] violations $violations predictions $predictions]
 }
 
 # ----------------------------------------------------------------------------
@@ -212,7 +234,7 @@ proc ::montage::size_cell {args} {
     set axes [dict create wsn [list [lindex $widths 0] [lindex $widths end]] \
         ls [list [lindex $lengths 0] [lindex $lengths end]]]
     lassign [optimise::search $axes [list ::montage::sizecell::evaluate $fit $kit $td $stages] \
-        [dict get $kit grid]] best nearest
+        [dict get $kit size_grid]] best nearest
     if {$best eq ""} {
         set worst ""
         set worst_share -1
@@ -293,6 +315,6 @@ proc ::montage::sizecell::report {cell area td stages} {
         [expr {[dict get $rules tau_min_of_period] * $period * 1e9}] [expr {[dict get $rules tau_max_of_period] * $period * 1e9}]]
     lappend lines [format "DNL share: cell delay sigma <= %.1f ps; jitter share: switching nodes <= %.1f ps at tap %d" \
         [expr {[dict get $rules dnl_sigma_lsb] * $td * 1e12}] [expr {[dict get $rules node_jitter_share] * 1e12}] $stages]
-    lappend lines [format "cell area %.2f um2" $area]
+    lappend lines [format "cell area %.2f um2, open-loop line area %.2f um2" [cell_area [dict get $cell sizes]] $area]
     return [join $lines \n]
 }

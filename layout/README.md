@@ -87,3 +87,83 @@ The same three checks passed on scratch copies of the project at the provisional
 The kit's generator centres a device on its origin, so a W or L that is an odd multiple of 5 nm would be rounded on Magic's 5 nm grid. The generator draws such a device 5 nm short and stretches it across its centre line, which keeps its contacts and spacings. The stretched device carries its final size as an extra parameter, so that it gets a cell of its own.
 
 The right margin of the cell is 0.455 um beyond the widest PMOS gate rather than the 0.31 um of NW.c. Magic draws pSD 0.30 um beyond a PMOS gate, and the wider margin keeps the pSD of abutted cells 0.31 um apart (pSD.b).
+
+## 6. Tap buffer
+
+`tbuf` is drawn by `layout/tbuf.tcl`, which reads the four sizes from `cellfile::tap_devices` in `lib/montage/cellfile.tcl` and writes `build/gds/tbuf.gds` with the top cell `tbuf`. It is run from the project root after `layout/gdc.tcl`, with the same `magic` command line as in section 1.
+
+The two inverters stand side by side in the usual standard-cell form, with vertical gates, the NMOS row over a thin VSS rail and the PMOS row under the VDD rail. MP2 is folded into two fingers of half its width, so that both rows stay 0.50 um high. The gates of each inverter are joined in poly between the rows, where the M and A gate contacts lie. Y leaves on Metal2 through the top edge, and A is a Metal2 pad for the tap wire. The cell is flattened before the GDS is written, like `gdc`.
+
+A PMOS gate needs 0.30 um of pSD beyond its end (pSD.i), so an ntap row under the VDD rail would cost 0.33 um of height. The NWell is therefore tied by an ntap island right of MP1, and the substrate by a ptap island right of MN1. The NMOS channels end 0.30 um from the VSS edge, which keeps them clear of the pSD of the `gdc` tap row when the cell is placed under it (pSD.j).
+
+The outline is 3.450 x 2.230 um (7.69 um^2). It does not depend on the `gdc` sizes. The ports are listed in the following table, with heights measured from the VSS edge.
+
+| Port | Layer | Position | Height (um) |
+|---|---|---|---|
+| VDD | Metal1 | rail along the top edge, full width | 2.030 to 2.230 |
+| Y | Metal2 | line at x 0.840 to 1.100, reaching the top edge | 2.130 to 2.230 (label) |
+| A | Metal2 | pad at x 2.490 to 2.870 | 0.920 to 1.300 |
+| VSS | Metal1 | rail along the bottom edge, full width | 0.000 to 0.160 |
+
+## 7. Delay line
+
+`vcdl` is drawn by `layout/vcdl.tcl`. It reads `build/gds/gdc.gds` and `build/gds/tbuf.gds` with `gds readonly true`, so both cells are placed and written exactly as their generators made them, and it exits with status 1 when either file is missing. The build order is therefore `gdc`, `tbuf`, `vcdl`. The bias sizes come from MN1S and MP1S of `cells/gdc.tcl`, and the decap sizes from `decap_w` and `decap_l` of the `fixed` dict in `cellfile.tcl`. The devices of the bias replica and the decaps are generated subcells of `vcdl`.
+
+The 18 `gdc` instances form one row from x = 0 at a pitch of one `gdc` width, unflipped, on y = 0. They are placed by a single loop over the list `row` near the top of the file (XD0, XC1 to XC16, XD17), and no other code depends on which names it holds. A name taken out of `row` drops that cell and, through the `taps` list, its tap buffer. The 17 tap buffers are flipped upside down in a second row whose top edge abuts the bottom of the `gdc` row, so that the two VSS rails merge. Each XTk lies under the cell whose OUT it buffers, with its A pad under that cell's right edge.
+
+Each tap wire starts at a Via1 and Via2 pad on the OUT stub, 0.175 um left of the junction with the next cell. A 0.175 um Metal3 jog runs to the junction and a 4.980 um Metal3 line runs straight down to the A pad, so every tap sees 5.155 um of Metal3 and the same vias. The pad stops 0.02 um short of the junction, because a pad that reached the next cell's IN stub would leave a notch against that cell's wider gate track (M1.b).
+
+The left block holds XIN, turned by 180 degrees in the tap row, the bias pair MBN and MBP in a column 0.50 um left of XD0, and the decaps MCN and MCP in a column beyond it. The PMOS devices sit in an NWell that continues the NWell of the `gdc` row. XIN drives XD0's IN stub through a Metal3 line and the same via pad as the taps. VCP is joined in Metal1 from the MBN drain to the MBP drain and gate, and through Via1 to the VCP strap. The VCN strap is extended to the left edge as VCTRL. The EN strap and both VDD rails are tied by one Metal3 line at the left edge.
+
+At the sizes now in `cells/gdc.tcl` the outline is 71.820 x 9.160 um (657.87 um^2), from x = -4.680 to 67.140 and y = -2.230 to 6.930. The outline follows from the `gdc` outline (Wg by Hg) and the fixed parts, as given by the following relations (ls and decap_l in um).
+
+| Dimension | Value (um) |
+|---|---|
+| Row pitch | Wg |
+| Left block width | 2.38 + ls + decap_l |
+| Width | 18 Wg + 2.38 + ls + decap_l |
+| Height | Hg + 2.23 |
+
+The relations hold while the tap buffer fits under one cell (Wg at least 3.45 um, that is wsp at least 0.90 um), while MBP and MCP fit between the NWell edge and the VDD rail, and while MBN and MCN fit under the NWell edge. Outside these limits the generator fails with an error that names the part.
+
+The ports are listed in the following table. Every port is labelled on its own metal in the top cell.
+
+| Port | Layer | Position (um) |
+|---|---|---|
+| VDD | Metal1 | top rail, y 6.460 to 6.930, labelled at the left edge |
+| VCTRL | Metal2 | VCN strap, y 0.880 to 1.180, labelled at the left edge |
+| CLK_REF | Metal2 | line at the left edge, y -1.210 to -1.010 |
+| VSS | Metal1 | shared rail, y -0.160 to 0.260, labelled at the left edge |
+| TAP0 to TAP16 | Metal2 | bottom edge, y -2.230 to -2.130, x = 2.020 + 3.730 k for TAPk |
+
+The VDD rail of the tap row runs along the bottom edge (y -2.230 to -2.030) and is joined to the top rail at the left edge.
+
+## 8. Sign-off of the tap buffer and the line
+
+The following run was made from a scratch copy of the project, with a configuration that lists `gdc`, `tbuf` and `vcdl` and gives `tbuf` the ports A Y VDD VSS. The schematics `build/xschem/tbuf.spice` and `build/xschem/vcdl.spice` were split from `build/xschem/vcdl_standin.spice`, because the xschem netlists did not exist yet.
+
+```
+signoff run cells.toml --only drc,lvs,pex -v --out /tmp/vcdl_work/out
+```
+
+Its lines were these.
+
+```
+PASS  lvs          4 of 4 items passed, 1 s
+        pass gdc: 9 devices and 7 ports match
+        pass tbuf: 4 devices and 4 ports match
+        pass tbuf/port_order: as the configuration's ports
+        pass vcdl: 238 devices and 21 ports match
+PASS  pex          3 of 3 items passed, 1 s
+        pass gdc: 3.982 fF and 0 resistors of wiring in /tmp/vcdl_work/out/netlists/gdc.spice
+        pass tbuf: 1.75 fF and 0 resistors of wiring in /tmp/vcdl_work/out/netlists/tbuf.spice
+        pass vcdl: 108.5 fF and 0 resistors of wiring in /tmp/vcdl_work/out/netlists/vcdl.spice
+PASS  drc          3 of 3 items passed, 8 s
+        pass gdc: no violation
+        pass tbuf: no violation
+        pass vcdl: no violation
+figures: gdc.area_um2=25.849 tbuf.area_um2=7.6935 vcdl.area_um2=657.87 tbuf.wiring_fF=1.7502 gdc.wiring_fF=3.9816 vcdl.wiring_fF=108.52
+SIGNOFF PARTIAL vcdlwork (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
+```
+
+The line was checked at the sizes of `cells/gdc.tcl` only. It has not been checked against the xschem netlists, nor at other `gdc` sizes.
