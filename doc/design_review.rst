@@ -29,12 +29,12 @@ The following table holds the findings of the first review.
      - serious
      - The detector compared the buffered tap 16 with the raw reference, so the input stage and one tap buffer (about 200 ps at tt) sat inside the loop. The first spacing came out near 500 ps (DNL +0.6 LSB) and the sixteen cells spanned only 4.67 to 4.80 ns.
      - The front dummy drives a seventeenth tap buffer, TAP0, identical to the others. The detector pairs TAP16 edge k with TAP0 edge k+1 over wires of equal length, and every spacing is measured from TAP0.
-     - Step 2 (``vcdl`` and its ``accuracy`` bench, which prints CLK_REF to TAP0, TAP0 to TAP1 and TAP0 to TAP16) and step 4 (``tap`` bench, closed loop). Not built yet.
+     - The TAP0 path is built in ``vcdl``. The ``accuracy`` bench on the extracted line gave a first spacing within 0.6 ps of the mean (tt 314.5 ps against 315.1 ps, ss_hot 328.3 ps against 328.4 ps), with the input stage outside the taps (CLK_REF to TAP0 489.7 ps at tt, 572.5 ps at ss_hot), ``doc/vcdl_report.rst`` section 3. The closed-loop check comes with the ``tap`` bench of step 4.
    * - DR2
      - serious
      - With the next cell alone as load, characterisation left out the tap buffer, and the line ran 16 to 23% slower than predicted at the same VCTRL. The accuracy row would have failed at every corner, and K_DL and the loop gain with it.
      - Every characterised cell drives the next cell and a tap buffer, whose output carries 2 fF. The node capacitance of the delay model therefore holds the buffer's gate.
-     - Step 1: ``montage characterise`` with the loaded fixture, and the second-simulation check of the predicted delay against the extracted ``gdc`` in the same fixture (``doc/gdc_report.rst``). The ``accuracy`` row comes with step 2.
+     - ``montage characterise`` with the loaded fixture, and ``montage check cell`` against the extracted ``gdc`` in it (``doc/gdc_report.rst``). The ``accuracy`` row on the extracted ``vcdl`` passes at every corner (0.8 to 5.9%), ``doc/vcdl_report.rst`` section 3. The first line built showed that the tap wire adds about 0.8 fF to every cell output, so the fixture now carries the extracted tap buffer and the tap wire too.
    * - DR3
      - serious
      - A lock run of 170 cycles was shorter than the lock that the plan's own numbers give at ss_hot (about 220 cycles), so ``lock_us`` and ``idd_ua`` would print nothing for a design that meets 3 us.

@@ -19,8 +19,9 @@ The steps of the main job can also be run alone.
 |---|---|
 | `make characterise` | `montage characterise -kit ihp-sg13g2` |
 | `make cell` | `montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area` |
-| `make netlist` | `montage bench gdc`, then xschem netlists `xschem/gdc.sch` to `build/xschem/gdc.spice` |
-| `make layout` | Magic runs `layout/gdc.tcl` and writes `build/gds/gdc.gds` |
+| `make netlist` | `montage bench line`, then xschem netlists `xschem/gdc.sch`, `tbuf.sch` and `vcdl.sch` to `build/xschem/` |
+| `make layout` | Magic runs `layout/gdc.tcl`, `tbuf.tcl` and `vcdl.tcl` in that order and writes `build/gds/` |
+| `make rules` | The project's own layout rule check of the line (`tools/layout_rules.py`) |
 | `make signoff` | `signoff run signoff/dll.toml` |
 | `make check-cell` | `montage check cell`: the predicted cell delay at tt against the extracted `gdc` in the sweep fixture |
 | `make regenerated` | Reruns the generators of the committed cell file and schematic and compares |
@@ -39,6 +40,7 @@ The project needs the following tools on PATH, with the IHP SG13G2 kit under `PD
 |---|---|
 | tclsh 8.6 | The tool and its tests |
 | ngspice with OSDI | Characterisation sweeps and benches |
+| KLayout Python (`PYTHON_EXE`) | Layout rule check |
 | xschem | Schematic netlists |
 | Magic | Layout generators |
 | `signoff` | Sign-off of DRC, LVS, extraction and the specification |
@@ -53,8 +55,11 @@ The project needs the following tools on PATH, with the IHP SG13G2 kit under `PD
 | `bin/montage` | Shell entry point |
 | `char/ihp-sg13g2/` | Sweep tables, fitted coefficients and the fit report |
 | `cells/` | Sized cells |
+| `design/` | Line predictions per corner (`vcdl.predict.csv`) |
 | `xschem/` | Generated schematics and symbols |
 | `layout/` | Magic Tcl generators |
+| `benches/` | Signoff bench commands and hand-check decks |
+| `tools/` | Layout rule check |
 | `signoff/` | `dll.toml`, the locked `dll.limits.toml`, `pending` |
-| `doc/` | Design review, CI budget and reports |
+| `doc/` | Design review, CI budget and reports of `gdc` and `vcdl` |
 | `tests/` | tcltest suites, `tests/cases/`, `tests/fixtures/`, `tests/faults/` |
