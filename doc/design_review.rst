@@ -105,3 +105,28 @@ The cases below were found by reading the plan and the specification. Each was c
      - After the reference stops, the last edge leaves tap 16 and no TAP0 edge follows, so the detector keeps asking for more delay. At 5 uA into 1.75 pF VCTRL falls 2.9 V/us and reaches the pump's lowest level within about 0.1 us. When the reference returns, the starved front dummy may pass it late or not at all, and the samplers, clocked by TAP0, hold their last pattern, so the guard never counts a wrong cycle. Only an external RESET would recover the line. The case holds by reasoning. It depends on how slow the line is at the pump's lowest level, which the ``disturb`` bench will show.
      - A watchdog clocked from CLK_REF, ahead of the starved dummy, clears LOCKED and re-asserts the internal reset when TAP0 gives no edge for 8 reference cycles.
      - Step 3 and step 4 (``disturb`` with the reference stopped for 1 us). Pending as ``brief:case:dead-reference``.
+
+1.3 Findings of the project's own runs
+--------------------------------------
+
+The cases below came up while steps 1 and 2 were built. Each was found from the sizing tool's own predictions or from a measured run, as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 28 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - OR1
+     - serious
+     - The sized line's delay gain spans 5.75 ns/V (ss_hot) to 29.26 ns/V (ff_cold) in the printout of ``size cell``. With the MIM at +10% on the slow corners and -10% on the fast ones, a loop gain of at least 0.05 at ss_hot needs I_CP/C_loop of at least 9.57e6 A/F, and at most 0.3 at ff_cold allows at most 9.23e6 A/F, so no fixed pump current holds the rule of the plan. The ss_hot gain is low because its lock VCTRL (0.80 V) drives VCP down to 0.21 V, where the replica NMOS is in triode, so the PMOS-starved edge (15.9 uA against 25.2 uA on the NMOS edge) stops following VCTRL.
+     - Not built yet. ``size dll`` must either derive the pump current from a quantity that tracks the delay gain, or reshape the bias so the replica keeps VCP in saturation at the slow corners (a wider replica NMOS or a cascode), and then show G at every corner.
+     - Step 3 (``size dll`` printout of G at every corner). Pending as ``brief:command:size-dll``.
+   * - OR2
+     - minor
+     - The extracted open-loop line runs 5.1% (ss_hot) and 5.9% (ss_cold) slower than the model at the predicted lock VCTRL, ``doc/vcdl_report.rst`` section 3. At ss_hot the range rule binds (4.240 ns predicted against 4.25 ns), so the drawn line's minimum delay may be near 4.45 ns, which is 0.89T.
+     - None needed for the accuracy row, which passes. The 15% margin of the range rule holds it. The closed-loop ``lock`` run at ss_hot in step 4 shows whether the line still starts short of one period.
+     - ``accuracy`` at every corner (in CI), and ``lock`` at ss_hot in step 4.
