@@ -9,8 +9,8 @@ MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 JOBS      ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
 PYTHON_EXE ?= /opt/eda/bin/python3
-CELLS      = gdc tbuf vcdl
-LAYOUTS    = gdc tbuf vcdl
+CELLS      = gdc tbuf vcdl loopcap
+LAYOUTS    = gdc tbuf vcdl loopcap
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      = ihp-sg13g2
@@ -36,7 +36,7 @@ cell:
 # Schematics and netlists
 # ----------------------------------------------------------------------------
 schematic:
-	$(MONTAGE) bench line
+	$(MONTAGE) bench cells
 
 netlist: setup schematic
 	@mkdir -p build/xschem
@@ -60,9 +60,10 @@ layout:
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
-# Row, pitch and dummies of the drawn line
+# Row, pitch and dummies of the drawn line, guard ring of the loop capacitor
 rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/vcdl.gds
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/loopcap.gds
 
 signoff:
 	signoff run signoff/dll.toml -j $(JOBS)
@@ -84,7 +85,7 @@ regenerated: setup
 	  -out build/regenerated/gdc.tcl -predict build/regenerated/vcdl.predict.csv
 	tail -n +2 cells/gdc.tcl | diff - <(tail -n +2 build/regenerated/gdc.tcl)
 	diff design/vcdl.predict.csv build/regenerated/vcdl.predict.csv
-	$(MONTAGE) bench line -cell cells/gdc.tcl -out build/regenerated
+	$(MONTAGE) bench cells -cell cells/gdc.tcl -out build/regenerated
 	for cell in $(CELLS); do \
 	  diff xschem/$$cell.sch build/regenerated/$$cell.sch || exit 1; \
 	  diff xschem/$$cell.sym build/regenerated/$$cell.sym || exit 1; \

@@ -5,28 +5,28 @@ kit      ihp-sg13g2
 command  {montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area}
 td       3.125e-10
 sizes {
-    wsn  0.520
+    wsn  0.630
     ls   0.300
-    wsp  1.040
+    wsp  1.260
     wn   0.30
     wp   0.60
     lsw  0.13
 }
 devices {
-    MP1S  {model pmos d p1 g VCP s VDD b VDD w 1.040 l 0.300}
+    MP1S  {model pmos d p1 g VCP s VDD b VDD w 1.260 l 0.300}
     MP1   {model pmos d X g IN s p1 b VDD w 0.60 l 0.13}
     MN1   {model nmos d X g IN s n1e b VSS w 0.30 l 0.13}
     MN1E  {model nmos d n1e g EN s n1 b VSS w 0.30 l 0.13}
-    MN1S  {model nmos d n1 g VCN s VSS b VSS w 0.520 l 0.300}
-    MP2S  {model pmos d p2 g VCP s VDD b VDD w 1.040 l 0.300}
+    MN1S  {model nmos d n1 g VCN s VSS b VSS w 0.630 l 0.300}
+    MP2S  {model pmos d p2 g VCP s VDD b VDD w 1.260 l 0.300}
     MP2   {model pmos d OUT g X s p2 b VDD w 0.60 l 0.13}
     MN2   {model nmos d OUT g X s n2 b VSS w 0.30 l 0.13}
-    MN2S  {model nmos d n2 g VCN s VSS b VSS w 0.520 l 0.300}
+    MN2S  {model nmos d n2 g VCN s VSS b VSS w 0.630 l 0.300}
 }
 predict {
-    tt       {vlock 0.62122 vcp 0.45353 kdl 1.9478e-08 tau_min 2.7087e-09 tau_max 3.0546e-08 tcell_min 1.6929e-10 tcell_max 1.9091e-09 i_n 1.8926e-05 i_p 1.8376e-05 sigma_cell 7.4183e-12 jitter 1.6275e-12 csum 5.9376e-15 t0 5.8297e-11 slope 4.2072e-21 veff 0.32065}
-    ss_hot   {vlock 0.79917 vcp 0.20906 kdl 5.748e-09 tau_min 4.2405e-09 tau_max 4.294e-08 tcell_min 2.6503e-10 tcell_max 2.6837e-09 i_n 2.5239e-05 i_p 1.5948e-05 sigma_cell 2.9238e-12 jitter 1.7597e-12 csum 6.3884e-15 t0 6.3675e-11 slope 1.8773e-22 veff 0.17935}
-    ss_cold  {vlock 0.78176 vcp 0.21198 kdl 8.5506e-09 tau_min 3.9532e-09 tau_max 1.3984e-07 tcell_min 2.4708e-10 tcell_max 8.7397e-09 i_n 3.1912e-05 i_p 2.6158e-05 sigma_cell 3.7699e-12 jitter 1.1103e-12 csum 7.3564e-15 t0 7.275e-11 slope 7.0402e-23 veff 0.41742}
-    ff_cold  {vlock 0.53702 vcp 0.64309 kdl 2.9263e-08 tau_min 1.7593e-09 tau_max 1.7749e-08 tcell_min 1.0996e-10 tcell_max 1.1093e-09 i_n 1.7186e-05 i_p 1.7719e-05 sigma_cell 1.1014e-11 jitter 1.733e-12 csum 6.4119e-15 t0 3.1991e-11 slope 4.1835e-21 veff 0.4}
-    ff_hot   {vlock 0.52463 vcp 0.65534 kdl 2.4434e-08 tau_min 1.9502e-09 tau_max 1.1988e-08 tcell_min 1.2189e-10 tcell_max 7.4923e-10 i_n 1.7138e-05 i_p 1.7694e-05 sigma_cell 9.4098e-12 jitter 1.9369e-12 csum 5.9799e-15 t0 3.4783e-11 slope 1.1318e-20 veff 0.4}
+    tt       {vlock 0.58579 vcp 0.49387 kdl 2.2878e-08 tau_min 2.4942e-09 tau_max 2.4951e-08 tcell_min 1.5589e-10 tcell_max 1.5594e-09 i_n 1.7833e-05 i_p 1.7705e-05 sigma_cell 7.8742e-12 jitter 1.6845e-12 csum 5.776e-15 t0 5.59e-11 slope 4.9666e-21 veff 0.3}
+    ss_hot   {vlock 0.74512 vcp 0.23896 kdl 7.302e-09 tau_min 4.1023e-09 tau_max 3.5089e-08 tcell_min 2.564e-10 tcell_max 2.1931e-09 i_n 2.7428e-05 i_p 1.9331e-05 sigma_cell 2.9695e-12 jitter 1.5368e-12 csum 6.5594e-15 t0 7.7843e-11 slope 2.8414e-22 veff 0.20352}
+    ss_cold  {vlock 0.75329 vcp 0.22724 kdl 8.9623e-09 tau_min 3.9802e-09 tau_max 1.0775e-07 tcell_min 2.4877e-10 tcell_max 6.7343e-09 i_n 3.4557e-05 i_p 2.9721e-05 sigma_cell 3.4207e-12 jitter 1.009e-12 csum 7.5063e-15 t0 9.1856e-11 slope 6.3639e-23 veff 0.47888}
+    ff_cold  {vlock 0.51052 vcp 0.6766 kdl 3.2879e-08 tau_min 1.6425e-09 tau_max 1.4743e-08 tcell_min 1.0266e-10 tcell_max 9.2145e-10 i_n 1.6578e-05 i_p 1.7375e-05 sigma_cell 1.1257e-11 jitter 1.7475e-12 csum 6.1647e-15 t0 3.2697e-11 slope 4.7951e-21 veff 0.39296}
+    ff_hot   {vlock 0.493 vcp 0.69276 kdl 2.77e-08 tau_min 1.81e-09 tau_max 9.9532e-09 tcell_min 1.1312e-10 tcell_max 6.2208e-10 i_n 1.6581e-05 i_p 1.7408e-05 sigma_cell 9.6345e-12 jitter 1.9353e-12 csum 5.6806e-15 t0 3.5901e-11 slope 1.3215e-20 veff 0.4}
 }

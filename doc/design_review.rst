@@ -29,12 +29,12 @@ The following table holds the findings of the first review.
      - serious
      - The detector compared the buffered tap 16 with the raw reference, so the input stage and one tap buffer (about 200 ps at tt) sat inside the loop. The first spacing came out near 500 ps (DNL +0.6 LSB) and the sixteen cells spanned only 4.67 to 4.80 ns.
      - The front dummy drives a seventeenth tap buffer, TAP0, identical to the others. The detector pairs TAP16 edge k with TAP0 edge k+1 over wires of equal length, and every spacing is measured from TAP0.
-     - The TAP0 path is built in ``vcdl``. The ``accuracy`` bench on the extracted line gave a first spacing within 0.6 ps of the mean (tt 314.5 ps against 315.1 ps, ss_hot 328.3 ps against 328.4 ps), with the input stage outside the taps (CLK_REF to TAP0 489.7 ps at tt, 572.5 ps at ss_hot), ``doc/vcdl_report.rst`` section 3. The closed-loop check comes with the ``tap`` bench of step 4.
+     - The TAP0 path is built in ``vcdl``. The ``accuracy`` bench on the extracted line gave a first spacing within 0.8 ps of the mean (tt 315.4 ps against 316.1 ps, ss_hot 317.5 ps against 317.6 ps), with the input stage outside the taps (CLK_REF to TAP0 493.2 ps at tt, 561.2 ps at ss_hot), ``doc/vcdl_report.rst`` section 3. The closed-loop check comes with the ``tap`` bench of step 4.
    * - DR2
      - serious
      - With the next cell alone as load, characterisation left out the tap buffer, and the line ran 16 to 23% slower than predicted at the same VCTRL. The accuracy row would have failed at every corner, and K_DL and the loop gain with it.
      - Every characterised cell drives the next cell and a tap buffer, whose output carries 2 fF. The node capacitance of the delay model therefore holds the buffer's gate.
-     - ``montage characterise`` with the loaded fixture, and ``montage check cell`` against the extracted ``gdc`` in it (``doc/gdc_report.rst``). The ``accuracy`` row on the extracted ``vcdl`` passes at every corner (0.8 to 5.9%), ``doc/vcdl_report.rst`` section 3. The first line built showed that the tap wire adds about 0.8 fF to every cell output, so the fixture now carries the extracted tap buffer and the tap wire too.
+     - ``montage characterise`` with the loaded fixture, and ``montage check cell`` against the extracted ``gdc`` in it (``doc/gdc_report.rst``). The ``accuracy`` row on the extracted ``vcdl`` passes at every corner (0.0 to 2.4%), ``doc/vcdl_report.rst`` section 3. The first line built showed that the tap wire adds about 0.8 fF to every cell output, so the fixture now carries the extracted tap buffer and the tap wire too.
    * - DR3
      - serious
      - A lock run of 170 cycles was shorter than the lock that the plan's own numbers give at ss_hot (about 220 cycles), so ``lock_us`` and ``idd_ua`` would print nothing for a design that meets 3 us.
@@ -122,11 +122,61 @@ The cases below came up while steps 1 and 2 were built. Each was found from the 
      - Test or run
    * - OR1
      - serious
-     - The sized line's delay gain spans 5.75 ns/V (ss_hot) to 29.26 ns/V (ff_cold) in the printout of ``size cell``. With the MIM at +10% on the slow corners and -10% on the fast ones, a loop gain of at least 0.05 at ss_hot needs I_CP/C_loop of at least 9.57e6 A/F, and at most 0.3 at ff_cold allows at most 9.23e6 A/F, so no fixed pump current holds the rule of the plan. The ss_hot gain is low because its lock VCTRL (0.80 V) drives VCP down to 0.21 V, where the replica NMOS is in triode, so the PMOS-starved edge (15.9 uA against 25.2 uA on the NMOS edge) stops following VCTRL.
-     - Not built yet. ``size dll`` must either derive the pump current from a quantity that tracks the delay gain, or reshape the bias so the replica keeps VCP in saturation at the slow corners (a wider replica NMOS or a cascode), and then show G at every corner.
-     - Step 3 (``size dll`` printout of G at every corner). Pending as ``brief:command:size-dll``.
+     - At the first sizing (starving NMOS 0.52 um) the delay gain spanned 5.75 ns/V (ss_hot) to 29.26 ns/V (ff_cold). With the MIM at +10% on the slow corners and -10% on the fast ones, a loop gain of at least 0.05 at ss_hot needed I_CP/C_loop of at least 9.57e6 A/F, and at most 0.3 at ff_cold allowed at most 9.23e6 A/F, so no fixed pump current held the rule of the plan. A pump current copied from the replica did no better (least over greatest 0.145 against 0.167). The ss_hot gain was low because its lock VCTRL (0.80 V) drove VCP down to 0.21 V, where the replica NMOS is in triode, so the PMOS-starved edge (15.9 uA against 25.2 uA on the NMOS edge) stopped following VCTRL.
+     - ``size cell`` holds a loop-gain window: with the pump current a copy of the replica current at lock, the least of K_DL I_rep / MIM scale over the corners must be at least 0.2 of the greatest (0.167 needed, 20% for the pump). The cell widened to 0.63/1.26 um, the ss_hot lock VCTRL fell to 0.745 V and the window came to 0.202, at 11% more line area. The pump itself and the check of G at every corner come with ``size dll``.
+     - Unit cases of the window in ``tests/sizecell.test``. Step 3 (``size dll`` printout of G at every corner), pending as ``brief:command:size-dll``.
    * - OR2
      - minor
-     - The extracted open-loop line runs 5.1% (ss_hot) and 5.9% (ss_cold) slower than the model at the predicted lock VCTRL, ``doc/vcdl_report.rst`` section 3. At ss_hot the range rule binds (4.240 ns predicted against 4.25 ns), so the drawn line's minimum delay may be near 4.45 ns, which is 0.89T.
-     - None needed for the accuracy row, which passes. The 15% margin of the range rule holds it. The closed-loop ``lock`` run at ss_hot in step 4 shows whether the line still starts short of one period.
-     - ``accuracy`` at every corner (in CI), and ``lock`` at ss_hot in step 4.
+     - At the first sizing the extracted open-loop line ran 5.1% (ss_hot) and 5.9% (ss_cold) slower than the model, where the lock VCTRL was high and the replica NMOS near triode. At ss_hot the range rule bound (4.240 ns predicted against 4.25 ns), so the drawn line's minimum delay could have been near 4.45 ns.
+     - The resizing of OR1 moved the ss lock points down. The ``accuracy`` bench now gives 1.6% (ss_hot) and 0.0% (ss_cold), and the minimum delay at ss_hot is predicted at 4.102 ns and simulated at 4.133 ns in the fixture.
+     - ``accuracy`` at every corner (in CI), ``montage check cell -corner ss_hot -vctrl vdd``, and ``lock`` at ss_hot in step 4.
+
+1.4 Review of the changed sizing model
+--------------------------------------
+
+The sizing model of steps 1 and 2 differs from the plan (a two-edge delay law with a bias replica, DIBL and reverse terms in the current model, blending between characterised sizes, drawn and extracted cells in the sweeps). It was reviewed by a fresh reviewer who saw only the requirements, the plan and a description of the change, at the first sizing (0.52/1.04 um). The reviewer checked RV1 to RV6 with ngspice runs on a stand-in line (not the drawn cell, so its figures show trends) and RV7 by reasoning only. The status column gives what the project did with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 28 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - RV1
+     - serious
+     - The predicted 4.240 ns minimum delay at ss_hot had no margin, and with the 5 to 6% model error then measured at ss the drawn line could exceed 0.85T. No bench measured the minimum delay.
+     - Fixed by the resizing of OR1: the minimum delay at ss_hot is now predicted at 4.102 ns and simulated at 4.133 ns with the extracted cell in the fixture (``montage check cell -corner ss_hot -vctrl vdd``), and the ss accuracy errors fell to 1.6% and 0.0%. An open-loop run of the whole extracted line at VCTRL = VDD is not in CI yet.
+     - ``doc/gdc_report.rst`` section 6. Listed as ``misses:range-at-vdd`` until the line is measured at VDD in CI.
+   * - RV2
+     - serious
+     - Above about 0.7 V the replica NMOS is in triode, and the current model was fitted on saturated points only. Refitted that way, the stand-in's current was off by up to 31% at VDS of 0.1 to 0.2 V, and a 3% fit in delay can hide a far larger error in K_DL where the curve is flat.
+     - The project's model keeps the EKV reverse term, so it has a triode region, but its fit and gate still use saturated points only. K_DL was compared with the fixture at tt (2.7%) and at ss_hot between the lock point and VDD (1.6%). A fit gate on the triode points is not built.
+     - ``doc/gdc_report.rst`` section 6. Listed as ``misses:triode-fit``.
+   * - RV3
+     - minor
+     - Blending delay linearly in log W is biased slow where delay goes as 1/W, by 2 to 6% on the stand-in between 0.3 and 0.6 um.
+     - The committed width (0.63 um) lies close to a characterised width, and the fixture gave 0.2% (tt) and 0.9% (ss_hot) against the blend. No change made.
+     - ``montage check cell`` at each new sizing.
+   * - RV4
+     - minor
+     - The replica's own mismatch is common to every cell and outside the per-cell mismatch model. A 3 sigma offset (30 mV) moves the line delay at 0.40 V by up to 16%, near the whole 15% margin of the range rule.
+     - Not built yet. Nothing fails at this sizing (tau_max is at least 9.95 ns against 5.75 ns), but the range rule should carry the replica term.
+     - Monte Carlo of ``vcdl`` at 0.40 V, step 4. Listed as ``misses:replica-mismatch``.
+   * - RV5
+     - minor
+     - The worst case at the VCTRL floor is ff at 1.08 V and 85 C, which no corner covers (11.72 ns against 13.67 ns at ff_hot on the stand-in).
+     - No change. The specification's corners pair each process with its own supply, and the margin at the floor is large at this sizing.
+     - None.
+   * - RV6
+     - minor
+     - At ss the falling edge is 4 to 5% faster than the rising one, which the symmetric law cannot show and the DNL budget does not hold back.
+     - Not built yet. The open-loop DNL of the extracted line is at most 0.007 LSB over both edges, and the ``tap`` bench of step 4 measures DNL over rising and falling edges.
+     - ``tap`` at ss_hot, step 4.
+   * - RV7
+     - minor
+     - The law is fitted from 0.40 V up and extrapolates steeply below it, and the 0.40 V floor of the pump is only assumed.
+     - Not built yet. The floor comes from the ``cp`` bench of step 3, and ``size dll``'s loop stepper must stop at it.
+     - Step 3 (``cp`` bench at ss_cold, stepper unit case from 0.35 V).

@@ -23,12 +23,12 @@ VDD                supply     1.2 V
 VSS                supply     Ground and substrate
 =================  =========  ==========================================
 
-The schematics of ``gdc``, ``tbuf`` and ``vcdl`` are written by ``montage bench line`` from ``cells/gdc.tcl`` and netlisted by xschem. The layout generators ``layout/tbuf.tcl`` and ``layout/vcdl.tcl`` place ``gdc`` and ``tbuf`` as subcells, eighteen ``gdc`` in one row at the cell's pitch and the tap buffers in a mirrored row under them (``layout/README.md``, sections 6 to 8). Every tap wire is the same 5.2 um of Metal3 from a via pad on the cell output to its buffer.
+The schematics of ``gdc``, ``tbuf`` and ``vcdl`` are written by ``montage bench cells`` from ``cells/gdc.tcl`` and netlisted by xschem. The layout generators ``layout/tbuf.tcl`` and ``layout/vcdl.tcl`` place ``gdc`` and ``tbuf`` as subcells, eighteen ``gdc`` in one row at the cell's pitch and the tap buffers in a mirrored row under them (``layout/README.md``, sections 6 to 8). Every tap wire is the same 5.2 um of Metal3 from a via pad on the cell output to its buffer.
 
 2. Sign-off
 ===========
 
-``signoff run signoff/dll.toml`` on the committed sizes ended SIGNOFF OPEN, with drc, lvs and pex passing for ``gdc``, ``tbuf`` and ``vcdl`` (238 devices and 21 ports), the ``no_dummy`` fault caught, and every other failure on ``signoff/pending``. It gave ``vcdl.area_um2 = 657.87``, against the 657.87 um2 that ``size cell`` predicts for the line's outline.
+``signoff run signoff/dll.toml`` on the committed sizes ended SIGNOFF OPEN, with drc, lvs and pex passing for ``gdc``, ``tbuf``, ``vcdl`` (238 devices and 21 ports) and ``loopcap``, the ``no_dummy`` fault caught, and every other failure on ``signoff/pending``. It gave ``vcdl.area_um2 = 730.42``, against the 730.42 um2 that ``size cell`` predicts for the line's outline.
 
 3. Accuracy of the sizing tool
 ==============================
@@ -39,21 +39,21 @@ The ``accuracy`` bench (``benches/accuracy.tcl``, a signoff command, measurement
 Corner     VCTRL V  Tap delay    Error %    TAP0-TAP16   CLK-TAP0 ps  TAP0-TAP1   Open-loop
                     ps                      ns                        ps          DNL LSB
 =========  =======  ===========  =========  ===========  ===========  ==========  =========
-tt         0.6212   315.07       0.82       5.041        489.7        314.5       0.005
-ss_hot     0.7992   328.38       5.08       5.254        572.5        328.3       0.005
-ss_cold    0.7818   330.81       5.86       5.293        577.7        330.6       0.005
-ff_cold    0.5370   320.37       2.52       5.126        451.5        319.3       0.006
-ff_hot     0.5246   320.14       2.45       5.122        445.3        319.1       0.006
+tt         0.5858   316.14       1.17       5.058        493.2        315.4       0.004
+ss_hot     0.7451   317.58       1.63       5.081        561.2        317.5       0.005
+ss_cold    0.7533   312.50       0.00       5.000        557.6        312.4       0.005
+ff_cold    0.5105   320.04       2.41       5.121        450.3        318.8       0.006
+ff_hot     0.4930   319.16       2.13       5.107        443.4        317.9       0.006
 =========  =======  ===========  =========  ===========  ===========  ==========  =========
 
-Every corner is inside the 10% of the accuracy row, so ``delay_error_pct`` passes and its pending row is gone. The first spacing from TAP0 equals the others within 0.6 ps, because TAP0 comes from a buffer identical to the other taps. The CLK_REF to TAP0 delay (445 to 578 ps) lies outside the loop.
+Every corner is inside the 10% of the accuracy row, so ``delay_error_pct`` passes and its pending row is gone. The first spacing from TAP0 equals the others within 1.3 ps, because TAP0 comes from a buffer identical to the other taps. The CLK_REF to TAP0 delay (443 to 561 ps) lies outside the loop.
 
-The model runs slow at the ss corners by about 5%. At ss_hot this is also the corner where the range rule binds (a predicted minimum line delay of 4.240 ns against 4.25 ns), so the real minimum delay there may be near 4.45 ns. That is still inside one period, and the 15% margin of the range rule was set for model error of this kind. The closed-loop rows of step 4 will show whether the line still locks from reset at ss_hot.
+The line was first sized without the loop-gain window, at 0.52/1.04 um, and there the same bench gave errors of 0.8% (tt), 5.1% (ss_hot), 5.9% (ss_cold), 2.5% (ff_cold) and 2.4% (ff_hot). The larger errors sat where the lock VCTRL was high and the replica NMOS near triode (design review OR2). The wider devices of the committed sizing lock lower and leave the ss corners within 1.7%.
 
 4. How the sweeps came to match the line
 =========================================
 
-The first ``vcdl`` built with the sizes of the first characterisation was 7 to 13% slower than predicted (tt 9.65%, ss_cold 13.41%, ff_cold 11.47%). Each cell output in the line carries its tap wire and the wiring of the tap buffer's input, 1.837 fF in all, against 1.007 fF for the output and input of a ``gdc`` drawn alone. The sweeps now use the extracted tap buffer and add the tap wire at every cell output as 0.41 fF to ground. That figure is the wiring of a tap net of the extracted line less that of the ``gdc`` output and input and of the ``tbuf`` input drawn alone, at the sizes of ``cells/gdc.tcl``. With that fixture ``montage check cell`` gave 339.8 ps at the tt lock VCTRL of the first sizing, against 342.7 ps from the extracted line (0.9%), and 351.8 ps against 354.4 ps at ss_cold. The characterisation was then rerun and the cell resized, which gave the figures of section 3.
+The first ``vcdl`` built with the sizes of the first characterisation was 7 to 13% slower than predicted (tt 9.65%, ss_cold 13.41%, ff_cold 11.47%). Each cell output in the line carries its tap wire and the wiring of the tap buffer's input, 1.837 fF in all, against 1.007 fF for the output and input of a ``gdc`` drawn alone. The sweeps now use the extracted tap buffer and add the tap wire at every cell output as 0.41 fF to ground. That figure is the wiring of a tap net of the extracted line less that of the ``gdc`` output and input and of the ``tbuf`` input drawn alone. It came out at 0.407 fF at 0.52/1.04 um and again at 0.407 fF at the committed 0.63/1.26 um, whose pitch is 0.44 um wider. With that fixture ``montage check cell`` gave 339.8 ps at the tt lock VCTRL of the first sizing, against 342.7 ps from the extracted line (0.9%), and 351.8 ps against 354.4 ps at ss_cold. The characterisation was then rerun and the cell resized, which gave the figures of section 3.
 
 Note that most of the extra wiring couples to the supplies (0.49 fF to VSS and 0.38 fF to VDD on a tap net), and 0.07 fF couples to each neighbouring tap net. The lumped figure holds while the tap wire keeps its shape. A change of the line's layout must be followed by a new value of ``tap_wire`` in ``lib/montage/cellfile.tcl``.
 
@@ -79,7 +79,7 @@ The hand figure is 21% short over the buffer. Nearly all of the gap is in the se
 5.2 Line delay at tt
 --------------------
 
-The predicted tap delay at the tt lock VCTRL (0.6212 V) is 312.5 ps. The extracted line gave 315.07 ps in the ``accuracy`` run (ratio 1.008).
+The predicted tap delay at the tt lock VCTRL (0.5858 V) is 312.5 ps. The extracted line gave 316.14 ps in the ``accuracy`` run (ratio 1.012), and the extracted cell in the sweep fixture 313.1 ps (``doc/gdc_report.rst`` section 6).
 
 6. Layout rule check
 ====================

@@ -444,6 +444,14 @@ proc ::vcdl::build {} {
     m3_line $buffer_out $stub_y $row_x $stub_y
     m3_line $row_x $stub_y [- $row_x $via_back] $stub_y
     via_stack [- $row_x $via_back] $stub_y
+
+    # With a wide pitch XIN's output lands beside the via pad, and the
+    # Metal3 line meets the pad in a notch under M3.b, so the band between
+    # them is filled at the pad's height.
+    set half_pad [expr {[rule m2_pad] / 2.0}]
+    set half_m3 [expr {[rule m3_width] / 2.0}]
+    paint_box m3 [min [- $row_x $via_back $half_pad] [- $buffer_out $half_m3]] [- $stub_y $half_pad] \
+        [max [+ [- $row_x $via_back] $half_pad] [+ $buffer_out $half_m3]] [+ $stub_y $half_pad]
     paint_box m1 [- $row_x $via_back] [- $stub_y [/ [- $in_top $in_bottom] 2.0]] $row_x \
         [+ $stub_y [/ [- $in_top $in_bottom] 2.0]]
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# layout_rules.test  Own layout rule check on patched copies of vcdl
+# layout_rules.test  Layout rule check on patched copies of vcdl and loopcap
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 
@@ -110,9 +110,16 @@ test layout_rules-1.4 {first gdc one grid step above the row} -body {
     verdict [layout_rules [line_copy off_row [file join $cases layout_rules_off_row.patch]]]
 } -result {1 {layout rules: fail} {{violation: row: gdc 1 at y 0.005 um, the row is at y 0.000 um}}}
 
+# The pitch follows the sized cell, so the expected steps are worked out
+# from the outline that the sizer predicts for cells/gdc.tcl.
 test layout_rules-1.5 {middle gdc one grid step off its pitch} -body {
-    verdict [layout_rules [line_copy off_pitch [file join $cases layout_rules_off_pitch.patch]]]
-} -result {1 {layout rules: fail} {{violation: row: step from gdc 9 to gdc 10 is 3.735 um, the gdc width is 3.730 um} {violation: row: step from gdc 10 to gdc 11 is 3.725 um, the gdc width is 3.730 um}}}
+    set pitch [lindex [montage::sizecell::cell_outline \
+        [dict get [montage::cellfile::read [file join $test_root cells gdc.tcl]] sizes]] 0]
+    set expected [list 1 {layout rules: fail} [list \
+        [format "violation: row: step from gdc 9 to gdc 10 is %.3f um, the gdc width is %.3f um" [expr {$pitch + 0.005}] $pitch] \
+        [format "violation: row: step from gdc 10 to gdc 11 is %.3f um, the gdc width is %.3f um" [expr {$pitch - 0.005}] $pitch]]]
+    expr {[verdict [layout_rules [line_copy off_pitch [file join $cases layout_rules_off_pitch.patch]]]] eq $expected}
+} -result 1
 
 test layout_rules-1.6 {last gdc flipped in its place} -body {
     verdict [layout_rules [line_copy flipped [file join $cases layout_rules_flipped.patch]]]
@@ -189,6 +196,52 @@ sys.exit(layout_rules.main())
     list $kind $code $output
 } -result {CHILDSTATUS 1 {error: the check stopped on ZeroDivisionError: division by zero
 layout rules: fail}}
+
+# ----------------------------------------------------------------------------
+# Guard ring of loopcap
+# ----------------------------------------------------------------------------
+# A copy of the loop capacitor strip, patched when a patch is given
+proc loopcap_copy {name {patch {}}} {
+    set folder [file join $::scratch loopcap $name]
+    file delete -force $folder
+    file mkdir [file join $folder build gds] [file join $folder lib montage]
+    file copy [file join $::test_root layout] $folder
+    file copy [file join $::test_root lib montage loopcap.tcl] [file join $folder lib montage]
+    if {$patch ne ""} {
+        exec patch -p1 --batch --forward -s -d $folder -i [file join $::cases layout_rules_loopcap_$patch.patch]
+    }
+    magic_run $folder layout/loopcap.tcl
+    return [file join $folder build gds loopcap.gds]
+}
+
+test layout_rules-4.1 {clean copy of the strip passes with every MIM in the ring} -body {
+    set result [layout_rules [loopcap_copy clean]]
+    list {*}[verdict $result] [regexp -line {^ring: 5 of 5 MIM shapes inside$} [lindex $result 1]]
+} -result {0 {layout rules: pass} {} 1}
+
+test layout_rules-4.2 {ring with one gap} -body {
+    verdict [layout_rules [loopcap_copy gap gap]]
+} -result {1 {layout rules: fail} {{violation: substrate ring open: no p+ tap with contacts closes a hole (pieces at (0.030, 0.030; 150.000, 9.130) um)}}}
+
+test layout_rules-4.3 {ring missing} -body {
+    verdict [layout_rules [loopcap_copy no_ring no_ring]]
+} -result {1 {layout rules: fail} {{violation: substrate ring missing: no p+ Activ with contacts}}}
+
+test layout_rules-4.4 {last unit outside a short ring} -body {
+    verdict [layout_rules [loopcap_copy short_ring short_ring]]
+} -result {1 {layout rules: fail} {{violation: MIM at (119.820, 0.600; 148.890, 8.560) um lies outside the substrate ring}}}
+
+test layout_rules-4.5 {top-level shape on poly} -body {
+    verdict [layout_rules [loopcap_copy stray_layer stray_layer]]
+} -result {1 {layout rules: fail} {{violation: 1 shape on layer 5/0, which the check cannot classify}}}
+
+test layout_rules-4.6 {GDS cut short by the generator fails} -body {
+    first_error [layout_rules [loopcap_copy truncated truncated]]
+} -match glob -result {1 {layout rules: fail} {error: cannot read */truncated/build/gds/loopcap.gds: *}}
+
+test layout_rules-4.7 {missing strip GDS fails} -body {
+    first_error [layout_rules [file join $scratch loopcap none loopcap.gds]]
+} -match glob -result {1 {layout rules: fail} {error: no GDS file */none/loopcap.gds}}
 
 file delete -force $scratch
 cleanupTests

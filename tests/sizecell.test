@@ -147,6 +147,21 @@ test sizecell-2.9 {printout holds every field} -body {
     set found
 } -result {1 1 1 1 1 1 1 1 1 1 1}
 
+# Loop-gain window: least over greatest, whatever the order
+test sizecell-1.9 {gain window just inside 0.2, both orders} -body {
+    list [near [montage::sizecell::gain_window {1.0 3.0 5.0}] 0.2 1e-9] \
+         [near [montage::sizecell::gain_window {5.0 3.0 1.0}] 0.2 1e-9]
+} -result {1 1}
+
+test sizecell-1.10 {gain window just past 0.2 is below the limit, both orders} -body {
+    list [expr {[montage::sizecell::gain_window {1.0 5.01}] < 0.2}] \
+         [expr {[montage::sizecell::gain_window {5.01 1.0}] < 0.2}]
+} -result {1 1}
+
+test sizecell-1.11 {no positive gain fails} -body {
+    failure {montage::sizecell::gain_window {0 0}}
+} -result {MONTAGE {size cell: no loop gain is positive}}
+
 # ----------------------------------------------------------------------------
 # Area
 # ----------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# layout_rules.py  Row, dummy and layer rules of drawn cells
+# layout_rules.py  Row, dummy, guard-ring and layer rules of drawn cells
 # ----------------------------------------------------------------------------
 import argparse
 import collections
@@ -18,21 +18,32 @@ FAIL_LINE = "layout rules: fail"
 # ----------------------------------------------------------------------------
 # GDS numbers of the IHP SG13G2 layers that Magic writes (ihp-sg13g2-cifout).
 LAYERS = {
-    "nSD":          (7, 0),
-    "Metal1":       (8, 0),
-    "Metal1.pin":   (8, 2),
-    "Metal1.text":  (8, 25),
-    "Metal2":       (10, 0),
-    "Metal2.pin":   (10, 2),
-    "Metal2.text":  (10, 25),
-    "pSD":          (14, 0),
-    "Via1":         (19, 0),
-    "Via2":         (29, 0),
-    "Metal3":       (30, 0),
-    "Metal3.pin":   (30, 2),
-    "Metal3.text":  (30, 25),
-    "NWell":        (31, 0),
-    "prBoundary":   (189, 4),
+    "Activ":          (1, 0),
+    "Cont":           (6, 0),
+    "nSD":            (7, 0),
+    "Metal1":         (8, 0),
+    "Metal1.pin":     (8, 2),
+    "Metal1.text":    (8, 25),
+    "Metal2":         (10, 0),
+    "Metal2.pin":     (10, 2),
+    "Metal2.text":    (10, 25),
+    "pSD":            (14, 0),
+    "Via1":           (19, 0),
+    "Via2":           (29, 0),
+    "Metal3":         (30, 0),
+    "Metal3.pin":     (30, 2),
+    "Metal3.text":    (30, 25),
+    "NWell":          (31, 0),
+    "MIM":            (36, 0),
+    "Via3":           (49, 0),
+    "Metal4":         (50, 0),
+    "Via4":           (66, 0),
+    "Metal5":         (67, 0),
+    "TopMetal1":      (126, 0),
+    "TopMetal1.pin":  (126, 2),
+    "TopMetal1.text": (126, 25),
+    "Vmim":           (129, 0),
+    "prBoundary":     (189, 4),
 }
 
 # Magic names a kit device cell after its generator, with a suffix of six
@@ -157,8 +168,8 @@ def check_known(layout, top, report, cells, devices, layers):
         else:
             report.fail(f"instance of unknown cell {name} at "
                         f"({report.um(placement.x)}, {report.um(placement.y)}) um")
-    report.note(f"{top.name}: " + ", ".join(f"{counts[name]} {name}" for name in cells)
-                + f", {counts['device']} kit device cells")
+    parts = [f"{counts[name]} {name}" for name in cells] + [f"{counts['device']} kit device cells"]
+    report.note(f"{top.name}: " + ", ".join(parts))
 
     for index in layout.layer_indexes():
         shapes = top.shapes(index)
@@ -335,8 +346,110 @@ class DelayLine:
             report.fail(f"tbuf: {len(tapped)} under the row, {self.taps} wanted")
 
 
+# ----------------------------------------------------------------------------
+# Rule set of loopcap
+# ----------------------------------------------------------------------------
+def region(layout, top, name):
+    """Merged shapes of a layer in top and every cell below it."""
+    layer, datatype = LAYERS[name]
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return db.Region()
+    shapes = db.Region(top.begin_shapes_rec(index))
+    shapes.merge()
+    return shapes
+
+
+class LoopCapacitor:
+    """The loop capacitor: MIM units inside one closed ring of substrate contacts."""
+
+    cells = ()
+    devices = ("cap_cmim",)
+    layers = ("Activ", "pSD", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Via1",
+              "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+              "MIM", "Vmim", "TopMetal1", "TopMetal1.pin", "TopMetal1.text", "prBoundary")
+    ground = "VSS"
+
+    def __init__(self, layout, top, report):
+        self.layout = layout
+        self.top = top
+        self.report = report
+
+    def check(self):
+        check_known(self.layout, self.top, self.report, self.cells, self.devices, self.layers)
+        ring = self.find_ring()
+        if ring is not None:
+            self.check_ground(ring)
+            self.check_enclosed(ring)
+
+    def where(self, box):
+        um = self.report.um
+        return f"({um(box.left)}, {um(box.bottom)}; {um(box.right)}, {um(box.top)}) um"
+
+    # Ring
+    def find_ring(self):
+        """The tap polygon with one hole that holds the most MIM, or None."""
+        layout, top, report = self.layout, self.top, self.report
+        self.mim = region(layout, top, "MIM")
+        self.contacts = region(layout, top, "Cont")
+        report.note(f"MIM: {self.mim.count()} shapes, {self.mim.area() * report.dbu ** 2:.2f} um2")
+        if self.mim.is_empty():
+            report.fail("no shape on the MIM layer 36/0")
+
+        # A substrate contact is p+ Activ outside any NWell with a Cont on it
+        taps = (region(layout, top, "Activ") & region(layout, top, "pSD")) - region(layout, top, "NWell")
+        taps = taps.interacting(self.contacts)
+        if taps.is_empty():
+            report.fail("substrate ring missing: no p+ Activ with contacts")
+            return None
+
+        rings = [polygon for polygon in taps.each() if polygon.holes() == 1]
+        for polygon in taps.each():
+            if polygon.holes() > 1:
+                report.fail(f"substrate ring at {self.where(polygon.bbox())} has {polygon.holes()} holes, "
+                            f"a ring has one")
+        if not rings:
+            pieces = ", ".join(self.where(polygon.bbox()) for polygon in taps.each())
+            report.fail(f"substrate ring open: no p+ tap with contacts closes a hole "
+                        f"(pieces at {pieces})")
+            return None
+
+        def held(polygon):
+            return (self.mim & self.hole(polygon)).area()
+        ring = max(rings, key=held)
+        contacts = self.contacts.interacting(db.Region(ring)).count()
+        report.note(f"ring: p+ tap at {self.where(ring.bbox())}, one hole, {contacts} contacts")
+        return ring
+
+    @staticmethod
+    def hole(polygon):
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        return hull - db.Region(polygon)
+
+    # The ring's Metal1 carries the ground label
+    def check_ground(self, ring):
+        layout, top, report = self.layout, self.top, self.report
+        contacts = self.contacts & db.Region(ring)
+        metal = region(layout, top, "Metal1").interacting(contacts)
+        spots = [db.Point(x, y) for text, x, y in labels(layout, top) if text == self.ground]
+        if not any(metal.interacting(db.Region(db.Box(spot, spot).enlarged(1, 1))).count()
+                   for spot in spots):
+            report.fail(f"substrate ring: no {self.ground} label on the Metal1 over its contacts")
+
+    # Every MIM lies in the ring's hole
+    def check_enclosed(self, ring):
+        hole = self.hole(ring)
+        outside = [polygon for polygon in self.mim.each()
+                   if not (db.Region(polygon) - hole).is_empty()]
+        for polygon in outside:
+            self.report.fail(f"MIM at {self.where(polygon.bbox())} lies outside the substrate ring")
+        inside = self.mim.count() - len(outside)
+        self.report.note(f"ring: {inside} of {self.mim.count()} MIM shapes inside")
+
+
 RULE_SETS = {
     "vcdl": DelayLine,
+    "loopcap": LoopCapacitor,
 }
 
 

@@ -14,7 +14,7 @@ L 4 60 -20 60 360 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=CLK_REF dir=in}
 L 4 -80 0 -60 0 {}
 T {CLK_REF} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=VCTRL dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=VCTRL dir=inout}
 L 4 -80 20 -60 20 {}
 T {VCTRL} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=VDD dir=inout}

@@ -19,6 +19,7 @@ namespace eval ::montage::kit {
             pmos     sg13_lv_pmos
             mos_lib  cornerMOSlv.lib
             cap_lib  cornerCAP.lib
+            mim_scale {typ 1.0 wcs 1.1 bcs 0.9}
             corners {
                 tt      {process tt vdd 1.20 temp 27 cap typ}
                 ss_hot  {process ss vdd 1.08 temp 85 cap wcs}

@@ -8,7 +8,7 @@ namespace eval ::montage {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {util kit model fit optimise spice characterise cellfile drawn sizecell schematic checkcell accuracy} {
+foreach part {util kit model fit optimise spice characterise cellfile drawn loopcap sizecell schematic checkcell accuracy} {
     source [file join $::montage::libdir $part.tcl]
 }
 

@@ -2,12 +2,17 @@
 # sizecell.tcl  montage size cell
 # ----------------------------------------------------------------------------
 namespace eval ::montage::sizecell {
-    # Range rule margins, DNL and jitter shares
+    # Range rule margins, DNL and jitter shares. The pump current is a copy
+    # of the replica current at lock, so the loop gain of a corner goes as
+    # K_DL I_rep / C_loop; holding it between 0.05 and 0.3 at every corner
+    # needs the least of K_DL I_rep / MIM scale over the corners to be at
+    # least 0.05/0.3 of the greatest, and 0.2 leaves 20% for the pump.
     variable rules {
         tau_min_of_period 0.85
         tau_max_of_period 1.15
         dnl_sigma_lsb     0.075
         node_jitter_share 3.5e-12
+        gain_window_min   0.2
     }
 }
 
@@ -196,8 +201,35 @@ proc ::montage::sizecell::evaluate {fit kit td stages point} {
                 [list [dict get $figures jitter] [dict get $rules node_jitter_share] max]
         }
     }
+    # Loop-gain window over the corners
+    set gains {}
+    dict for {corner figures} $predictions {
+        if {![dict get $figures locks]} { continue }
+        set scale [dict get $kit mim_scale [dict get $kit corners $corner cap]]
+        lappend gains [expr {[dict get $figures kdl] * [dict get $figures i_p] / $scale}]
+    }
+    if {[llength $gains] == [dict size $predictions]} {
+        set window [gain_window $gains]
+        if {$window < [dict get $rules gain_window_min]} {
+            dict set violations "loop-gain window" [list $window [dict get $rules gain_window_min] min]
+        }
+    }
     return [dict create sizes [dict create wsn [dict get $sizes wsn] ls [dict get $sizes ls]] \
         area [line_area $sizes] violations $violations predictions $predictions]
+}
+
+# Least over greatest of the corners' loop gains
+proc ::montage::sizecell::gain_window {gains} {
+    set least [lindex $gains 0]
+    set greatest [lindex $gains 0]
+    foreach gain $gains {
+        if {$gain < $least} { set least $gain }
+        if {$gain > $greatest} { set greatest $gain }
+    }
+    if {$greatest <= 0} {
+        ::montage::fail "size cell" "no loop gain is positive"
+    }
+    return [expr {$least / $greatest}]
 }
 
 # ----------------------------------------------------------------------------
@@ -315,6 +347,14 @@ proc ::montage::sizecell::report {cell area td stages} {
         [expr {[dict get $rules tau_min_of_period] * $period * 1e9}] [expr {[dict get $rules tau_max_of_period] * $period * 1e9}]]
     lappend lines [format "DNL share: cell delay sigma <= %.1f ps; jitter share: switching nodes <= %.1f ps at tap %d" \
         [expr {[dict get $rules dnl_sigma_lsb] * $td * 1e12}] [expr {[dict get $rules node_jitter_share] * 1e12}] $stages]
+    set kit [::montage::kit::get [dict get $cell kit]]
+    set gains {}
+    dict for {corner figures} [dict get $cell predict] {
+        set scale [dict get $kit mim_scale [dict get $kit corners $corner cap]]
+        lappend gains [expr {[dict get $figures kdl] * [dict get $figures i_p] / $scale}]
+    }
+    lappend lines [format "loop-gain window: least over greatest K_DL I_rep / MIM over the corners %.3f, at least %.3f" \
+        [gain_window $gains] [dict get $rules gain_window_min]]
     lappend lines [format "cell area %.2f um2, open-loop line area %.2f um2" [cell_area [dict get $cell sizes]] $area]
     return [join $lines \n]
 }

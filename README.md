@@ -19,7 +19,7 @@ The steps of the main job can also be run alone.
 |---|---|
 | `make characterise` | `montage characterise -kit ihp-sg13g2` |
 | `make cell` | `montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area` |
-| `make netlist` | `montage bench line`, then xschem netlists `xschem/gdc.sch`, `tbuf.sch` and `vcdl.sch` to `build/xschem/` |
+| `make netlist` | `montage bench cells`, then xschem netlists `xschem/gdc.sch`, `tbuf.sch`, `vcdl.sch` and `loopcap.sch` to `build/xschem/` |
 | `make layout` | Magic runs `layout/gdc.tcl`, `tbuf.tcl` and `vcdl.tcl` in that order and writes `build/gds/` |
 | `make rules` | The project's own layout rule check of the line (`tools/layout_rules.py`) |
 | `make signoff` | `signoff run signoff/dll.toml` |

@@ -167,3 +167,82 @@ SIGNOFF PARTIAL vcdlwork (not signed off): 3 passed; not run: lock, lef, spec, r
 ```
 
 The line was checked at the sizes of `cells/gdc.tcl` only. It has not been checked against the xschem netlists, nor at other `gdc` sizes.
+
+## 9. Loop capacitor
+
+`loopcap` is the loop filter capacitor from VCTRL to VSS. It is drawn by `layout/loopcap.tcl`, which writes `build/gds/loopcap.gds` with the top cell `loopcap`, with the same `magic` command line as in section 1. The generator takes the capacitance and the strip height from `lib/montage/loopcap.tcl` (`default_capacitance`, 1.75 pF, and `strip_height`, 9.16 um, the height of `vcdl`), and its unit choice from `::montage::loopcap::units`. It needs no other cell.
+
+The strip is placed beside the line and is as high as the row. It holds identical `cap_cmim` units from the kit's generator, with `guard 0`, because a guard ring turns the device into a `cap_rfcmim`. The units stand in one row at a MIM spacing of 0.60 um (MIM.b), and their MIMs keep 0.60 um from the long edges (MIM.c). One Metal5 sheet over the whole strip joins the bottom plates to VSS, and one TopMetal1 sheet over the unit contacts joins the top plates to VCTRL. A closed ring of substrate contacts (p+ Activ 0.30 um wide with one row of Cont, under a Metal1 ring of the same width) runs 0.03 um inside the outline, so that its pSD ends on the outline. Via1 to Via4 stacks on the left and right sides of the ring tie it to the Metal5 sheet. The MIMs start 1.14 um from the ends, which keeps Via4 0.81 um from them (Magic's MIM.i). The units are subcells of `loopcap`, and the cell is not flattened.
+
+The generator fails with exit status 1, and leaves no GDS, when `lib/montage/loopcap.tcl` is missing, when no unit fits the height, when the kit's generator does not draw the MIM asked for, or when a shape reaches outside the outline.
+
+The unit is chosen by `units`, which returns the count, W and L of the units and their columns and rows. L is the largest that the height allows on the 10 nm grid, up to the kit's 30 um, and the fewest columns are used whose W stays within 2 to 30 um. Taller strips get more rows. The capacitance of a unit is that of the kit's model at `cap_typ` (`capacitors_mod.lib`), as given by the following table. Note that the Magic generator's own estimate (0.19 fF/um of edge) is higher and is not used.
+
+| Term | Value |
+|---|---|
+| Area (CJ) | 1.5 fF/um^2 |
+| Edge (CJSW, on all four edges) | 0.04 fF/um |
+| Unit | 1.5 W L + 0.08 (W + L) fF |
+
+At the present values the strip is built as given by the following table. The capacitance was confirmed with an ngspice AC run of one unit on `cornerCAP.lib cap_typ` (350.06 fF).
+
+| Quantity | Value |
+|---|---|
+| Units | 5 x `cap_cmim`, W 29.07 um, L 7.96 um, 5 columns, 1 row |
+| Capacitance | 1.7503 pF (350.06 fF a unit) |
+| MIM area | 1157.0 um^2 |
+| Outline | 150.030 x 9.160 um (1374.27 um^2), from (0, 0) |
+
+The outline follows from the capacitance C, the strip height H and the unit count N, as given by the following relations (H and the outline in um, capacitances in fF). They hold for one row, that is for H up to 31.2 um.
+
+| Dimension | Value (um) |
+|---|---|
+| Unit length L | H - 1.20 |
+| Capacitance per um of MIM width | c = 1.5 L + 0.08 |
+| Unit count N | C / (30 c + 0.08 L), rounded up |
+| Unit width W | (C / N - 0.08 L) / c, rounded up to 0.01 |
+| Width | N W + 0.60 (N - 1) + 2.28 |
+| Area | H times the width |
+
+At H = 9.16 um this gives c = 12.02 fF/um and at most 361.2 fF a unit, and the width is close to C / 12.02 + 0.547 N + 1.68, with up to 0.01 N more from the rounding of W. On average each further picofarad adds 84.7 um of width (776 um^2). Below 24.7 fF the single unit stays at the kit's minimum W of 2 um, so the strip holds more than was asked. Some outlines that were built are given in the following table.
+
+| Capacitance (pF) | Units (N x W x L, um) | Outline (um) | Area (um^2) |
+|---|---|---|---|
+| 0.30 | 1 x 24.91 x 7.96 | 27.190 x 9.160 | 249.06 |
+| 0.50 | 2 x 20.75 x 7.96 | 44.380 x 9.160 | 406.52 |
+| 1.00 | 3 x 27.68 x 7.96 | 86.520 x 9.160 | 792.52 |
+| 1.75 | 5 x 29.07 x 7.96 | 150.030 x 9.160 | 1374.27 |
+| 2.50 | 7 x 29.66 x 7.96 | 213.500 x 9.160 | 1955.66 |
+
+The ports are listed in the following table. Both are labelled in the top cell.
+
+| Port | Layer | Position (um) |
+|---|---|---|
+| VCTRL | TopMetal1 | sheet over the units, x 1.340 to 148.690, y 0.800 to 8.360, labelled at the left end |
+| VSS | Metal1 | substrate ring, 0.030 to 0.330 from each edge, labelled at x 1.140 on the bottom side |
+
+The Metal5 sheet covers the whole outline, and the ring's pSD reaches the outline. Metal2 to Metal4 are used only in the via stacks, at x 0.030 to 0.330 and 149.700 to 150.000. The spacing to the line, and a VCTRL path from TopMetal1 down to the line's Metal2, are left to the floorplan.
+
+## 10. Sign-off of the loop capacitor
+
+The following run was made from the project root, with a scratch configuration that lists only `loopcap` (kind analog, ports VCTRL VSS) and a stand-in schematic `build/xschem/loopcap.spice` of five `XCk VCTRL VSS cap_cmim w=29.07u l=7.96u m=1`, written from `units`, because the xschem netlist did not exist yet.
+
+```
+signoff run /tmp/loopcap_work/cells.toml --only drc,lvs,pex -v --out /tmp/loopcap_work/out
+```
+
+Its lines were these.
+
+```
+PASS  pex          1 of 1 items passed, 1 s
+        pass loopcap: 17.62 fF and 0 resistors of wiring in /tmp/loopcap_work/out/netlists/loopcap.spice
+PASS  lvs          2 of 2 items passed, 1 s
+        pass loopcap: 5 devices and 2 ports match
+        pass loopcap/port_order: as the configuration's ports
+PASS  drc          1 of 1 items passed, 7 s
+        pass loopcap: no violation
+figures: loopcap.area_um2=1374.3 loopcap.wiring_fF=17.618
+SIGNOFF PARTIAL loopcapwork (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
+```
+
+The same three checks and the guard-ring rule of `tools/layout_rules.py` passed on scratch copies at 0.01, 0.30, 0.50, 1.00 and 2.50 pF with the 9.16 um height, and at 1.75 pF with strips 20 um high (3 units in one row) and 40 um high (2 x 2 units). The LVS match compares the merged MIM area, so a unit with W and L exchanged passes while a wrong W fails. Density and antenna rules were not run.

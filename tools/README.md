@@ -79,3 +79,37 @@ The messages on the dummies name the end. A row without its front dummy gives `f
 | An n-diffusion shape in the top cell | Fail, shape on layer 1/0 |
 | Missing, truncated or text GDS, or a GDS without `vcdl` | Fail, `error:` |
 | A rule set that raises | Fail, `error:` |
+
+### 1.5 Guard ring of loopcap
+
+The loop capacitor must sit in a closed ring of substrate contacts on VSS. The check reads `build/gds/loopcap.gds` in the same way as the line:
+
+```
+$PYTHON_EXE tools/layout_rules.py build/gds/loopcap.gds
+```
+
+A substrate contact is Activ (1/0) inside pSD (14/0) and outside NWell (31/0) that carries a Cont (6/0). These layers are merged over the top cell and every cell below it. A ring is one merged polygon of substrate contacts with exactly one hole, and a MIM is any shape on the MIM layer (36/0), in the top cell or below it. The rules are listed in the following table.
+
+| Rule | Requirement |
+|---|---|
+| Ring | At least one substrate contact exists, and one of its polygons has exactly one hole. When several do, the one whose hole holds the most MIM area is the ring. |
+| Holes | No polygon of substrate contacts has more than one hole |
+| Ground | A top-level text VSS lies on Metal1 (8/0) that touches a Cont of the ring |
+| Enclosure | Every merged MIM shape lies wholly inside the ring's hole. A MIM that crosses the ring counts as outside. |
+| MIM present | The cell holds at least one MIM shape |
+| Known cells | Every top-level instance is of `cap_cmim_*`, a unit from the kit's generator |
+| Known layers | Every top-level shape lies on Activ, pSD, Cont, Metal1 to Metal5 and Via1 to Via4 (drawing), Metal1 and TopMetal1 (drawing, pin and text), MIM, Vmim (129/0) or prBoundary |
+
+The pitch of the contacts along the ring is not checked. A ring that is open shows as substrate contacts without a hole, and its message gives the extent of each piece. The output, the exit status and the inputs that cannot be checked are as in section 1.3.
+
+The tests in `tests/layout_rules.test` run the generator on copies of `layout/loopcap.tcl` and `lib/montage/loopcap.tcl`, patched by `tests/cases/layout_rules_loopcap_*.patch`. The cases are listed in the following table.
+
+| Case | Patch | Expected |
+|---|---|---|
+| Clean copy | | Pass, with 5 of 5 MIM shapes inside |
+| A 1 um gap cut through the top side of the ring | `gap` | Fail, `substrate ring open` |
+| Ring without its p+ tap and contacts | `no_ring` | Fail, `substrate ring missing` |
+| Ring 30 um short of the right end | `short_ring` | Fail, the last MIM lies outside the ring |
+| A poly shape in the top cell | `stray_layer` | Fail, shape on layer 5/0 |
+| GDS cut to half its length by the generator | `truncated` | Fail, `error: cannot read` |
+| No GDS | | Fail, `error: no GDS file` |
