@@ -148,8 +148,8 @@ The sizing model of steps 1 and 2 differs from the plan (a two-edge delay law wi
    * - RV1
      - serious
      - The predicted 4.240 ns minimum delay at ss_hot had no margin, and with the 5 to 6% model error then measured at ss the drawn line could exceed 0.85T. No bench measured the minimum delay.
-     - Fixed by the resizing of OR1: the minimum delay at ss_hot is now predicted at 4.102 ns and simulated at 4.133 ns with the extracted cell in the fixture (``montage check cell -corner ss_hot -vctrl vdd``), and the ss accuracy errors fell to 1.6% and 0.0%. An open-loop run of the whole extracted line at VCTRL = VDD is not in CI yet.
-     - ``doc/gdc_report.rst`` section 6. Listed as ``misses:range-at-vdd`` until the line is measured at VDD in CI.
+     - Fixed by the resizing of OR1: the minimum delay at ss_hot is now predicted at 4.102 ns, and the ss accuracy errors fell to 1.6% and 0.0%. The ``accuracy`` bench also drives the whole extracted line at VCTRL = VDD and at the pump's floor, and the project's rows ``range_min_ns`` (at most 4.25 ns) and ``range_floor_ns`` (at least 5.75 ns) judge it at every corner. The worst figures are 4.160 ns (ss_hot) and 10.07 ns (ff_hot).
+     - ``range_min_ns`` and ``range_floor_ns`` in ``signoff/dll.toml``, every corner, in CI.
    * - RV2
      - serious
      - Above about 0.7 V the replica NMOS is in triode, and the current model was fitted on saturated points only. Refitted that way, the stand-in's current was off by up to 31% at VDS of 0.1 to 0.2 V, and a 3% fit in delay can hide a far larger error in K_DL where the curve is flat.

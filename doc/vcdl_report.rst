@@ -48,6 +48,19 @@ ff_hot     0.4930   319.16       2.13       5.107        443.4        317.9     
 
 Every corner is inside the 10% of the accuracy row, so ``delay_error_pct`` passes and its pending row is gone. The first spacing from TAP0 equals the others within 1.3 ps, because TAP0 comes from a buffer identical to the other taps. The CLK_REF to TAP0 delay (443 to 561 ps) lies outside the loop.
 
+The same bench checks the range rule on the drawn line. It drives the extracted line at VCTRL = VDD with the 200 MHz reference, and at the pump's floor (0.40 V) with a single edge, because a starved line that slow would lose the pulses of a 5 ns clock. The project's own rows ``range_min_ns`` (at most 0.85T = 4.25 ns) and ``range_floor_ns`` (at least 1.15T = 5.75 ns) judge the spans, which the following table gives with the sizer's predictions.
+
+=========  ==============  ==============  ================  ================
+Corner     Span at VDD ns  Predicted ns    Span at 0.40 V    Predicted ns
+                                           ns
+=========  ==============  ==============  ================  ================
+tt         2.502           2.494           24.94             24.95
+ss_hot     4.160           4.102           34.80             35.09
+ss_cold    4.042           3.980           107.95            107.75
+ff_cold    1.677           1.643           14.79             14.74
+ff_hot     1.836           1.810           10.07             9.95
+=========  ==============  ==============  ================  ================
+
 The line was first sized without the loop-gain window, at 0.52/1.04 um, and there the same bench gave errors of 0.8% (tt), 5.1% (ss_hot), 5.9% (ss_cold), 2.5% (ff_cold) and 2.4% (ff_hot). The larger errors sat where the lock VCTRL was high and the replica NMOS near triode (design review OR2). The wider devices of the committed sizing lock lower and leave the ss corners within 1.7%.
 
 4. How the sweeps came to match the line

@@ -70,6 +70,28 @@ test accuracy-3.2 {TAP16 before TAP0 fails as a wrong pairing} -body {
 } -match glob -result {MONTAGE {accuracy: TAP16 crosses before TAP0 on the r edge*}}
 
 # ----------------------------------------------------------------------------
+# Span at the ends of the range
+# ----------------------------------------------------------------------------
+test accuracy-5.1 {span of one edge} -body {
+    near [montage::accuracy::span_ns {tap0_r 2e-9 tap16_r 12e-9}] 10.0 1e-9
+} -result 1
+
+test accuracy-5.2 {TAP16 before TAP0 fails} -body {
+    failure {montage::accuracy::span_ns {tap0_r 12e-9 tap16_r 2e-9}}
+} -result {MONTAGE {accuracy: TAP16 crosses before TAP0, so the edges are paired wrongly}}
+
+test accuracy-5.3 {a missing crossing fails} -body {
+    failure {montage::accuracy::span_ns {tap0_r 2e-9}}
+} -result {MONTAGE {accuracy: crossing 'tap16_r' is missing}}
+
+# 1 ns lead plus a 27 ns window is 1400 steps of 20 ps; the stop goes half
+# a step further
+test accuracy-5.4 {the span deck stops half a step off the grid} -body {
+    set text [montage::accuracy::span_deck h.spice n.spice {CLK_REF VCTRL VDD VSS TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16} 0.4 1.2 tt 27e-9]
+    list [regexp -line {^\.tran 20p 28\.01n 0 20p$} $text] [regexp -line {^vctrl vctrl 0 0\.40000$} $text]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
 # Predictions and deck
 # ----------------------------------------------------------------------------
 set cases [file join $test_root tests cases]

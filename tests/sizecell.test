@@ -40,6 +40,14 @@ test sizecell-1.3 {tau_max just short of 1.15 T is a violation} -body {
     dict exists $candidate violations {tau_max at tt}
 } -result 1
 
+# sigma_VT of the replica pair at 0.6/0.5 and 1.2/0.5 um: 3.9/sqrt(0.3) and
+# 2.2/sqrt(0.6) mV, hypot 7.666 mV, so the floor is 0.40 + 3 x 7.666 mV
+test sizecell-1.3b {the floor is raised by 3 sigma of the replica} -body {
+    set fit [fit_with_tau_min 0.7]
+    set figures [montage::sizecell::predict $fit $kit tt [montage::cellfile::full_sizes 0.6 0.5] $td 16]
+    near [dict get $figures vfloor] 0.42300 1e-4
+} -result 1
+
 test sizecell-1.4 {lock VCTRL puts the line on one period} -body {
     set fit [fit_with_tau_min 0.7]
     set sizes [montage::cellfile::full_sizes 0.6 0.5]

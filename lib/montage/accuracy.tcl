@@ -20,17 +20,7 @@ proc ::montage::accuracy::deck {header netlist ports vctrl vdd corner} {
     variable tap_load
     variable edge
     set mid [expr {$vdd / 2.0}]
-    set nets {}
-    foreach port $ports {
-        switch -glob -- $port {
-            CLK_REF { lappend nets clk }
-            VCTRL   { lappend nets vctrl }
-            VDD     { lappend nets vdd }
-            VSS     { lappend nets 0 }
-            TAP*    { lappend nets [string tolower $port] }
-            default { ::montage::fail accuracy "vcdl port '$port' is not known to the bench" }
-        }
-    }
+    set nets [instance_nets $ports]
     set high [expr {$period / 2.0 - 50e-12}]
     set stop [expr {($edge + 2) * $period}]
     set lines [list "* vcdl open-loop tap delay, corner $corner" \
@@ -52,6 +42,50 @@ proc ::montage::accuracy::deck {header netlist ports vctrl vdd corner} {
     }
     lappend lines .end
     return [join $lines \n]\n
+}
+
+# One rising edge through the line, for the slow end of the range, where a
+# 5 ns clock would lose pulses in the starved cells. The window is long
+# enough for the predicted span and then half as much again.
+proc ::montage::accuracy::span_deck {header netlist ports vctrl vdd corner window} {
+    variable taps
+    variable tap_load
+    set mid [expr {$vdd / 2.0}]
+    set nets [instance_nets $ports]
+
+    # The stop time sits half a step off the 20 ps grid: stops on the grid
+    # (28 ns) and some others ended with "timestep too small" on the last
+    # point, while every half-step stop tried ran through.
+    set step 20e-12
+    set stop [expr {(floor((1e-9 + $window) / $step) + 0.5) * $step}]
+    set lines [list "* vcdl open-loop span at the VCTRL floor, corner $corner" \
+        ".include $header" ".include $netlist" "" \
+        "vdd vdd 0 $vdd" \
+        [format "vctrl vctrl 0 %.5f" $vctrl] \
+        [format "vclk clk 0 pwl(0 0 1n 0 1.05n %s)" $vdd] \
+        "xline [join $nets { }] vcdl"]
+    for {set k 0} {$k <= $taps} {incr k} {
+        lappend lines "cload$k tap$k 0 $tap_load"
+    }
+    lappend lines "" [format ".tran 20p %.5gn 0 20p" [expr {$stop * 1e9}]] \
+        ".meas tran tap0_r when v(tap0)=$mid rise=1" \
+        ".meas tran tap${taps}_r when v(tap$taps)=$mid rise=1" .end
+    return [join $lines \n]\n
+}
+
+proc ::montage::accuracy::instance_nets {ports} {
+    set nets {}
+    foreach port $ports {
+        switch -glob -- $port {
+            CLK_REF { lappend nets clk }
+            VCTRL   { lappend nets vctrl }
+            VDD     { lappend nets vdd }
+            VSS     { lappend nets 0 }
+            TAP*    { lappend nets [string tolower $port] }
+            default { ::montage::fail accuracy "vcdl port '$port' is not known to the bench" }
+        }
+    }
+    return $nets
 }
 
 # ----------------------------------------------------------------------------
@@ -144,25 +178,56 @@ proc ::montage::accuracy::run {{predictions design/vcdl.predict.csv}} {
     if {![regexp -line {^\.subckt\s+vcdl\s+(.*)$} $netlist -> ports]} {
         ::montage::fail accuracy "the netlist holds no vcdl subcircuit"
     }
-    set text [deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $ports \
-        [dict get $row vctrl_lock_v] $::env(SIGNOFF_VDD) $corner]
-    set results [::montage::spice::run_batch [file join $::env(SIGNOFF_DIR) run] \
-        [dict create accuracy $text] -jobs 1]
-    set result [dict get $results accuracy]
-    if {[dict get $result status] ne "ok"} {
-        ::montage::fail accuracy "the simulation failed: [dict get $result reason]"
+    # At the lock VCTRL, at VDD (the short end of the range rule) and at the
+    # pump's floor (the long end)
+    set vdd $::env(SIGNOFF_VDD)
+    foreach key {vctrl_floor_v tau_floor_ns} {
+        if {![dict exists $row $key] || ![string is double -strict [dict get $row $key]]} {
+            ::montage::fail accuracy "'$predictions' has no number $key at $corner"
+        }
     }
+    set window [expr {1.5 * [dict get $row tau_floor_ns] * 1e-9 * 18.0 / 16.0 + 2e-9}]
+    set jobs [dict create \
+        lock [deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $ports [dict get $row vctrl_lock_v] $vdd $corner] \
+        vdd  [deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $ports $vdd $vdd $corner] \
+        floor [span_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $ports \
+            [dict get $row vctrl_floor_v] $vdd $corner $window]]
+    set results [::montage::spice::run_batch [file join $::env(SIGNOFF_DIR) run] $jobs -jobs 1]
+    dict for {name result} $results {
+        if {[dict get $result status] ne "ok"} {
+            ::montage::fail accuracy "the $name simulation failed: [dict get $result reason]"
+        }
+    }
+
     set names {}
     foreach sense {r f} {
         lappend names clk_$sense
         for {set k 0} {$k <= 16} {incr k} { lappend names tap${k}_$sense }
     }
-    set times [::montage::spice::require [dict get $result output] $names]
-    set figures [figures $times [expr {[dict get $row tap_delay_ps] * 1e-12}]]
+    set target [expr {[dict get $row tap_delay_ps] * 1e-12}]
+    set figures [figures [::montage::spice::require [dict get $results lock output] $names] $target]
+    set at_vdd [figures [::montage::spice::require [dict get $results vdd output] $names] $target]
+    set floor [::montage::spice::require [dict get $results floor output] {tap0_r tap16_r}]
+    dict set figures tau_min_ns [dict get $at_vdd tap0_to_tap16_ns]
+    dict set figures tau_floor_ns [span_ns $floor]
     set lines {}
     dict for {name value} $figures {
         lappend lines [format "%s = %.6g" $name $value]
     }
     lappend lines [format "vctrl_v = %.5f" [dict get $row vctrl_lock_v]]
     return [join $lines \n]
+}
+
+# Span of one edge from TAP0 to TAP16, in ns
+proc ::montage::accuracy::span_ns {times} {
+    foreach key {tap0_r tap16_r} {
+        if {![dict exists $times $key]} {
+            ::montage::fail accuracy "crossing '$key' is missing"
+        }
+    }
+    set span [expr {[dict get $times tap16_r] - [dict get $times tap0_r]}]
+    if {$span <= 0} {
+        ::montage::fail accuracy "TAP16 crosses before TAP0, so the edges are paired wrongly"
+    }
+    return [expr {$span * 1e9}]
 }

@@ -156,8 +156,9 @@ proc ::montage::cellfile::read {path} {
 
 proc ::montage::cellfile::format_cell {cell header} {
     set lines [list "# $header" "# Regenerate with the command above; never edit."]
-    foreach key {cell kit command td} {
-        lappend lines [format "%-8s %s" $key [list [dict get $cell $key]]]
+    foreach key {cell kit command td vctrl_low} {
+        if {![dict exists $cell $key]} { continue }
+        lappend lines [format "%-9s %s" $key [list [dict get $cell $key]]]
     }
     lappend lines "sizes {"
     dict for {key value} [dict get $cell sizes] {
