@@ -15,12 +15,12 @@ LAYOUTS    = gdc tbuf vcdl loopcap
 export PDK_ROOT ?= /opt/pdk
 export PDK      = ihp-sg13g2
 
-.PHONY: all setup characterise cell schematic netlist layout rules signoff check-cell test regenerated clean
+.PHONY: all setup characterise cell dll schematic netlist layout rules signoff check-cell test regenerated clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
-all: setup characterise cell netlist layout rules signoff check-cell
+all: setup characterise cell dll netlist layout rules signoff check-cell
 
 # xschem needs a home folder of its own, or parallel runs exit without a netlist
 setup:
@@ -31,6 +31,9 @@ characterise: setup
 
 cell:
 	$(MONTAGE) size cell -kit $(KIT) -td 312.5p -vdd 1.2 -fanout 1 -objective area
+
+dll:
+	$(MONTAGE) size dll -stages 16 -fref 200e6 -cell cells/gdc.tcl
 
 # ----------------------------------------------------------------------------
 # Schematics and netlists
@@ -85,6 +88,10 @@ regenerated: setup
 	  -out build/regenerated/gdc.tcl -predict build/regenerated/vcdl.predict.csv
 	tail -n +2 cells/gdc.tcl | diff - <(tail -n +2 build/regenerated/gdc.tcl)
 	diff design/vcdl.predict.csv build/regenerated/vcdl.predict.csv
+	$(MONTAGE) size dll -stages 16 -fref 200e6 -cell cells/gdc.tcl \
+	  -out build/regenerated/dll.tcl -predict build/regenerated/dll.predict.csv
+	tail -n +2 design/dll.tcl | diff - <(tail -n +2 build/regenerated/dll.tcl)
+	diff design/dll.predict.csv build/regenerated/dll.predict.csv
 	$(MONTAGE) bench cells -cell cells/gdc.tcl -out build/regenerated
 	for cell in $(CELLS); do \
 	  diff xschem/$$cell.sch build/regenerated/$$cell.sch || exit 1; \

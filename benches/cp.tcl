@@ -6,7 +6,7 @@ lappend auto_path [file join $root lib]
 package require montage
 
 # The package does not load the pump yet
-if {[namespace exists ::montage::cp] == 0 || [info commands ::montage::cp::run] eq ""} {
+if {[info commands ::montage::cp::run] eq ""} {
     source [file join $root lib montage cp.tcl]
 }
 

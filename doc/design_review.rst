@@ -39,7 +39,7 @@ The following table holds the findings of the first review.
      - serious
      - A lock run of 170 cycles was shorter than the lock that the plan's own numbers give at ss_hot (about 220 cycles), so ``lock_us`` and ``idd_ua`` would print nothing for a design that meets 3 us.
      - The ``lock`` run ends 40 cycles after LOCKED rises, or at 3 us plus 40 cycles, which fails. ``idd_ua`` is measured in the ``tap`` bench. The sizer steps the loop over the whole VCTRL range and holds the loop gain at 0.05 or more at every corner.
-     - Step 3 (the stop rule on a synthetic sequence that settles at cycle 400, which must give 2.0 us) and step 4 (``lock`` at ss_hot). Not built yet.
+     - The stop rule and the loop stepper are in ``montage size dll``, and ``tests/sizedll.test`` gives 2.0 us for a sequence that settles at cycle 400. The predicted lock from reset is 0.12 to 0.34 us (``doc/dll_sizing.rst``). The ``lock`` bench at ss_hot comes with step 4.
    * - DR4
      - serious
      - A plain switched pump left 0.48 fC (tt) to 0.81 fC (ff_cold) of net charge per cycle at the lock VCTRL, against 0.25 fC allowed for 50 ps, and its UP source lost 6 to 15% of its current at the ss_hot lock point.
@@ -74,7 +74,7 @@ The following table holds the findings of the first review.
      - minor
      - The area model summed parts, so a square MIM beside a thin row left about 2000 um2 empty and the prediction came out 35 to 50% low.
      - The predicted area is the floorplan's bounding box, with the MIM as a strip of the row's height.
-     - Step 3 (a unit case of a square capacitor beside a thin row) and step 4 (``area_error_pct``). Not built yet.
+     - ``montage size dll`` predicts the floorplan's bounding box with the loop capacitor as a strip of the row's height, and ``tests/sizedll.test`` compares the strip with a square capacitor beside a thin row (48% more area). ``area_error_pct`` comes with the drawn ``dll`` of step 4.
 
 1.2 Second reading
 ------------------

@@ -90,7 +90,7 @@ proc ::loopcap::build {} {
         error "cannot read $units_file"
     }
     source $units_file
-    set capacitance $::montage::loopcap::default_capacitance
+    set capacitance [::montage::loopcap::design_capacitance]
     set height $::montage::loopcap::strip_height
     set units [::montage::loopcap::units $capacitance $height]
     dict with units {}

@@ -104,7 +104,7 @@ proc ::montage::cp::devices {{params {}}} {
         MNDNX  [list model nmos d VCTRL g DNB    s VCTRL b VSS {*}$dummy_n] \
         MPREF  [list model pmos d refp  g VCP    s VDD   b VDD {*}$source] \
         MPREFS [list model pmos d ref   g VSS    s refp  b VDD {*}$switch_p] \
-        MNREFS [list model nmos d refn  g VDD    s ref   b VSS {*}$switch_n] \
+        MNREFS [list model nmos d ref   g VDD    s refn  b VSS {*}$switch_n] \
         MNREF  [list model nmos d refn  g ref    s VSS   b VSS {*}$sink] \
         MPBIAS [list model pmos d bias  g VCP    s VDD   b VDD {*}$bias_p] \
         MNBIAS [list model nmos d bias  g bias   s VSS   b VSS {*}$bias_n] \
@@ -407,8 +407,8 @@ proc ::montage::cp::run {args} {
                 dict set figures dn_headroom_v [dict get $values dn_headroom]
                 list $figures [verdict $figures]
             } else {
-                set rows_dc [read_follower [file join [dict get $result folder] follower.txt]]
-                lassign [follow_range $rows_dc $vctrl] low high
+                set sweep [read_follower [file join [dict get $result folder] follower.txt]]
+                lassign [follow_range $sweep $vctrl] low high
                 set covered [expr {$low <= [lindex $span 0] + 1e-9 && $high >= [lindex $span 1] - 1e-9}]
                 list [dict create follow_low_v $low follow_high_v $high] \
                     [expr {$covered ? "pass" : "fail"}]
@@ -428,13 +428,14 @@ proc ::montage::cp::run {args} {
 # Report of a bench run, and whether every run passed
 proc ::montage::cp::report {run} {
     variable bench
+    variable follower
     set limit [dict get $bench limit_fc]
     lassign [dict get $run span] floor top
     set lines [list \
         [format "cp bench: net charge into VCTRL per cycle, limit %.2f fC, mean of cycles %d to %d" \
             $limit [expr {[dict get $bench settle] + 1}] [dict get $bench cycles]] \
         [format "follower: dump node within %.1f mV of VCTRL from %.2f V to %.3f V" \
-            [expr {[dict get $::montage::cp::follower tolerance] * 1e3}] $floor $top]]
+            [expr {[dict get $follower tolerance] * 1e3}] $floor $top]]
     set failed {}
     foreach row [dict get $run rows] {
         if {[dict get $row kind] eq "charge"} {

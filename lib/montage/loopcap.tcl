@@ -30,6 +30,21 @@ namespace eval ::montage::loopcap {
     }
 }
 
+# Typical capacitance chosen by montage size dll in design/dll.tcl, read
+# as text so that the layout generator can use it without the package. The
+# default stands until a loop has been sized.
+proc ::montage::loopcap::design_capacitance {{path design/dll.tcl}} {
+    variable default_capacitance
+    if {![file exists $path]} { return $default_capacitance }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^capacitance\s+([0-9.eE+-]+)\s*$} $text -> value] || ![string is double -strict $value]} {
+        fail "'$path' has no numeric capacitance line"
+    }
+    return $value
+}
+
 # ----------------------------------------------------------------------------
 # Frame
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ namespace eval ::montage {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {util kit model fit optimise spice characterise cellfile drawn loopcap sizecell schematic checkcell accuracy} {
+foreach part {util kit model fit optimise spice characterise cellfile drawn loopcap sizecell sizedll schematic checkcell accuracy} {
     source [file join $::montage::libdir $part.tcl]
 }
 
@@ -18,7 +18,8 @@ foreach part {util kit model fit optimise spice characterise cellfile drawn loop
 proc ::montage::size {what args} {
     switch -- $what {
         cell    { return [size_cell {*}$args] }
-        default { fail size "unknown target '$what'; expected cell (dll comes with the loop blocks)" }
+        dll     { return [size_dll {*}$args] }
+        default { fail size "unknown target '$what'; expected cell or dll" }
     }
 }
 

@@ -167,7 +167,8 @@ proc ::montage::schematic::write_cells {what args} {
         vcdl [concat \
             [instance_lines [::montage::cellfile::line_instances] $ports_of 0 -200] \
             [device_lines [concat [::montage::cellfile::bias_devices $sizes] [::montage::cellfile::decap_devices]] -300 200]] \
-        loopcap [capacitor_lines [::montage::loopcap::units $::montage::loopcap::default_capacitance \
+        loopcap [capacitor_lines [::montage::loopcap::units \
+            [::montage::loopcap::design_capacitance [file join $::montage::root design dll.tcl]] \
             $::montage::loopcap::strip_height] 0 -200]]
     set names [expr {$what eq "cells" ? {gdc tbuf vcdl loopcap} : [list $what]}]
     set files {}

@@ -19,6 +19,7 @@ The steps of the main job can also be run alone.
 |---|---|
 | `make characterise` | `montage characterise -kit ihp-sg13g2` |
 | `make cell` | `montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area` |
+| `make dll` | `montage size dll -stages 16 -fref 200e6 -cell cells/gdc.tcl`: pump current, loop capacitor, loop gain and lock time per corner |
 | `make netlist` | `montage bench cells`, then xschem netlists `xschem/gdc.sch`, `tbuf.sch`, `vcdl.sch` and `loopcap.sch` to `build/xschem/` |
 | `make layout` | Magic runs `layout/gdc.tcl`, `tbuf.tcl` and `vcdl.tcl` in that order and writes `build/gds/` |
 | `make rules` | The project's own layout rule check of the line (`tools/layout_rules.py`) |
@@ -55,7 +56,7 @@ The project needs the following tools on PATH, with the IHP SG13G2 kit under `PD
 | `bin/montage` | Shell entry point |
 | `char/ihp-sg13g2/` | Sweep tables, fitted coefficients and the fit report |
 | `cells/` | Sized cells |
-| `design/` | Line predictions per corner (`vcdl.predict.csv`) |
+| `design/` | Line and loop predictions per corner (`vcdl.predict.csv`, `dll.tcl`, `dll.predict.csv`) |
 | `xschem/` | Generated schematics and symbols |
 | `layout/` | Magic Tcl generators |
 | `benches/` | Signoff bench commands and hand-check decks |
