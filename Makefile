@@ -15,12 +15,12 @@ LAYOUTS    = gdc tbuf vcdl loopcap
 export PDK_ROOT ?= /opt/pdk
 export PDK      = ihp-sg13g2
 
-.PHONY: all setup characterise cell dll schematic netlist layout rules signoff check-cell test regenerated clean
+.PHONY: all setup characterise cell dll schematic netlist layout rules signoff check-cell cp-bench test regenerated clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
-all: setup characterise cell dll netlist layout rules signoff check-cell
+all: setup characterise cell dll netlist layout rules signoff check-cell cp-bench
 
 # xschem needs a home folder of its own, or parallel runs exit without a netlist
 setup:
@@ -75,6 +75,10 @@ signoff:
 check-cell: netlist layout
 	signoff extract signoff/dll.toml gdc tbuf
 	$(MONTAGE) check cell -extracted build/extracted/gdc.spice -tap build/extracted/tbuf.spice
+
+# Net charge of the charge pump per cycle at each corner's lock VCTRL
+cp-bench:
+	$(TCLSH) benches/cp.tcl -jobs $(shell n=$$(nproc); echo $$(( n > 4 ? 4 : (n > 1 ? n - 1 : 1) )))
 
 test: setup
 	$(TCLSH) tests/all.tcl

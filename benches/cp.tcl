@@ -5,11 +5,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require montage
 
-# The package does not load the pump yet
-if {[info commands ::montage::cp::run] eq ""} {
-    source [file join $root lib montage cp.tcl]
-}
-
 if {[catch {montage::cp::run {*}$argv} run]} {
     puts stderr "cp: $run"
     puts "cp: FAIL, the bench did not run"

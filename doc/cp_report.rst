@@ -88,15 +88,17 @@ All figures below come from the run of section 4 at the default sizes.
 
 The following table gives the pump current at each corner's lock VCTRL. The supply current is that of the whole pump (source, sink, reference, OTA and its bias), and it stays within the 40 uA that the plan gives the pump and its buffer.
 
-=========  =========  ======  ======  ==========  ==========
-Corner     VCTRL V    UP uA   DN uA   UP-DN %     Supply uA
-=========  =========  ======  ======  ==========  ==========
-tt         0.58579    4.995   4.977   +0.36       24.5
-ss_hot     0.74512    6.128   6.067   +1.00       31.5
-ss_cold    0.75329    7.154   7.189   -0.48       36.5
-ff_cold    0.51052    4.829   4.804   +0.52       24.0
-ff_hot     0.49300    4.512   4.464   +1.07       22.5
-=========  =========  ======  ======  ==========  ==========
+=========  =========  ======  ======  ==========  ==========  ============
+Corner     VCTRL V    UP uA   DN uA   UP-DN %     Supply uA   size dll uA
+=========  =========  ======  ======  ==========  ==========  ============
+tt         0.58579    4.995   4.977   +0.36       24.5        5.000
+ss_hot     0.74512    6.128   6.067   +1.00       31.5        7.702
+ss_cold    0.75329    7.154   7.189   -0.48       36.5        8.267
+ff_cold    0.51052    4.829   4.804   +0.52       24.0        4.732
+ff_hot     0.49300    4.512   4.464   +1.07       22.5        4.728
+=========  =========  ======  ======  ==========  ==========  ============
+
+The last column is the pump current that ``design/dll.tcl`` assumes (0.265 of the replica current). The simulated current is 20% lower at ss_hot and 13% lower at ss_cold. About 7% at ss_hot is the lost headroom of section 3.3. A 2 um source also follows the 0.3 um replica less closely, and at the same gate voltage it was about 5% weaker against a 0.3 um device at ss_hot than at tt. The remainder was not traced and may lie in the replica current that the sizer predicts. With the simulated current, the loop gain at ss_hot falls from 0.067 to about 0.053, still inside the band of 0.05 to 0.3.
 
 3.2 Net charge per cycle
 ------------------------
@@ -150,7 +152,7 @@ ff_hot     0.30 or less  0.970         +1.57
 4. Run
 ======
 
-The figures were made by ``tclsh benches/cp.tcl`` with the defaults above. Its 15 ngspice runs (10 charge runs and 5 follower sweeps) ran in ``build/run/cp_bench/``, 4 at a time with one thread each, on 8 cores. The bench took 21.4 s wall and 71.0 s of CPU. The transient uses Gear integration with a 2 ps step limit and a relative tolerance of 1e-4. tt and ss_cold were run again with a 0.5 ps step limit and 1e-5, and Q_net moved by at most 0.004 fC.
+The figures were made by ``tclsh benches/cp.tcl`` with the defaults above. Its 15 ngspice runs (10 charge runs and 5 follower sweeps) ran in ``build/run/cp_bench/``, 4 at a time with one thread each, on 8 cores. The bench took 28.8 s wall and 96.3 s of CPU (21.4 s and 71.0 s in an earlier run of the same decks, with the machine shared with other work in both). The transient uses Gear integration with a 2 ps step limit and a relative tolerance of 1e-4. tt and ss_cold were run again with a 0.5 ps step limit and 1e-5, and Q_net moved by at most 0.004 fC.
 
 The reset was checked once outside the bench, with 1.75 pF on VCTRL starting from 0.40 V. VCTRL came within 20 mV of VDD in 33 ns (tt), 46 ns (ss_hot) and 25 ns (ff_hot) after RESETB fell.
 
@@ -158,6 +160,7 @@ The reset was checked once outside the bench, with 1.75 pF on VCTRL starting fro
 ==============
 
 - The UP source has no headroom at ss_hot and ss_cold (section 3.3). Restoring it needs a higher VCP at the ss lock points, which is a change to the line's replica (for example a wider replica PMOS), not to the pump.
+- The pump current at the ss corners is 13 to 20% below the figure that ``size dll`` uses, which leaves the loop gain at ss_hot near the lower edge of its band (section 3.1).
 - The DN sink has only 44 mV of headroom at ss_hot, because the NMOS switches are weak there.
 - Mismatch was not simulated. The bench covers the systematic charge at the five corners only.
 - The pump is not drawn, so no extracted run exists, and the closed loop with the detector and the loop capacitor has not been run.

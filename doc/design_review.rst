@@ -44,7 +44,7 @@ The following table holds the findings of the first review.
      - serious
      - A plain switched pump left 0.48 fC (tt) to 0.81 fC (ff_cold) of net charge per cycle at the lock VCTRL, against 0.25 fC allowed for 50 ps, and its UP source lost 6 to 15% of its current at the ss_hot lock point.
      - Current-steering pump with its off branch held at VCTRL by a unity-gain buffer, half-size dummy switches, and a sizer constraint on UP headroom at ss_hot. The static phase error is budgeted per corner at the predicted lock VCTRL.
-     - Step 3 (``cp`` bench at each corner's lock VCTRL, limit 0.1 fC) and step 4 (``tap`` at tt and ff_cold). Not built yet.
+     - The pump is designed at transistor level (``lib/montage/cp.tcl``, ``doc/cp_report.rst``) and its own ``cp`` bench runs in CI at each corner's predicted lock VCTRL. The net charge per cycle is at most 0.043 fC (ss_cold) with both switches on for 150 ps and for 300 ps, against 0.1 fC, on the schematic. The extracted pump and the ``tap`` rows come with its layout and step 4.
    * - DR5
      - serious
      - Transient noise and the longer lock runs pushed the CI cost to 280 to 360 CPU minutes, past 60 minutes on two cores.
@@ -131,7 +131,27 @@ The cases below came up while steps 1 and 2 were built. Each was found from the 
      - The resizing of OR1 moved the ss lock points down. The ``accuracy`` bench now gives 1.6% (ss_hot) and 0.0% (ss_cold), and the minimum delay at ss_hot is predicted at 4.102 ns and simulated at 4.133 ns in the fixture.
      - ``accuracy`` at every corner (in CI), ``montage check cell -corner ss_hot -vctrl vdd``, and ``lock`` at ss_hot in step 4.
 
-1.4 Review of the changed sizing model
+1.4 Pump headroom
+-----------------
+
+The following finding came from the ``cp`` bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 28 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - OR3
+     - serious
+     - At the ss_hot lock point VCP is about 0.25 V, so the pump's UP source (a PMOS on VCP) needs about 0.39 V of headroom and has 0.335 V. It sits in triode at ss_hot and ss_cold (0.096 V and 0.076 V short). The reference branch copies the same switches, so UP and DN still match within 1.1%, but the pump current at ss_hot is 6.13 uA against the 7.70 uA that ``size dll`` assumes, and the ss_hot loop gain falls to about 0.053.
+     - Not fixed. A longer source only trims the loss. The fix is a higher VCP at the slow corners, which is a change of the line's replica (a wider replica PMOS, with the cell's PMOS ratio kept), and ``size dll`` should take the pump current from the pump's own model.
+     - ``cp`` bench (``up_headroom_v`` per corner). Listed as ``misses:cp-up-headroom-ss`` and ``misses:cp-current-ss``.
+
+1.5 Review of the changed sizing model
 --------------------------------------
 
 The sizing model of steps 1 and 2 differs from the plan (a two-edge delay law with a bias replica, DIBL and reverse terms in the current model, blending between characterised sizes, drawn and extracted cells in the sweeps). It was reviewed by a fresh reviewer who saw only the requirements, the plan and a description of the change, at the first sizing (0.52/1.04 um). The reviewer checked RV1 to RV6 with ngspice runs on a stand-in line (not the drawn cell, so its figures show trends) and RV7 by reasoning only. The status column gives what the project did with each.

@@ -31,7 +31,12 @@ ff_hot     0.493    27.70       4.73     0.691     0.190    0.145
 
 Every gain lies in the band, and every predicted lock is inside the 1 us of the stretch row. The floorplan's bounding box is predicted at 146.9 by 28.0 um (4110 um2): the line (730 um2), the loop capacitor strip beside it (616 um2 drawn by ``layout/loopcap.tcl``), and the detector and pump under the row, whose 1500 um2 are the plan's estimate until they are drawn.
 
-3. Not yet covered
+3. Second simulation of K_DL
+=============================
+
+The extracted open-loop line (``build/extracted/vcdl.spice`` from ``signoff extract signoff/dll.toml vcdl``) was driven at tt with the deck of the ``accuracy`` bench (``montage::accuracy::deck``, 200 MHz, 2 fF on every tap) at the lock VCTRL and 10 mV either side. The mean TAP0 to TAP16 delay over both edges was 5.3083 ns at 0.57579 V, 5.0583 ns at 0.58579 V and 4.8322 ns at 0.59579 V, so the line's delay gain over the 20 mV is 23.81 ns/V. The model gives 22.94 ns/V between the same points and 22.88 ns/V at the lock point. The ratio of 1.038 would catch a factor of 2 or a swapped sense.
+
+4. Not yet covered
 ==================
 
-The static phase error, the ripple on VCTRL and the supply current need the drawn pump and detector, and ``size dll`` says so in its printout. The second-simulation checks of the predicted net charge (against the ``cp`` bench) and of K_DL on the extracted line come with them. These stay on ``signoff/pending`` under ``brief:command:size-dll``.
+The static phase error, the ripple on VCTRL and the supply current need the drawn pump and detector, and ``size dll`` says so in its printout. The second-simulation check of the predicted net charge against the ``cp`` bench comes with them. These stay on ``signoff/pending`` under ``brief:command:size-dll``.

@@ -4,15 +4,17 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gdc.tcl </dev/null
 
+source [file join [file dirname [info script]] common.tcl]
+
 namespace eval ::gdc {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::layout}
 
     variable cellfile cells/gdc.tcl
     variable output   build/gds/gdc.gds
     variable partial  build/gds/gdc_partial.gds
 
     # Layout rules in um
-    variable rule {
+    set ::layout::rule {
         grid        0.005
         act_space   0.21
         poly_space  0.18
@@ -39,7 +41,7 @@ namespace eval ::gdc {
     }
 
     # Cell dimensions in um
-    variable size {
+    set ::layout::size {
         tap_height  0.30
         strap       0.30
         stub        0.20
@@ -69,35 +71,9 @@ namespace eval ::gdc {
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc ::gdc::rule {key} {
-    variable rule
-    return [dict get $rule $key]
-}
-
-proc ::gdc::dimension {key} {
-    variable size
-    return [dict get $size $key]
-}
-
 proc ::gdc::pad {key} {
     variable pad
     return [dict get $pad $key]
-}
-
-# Round up to the kit's grid, with a little slack for float noise.
-proc ::gdc::snap_up {value} {
-    set grid [rule grid]
-    return [format %.4f [expr {ceil($value / $grid - 1e-6) * $grid}]]
-}
-
-proc ::gdc::snap {value} {
-    set grid [rule grid]
-    return [format %.4f [expr {round($value / $grid) * $grid}]]
-}
-
-proc ::gdc::paint_box {layer x0 y0 x1 y1} {
-    box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-    paint $layer
 }
 
 proc ::gdc::max_of {values} {
@@ -113,17 +89,7 @@ proc ::gdc::max_of {values} {
 # ----------------------------------------------------------------------------
 proc ::gdc::read_cellfile {} {
     variable cellfile
-    if {![file readable $cellfile]} {
-        error "cannot read $cellfile"
-    }
-    set channel [open $cellfile r]
-    set text [read $channel]
-    close $channel
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match {#*} [string trimleft $line]]} { continue }
-        append body $line \n
-    }
+    set body [read_cell $cellfile]
     if {[catch {dict size $body}] || ![dict exists $body devices]} {
         error "$cellfile does not parse as a dict with a devices entry"
     }
@@ -580,34 +546,13 @@ proc ::gdc::build {} {
         lappend label_at $net [list 0 [- $y $half_strap] 0.1 [+ $y $half_strap] m2]
     }
     lappend label_at VDD [list 0 $vdd_bottom 0.1 $height_all m1] VSS [list 0 0 0.1 $vss_top m1]
-    set index 0
-    foreach net $ports {
-        lassign [dict get $label_at $net] x0 y0 x1 y1 layer
-        box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-        label $net c $layer
-        select area label
-        port make [incr index]
-        select clear
-    }
+    label_ports $label_at $ports
 
-    box values 0 0 $width $height_all
-    units internal
-    property FIXED_BBOX [box values]
-    units microns
-    select top cell
-    set bounds [box values]
-    if {[snap [lindex $bounds 0]] != 0 || [snap [lindex $bounds 1]] != 0 ||
-        [snap [lindex $bounds 2]] != [snap $width] || [snap [lindex $bounds 3]] != [snap $height_all]} {
-        error "shapes reach outside the cell outline: $bounds"
-    }
+    # Outline
+    fix_outline $width $height_all
 
     # GDS
-    file mkdir [file dirname $output]
-    gds write $partial
-    if {![file exists $partial]} {
-        error "Magic wrote no GDS"
-    }
-    file rename -force $partial $output
+    write_gds $output $partial
     puts [format "gdc: %.3f x %.3f um, %.2f um2, written to %s" $width $height_all \
         [expr {$width * $height_all}] $output]
 }
@@ -615,10 +560,4 @@ proc ::gdc::build {} {
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-file delete -force $::gdc::output $::gdc::partial
-if {[catch {::gdc::build} message]} {
-    puts stderr "gdc: $message"
-    file delete -force $::gdc::output $::gdc::partial
-    exit 1
-}
-exit 0
+::layout::main gdc ::gdc::build $::gdc::output $::gdc::partial

@@ -4,15 +4,17 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/loopcap.tcl </dev/null
 
+source [file join [file dirname [info script]] common.tcl]
+
 namespace eval ::loopcap {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::layout}
 
     variable units_file lib/montage/loopcap.tcl
     variable output     build/gds/loopcap.gds
     variable partial    build/gds/loopcap_partial.gds
 
     # Layout rules in um
-    variable rule {
+    set ::layout::rule {
         grid        0.005
         cont        0.16
         act_cont    0.07
@@ -24,21 +26,6 @@ namespace eval ::loopcap {
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc ::loopcap::rule {key} {
-    variable rule
-    return [dict get $rule $key]
-}
-
-proc ::loopcap::snap {value} {
-    set grid [rule grid]
-    return [format %.4f [expr {round($value / $grid) * $grid}]]
-}
-
-proc ::loopcap::paint_box {layer x0 y0 x1 y1} {
-    box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-    paint $layer
-}
-
 # A closed band of the given width whose outer edge is the box x0 y0 x1 y1
 proc ::loopcap::paint_ring {layer x0 y0 x1 y1 width} {
     paint_box $layer $x0 $y0 $x1 [+ $y0 $width]
@@ -161,35 +148,13 @@ proc ::loopcap::build {} {
     set label_at [list \
         VCTRL [list $top_x0 [- $middle [/ $label 2.0]] [+ $top_x0 $label] [+ $middle [/ $label 2.0]] m6] \
         VSS   [list $side $y0 [+ $side $label] [+ $y0 $ring] m1]]
-    set index 0
-    foreach {net place} $label_at {
-        lassign $place lx0 ly0 lx1 ly1 layer
-        box values [snap $lx0] [snap $ly0] [snap $lx1] [snap $ly1]
-        label $net c $layer
-        select area label
-        port make [incr index]
-        select clear
-    }
+    label_ports $label_at
 
     # Outline
-    box values 0 0 [snap $width] [snap $height]
-    units internal
-    property FIXED_BBOX [box values]
-    units microns
-    select top cell
-    lassign [box values] ox0 oy0 ox1 oy1
-    select clear
-    if {[snap $ox0] != 0 || [snap $oy0] != 0 || [snap $ox1] != [snap $width] || [snap $oy1] != [snap $height]} {
-        error "shapes reach outside the strip outline: $ox0 $oy0 $ox1 $oy1"
-    }
+    fix_outline $width $height strip
 
     # GDS
-    file mkdir [file dirname $output]
-    gds write $partial
-    if {![file exists $partial]} {
-        error "Magic wrote no GDS"
-    }
-    file rename -force $partial $output
+    write_gds $output $partial
     puts [format "loopcap: %d x cap_cmim %.2f x %.2f um (%d x %d), %.4g pF at cap_typ" \
         $count $w $l $columns $rows [expr {[::montage::loopcap::capacitance $units] * 1e12}]]
     puts [format "loopcap: %.3f x %.3f um, %.2f um2, written to %s" $width $height \
@@ -199,10 +164,4 @@ proc ::loopcap::build {} {
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-file delete -force $::loopcap::output $::loopcap::partial
-if {[catch {::loopcap::build} message]} {
-    puts stderr "loopcap: [regsub {^loopcap: } $message {}]"
-    file delete -force $::loopcap::output $::loopcap::partial
-    exit 1
-}
-exit 0
+::layout::main loopcap ::loopcap::build $::loopcap::output $::loopcap::partial

@@ -4,15 +4,17 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tbuf.tcl </dev/null
 
+source [file join [file dirname [info script]] common.tcl]
+
 namespace eval ::tbuf {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::layout}
 
     variable cellfile lib/montage/cellfile.tcl
     variable output   build/gds/tbuf.gds
     variable partial  build/gds/tbuf_partial.gds
 
     # Layout rules in um
-    variable rule {
+    set ::layout::rule {
         grid        0.005
         act_space   0.21
         poly_act    0.07
@@ -38,7 +40,7 @@ namespace eval ::tbuf {
 
     # Cell dimensions in um. The NMOS row keeps its drains clear of the thin
     # VSS rail, which the gdc rail widens once the cell is placed under it.
-    variable size {
+    set ::layout::size {
         vss_rail    0.16
         ptap        0.44
         ntap        0.35
@@ -47,40 +49,6 @@ namespace eval ::tbuf {
     }
 
     variable ports {A Y VDD VSS}
-}
-
-# ----------------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------------
-proc ::tbuf::rule {key} {
-    variable rule
-    return [dict get $rule $key]
-}
-
-proc ::tbuf::dimension {key} {
-    variable size
-    return [dict get $size $key]
-}
-
-proc ::tbuf::snap {value} {
-    set grid [rule grid]
-    return [format %.4f [expr {round($value / $grid) * $grid}]]
-}
-
-proc ::tbuf::snap_up {value} {
-    set grid [rule grid]
-    return [format %.4f [expr {ceil($value / $grid - 1e-6) * $grid}]]
-}
-
-proc ::tbuf::paint_box {layer x0 y0 x1 y1} {
-    box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-    paint $layer
-}
-
-# Square contact or via of side `cut` centred on (x, y)
-proc ::tbuf::paint_cut {layer x y cut} {
-    set half [expr {$cut / 2.0}]
-    paint_box $layer [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
 }
 
 # ----------------------------------------------------------------------------
@@ -248,7 +216,7 @@ proc ::tbuf::build {} {
     set width [snap_up [expr {max($width, $ntap_x + $half_tap + [rule nw_tap])}]]
     paint_box nwell 0 $well $width $height
     paint_box nsd [- $ntap_x $half_tap] [- $pmos_y $half_tap] [+ $ntap_x $half_tap] [+ $pmos_y $half_tap]
-    paint_cut nsc $ntap_x $pmos_y [rule cont]
+    paint_square nsc $ntap_x $pmos_y [rule cont]
     paint_box m1 [- $ntap_x $half_cut [rule via_end]] [- $pmos_y $half_cut] [+ $ntap_x $half_cut [rule via_end]] $height
     paint_box m1 0 $vdd_bottom $width $height
     paint_box m1 0 0 $width $rail
@@ -262,7 +230,7 @@ proc ::tbuf::build {} {
     }
     set tap_y [+ [rule psd_space] [rule psd_tap] $half_tap]
     paint_box psd [- $tap_x $half_tap] [- $tap_y $half_tap] [+ $tap_x $half_tap] [+ $tap_y $half_tap]
-    paint_cut psc $tap_x $tap_y [rule cont]
+    paint_square psc $tap_x $tap_y [rule cont]
     paint_box m1 [- $tap_x $half_cut [rule via_end]] 0 [+ $tap_x $half_cut [rule via_end]] [+ $tap_y $half_cut]
 
     # Supplies to the sources
@@ -296,7 +264,7 @@ proc ::tbuf::build {} {
             }
         }
         paint_box poly $left [- $gap_y $half_pad] [+ $contact $half_pad] [+ $gap_y $half_pad]
-        paint_cut pc $contact $gap_y [rule cont]
+        paint_square pc $contact $gap_y [rule cont]
         paint_box m1 [- $contact $half_metal_pad] [- $gap_y $half_cut] [+ $contact $half_metal_pad] [+ $gap_y $half_cut]
     }
     paint_box m1 $m_contact [- $gap_y $half_cut] $m_column [+ $gap_y $half_cut]
@@ -307,14 +275,14 @@ proc ::tbuf::build {} {
     set half_m2 [expr {[rule m2_pad] / 2.0}]
     paint_box m1 $a_contact [- $gap_y $half_via [rule act_cont]] [+ $pin_x $half_via [rule via_end]] \
         [+ $gap_y $half_via [rule act_cont]]
-    paint_cut via1 $pin_x $gap_y [rule via]
+    paint_square via1 $pin_x $gap_y [rule via]
     paint_box m2 [- $pin_x $half_m2] [- $gap_y $half_m2] [+ $pin_x $half_m2] [+ $gap_y $half_m2]
     if {$pin_x + $half_m2 > $width} {
         error "the input pad reaches past the cell edge"
     }
 
     # Output on Metal2 from the PMOS drain to the VDD edge
-    paint_cut via1 $y_column $pmos_y [rule via]
+    paint_square via1 $y_column $pmos_y [rule via]
     set half_m2_line [expr {[dimension y_line] / 2.0}]
     paint_box m2 [- $y_column $half_m2_line] [- $pmos_y $half_via [rule via_end]] [+ $y_column $half_m2_line] $height
 
@@ -330,34 +298,13 @@ proc ::tbuf::build {} {
         Y   [list [- $y_column $half_m2_line] [- $height 0.1] [+ $y_column $half_m2_line] $height m2] \
         VDD [list 0 $vdd_bottom 0.1 $height m1] \
         VSS [list 0 0 0.1 $rail m1]]
-    set index 0
-    foreach net $ports {
-        lassign [dict get $label_at $net] x0 y0 x1 y1 layer
-        box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-        label $net c $layer
-        select area label
-        port make [incr index]
-        select clear
-    }
+    label_ports $label_at $ports
 
-    box values 0 0 $width $height
-    units internal
-    property FIXED_BBOX [box values]
-    units microns
-    select top cell
-    set bounds [box values]
-    if {[snap [lindex $bounds 0]] != 0 || [snap [lindex $bounds 1]] != 0 ||
-        [snap [lindex $bounds 2]] != [snap $width] || [snap [lindex $bounds 3]] != [snap $height]} {
-        error "shapes reach outside the cell outline: $bounds"
-    }
+    # Outline
+    fix_outline $width $height
 
     # GDS
-    file mkdir [file dirname $output]
-    gds write $partial
-    if {![file exists $partial]} {
-        error "Magic wrote no GDS"
-    }
-    file rename -force $partial $output
+    write_gds $output $partial
     puts [format "tbuf: %.3f x %.3f um, %.2f um2, written to %s" $width $height \
         [expr {$width * $height}] $output]
 }
@@ -365,10 +312,4 @@ proc ::tbuf::build {} {
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-file delete -force $::tbuf::output $::tbuf::partial
-if {[catch {::tbuf::build} message]} {
-    puts stderr "tbuf: $message"
-    file delete -force $::tbuf::output $::tbuf::partial
-    exit 1
-}
-exit 0
+::layout::main tbuf ::tbuf::build $::tbuf::output $::tbuf::partial

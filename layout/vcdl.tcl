@@ -4,8 +4,10 @@
 # Run from the project root after layout/gdc.tcl and layout/tbuf.tcl:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vcdl.tcl </dev/null
 
+source [file join [file dirname [info script]] common.tcl]
+
 namespace eval ::vcdl {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::layout}
 
     variable cellfile  lib/montage/cellfile.tcl
     variable sizes     cells/gdc.tcl
@@ -24,7 +26,7 @@ namespace eval ::vcdl {
     }
 
     # Layout rules in um
-    variable rule {
+    set ::layout::rule {
         grid        0.005
         act_space   0.21
         nw_pact     0.31
@@ -42,7 +44,7 @@ namespace eval ::vcdl {
     # Left block in um. The bias devices stop 0.50 um short of XD0, which
     # keeps their pSD a full pSD.b from XD0's and their drains clear of the
     # via pad on XD0's input.
-    variable size {
+    set ::layout::size {
         bias_gap    0.50
         rail_gap    0.18
         buffer_gap  0.31
@@ -54,41 +56,6 @@ namespace eval ::vcdl {
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc ::vcdl::rule {key} {
-    variable rule
-    return [dict get $rule $key]
-}
-
-proc ::vcdl::dimension {key} {
-    variable size
-    return [dict get $size $key]
-}
-
-proc ::vcdl::snap {value} {
-    set grid [rule grid]
-    return [format %.4f [expr {round($value / $grid) * $grid}]]
-}
-
-proc ::vcdl::snap_up {value} {
-    set grid [rule grid]
-    return [format %.4f [expr {ceil($value / $grid - 1e-6) * $grid}]]
-}
-
-proc ::vcdl::snap_down {value} {
-    set grid [rule grid]
-    return [format %.4f [expr {floor($value / $grid + 1e-6) * $grid}]]
-}
-
-proc ::vcdl::paint_box {layer x0 y0 x1 y1} {
-    box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-    paint $layer
-}
-
-proc ::vcdl::paint_square {layer x y side} {
-    set half [expr {$side / 2.0}]
-    paint_box $layer [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
-}
-
 # Via1 with its Metal1 and Metal2 pads, and optionally Via2 on top. The
 # Metal1 pad is square at 0.31 um, for the least area of M1.d.
 proc ::vcdl::via_stack {x y {upper 1}} {
@@ -141,14 +108,7 @@ proc ::vcdl::read_sizes {} {
     source $cellfile
     set fixed $::montage::cellfile::fixed
 
-    set channel [open $sizes r]
-    set text [read $channel]
-    close $channel
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match {#*} [string trimleft $line]]} { continue }
-        append body $line \n
-    }
+    set body [read_cell $sizes]
     if {[catch {dict size $body}] || ![dict exists $body devices MN1S] || ![dict exists $body devices MP1S]} {
         error "$sizes has no starving devices MN1S and MP1S"
     }
@@ -467,25 +427,12 @@ proc ::vcdl::build {} {
     }
     lappend label_at VDD [list $left $vdd_bottom [+ $left 0.1] $height m1] \
                      VSS [list $left [- $tap_top $tap_vss] [+ $left 0.1] $vss_top m1]
-    set index 0
-    foreach {net place} $label_at {
-        lassign $place x0 y0 x1 y1 layer
-        box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-        label $net c $layer
-        select area label
-        port make [incr index]
-        select clear
-    }
+    label_ports $label_at
 
     # GDS
     select top cell
     lassign [box values] x0 y0 x1 y1
-    file mkdir [file dirname $output]
-    gds write $partial
-    if {![file exists $partial]} {
-        error "Magic wrote no GDS"
-    }
-    file rename -force $partial $output
+    write_gds $output $partial
     puts [format "vcdl: %.3f x %.3f um, %.2f um2, written to %s" [- $x1 $x0] [- $y1 $y0] \
         [expr {($x1 - $x0) * ($y1 - $y0)}] $output]
 }
@@ -493,10 +440,4 @@ proc ::vcdl::build {} {
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-file delete -force $::vcdl::output $::vcdl::partial
-if {[catch {::vcdl::build} message]} {
-    puts stderr "vcdl: $message"
-    file delete -force $::vcdl::output $::vcdl::partial
-    exit 1
-}
-exit 0
+::layout::main vcdl ::vcdl::build $::vcdl::output $::vcdl::partial

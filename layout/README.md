@@ -12,6 +12,8 @@ README.md  Layout of the gated delay cell
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gdc.tcl </dev/null
 ```
 
+The generators share their rule tables' accessors, the port labelling, the outline check and the GDS write through `layout/common.tcl`, which each sources from its own folder.
+
 Each device is a single-finger `sg13_lv_nmos` or `sg13_lv_pmos` from the kit's generator, rotated so that its gate runs horizontally and its poly contact lies on the left. Stage one forms the left column and stage two the right column. Each column is a series stack from the VDD rail down to the VSS rail, and neighbouring devices are joined in Metal1 across a 0.21 um diffusion gap. The PMOS devices sit in one NWell that spans the top of the cell. An ntap row lies under the VDD rail and a ptap row lies over the VSS rail.
 
 The gate contacts of each column line up in one vertical track. In the left column this track carries IN from MP1 to MN1. In the right column it carries X from MP2 to MN2. The starving and enable gates are tied through Via1 to horizontal Metal2 straps that run over their gates. The drains of MP1 and MN1 (X) and of MP2 and MN2 (OUT) are joined across the NWell edge, and IN, X and OUT share one Metal1 track along that edge.
