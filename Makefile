@@ -9,7 +9,7 @@ MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 JOBS      ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
 PYTHON_EXE ?= /opt/eda/bin/python3
-CELLS      = gdc tbuf vcdl loopcap
+CELLS      = gdc tbuf vcdl loopcap cp
 LAYOUTS    = gdc tbuf vcdl loopcap
 
 export PDK_ROOT ?= /opt/pdk
