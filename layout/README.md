@@ -56,33 +56,14 @@ The following table gives the outline at some of the sizes that were built.
 | Sizes (wsn/wsp/ls, um) | Width (um) | Height (um) | Area (um^2) |
 |---|---|---|---|
 | 0.500/1.000/0.500 (provisional) | 3.650 | 7.330 | 26.75 |
-| 0.370/0.740/0.300 (current `cells/gdc.tcl`) | 3.130 | 6.930 | 21.69 |
+| 0.370/0.740/0.300 | 3.130 | 6.930 | 21.69 |
+| 0.630/1.260/0.300 (current `cells/gdc.tcl`) | 4.170 | 6.930 | 28.90 |
 | 0.150/0.300/0.130 (smallest) | 2.850 | 6.650 | 18.95 |
 | 2.000/4.000/1.500 (largest) | 9.650 | 9.330 | 90.03 |
 
 ## 4. Sign-off
 
-The following run was made from the project root with the sizes of `cells/gdc.tcl` (MN1S and MN2S 0.370/0.300 um, MP1S and MP2S 0.740/0.300 um) and the xschem netlist in `build/xschem/gdc.spice`.
-
-```
-signoff run signoff/dll.toml --only drc,lvs,pex -v
-```
-
-Its lines for `gdc` and its verdict were these. The verdict is PARTIAL because `--only` leaves the other groups out.
-
-```
-PASS  lvs          2 of 2 items passed, 1 s
-        pass gdc: 9 devices and 7 ports match
-        pass gdc/port_order: as the configuration's ports
-PASS  pex          1 of 1 items passed, 1 s
-        pass gdc: 3.598 fF and 0 resistors of wiring in build/signoff/dll/netlists/gdc.spice
-PASS  drc          1 of 1 items passed, 8 s
-        pass gdc: no violation
-figures: gdc.area_um2=21.691 gdc.wiring_fF=3.5984
-SIGNOFF PARTIAL dll (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
-```
-
-The same three checks passed on scratch copies of the project at the provisional sizes and at 70 other sizes of the starving devices. These covered wsn from 0.15 to 2.0 um (wsp twice that) and ls from 0.13 to 1.5 um, including both ends, odd multiples of 5 nm, and the dogbone widths below 0.30 um.
+The sign-off of every drawn cell is given in section 11. Besides the committed sizes, drc, lvs and pex of `gdc` passed on scratch copies of the project at 70 other sizes of the starving devices, with wsn from 0.15 to 2.0 um (wsp twice that) and ls from 0.13 to 1.5 um, including both ends, odd multiples of 5 nm, and the dogbone widths below 0.30 um.
 
 ## 5. Notes
 
@@ -117,7 +98,7 @@ Each tap wire starts at a Via1 and Via2 pad on the OUT stub, 0.175 um left of th
 
 The left block holds XIN, turned by 180 degrees in the tap row, the bias pair MBN and MBP in a column 0.50 um left of XD0, and the decaps MCN and MCP in a column beyond it. The PMOS devices sit in an NWell that continues the NWell of the `gdc` row. XIN drives XD0's IN stub through a Metal3 line and the same via pad as the taps. VCP is joined in Metal1 from the MBN drain to the MBP drain and gate, and through Via1 to the VCP strap. The VCN strap is extended to the left edge as VCTRL. The EN strap and both VDD rails are tied by one Metal3 line at the left edge.
 
-At the sizes now in `cells/gdc.tcl` the outline is 71.820 x 9.160 um (657.87 um^2), from x = -4.680 to 67.140 and y = -2.230 to 6.930. The outline follows from the `gdc` outline (Wg by Hg) and the fixed parts, as given by the following relations (ls and decap_l in um).
+At the sizes now in `cells/gdc.tcl` the outline is 79.740 x 9.160 um (730.42 um^2), and the row runs from x = 0 to 75.060 um. The outline follows from the `gdc` outline (Wg by Hg) and the fixed parts, as given by the following relations (ls and decap_l in um).
 
 | Dimension | Value (um) |
 |---|---|
@@ -136,43 +117,17 @@ The ports are listed in the following table. Every port is labelled on its own m
 | VCTRL | Metal2 | VCN strap, y 0.880 to 1.180, labelled at the left edge |
 | CLK_REF | Metal2 | line at the left edge, y -1.210 to -1.010 |
 | VSS | Metal1 | shared rail, y -0.160 to 0.260, labelled at the left edge |
-| TAP0 to TAP16 | Metal2 | bottom edge, y -2.230 to -2.130, x = 2.020 + 3.730 k for TAPk |
+| TAP0 to TAP16 | Metal2 | bottom edge, y -2.230 to -2.130, under cell k at a fixed offset from its left edge (x = 2.020 + 3.730 k at a 3.730 um pitch) |
 
 The VDD rail of the tap row runs along the bottom edge (y -2.230 to -2.030) and is joined to the top rail at the left edge.
 
 ## 8. Sign-off of the tap buffer and the line
 
-The following run was made from a scratch copy of the project, with a configuration that lists `gdc`, `tbuf` and `vcdl` and gives `tbuf` the ports A Y VDD VSS. The schematics `build/xschem/tbuf.spice` and `build/xschem/vcdl.spice` were split from `build/xschem/vcdl_standin.spice`, because the xschem netlists did not exist yet.
-
-```
-signoff run cells.toml --only drc,lvs,pex -v --out /tmp/vcdl_work/out
-```
-
-Its lines were these.
-
-```
-PASS  lvs          4 of 4 items passed, 1 s
-        pass gdc: 9 devices and 7 ports match
-        pass tbuf: 4 devices and 4 ports match
-        pass tbuf/port_order: as the configuration's ports
-        pass vcdl: 238 devices and 21 ports match
-PASS  pex          3 of 3 items passed, 1 s
-        pass gdc: 3.982 fF and 0 resistors of wiring in /tmp/vcdl_work/out/netlists/gdc.spice
-        pass tbuf: 1.75 fF and 0 resistors of wiring in /tmp/vcdl_work/out/netlists/tbuf.spice
-        pass vcdl: 108.5 fF and 0 resistors of wiring in /tmp/vcdl_work/out/netlists/vcdl.spice
-PASS  drc          3 of 3 items passed, 8 s
-        pass gdc: no violation
-        pass tbuf: no violation
-        pass vcdl: no violation
-figures: gdc.area_um2=25.849 tbuf.area_um2=7.6935 vcdl.area_um2=657.87 tbuf.wiring_fF=1.7502 gdc.wiring_fF=3.9816 vcdl.wiring_fF=108.52
-SIGNOFF PARTIAL vcdlwork (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
-```
-
-The line was checked at the sizes of `cells/gdc.tcl` only. It has not been checked against the xschem netlists, nor at other `gdc` sizes.
+The sign-off of `tbuf` and `vcdl` is given in section 11. The line generator's M3.b notch at the XIN output was found when the cell widened to 4.17 um, and the generator now fills the band between the via pad and the XIN wire. Other `gdc` sizes than the committed ones have not been built into a line.
 
 ## 9. Loop capacitor
 
-`loopcap` is the loop filter capacitor from VCTRL to VSS. It is drawn by `layout/loopcap.tcl`, which writes `build/gds/loopcap.gds` with the top cell `loopcap`, with the same `magic` command line as in section 1. The generator takes the capacitance and the strip height from `lib/montage/loopcap.tcl` (`default_capacitance`, 1.75 pF, and `strip_height`, 9.16 um, the height of `vcdl`), and its unit choice from `::montage::loopcap::units`. It needs no other cell.
+`loopcap` is the loop filter capacitor from VCTRL to VSS. It is drawn by `layout/loopcap.tcl`, which writes `build/gds/loopcap.gds` with the top cell `loopcap`, with the same `magic` command line as in section 1. The generator takes the capacitance from `design/dll.tcl` (written by `montage size dll`, 0.768 pF now) through `::montage::loopcap::design_capacitance`, the strip height from `lib/montage/loopcap.tcl` (`strip_height`, 9.16 um, the height of `vcdl`), and its unit choice from `::montage::loopcap::units`. It needs no other cell.
 
 The strip is placed beside the line and is as high as the row. It holds identical `cap_cmim` units from the kit's generator, with `guard 0`, because a guard ring turns the device into a `cap_rfcmim`. The units stand in one row at a MIM spacing of 0.60 um (MIM.b), and their MIMs keep 0.60 um from the long edges (MIM.c). One Metal5 sheet over the whole strip joins the bottom plates to VSS, and one TopMetal1 sheet over the unit contacts joins the top plates to VCTRL. A closed ring of substrate contacts (p+ Activ 0.30 um wide with one row of Cont, under a Metal1 ring of the same width) runs 0.03 um inside the outline, so that its pSD ends on the outline. Via1 to Via4 stacks on the left and right sides of the ring tie it to the Metal5 sheet. The MIMs start 1.14 um from the ends, which keeps Via4 0.81 um from them (Magic's MIM.i). The units are subcells of `loopcap`, and the cell is not flattened.
 
@@ -227,24 +182,35 @@ The Metal5 sheet covers the whole outline, and the ring's pSD reaches the outlin
 
 ## 10. Sign-off of the loop capacitor
 
-The following run was made from the project root, with a scratch configuration that lists only `loopcap` (kind analog, ports VCTRL VSS) and a stand-in schematic `build/xschem/loopcap.spice` of five `XCk VCTRL VSS cap_cmim w=29.07u l=7.96u m=1`, written from `units`, because the xschem netlist did not exist yet.
+The sign-off of `loopcap` at the capacitance of `design/dll.tcl` is given in section 11. The generator reads that capacitance through `::montage::loopcap::design_capacitance`, and falls back to 1.75 pF where no loop has been sized. The same three checks and the guard-ring rule of `tools/layout_rules.py` passed on scratch copies at 0.01, 0.30, 0.50, 1.00, 1.75 and 2.50 pF with the 9.16 um height, and at 1.75 pF with strips 20 um high (3 units in one row) and 40 um high (2 x 2 units). The LVS match compares the merged MIM area, so a unit with W and L exchanged passes while a wrong W fails. Density and antenna rules were not run.
+
+## 11. Sign-off of the drawn cells
+
+The following run was made from the project root on the committed sizes (`cells/gdc.tcl` with starving devices 0.630/0.300 and 1.260/0.300 um, `design/dll.tcl` with 0.768 pF) and the xschem netlists in `build/xschem/`.
 
 ```
-signoff run /tmp/loopcap_work/cells.toml --only drc,lvs,pex -v --out /tmp/loopcap_work/out
+signoff run signoff/dll.toml --only drc,lvs,pex -v
 ```
 
-Its lines were these.
+Its lines were these. The verdict is PARTIAL because `--only` leaves the other groups out.
 
 ```
-PASS  pex          1 of 1 items passed, 1 s
-        pass loopcap: 17.62 fF and 0 resistors of wiring in /tmp/loopcap_work/out/netlists/loopcap.spice
-PASS  lvs          2 of 2 items passed, 1 s
-        pass loopcap: 5 devices and 2 ports match
-        pass loopcap/port_order: as the configuration's ports
-PASS  drc          1 of 1 items passed, 7 s
+PASS  pex          4 of 4 items passed, 2 s
+        pass gdc: 4.263 fF and 0 resistors of wiring in build/signoff/dll/netlists/gdc.spice
+        pass loopcap: 8.303 fF and 0 resistors of wiring in build/signoff/dll/netlists/loopcap.spice
+        pass tbuf: 1.75 fF and 0 resistors of wiring in build/signoff/dll/netlists/tbuf.spice
+        pass vcdl: 114.4 fF and 0 resistors of wiring in build/signoff/dll/netlists/vcdl.spice
+PASS  lvs          8 of 8 items passed, 2 s
+        pass gdc: 9 devices and 7 ports match
+        pass loopcap: 3 devices and 2 ports match
+        pass tbuf: 4 devices and 4 ports match
+        pass vcdl: 238 devices and 21 ports match
+        (and the port order of each, as the configuration's ports)
+PASS  drc          4 of 4 items passed, 10 s
+        pass gdc: no violation
         pass loopcap: no violation
-figures: loopcap.area_um2=1374.3 loopcap.wiring_fF=17.618
-SIGNOFF PARTIAL loopcapwork (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
+        pass tbuf: no violation
+        pass vcdl: no violation
+figures: gdc.area_um2=28.898 tbuf.area_um2=7.6935 loopcap.area_um2=615.83 vcdl.area_um2=730.42
+SIGNOFF PARTIAL dll (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
 ```
-
-The same three checks and the guard-ring rule of `tools/layout_rules.py` passed on scratch copies at 0.01, 0.30, 0.50, 1.00 and 2.50 pF with the 9.16 um height, and at 1.75 pF with strips 20 um high (3 units in one row) and 40 um high (2 x 2 units). The LVS match compares the merged MIM area, so a unit with W and L exchanged passes while a wrong W fails. Density and antenna rules were not run.
