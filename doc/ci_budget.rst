@@ -11,19 +11,20 @@ CI budget
 
 ``.ci/run`` runs the unit tests, rebuilds every generated file and compares it with the committed one, netlists and draws every cell, runs ``signoff run signoff/dll.toml`` and checks the predicted cell delay against the extracted cell. The characterisation is the largest part, because the committed sweep tables are rebuilt and compared byte for byte.
 
-The following table gives the times of a run of ``.ci/run`` on a clean clone of main at the commit that added the line ``vcdl``, with an empty HOME, on the 8-core machine. The wall times are those that ``.ci/run`` prints. The CPU time of the characterisation comes from its own timing file (``build/run/characterise/timing.txt``).
+The following table gives the times of a run of ``.ci/run`` on a clean clone of main at the commit that put the charge-pump bench into CI, with an empty HOME, on the 8-core machine while other work shared it. The wall times are those that ``.ci/run`` prints.
 
 =====================  ==========  =========================================
 Part                   Wall        Contents
 =====================  ==========  =========================================
-Unit tests             112 s       Eleven tcltest suites, 119 cases, with 9 Magic runs of the layout rule cases
-Rebuild and compare    271 s       ``montage characterise`` (24 CPU min on 7 runs at once), ``size cell``, schematics, netlists, layouts, layout rule check
-signoff                29 s        drc, lvs and pex of ``gdc``, ``tbuf`` and ``vcdl``, the ``accuracy`` bench at five corners (about 25 CPU s each), the ``no_dummy`` fault
+Unit tests             162 s       Thirteen tcltest suites, 174 cases, with the Magic runs of the layout rule cases
+Rebuild and compare    255 s       ``montage characterise`` (24 CPU min on 7 runs at once), ``size cell``, ``size dll``, schematics, netlists, layouts, layout rule check
+signoff                100 s       drc, lvs and pex of four cells, the ``accuracy`` bench at five corners with the runs at VDD and at the pump's floor, the ``no_dummy`` fault
 check-cell             4 s         One fixture run with the extracted ``gdc`` and ``tbuf``
-Whole ``.ci/run``      6 min 56 s  30 min 14 s of user CPU
+cp-bench               26 s        Fifteen pump runs, four at a time
+Whole ``.ci/run``      9 min 7 s   32 min 52 s of user CPU
 =====================  ==========  =========================================
 
 2. Two cores
 ============
 
-The same script under ``taskset -c 0,1``, at the commit before the line was added, took 26 min 2 s (tests 78 s, rebuild 1470 s, signoff 11 s, check-cell 3 s), because the characterisation runs one ngspice at a time there. The line adds about 3 CPU minutes, so a two-core run is expected near 30 minutes, inside the 60 minutes that CI allows. The characterisation is the part to watch as the sweeps grow.
+The same script under ``taskset -c 0,1`` at the commit that added the line ``vcdl`` took 29 min 37 s (tests 118 s, rebuild 1541 s, signoff 114 s, check-cell 4 s), because the characterisation runs one ngspice at a time there. The runs added since (the range spans at VDD and at the floor, about 7 CPU minutes, and the pump bench, about 1.5 CPU minutes) bring a two-core run near 35 minutes, inside the 60 minutes that CI allows. The characterisation is the part to watch as the sweeps grow.
