@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine with the tools below.
 
 | Command | What it does |
 |---|---|
-| `make all` | Main job: characterise the kit, size the cell, netlist, draw, run `signoff run signoff/dll.toml` and check the predicted delay |
+| `make all` | Main job: characterise the kit, size the cell and the loop, netlist, draw, check the layout rules, run `signoff run signoff/dll.toml`, check the predicted delay and run the pump bench |
 | `make test` | Runs every tcltest suite and ends with a line `N passed, N failed` |
 
 The steps of the main job can also be run alone.
@@ -20,12 +20,13 @@ The steps of the main job can also be run alone.
 | `make characterise` | `montage characterise -kit ihp-sg13g2` |
 | `make cell` | `montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area` |
 | `make dll` | `montage size dll -stages 16 -fref 200e6 -cell cells/gdc.tcl`: pump current, loop capacitor, loop gain and lock time per corner |
-| `make netlist` | `montage bench cells`, then xschem netlists `xschem/gdc.sch`, `tbuf.sch`, `vcdl.sch` and `loopcap.sch` to `build/xschem/` |
-| `make layout` | Magic runs `layout/gdc.tcl`, `tbuf.tcl` and `vcdl.tcl` in that order and writes `build/gds/` |
-| `make rules` | The project's own layout rule check of the line (`tools/layout_rules.py`) |
+| `make netlist` | `montage bench cells`, then xschem netlists `xschem/gdc.sch`, `tbuf.sch`, `vcdl.sch`, `loopcap.sch` and `cp.sch` to `build/xschem/` |
+| `make layout` | Magic runs `layout/gdc.tcl`, `tbuf.tcl`, `vcdl.tcl` and `loopcap.tcl` in that order and writes `build/gds/` |
+| `make rules` | The project's own layout rule check of the line and of the loop capacitor's guard ring (`tools/layout_rules.py`) |
 | `make signoff` | `signoff run signoff/dll.toml` |
+| `make cp-bench` | The project's own charge-pump bench: net charge per cycle at each corner's lock VCTRL, at most 0.1 fC |
 | `make check-cell` | `montage check cell`: the predicted cell delay at tt against the extracted `gdc` in the sweep fixture |
-| `make regenerated` | Reruns the generators of the committed cell file and schematic and compares |
+| `make regenerated` | Reruns the generators of every committed generated file (sweep tables and fit, cell file, line and loop predictions, schematics) and compares |
 
 In tclsh:
 
