@@ -183,8 +183,8 @@ The sizing model of steps 1 and 2 differs from the plan (a two-edge delay law wi
    * - RV4
      - minor
      - The replica's own mismatch is common to every cell and outside the per-cell mismatch model. A 3 sigma offset (30 mV) moves the line delay at 0.40 V by up to 16%, near the whole 15% margin of the range rule.
-     - Not built yet. Nothing fails at this sizing (tau_max is at least 9.95 ns against 5.75 ns), but the range rule should carry the replica term.
-     - Monte Carlo of ``vcdl`` at 0.40 V, step 4. Listed as ``misses:replica-mismatch``.
+     - ``size cell`` now evaluates the slow end of the range rule at the pump's floor plus 3 sigma of the replica pair's threshold offset (0.431 V at the committed sizes), where the least predicted span is 7.55 ns (ff_hot) against 5.75 ns.
+     - ``tests/sizecell.test`` (the raised floor by hand). A Monte Carlo of the extracted line at 0.40 V is not run, listed as ``misses:replica-mismatch``.
    * - RV5
      - minor
      - The worst case at the VCTRL floor is ff at 1.08 V and 85 C, which no corner covers (11.72 ns against 13.67 ns at ff_hot on the stand-in).
