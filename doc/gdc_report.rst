@@ -132,4 +132,6 @@ ss_hot     0.7451     312.5         315.3         1.0089
 
 The first row is the check of the predicted cell delay at the predicted lock VCTRL at tt. The next two give K_DL at tt by a second simulation, 24.87 ns/V between 0.5757 V and 0.5858 V against 24.23 ns/V from the model between the same points (22.88 ns/V printed at the lock point itself). The ss_hot row at VDD is the minimum delay, within 0.7% of the model.
 
+The cell delay spread was compared once with a Monte Carlo run (``benches/checks/cell_spread.tcl``): the same fixture at the tt lock VCTRL with the kit's mismatch models (``mos_tt_mismatch``, seeds 1 to 40), every device of the three cells drawing its own offset. The device under test's delay spread came out at 9.86 ps on the rising edge and 10.01 ps on the falling edge, against 7.87 ps from the sizer. The model leaves out the spread of the driver's slope and of the load, and the width and length terms of the kit's mismatch model, and 40 samples hold the sigma to about 11%. The 1.27 ratio is well inside the factor of 2 that the check must catch, and the spread is still less than half of the 23.4 ps DNL share.
+
 The same check with the schematic cell, in the first characterisation, gave 14% less delay than the drawn cell, and the extracted cell came out at 360.9 ps against 312.5 ps predicted (ratio 1.155) when the sweeps used schematic cells. The wiring of the drawn cell (4.26 fF at the committed sizes, from signoff's pex) is comparable with the node capacitance, which is why the sweeps draw every size.
