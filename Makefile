@@ -10,7 +10,7 @@ XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 JOBS      ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
 PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS      = gdc tbuf vcdl loopcap cp
-LAYOUTS    = gdc tbuf vcdl loopcap
+LAYOUTS    = gdc tbuf vcdl loopcap cp
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      = ihp-sg13g2

@@ -44,7 +44,7 @@ The following table holds the findings of the first review.
      - serious
      - A plain switched pump left 0.48 fC (tt) to 0.81 fC (ff_cold) of net charge per cycle at the lock VCTRL, against 0.25 fC allowed for 50 ps, and its UP source lost 6 to 15% of its current at the ss_hot lock point.
      - Current-steering pump with its off branch held at VCTRL by a unity-gain buffer, half-size dummy switches, and a sizer constraint on UP headroom at ss_hot. The static phase error is budgeted per corner at the predicted lock VCTRL.
-     - The pump is designed at transistor level (``lib/montage/cp.tcl``, ``doc/cp_report.rst``) and its own ``cp`` bench runs in CI at each corner's predicted lock VCTRL. The net charge per cycle is at most 0.043 fC (ss_cold) with both switches on for 150 ps and for 300 ps, against 0.1 fC, on the schematic. The extracted pump and the ``tap`` rows come with its layout and step 4.
+     - The pump is designed at transistor level (``lib/montage/cp.tcl``, ``doc/cp_report.rst``) and its own ``cp`` bench runs in CI at each corner's predicted lock VCTRL. The net charge per cycle is at most 0.043 fC (ss_cold) with both switches on for 150 ps and for 300 ps, against 0.1 fC, on the schematic. The pump is drawn by ``layout/cp.tcl`` and passes drc, lvs and pex in signoff. The bench on the extracted pump is not run yet (``misses:cp-extracted-bench``), and the ``tap`` rows come with step 4.
    * - DR5
      - serious
      - Transient noise and the longer lock runs pushed the CI cost to 280 to 360 CPU minutes, past 60 minutes on two cores.

@@ -14,11 +14,13 @@ namespace eval ::cp {
     variable partial build/gds/cp_partial.gds
     variable ports   {UP UPB DN DNB RESETB VCP VCTRL VDD VSS}
 
-    # Device rows, left to right. Matched pairs stand side by side.
+    # Device rows, left to right. Matched pairs stand side by side. The
+    # NMOS devices of `end` stand right of both rows, as high as they allow.
     variable rows {
-        pmos {MPUPX MPUP MPUPD MPSRC MPREF MPREFS MPBIAS MPOA MPLA MPLB MPOB MPRST1 MPRST2}
-        nmos {MNDNX MNDN MNDND MNSNK MNREF MNREFS MNM MNO MNBIAS MNTAIL MNINP MNINM MNHOLD MNGRD}
+        pmos {MPUPX MPUP MPUPD MPSRC MPREF MPREFS MPBIAS MPRST1 MPRST2 MPOA MPLA MPLB MPOB}
+        nmos {MNDNX MNDN MNDND MNSNK MNREF MNREFS MNM MNO MNBIAS MNTAIL MNINP MNINM MNGRD}
     }
+    variable end {MNHOLD}
 
     # Layout rules in um
     set ::layout::rule {
@@ -26,11 +28,10 @@ namespace eval ::cp {
         act_space   0.21
         act_cont    0.07
         cont        0.16
-        cont_space  0.18
         gate_cont   0.11
         m1_space    0.18
         m1_width    0.16
-        m1_wide_space 0.22
+        m1_wide     0.22
         m1_area     0.09
         nw_act      0.31
         nw_tap      0.24
@@ -71,13 +72,15 @@ proc ::cp::read_devices {} {
     }
     set devices [::montage::cp::devices]
     variable rows
-    set placed [concat {*}[dict values $rows]]
+    variable end
+    set placed [concat {*}[dict values $rows] $end]
     foreach name [dict keys $devices] {
         if {$name ni $placed} {
             error "device $name has no place in the rows"
         }
     }
-    dict for {model names} $rows {
+    dict for {model names} [dict merge $rows [list end $end]] {
+        if {$model eq "end"} { set model nmos }
         foreach name $names {
             if {![dict exists $devices $name]} {
                 error "device $name is not in the pump"
@@ -92,6 +95,9 @@ proc ::cp::read_devices {} {
                     error "device $name has $key '$value', below $least um or not a number"
                 }
             }
+            if {abs([dict get $info l] / 0.01 - round([dict get $info l] / 0.01)) > 1e-6} {
+                error "device $name has L = [dict get $info l] um, off the 10 nm grid"
+            }
         }
     }
     return $devices
@@ -99,15 +105,15 @@ proc ::cp::read_devices {} {
 
 # Fewest fingers that keep each finger within the row height and on the
 # 10 nm grid, which the kit's generator needs to centre the device.
-proc ::cp::fingers {width} {
+proc ::cp::fingers {width limit} {
     for {set count 1} {$count <= 16} {incr count} {
         set finger [expr {$width / $count}]
-        if {$finger > [dimension finger] + 1e-6} { continue }
+        if {$finger > $limit + 1e-6} { continue }
         if {abs($finger / 0.01 - round($finger / 0.01)) < 1e-6 && $finger >= 0.15 - 1e-9} {
             return $count
         }
     }
-    error "no folding of W = $width um fits a finger of [dimension finger] um"
+    error "W = $width um folds into no fingers of at most $limit um on the 10 nm grid"
 }
 
 # ----------------------------------------------------------------------------
@@ -132,6 +138,22 @@ proc ::cp::generate {model width length count} {
     }
     select clear
     return $shape
+}
+
+# Heights of a generated device's parts: its active, and the reach of its
+# gate strip with the via pad and of its poly beyond the active
+proc ::cp::measure {shape model pad} {
+    lassign [dict get $shape active] ax0 ay0 ax1 ay1
+    lassign [dict get $shape pc] x0 py0 x1 py1
+    lassign [dict get $shape poly] x0 qy0 x1 qy1
+    if {$model eq "nmos"} {
+        set lift [max [- $py0 $ay1] [- [rule m1_space] [rule act_cont]]]
+        set poly [- $ay0 $qy0]
+    } else {
+        set lift [max [- $ay0 $py1] [- [rule m1_space] [rule act_cont]]]
+        set poly [- $qy1 $ay1]
+    }
+    return [list [- $ay1 $ay0] [- $ax1 $ax0] $lift [+ $lift $pad] $poly]
 }
 
 # Place a device with the lower left of its active on (x, y) and return
@@ -164,10 +186,10 @@ proc ::cp::place {shape x y} {
 # ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------
-# Every terminal is lifted by Via1 to a vertical Metal2 stub, and each net
-# is joined by one horizontal Metal3 track. The track of a net is the
-# nearest height at which neither its stubs nor its track come within the
-# metal spacing of another net's.
+# Every terminal is lifted by Via1 to a vertical Metal2 stub, and the stubs
+# of a net meet on a horizontal Metal3 track. A track is taken at the
+# nearest height at which neither it nor its stubs come within the metal
+# spacing of another net's.
 proc ::cp::clash {rect others {own {}}} {
     lassign $rect x0 y0 x1 y1
     set gap [- [rule metal_space] 1e-6]
@@ -215,7 +237,8 @@ proc ::cp::strip {across from to vertical} {
 }
 
 # Tracks of one group of terminals, nearest first: each as its height,
-# stubs, vias and the x of the stubs
+# stubs, vias and the x of the stubs. A via is {x access track strip},
+# where strip is the gate strip that a gate via stands on.
 proc ::cp::tracks_for {terminals tracks metal2 metal3 own limit skip} {
     set xs {}
     foreach terminal $terminals {
@@ -255,7 +278,7 @@ proc ::cp::tracks_for {terminals tracks metal2 metal3 own limit skip} {
                 break
             }
             lappend stubs $rect
-            lappend vias [list $x $access $y]
+            lappend vias [list $x $access $y [lindex $terminal 4]]
             lappend reached $x
         }
         if {$failed} { continue }
@@ -269,8 +292,8 @@ proc ::cp::tracks_for {terminals tracks metal2 metal3 own limit skip} {
 
 # Route a net on one track, or else on a lower and an upper track, for the
 # terminals below and above the middle of the cell, joined by a Metal2
-# bridge wherever one fits. Returns the stubs and bridges, the vias as
-# {x access track} and the tracks.
+# bridge wherever one fits. Returns the stubs and bridges, the vias and the
+# tracks.
 proc ::cp::route {net terminals tracks metal2 metal3 middle skip} {
     set single [tracks_for $terminals $tracks $metal2 $metal3 {} 1 $skip]
     if {[llength $single]} {
@@ -331,44 +354,26 @@ proc ::cp::closer {centre a b} {
 # ----------------------------------------------------------------------------
 proc ::cp::build {} {
     variable rows
+    variable end
     variable ports
     variable output
     variable partial
 
     set devices [read_devices]
-
-    # Devices
-    load cp_parts -silent
-    dict for {model names} $rows {
-        foreach name $names {
-            set info [dict get $devices $name]
-            set count [fingers [dict get $info w]]
-            set shape($name) [generate $model [dict get $info w] [dict get $info l] $count]
-        }
-    }
-    load cp_parts
-    units microns
-    box values 0 0 0 0
-
-    set half_cut [/ [rule cont] 2.0]
     set half_via [/ [rule via] 2.0]
     set pad [+ [rule via] [* 2 [rule via_end]]]
     set half_column [/ [dimension column] 2.0]
     set edge [dimension edge]
 
-    # Heights of each device's parts over its active
-    foreach name [concat {*}[dict values $rows]] {
-        lassign [dict get $shape($name) active] ax0 ay0 ax1 ay1
-        lassign [dict get $shape($name) pc] x0 py0 x1 py1
-        lassign [dict get $shape($name) poly] x0 qy0 x1 qy1
-        set tall($name) [- $ay1 $ay0]
-        set long($name) [- $ax1 $ax0]
-        if {[string index $name 1] eq "N"} {
-            set gate_reach($name) [+ [- $py0 $ay1] $pad]
-            set poly_reach($name) [- $ay0 $qy0]
-        } else {
-            set gate_reach($name) [+ [- $ay0 $py1] $pad]
-            set poly_reach($name) [- $qy1 $ay1]
+    # Devices of the rows
+    load cp_parts -silent
+    dict for {model names} $rows {
+        foreach name $names {
+            set info [dict get $devices $name]
+            set count [fingers [dict get $info w] [dimension finger]]
+            set shape($name) [generate $model [dict get $info w] [dict get $info l] $count]
+            lassign [measure $shape($name) $model $pad] tall($name) long($name) lift($name) \
+                gate_reach($name) poly_reach($name)
         }
     }
     set nmos [dict get $rows nmos]
@@ -383,7 +388,9 @@ proc ::cp::build {} {
     foreach name $nmos {
         set n_base [max $n_base [+ $vss_top [rule psd_nact]] [+ $vss_top [rule psd_gate] $poly_reach($name)]]
     }
-    set strap [expr {[rule m1_wide_space] + [rule m1_width] + [rule m1_space] - [rule act_cont]}]
+
+    # Room for a Metal1 strap between the columns and a rail
+    set strap [expr {[rule m1_wide] + [rule m1_width] + [rule m1_space] - [rule act_cont]}]
     set n_base [snap_up [max $n_base [+ $vss_top $strap]]]
     set n_top 0.0
     set n_pads 0.0
@@ -408,19 +415,38 @@ proc ::cp::build {} {
     set height [snap_up [+ $ntap_top [rule nw_tap]]]
     set vdd_bottom [- $ntap_bottom $margin]
 
+    # Devices at the end, folded to the height under the VDD rail
+    set room [- $vdd_bottom [rule m1_space] [max {*}[lmap name $nmos {set gate_reach($name)}]] $n_base]
+    foreach name $end {
+        set info [dict get $devices $name]
+        set count [fingers [dict get $info w] [snap_down $room]]
+        set shape($name) [generate nmos [dict get $info w] [dict get $info l] $count]
+        lassign [measure $shape($name) nmos $pad] tall($name) long($name) lift($name) \
+            gate_reach($name) poly_reach($name)
+        if {$n_base + $tall($name) + $gate_reach($name) > $vdd_bottom - [rule m1_space] + 1e-6} {
+            error "device $name does not fit under the VDD rail"
+        }
+    }
+    load cp_parts
+    units microns
+    box values 0 0 0 0
+
     # Devices in their rows, one active spacing apart. A short gate lies
     # too close to its diffusion columns for a stub of its own, so the
     # device gets a lane on its right, where its gate via can stand clear.
-    set width 0.0
     set lane [snap_up [expr {[rule metal_width] + [rule metal_space] - [rule act_cont] - [rule cont] / 2.0 + \
         $pad / 2.0 + [rule m1_space]}]]
-    foreach {model names} [list nmos $nmos pmos $pmos] {
-        set x $edge
+    foreach {model names} [list pmos $pmos nmos $nmos end $end] {
+        if {$model eq "end"} {
+            set x [max $x [+ $well_right [rule nw_act]]]
+        } else {
+            set x $edge
+        }
         foreach name $names {
-            if {$model eq "nmos"} {
-                set y $n_base
-            } else {
+            if {$model eq "pmos"} {
                 set y [- $p_top $tall($name)]
+            } else {
+                set y $n_base
             }
             set placed($name) [place $shape($name) $x $y]
             set gate_end($name) [- [+ $x $long($name)] [/ $pad 2.0]]
@@ -431,30 +457,36 @@ proc ::cp::build {} {
             } else {
                 set x [+ $x $long($name) [rule act_space]]
             }
+            set right [lindex [dict get $placed($name) active] 2]
         }
-        set width [max $width [+ [- $x [rule act_space]] $edge]]
+        if {$model eq "pmos"} {
+            set well_right [snap_up [+ $right [rule nw_act]]]
+        }
     }
-    set width [snap_up $width]
+    set width [snap_up [+ [- $x [rule act_space]] $edge]]
+    if {![llength $end]} {
+        set well_right $width
+    }
     variable bounds [list $width $height]
 
     # Wells, tap strips and rails
-    paint_box nwell 0 $well $width $height
+    paint_box nwell 0 $well $well_right $height
     paint_box m1 0 0 $width $vss_top
     paint_box psd $margin $margin [- $width $margin] [+ $margin $tap]
     paint_box psc [+ $margin [rule act_cont]] [- $vss_top $margin [rule act_cont] [rule cont]] \
         [- $width $margin [rule act_cont]] [- $vss_top $margin [rule act_cont]]
     set inset [rule nw_tap]
     paint_box m1 0 $vdd_bottom $width $height
-    paint_box nsd $inset $ntap_bottom [- $width $inset] $ntap_top
+    paint_box nsd $inset $ntap_bottom [- $well_right $inset] $ntap_top
     paint_box nsc [+ $inset [rule act_cont]] [+ $ntap_bottom [rule act_cont]] \
-        [- $width $inset [rule act_cont]] [+ $ntap_bottom [rule act_cont] [rule cont]]
+        [- $well_right $inset [rule act_cont]] [+ $ntap_bottom [rule act_cont] [rule cont]]
 
     # Terminals. Supply columns run in Metal1 to their rail, the others are
     # stretched away from the gates to hold a Via1 and the Metal1 area.
     set least_column [max [+ [rule via] [* 2 [rule via_end]]] [/ [rule m1_area] [dimension column]]]
     set least_column [snap_up $least_column]
     set terminals [dict create]
-    foreach name [concat $nmos $pmos] {
+    foreach name [concat $nmos $pmos $end] {
         set info [dict get $devices $name]
         set n_type [expr {[dict get $info model] eq "nmos"}]
         set supply [expr {$n_type ? "VSS" : "VDD"}]
@@ -471,6 +503,7 @@ proc ::cp::build {} {
         lassign [dict get $placed($name) active] ax0 ay0 ax1 ay1
         set low [+ $ay0 [rule act_cont]]
         set high [- $ay1 [rule act_cont]]
+
         # A diffusion net without a supply beside it is strapped in Metal1
         # beyond the active, away from the gates, and lifted once.
         set columns [dict get $placed($name) columns]
@@ -533,12 +566,18 @@ proc ::cp::build {} {
                 [snap_up [+ $column_low $reach]] [snap_down [- $column_high $reach]]]
         }
 
-        # Gate contacts joined in Metal1, with a Via1 pad beyond them
-        set gates [dict get $placed($name) gates]
+        # Gate contacts joined in Metal1, with a Via1 pad beyond them. On a
+        # dogbone device the contacts lie nearer the diffusion columns, so
+        # the strip is lifted to the Metal1 spacing and still overlaps them.
         lassign [dict get $placed($name) pc] py0 py1
+        set strip_height [max [- $py1 $py0] [rule m1_width]]
         if {$n_type} {
+            set py0 [+ $ay1 $lift($name)]
+            set py1 [+ $py0 $strip_height]
             set pad_y [+ $py0 [/ $pad 2.0]]
         } else {
+            set py1 [- $ay0 $lift($name)]
+            set py0 [- $py1 $strip_height]
             set pad_y [- $py1 [/ $pad 2.0]]
         }
         set options {}
@@ -546,7 +585,8 @@ proc ::cp::build {} {
         for {set x [snap_down $gate_end($name)]} {$x >= $ax0 + $pad / 2.0 - 1e-6} {set x [- $x $step]} {
             set options [linsert $options 0 [snap $x]]
         }
-        dict lappend terminals [dict get $info g] [list gate $options $pad_y $pad_y $py0 $py1]
+        dict lappend terminals [dict get $info g] \
+            [list gate $options $pad_y $pad_y [list [lindex $options 0] $py0 [lindex $options end] $py1]]
     }
 
     # Supplies on gates reach their rail through a Via1 on the rail
@@ -580,7 +620,7 @@ proc ::cp::build {} {
     # again. After the first passes the others are shuffled and some free
     # tracks are passed over at random, from a fixed seed, so that a build
     # is repeatable.
-    set middle [/ [+ $n_top [- $p_top [dimension finger]]] 2.0]
+    set middle $well
     expr {srand(1)}
     set skip 0.0
     for {set pass 1} {1} {incr pass} {
@@ -623,21 +663,13 @@ proc ::cp::build {} {
             paint m3
         }
         foreach via $vias {
-            lassign $via x access y
+            lassign $via x access y strip
             paint_square via2 $x $y [rule via]
             if {$access eq ""} { continue }
             paint_square via1 $x $access [rule via]
-        }
-        foreach terminal [dict get $terminals $net] {
-            if {[lindex $terminal 0] ne "gate"} { continue }
-            lassign $terminal kind options low high py0 py1
-            foreach via $vias {
-                lassign $via x access
-                if {$access ne "" && abs($access - $low) < 1e-6 && $x >= [lindex $options 0] - 1e-6 &&
-                        $x <= [lindex $options end] + 1e-6} {
-                    paint_box m1 [- $x $half_pad] [- $access $half_pad] [+ $x $half_pad] [+ $access $half_pad]
-                    paint_box m1 [lindex $options 0] $py0 [lindex $options end] $py1
-                }
+            if {$strip ne ""} {
+                paint_box m1 {*}$strip
+                paint_box m1 [- $x $half_pad] [- $access $half_pad] [+ $x $half_pad] [+ $access $half_pad]
             }
         }
     }
