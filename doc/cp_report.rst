@@ -163,6 +163,5 @@ The reset was checked once outside the bench, with 1.75 pF on VCTRL starting fro
 - The pump current at the ss corners is 13 to 20% below the figure that ``size dll`` uses, which leaves the loop gain at ss_hot near the lower edge of its band (section 3.1).
 - The DN sink has only 44 mV of headroom at ss_hot, because the NMOS switches are weak there.
 - Mismatch was not simulated. The bench covers the systematic charge at the five corners only.
-- The pump is drawn by `layout/cp.tcl` and passes drc, lvs and pex (`layout/README.md` section 11), but the bench runs on the schematic pump, because its probes use the schematic's device names. The closed loop with the detector and the loop capacitor has not been run.
+- The pump is drawn by ``layout/cp.tcl`` and passes drc, lvs and pex (``layout/README.md`` section 11), but the bench runs on the schematic pump, because its probes use the schematic's device names. The closed loop with the detector and the loop capacitor has not been run.
 - The bench drives exact complements. Skew between UP and UPB, or DN and DNB, as the detector will make it, is not covered.
-- ``lib/montage/montage.tcl`` does not source ``cp.tcl`` yet, so the bench and ``tests/cp.test`` source it themselves.
