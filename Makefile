@@ -15,12 +15,12 @@ LAYOUTS    = gdc tbuf vcdl loopcap cp
 export PDK_ROOT ?= /opt/pdk
 export PDK      = ihp-sg13g2
 
-.PHONY: all setup characterise cell dll schematic netlist layout rules signoff check-cell cp-bench test regenerated clean
+.PHONY: all setup characterise cell dll schematic netlist layout rules signoff check-cell check-cp cp-bench test regenerated clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
-all: setup characterise cell dll netlist layout rules signoff check-cell cp-bench
+all: setup characterise cell dll netlist layout rules signoff check-cell cp-bench check-cp
 
 # xschem needs a home folder of its own, or parallel runs exit without a netlist
 setup:
@@ -75,6 +75,11 @@ signoff:
 check-cell: netlist layout
 	signoff extract signoff/dll.toml gdc tbuf
 	$(MONTAGE) check cell -extracted build/extracted/gdc.spice -tap build/extracted/tbuf.spice
+
+# Net charge per cycle of the extracted pump; the last line says pass or fail
+check-cp: netlist layout
+	signoff extract signoff/dll.toml cp
+	$(MONTAGE) check cp -extracted build/extracted/cp.spice
 
 # Net charge of the charge pump per cycle at each corner's lock VCTRL
 cp-bench:

@@ -149,14 +149,31 @@ ff_cold    0.30 or less  0.965         +0.62
 ff_hot     0.30 or less  0.970         +1.57
 =========  ============  ============  ================
 
-4. Run
+4. Extracted pump
+=================
+
+``make check-cp`` extracts the drawn pump (``signoff extract signoff/dll.toml cp``) and runs the bench's charge decks on it (``montage check cp``). The extracted netlist renumbers the devices, so this run measures the net charge alone, without the device probes of section 3. The same decks with the schematic netlist in place of the extracted one gave the figures of section 3 to the last digit, which checks the path. The extracted pump gave the following net charge per cycle at each corner's lock VCTRL.
+
+=========  ==============  ==============
+Corner     150 ps fC       300 ps fC
+=========  ==============  ==============
+tt         0.2351          0.2962
+ss_hot     0.1347          0.2266
+ss_cold    0.0909          0.1766
+ff_cold    0.2987          0.3700
+ff_hot     0.3193          0.3996
+=========  ==============  ==============
+
+Every figure but one is over the 0.1 fC limit, against at most 0.043 fC on the schematic. The charge grows with the pulse width by about 0.06 to 0.09 fC per 150 ps, so part of it is a current mismatch brought in by the wiring, and the rest is switching charge. The pump's layout runs VCTRL, UP, UPB, DN and DNB on long parallel Metal3 tracks, which couple the switch drives onto VCTRL. The figures stand as a listed miss (``misses:cp-extracted-charge``) until the layout is reworked. CI runs the check and prints them.
+
+5. Run
 ======
 
 The figures were made by ``tclsh benches/cp.tcl`` with the defaults above. Its 15 ngspice runs (10 charge runs and 5 follower sweeps) ran in ``build/run/cp_bench/``, 4 at a time with one thread each, on 8 cores. The bench took 28.8 s wall and 96.3 s of CPU (21.4 s and 71.0 s in an earlier run of the same decks, with the machine shared with other work in both). The transient uses Gear integration with a 2 ps step limit and a relative tolerance of 1e-4. tt and ss_cold were run again with a 0.5 ps step limit and 1e-5, and Q_net moved by at most 0.004 fC.
 
 The reset was checked once outside the bench, with 1.75 pF on VCTRL starting from 0.40 V. VCTRL came within 20 mV of VDD in 33 ns (tt), 46 ns (ss_hot) and 25 ns (ff_hot) after RESETB fell.
 
-5. Open points
+6. Open points
 ==============
 
 - The UP source has no headroom at ss_hot and ss_cold (section 3.3). Restoring it needs a higher VCP at the ss lock points, which is a change to the line's replica (for example a wider replica PMOS), not to the pump.

@@ -151,7 +151,27 @@ The following finding came from the ``cp`` bench.
      - Not fixed. A longer source only trims the loss. The fix is a higher VCP at the slow corners, which is a change of the line's replica (a wider replica PMOS, with the cell's PMOS ratio kept), and ``size dll`` should take the pump current from the pump's own model.
      - ``cp`` bench (``up_headroom_v`` per corner). Listed as ``misses:cp-up-headroom-ss`` and ``misses:cp-current-ss``.
 
-1.5 Review of the changed sizing model
+1.5 Extracted pump
+------------------
+
+The following finding came from the check of the extracted pump.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 28 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - OR4
+     - serious
+     - The drawn pump, extracted, leaves 0.13 to 0.40 fC per cycle at the lock VCTRL of every corner but ss_cold with 150 ps pulses, against 0.1 fC and against at most 0.043 fC for the schematic pump. It grows with the pulse width, so the wiring brings in a current mismatch as well as switching charge. At 5 uA, 0.4 fC is a static phase error of 80 ps, past the 30 ps share.
+     - Not fixed. The pump's layout must keep the switch drives off VCTRL (short, shielded VCTRL, symmetric UP and DN paths, the dump node routed as VCTRL's twin), and the bench must be rerun on each extraction.
+     - ``make check-cp`` in CI, ``doc/cp_report.rst`` section 4. Listed as ``misses:cp-extracted-charge``.
+
+1.6 Review of the changed sizing model
 --------------------------------------
 
 The sizing model of steps 1 and 2 differs from the plan (a two-edge delay law with a bias replica, DIBL and reverse terms in the current model, blending between characterised sizes, drawn and extracted cells in the sweeps). It was reviewed by a fresh reviewer who saw only the requirements, the plan and a description of the change, at the first sizing (0.52/1.04 um). The reviewer checked RV1 to RV6 with ngspice runs on a stand-in line (not the drawn cell, so its figures show trends) and RV7 by reasoning only. The status column gives what the project did with each.

@@ -159,12 +159,14 @@ proc ::montage::cp::cycle_window {k} {
 
 # Pump, bias replica and the line's bias decoupling, with VCTRL held by a
 # source and a separate supply for the pump
-proc ::montage::cp::fixture {kit corner vctrl cell_sizes params} {
+proc ::montage::cp::fixture {kit corner vctrl cell_sizes params {extracted ""}} {
     set cell ::montage::cellfile
     set vdd [dict get $kit corners $corner vdd]
+    set pump [expr {$extracted eq "" ? [subckt $kit $params] :
+        [::montage::checkcell::wrap $extracted "the extracted pump" cp [ports]]}]
     return [list \
         {*}[::montage::sweep::model_lines $kit $corner] \
-        [subckt $kit $params] \
+        $pump \
         [${cell}::subckt bias {VCTRL VCP VDD VSS} [${cell}::bias_devices $cell_sizes] $kit] \
         [${cell}::subckt decap {VCTRL VCP VDD VSS} [${cell}::decap_devices] $kit] \
         "" \
@@ -176,7 +178,7 @@ proc ::montage::cp::fixture {kit corner vctrl cell_sizes params} {
         "vresetb resetb 0 $vdd"]
 }
 
-proc ::montage::cp::deck {kit corner vctrl width cell_sizes {params {}}} {
+proc ::montage::cp::deck {kit corner vctrl width cell_sizes {params {}} {extracted ""}} {
     variable bench
     set vdd [dict get $kit corners $corner vdd]
     set edge [dict get $bench edge]
@@ -193,7 +195,7 @@ proc ::montage::cp::deck {kit corner vctrl width cell_sizes {params {}}} {
     set lines [list \
         [format "* cp net charge per cycle, corner %s, vctrl %.5f V, pulse %.0f ps" \
             $corner $vctrl [expr {$width * 1e12}]] \
-        {*}[fixture $kit $corner $vctrl $cell_sizes $params] \
+        {*}[fixture $kit $corner $vctrl $cell_sizes $params $extracted] \
         "vup up 0 pwl([wave $paired $edge $vdd])" \
         "vupb upb 0 pwl([wave $paired $edge $vdd 1])" \
         "vdn dn 0 pwl([wave $paired $edge $vdd])" \
@@ -201,13 +203,18 @@ proc ::montage::cp::deck {kit corner vctrl width cell_sizes {params {}}} {
         "xcp up upb dn dnb resetb vcp vctrl vddcp 0 cp" \
         "" \
         ".options method=gear reltol=[dict get $bench reltol] abstol=1e-14 chgtol=1e-19" \
-        ".control" \
-        "op" \
-        "let up_headroom = v(vddcp) - v(xcp.src) - @n.xcp.xmpsrc.nsg13_lv_pmos\[vdss\]" \
-        "let dn_headroom = v(xcp.snk) - @n.xcp.xmnsnk.nsg13_lv_nmos\[vdss\]" \
-        "print up_headroom dn_headroom" \
-        "save all @n.xcp.xmpsrc.nsg13_lv_pmos\[ids\] @n.xcp.xmnsnk.nsg13_lv_nmos\[ids\]" \
-        [format "tran %.4gp %.6gn 0 %.4gp" $step [expr {$stop * 1e9}] $step]]
+        ".control"]
+
+    # The extracted pump has other device names, so its run measures the
+    # charge alone and none of the device probes.
+    if {$extracted eq ""} {
+        lappend lines "op" \
+            "let up_headroom = v(vddcp) - v(xcp.src) - @n.xcp.xmpsrc.nsg13_lv_pmos\[vdss\]" \
+            "let dn_headroom = v(xcp.snk) - @n.xcp.xmnsnk.nsg13_lv_nmos\[vdss\]" \
+            "print up_headroom dn_headroom" \
+            "save all @n.xcp.xmpsrc.nsg13_lv_pmos\[ids\] @n.xcp.xmnsnk.nsg13_lv_nmos\[ids\]"
+    }
+    lappend lines [format "tran %.4gp %.6gn 0 %.4gp" $step [expr {$stop * 1e9}] $step]
 
     # Charge into VCTRL per cycle. The source and sink currents flow in
     # every state, so they are read from the devices over the last cycle.
@@ -219,12 +226,13 @@ proc ::montage::cp::deck {kit corner vctrl width cell_sizes {params {}}} {
     lassign [cycle_window $cycles] from to
     set last [format "from=%.6gn to=%.6gn" [expr {$from * 1e9}] [expr {$to * 1e9}]]
     set quiet [format "from=%.6gn to=%.6gn" [expr {($to - 2e-9) * 1e9}] [expr {$to * 1e9}]]
-    lappend lines \
-        "meas tran iup avg @n.xcp.xmpsrc.nsg13_lv_pmos\[ids\] $last" \
-        "meas tran idn avg @n.xcp.xmnsnk.nsg13_lv_nmos\[ids\] $last" \
-        "meas tran idd avg i(vddcp) $last" \
-        "meas tran vdump avg v(xcp.dump) $quiet" \
-        .endc .end
+    if {$extracted eq ""} {
+        lappend lines \
+            "meas tran iup avg @n.xcp.xmpsrc.nsg13_lv_pmos\[ids\] $last" \
+            "meas tran idn avg @n.xcp.xmnsnk.nsg13_lv_nmos\[ids\] $last" \
+            "meas tran vdump avg v(xcp.dump) $quiet"
+    }
+    lappend lines "meas tran idd avg i(vddcp) $last" .endc .end
     return [join $lines \n]\n
 }
 
@@ -478,4 +486,69 @@ proc ::montage::cp::report {run} {
     }
     lappend lines "cp: PASS $runs of $runs runs"
     return [list [join $lines \n] 1]
+}
+
+# ----------------------------------------------------------------------------
+# Extracted pump
+# ----------------------------------------------------------------------------
+# Net charge per cycle of the extracted pump at each corner's lock VCTRL
+# and both pulse widths, against the same limit as the bench.
+proc ::montage::check_cp {args} {
+    variable ::montage::cp::bench
+    set root $::montage::root
+    set options [parse_options "check cp" [dict create \
+        -extracted build/extracted/cp.spice -cell [file join $root cells gdc.tcl] \
+        -predict [file join $root design vcdl.predict.csv] -run [file join $root build run check_cp] \
+        -jobs [dict get $bench jobs]] $args]
+    set path [dict get $options -extracted]
+    if {![file readable $path]} {
+        fail -extracted "cannot read extracted netlist '$path'"
+    }
+    set extracted [read_text $path]
+    set cell [cellfile::read [dict get $options -cell]]
+    set kit [kit::get [dict get $cell kit]]
+    set jobs {}
+    set plan {}
+    foreach corner [dict keys [dict get $kit corners]] {
+        set vctrl [dict get [accuracy::prediction [dict get $options -predict] $corner] vctrl_lock_v]
+        foreach multiple [dict get $bench widths] {
+            set width [expr {$multiple * [dict get $bench t_reset]}]
+            set name [format %s_%dps $corner [expr {round($width * 1e12)}]]
+            dict set jobs $name [cp::deck $kit $corner $vctrl $width [dict get $cell sizes] {} $extracted]
+            dict set plan $name [list $corner $width]
+        }
+    }
+    set results [spice::run_batch [dict get $options -run] $jobs -jobs [dict get $options -jobs]]
+    set lines [list "extracted pump $path" [format "%-8s %8s %10s %10s" corner "pulse ps" "Qnet fC" result]]
+    set passed 1
+    foreach name [dict keys $jobs] {
+        lassign [dict get $plan $name] corner width
+        set result [dict get $results $name]
+        if {[dict get $result status] ne "ok"} {
+            fail "check cp" "the run $name failed: [dict get $result reason]"
+        }
+        set charge [cp::net_charge [spice::measures [dict get $result output]]]
+        set verdict [expr {abs($charge) * 1e15 <= [dict get $bench limit_fc] ? "pass" : "fail"}]
+        if {$verdict ne "pass"} { set passed 0 }
+        lappend lines [format "%-8s %8.0f %10.4f %10s" $corner [expr {$width * 1e12}] [expr {$charge * 1e15}] $verdict]
+    }
+    # A charge over the limit is a result, printed on the last line; only a
+    # run that fails or a missing figure stops the check.
+    lappend lines [format "check cp: limit %.2f fC per cycle, %s" [dict get $bench limit_fc] [expr {$passed ? "pass" : "fail"}]]
+    return [join $lines \n]
+}
+
+# Mean charge per cycle after the settling cycles, in C
+proc ::montage::cp::net_charge {values} {
+    variable bench
+    set charges {}
+    for {set k [expr {[dict get $bench settle] + 1}]} {$k <= [dict get $bench cycles]} {incr k} {
+        if {![dict exists $values q_c$k] || ![string is double -strict [dict get $values q_c$k]]} {
+            ::montage::fail cp "measure 'q_c$k' is missing or not a number"
+        }
+        lappend charges [dict get $values q_c$k]
+    }
+    set sum 0.0
+    foreach charge $charges { set sum [expr {$sum + $charge}] }
+    return [expr {$sum / [llength $charges]}]
 }

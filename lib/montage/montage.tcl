@@ -26,7 +26,8 @@ proc ::montage::size {what args} {
 proc ::montage::check {what args} {
     switch -- $what {
         cell    { return [check_cell {*}$args] }
-        default { fail check "unknown target '$what'; expected cell" }
+        cp      { return [check_cp {*}$args] }
+        default { fail check "unknown target '$what'; expected cell or cp" }
     }
 }
 

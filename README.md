@@ -25,6 +25,7 @@ The steps of the main job can also be run alone.
 | `make rules` | The project's own layout rule check of the line and of the loop capacitor's guard ring (`tools/layout_rules.py`) |
 | `make signoff` | `signoff run signoff/dll.toml` |
 | `make cp-bench` | The project's own charge-pump bench: net charge per cycle at each corner's lock VCTRL, at most 0.1 fC |
+| `make check-cp` | `montage check cp`: the pump's net charge per cycle on the extracted pump |
 | `make check-cell` | `montage check cell`: the predicted cell delay at tt against the extracted `gdc` in the sweep fixture |
 | `make regenerated` | Reruns the generators of every committed generated file (sweep tables and fit, cell file, line and loop predictions, schematics) and compares |
 
