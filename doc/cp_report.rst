@@ -157,14 +157,52 @@ ff_hot     0.30 or less  0.970         +1.57
 =========  ==============  ==============
 Corner     150 ps fC       300 ps fC
 =========  ==============  ==============
-tt         0.2351          0.2962
-ss_hot     0.1347          0.2266
-ss_cold    0.0909          0.1766
-ff_cold    0.2987          0.3700
-ff_hot     0.3193          0.3996
+tt         -0.0114         0.0082
+ss_hot     -0.0144         0.0161
+ss_cold    -0.0549         -0.0330
+ff_cold    -0.0132         0.0118
+ff_hot     -0.0062         0.0223
 =========  ==============  ==============
 
-Every figure but one is over the 0.1 fC limit, against at most 0.043 fC on the schematic. The charge grows with the pulse width by about 0.06 to 0.09 fC per 150 ps, so part of it is a current mismatch brought in by the wiring, and the rest is switching charge. The pump's layout runs VCTRL, UP, UPB, DN and DNB on long parallel Metal3 tracks, which couple the switch drives onto VCTRL. The figures stand as a listed miss (``misses:cp-extracted-charge``) until the layout is reworked. CI runs the check and prints them.
+Every figure is within the 0.1 fC limit. The extracted devices without any wiring capacitance leave -0.041 to 0.019 fC, so the wiring now adds at most 0.014 fC. The figures were made by ``make check-cp`` with the layout generator as it now stands, in 45 s wall on 8 cores.
+
+4.1 Switch coupling onto the source and sink drains
+---------------------------------------------------
+
+The first drawn pump left 0.091 to 0.400 fC per cycle, growing with the pulse width. The charge did not come from VCTRL or the dump node. It came from the gate edges of the switch pairs reaching the drains of the UP source (``src``) and the DN sink (``snk``). UP and UPB switch together, so their edges on ``src`` cancel only when both gates couple to it equally, and the same holds for DN and DNB on ``snk``. The drawn pump had 0.566 fF from UP to ``src`` against 0.036 fF from UPB, and 0.362 fF from DNB to ``snk`` against 0.070 fF from DN. UP and DNB also drive the dummies, so their tracks were the long ones, and the router laid them on the tracks next to ``src`` and ``snk``. The dummies are half as wide as the switches and stood against the rail side of their rows, which put their gate vias level with the drain column of the adjacent switch.
+
+The cause was found by running ``montage check cp`` on edited copies of the extracted netlist. The range over the ten runs of each copy is given in the following table.
+
+================================================  ===================
+Extracted netlist                                 Qnet fC
+================================================  ===================
+As extracted                                      0.091 to 0.400
+Devices with pre_layout=1                         0.081 to 0.391
+No wiring capacitance                             -0.041 to 0.019
+No capacitors on VCTRL                            0.098 to 0.404
+No capacitors on the dump node                    0.094 to 0.403
+No capacitors on UP, UPB, DN and DNB              -0.052 to 0.016
+No capacitors on ``src`` and ``snk``              -0.039 to 0.023
+No capacitors UP to ``src`` and DNB to ``snk``    -0.007 to 0.059
+================================================  ===================
+
+The pump moves about 1.2 fC per fF of difference between the two gates of a pair, with the UP pair and the DN pair acting in opposite directions.
+
+4.2 Layout measures
+-------------------
+
+The generator now draws the switch pairs so that both gates of each pair face the drain alike. The ``src`` and ``snk`` tracks are taken as the outermost free tracks, over the rails, far from the gate tracks. The gate vias of the switches and dummies stand in the lanes on their right. Each dummy is placed level with its switch on the gate side, so its gate via faces the next drain column at the same height as the switch's gate via. Moving the tracks alone left -0.106 fC at ss_cold with 150 ps pulses, because the dummies' gate vias still stood beside the drain columns. The extracted coupling of the gates onto the drains is given in the following table.
+
+=====================  ============  ============
+Capacitor              Before fF     After fF
+=====================  ============  ============
+UP to ``src``          0.566         0.082
+UPB to ``src``         0.036         0.059
+DNB to ``snk``         0.362         0.085
+DN to ``snk``          0.070         0.062
+=====================  ============  ============
+
+The outline, the device sizes and the schematic are unchanged. The schematic bench still passes 15 of 15 runs, and drc, lvs and pex of ``cp`` pass.
 
 5. Run
 ======

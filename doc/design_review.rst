@@ -168,8 +168,8 @@ The following finding came from the check of the extracted pump.
    * - OR4
      - serious
      - The drawn pump, extracted, leaves 0.13 to 0.40 fC per cycle at the lock VCTRL of every corner but ss_cold with 150 ps pulses, against 0.1 fC and against at most 0.043 fC for the schematic pump. It grows with the pulse width, so the wiring brings in a current mismatch as well as switching charge. At 5 uA, 0.4 fC is a static phase error of 80 ps, past the 30 ps share.
-     - Not fixed. The pump's layout must keep the switch drives off VCTRL (short, shielded VCTRL, symmetric UP and DN paths, the dump node routed as VCTRL's twin), and the bench must be rerun on each extraction.
-     - ``make check-cp`` in CI, ``doc/cp_report.rst`` section 4. Listed as ``misses:cp-extracted-charge``.
+     - Fixed in the layout. The cause was uneven coupling of the switch gates onto the source and sink drains (UP to the source drain 0.566 fF against 0.036 fF from UPB, DNB to the sink drain 0.362 fF against 0.070 fF from DN), found by removing groups of capacitors from the extracted netlist. The drain tracks now take the outermost Metal3 tracks, the switch gate vias stand in their lanes and the dummies are level with their switches. The extracted pump now leaves at most 0.055 fC (ss_cold, 150 ps).
+     - ``make check-cp`` in CI, ``doc/cp_report.rst`` section 4.
 
 1.6 Review of the changed sizing model
 --------------------------------------

@@ -22,6 +22,14 @@ namespace eval ::cp {
     }
     variable end {MNHOLD}
 
+    # The two gates of a switch pair must couple equally onto the source or
+    # sink drain, or every pulse leaves charge on VCTRL. The drains take the
+    # outermost tracks, and each dummy stands level with its switch, with
+    # its gate via in its lane like the switch's.
+    variable outer    {src high snk low}
+    variable switches {MPUP MPUPD MPUPX MNDN MNDND MNDNX}
+    variable level    {MPUPX MPUP MNDNX MNDN}
+
     # Layout rules in um
     set ::layout::rule {
         grid        0.005
@@ -239,7 +247,7 @@ proc ::cp::strip {across from to vertical} {
 # Tracks of one group of terminals, nearest first: each as its height,
 # stubs, vias and the x of the stubs. A via is {x access track strip},
 # where strip is the gate strip that a gate via stands on.
-proc ::cp::tracks_for {terminals tracks metal2 metal3 own limit skip} {
+proc ::cp::tracks_for {terminals tracks metal2 metal3 own limit skip {prefer ""}} {
     set xs {}
     foreach terminal $terminals {
         lappend xs {*}[lindex $terminal 1]
@@ -252,6 +260,10 @@ proc ::cp::tracks_for {terminals tracks metal2 metal3 own limit skip} {
         foreach terminal $terminals {
             lassign $terminal kind options low high
             set cost [+ $cost [max 0 [- $low $y] [- $y $high]]]
+        }
+        switch -- $prefer {
+            high { set cost [- $y] }
+            low  { set cost $y }
         }
         lappend ranked [list $cost $y]
     }
@@ -295,7 +307,9 @@ proc ::cp::tracks_for {terminals tracks metal2 metal3 own limit skip} {
 # bridge wherever one fits. Returns the stubs and bridges, the vias and the
 # tracks.
 proc ::cp::route {net terminals tracks metal2 metal3 middle skip} {
-    set single [tracks_for $terminals $tracks $metal2 $metal3 {} 1 $skip]
+    variable outer
+    set prefer [expr {[dict exists $outer $net] ? [dict get $outer $net] : ""}]
+    set single [tracks_for $terminals $tracks $metal2 $metal3 {} 1 $skip $prefer]
     if {[llength $single]} {
         lassign [lindex $single 0] y stubs vias reached
         return [list $stubs $vias [list [strip $y [min {*}$reached] [max {*}$reached] 0]]]
@@ -354,6 +368,8 @@ proc ::cp::closer {centre a b} {
 # ----------------------------------------------------------------------------
 proc ::cp::build {} {
     variable rows
+    variable switches
+    variable level
     variable end
     variable ports
     variable output
@@ -443,10 +459,15 @@ proc ::cp::build {} {
             set x $edge
         }
         foreach name $names {
-            if {$model eq "pmos"} {
-                set y [- $p_top $tall($name)]
+            if {[dict exists $level $name]} {
+                set twin [dict get $level $name]
             } else {
-                set y $n_base
+                set twin $name
+            }
+            if {$model eq "pmos"} {
+                set y [- $p_top $tall($twin)]
+            } else {
+                set y [+ $n_base [- $tall($twin) $tall($name)]]
             }
             set placed($name) [place $shape($name) $x $y]
             set gate_end($name) [- [+ $x $long($name)] [/ $pad 2.0]]
@@ -585,8 +606,11 @@ proc ::cp::build {} {
         for {set x [snap_down $gate_end($name)]} {$x >= $ax0 + $pad / 2.0 - 1e-6} {set x [- $x $step]} {
             set options [linsert $options 0 [snap $x]]
         }
-        dict lappend terminals [dict get $info g] \
-            [list gate $options $pad_y $pad_y [list [lindex $options 0] $py0 [lindex $options end] $py1]]
+        set strip [list [lindex $options 0] $py0 [lindex $options end] $py1]
+        if {$name in $switches} {
+            set options [lrange $options end end]
+        }
+        dict lappend terminals [dict get $info g] [list gate $options $pad_y $pad_y $strip]
     }
 
     # Supplies on gates reach their rail through a Via1 on the rail

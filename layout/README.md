@@ -186,7 +186,7 @@ The sign-off of `loopcap` at the capacitance of `design/dll.tcl` is given in sec
 
 ## 11. Sign-off of the drawn cells
 
-The following run was made from the project root on the committed sizes (`cells/gdc.tcl` with starving devices 0.630/0.300 and 1.260/0.300 um, `design/dll.tcl` with 0.768 pF, the pump's defaults) and the xschem netlists in `build/xschem/`. The run before the pump was added gave the same lines for the other four cells.
+The following run was made from the project root on the committed sizes (`cells/gdc.tcl` with starving devices 0.630/0.300 and 1.260/0.300 um, `design/dll.tcl` with 0.768 pF, the pump's defaults) and the xschem netlists in `build/xschem/`. It was made after the pump's switch pairs were balanced (section 12).
 
 ```
 signoff run signoff/dll.toml --only drc,lvs,pex -v --out build/signoff-layout
@@ -195,12 +195,6 @@ signoff run signoff/dll.toml --only drc,lvs,pex -v --out build/signoff-layout
 Its lines were these. The verdict is PARTIAL because `--only` leaves the other groups out.
 
 ```
-PASS  pex          5 of 5 items passed, 1 s
-        pass cp: 68.61 fF and 0 resistors of wiring in build/signoff-layout/netlists/cp.spice
-        pass gdc: 4.263 fF and 0 resistors of wiring in build/signoff-layout/netlists/gdc.spice
-        pass loopcap: 8.303 fF and 0 resistors of wiring in build/signoff-layout/netlists/loopcap.spice
-        pass tbuf: 1.75 fF and 0 resistors of wiring in build/signoff-layout/netlists/tbuf.spice
-        pass vcdl: 114.4 fF and 0 resistors of wiring in build/signoff-layout/netlists/vcdl.spice
 PASS  lvs          10 of 10 items passed, 1 s
         pass cp: 27 devices and 9 ports match
         pass cp/port_order: as the configuration's ports
@@ -212,13 +206,19 @@ PASS  lvs          10 of 10 items passed, 1 s
         pass tbuf/port_order: as the configuration's ports
         pass vcdl: 238 devices and 21 ports match
         pass vcdl/port_order: as the configuration's ports
+PASS  pex          5 of 5 items passed, 1 s
+        pass cp: 68.32 fF and 0 resistors of wiring in build/signoff-layout/netlists/cp.spice
+        pass gdc: 4.263 fF and 0 resistors of wiring in build/signoff-layout/netlists/gdc.spice
+        pass loopcap: 8.303 fF and 0 resistors of wiring in build/signoff-layout/netlists/loopcap.spice
+        pass tbuf: 1.75 fF and 0 resistors of wiring in build/signoff-layout/netlists/tbuf.spice
+        pass vcdl: 114.4 fF and 0 resistors of wiring in build/signoff-layout/netlists/vcdl.spice
 PASS  drc          5 of 5 items passed, 7 s
         pass cp: no violation
         pass gdc: no violation
         pass loopcap: no violation
         pass tbuf: no violation
         pass vcdl: no violation
-figures: tbuf.area_um2=7.6935 loopcap.area_um2=615.83 cp.area_um2=325.75 gdc.area_um2=28.898 vcdl.area_um2=730.42
+figures: loopcap.area_um2=615.83 gdc.area_um2=28.898 tbuf.area_um2=7.6935 cp.area_um2=325.75 vcdl.area_um2=730.42 loopcap.wiring_fF=8.3032 gdc.wiring_fF=4.2627 tbuf.wiring_fF=1.7502 cp.wiring_fF=68.317 vcdl.wiring_fF=114.43
 SIGNOFF PARTIAL dll (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
 ```
 
@@ -238,7 +238,9 @@ The rows hold the devices in the order given by the following table.
 
 Diffusion columns on VDD or VSS run in Metal1 straight to their rail. Where neither diffusion net of a device is a supply (the switches, the dummies, MNINP and MNINM, for example), one net is strapped in Metal1 just beyond the active, on the side away from the gates. The gate contacts of a device are joined by a Metal1 strip. Every other column, strap and gate strip is lifted by a Via1 to a vertical Metal2 stub, and the stubs of a net meet on a horizontal Metal3 track. A small router in the generator picks for each net the nearest track height at which its stubs and track clear those of the nets already placed. A net that finds no single track gets one track for its NMOS terminals and one for its PMOS terminals, joined by a Metal2 bridge. The gate of MPREFS (VSS) and of MNREFS (VDD) are routed the same way to a Via1 on the rail. The router starts from a fixed seed, so the same sizes always give the same layout.
 
-A gate shorter than 0.44 um lies too close to its diffusion columns for a stub of its own. Such a device is therefore followed by a 0.59 um lane instead of the active spacing, and its gate via stands in the lane. On a dogbone device (W below 0.30 um) the gate strip is lifted to keep the Metal1 spacing from the columns. The devices are flattened into `cp` before the GDS is written, as in `gdc`.
+A gate shorter than 0.44 um lies too close to its diffusion columns for a stub of its own. Such a device is therefore followed by a 0.59 um lane instead of the active spacing, and its gate via stands in the lane.
+
+The switch pairs are drawn for charge balance. An edge of UP, UPB, DN or DNB that couples onto the source drain (`src`) or the sink drain (`snk`) is passed on to VCTRL, and the two gates of a pair cancel only if they couple to the drain equally. The `src` and `snk` tracks are therefore taken as the outermost free tracks, over the rails and away from the gate tracks. The gate vias of the switches and dummies (MPUP, MPUPD, MPUPX, MNDN, MNDND, MNDNX) always stand in their lanes, and each dummy is placed level with its switch on the gate side (MPUPX with MPUP, MNDNX with MNDN), so that its gate via faces the next drain column as the switch's does. The extracted pump then leaves at most 0.055 fC per cycle (`doc/cp_report.rst` section 4). On a dogbone device (W below 0.30 um) the gate strip is lifted to keep the Metal1 spacing from the columns. The devices are flattened into `cp` before the GDS is written, as in `gdc`.
 
 The generator fails with exit status 1, and leaves no GDS, when a file of `lib/montage` is missing, when a device of the pump has no place in the rows or a placed device is not in the pump, when a size is below the kit minimum, when a W cannot be folded into fingers of at most 2 um on the 10 nm grid or an L is off that grid (1.785 um, for example), when MNHOLD does not fit under the VDD rail, when a net finds no track after 400 passes, or when a shape reaches outside the outline.
 
@@ -260,23 +262,23 @@ The ports are listed in the following table. The signal ports are the Metal3 tra
 
 | Port | Layer | Position (um) |
 |---|---|---|
-| UP | Metal3 | track x 1.235 to 4.315, y 4.540 to 4.740 |
-| UPB | Metal3 | track x 2.415 to 3.135, y 4.090 to 4.290 |
-| DN | Metal3 | track x 1.565 to 2.285, y 2.040 to 2.240 |
-| DNB | Metal3 | track x 1.235 to 4.315, y 1.540 to 1.740 |
+| UP | Metal3 | track x 1.235 to 4.315, y 4.490 to 4.690 |
+| UPB | Metal3 | track x 2.415 to 3.135, y 4.940 to 5.140 |
+| DN | Metal3 | track x 2.415 to 3.135, y 1.590 to 1.790 |
+| DNB | Metal3 | track x 1.235 to 4.315, y 2.040 to 2.240 |
 | RESETB | Metal3 | track x 15.485 to 39.645, y 4.490 to 4.690 |
-| VCP | Metal3 | track x 6.885 to 12.000, y 3.990 to 4.190 |
-| VCTRL | Metal3 | track x 0.825 to 27.190, y 3.540 to 3.740 |
+| VCP | Metal3 | track x 6.885 to 12.000, y 3.940 to 4.140 |
+| VCTRL | Metal3 | track x 0.825 to 27.190, y 3.490 to 3.690 |
 | VDD | Metal1 | top rail, full width, labelled at the left edge |
 | VSS | Metal1 | bottom rail, full width, labelled at the left edge |
 
-Metal3 is used only for the tracks, inside x 0.825 to 42.210 and y 0.340 to 5.940. Metal4 and above are free over the whole cell.
+Metal3 is used only for the tracks, inside x 0.825 to 42.210 and y 0.190 to 6.740. The `src` and `snk` tracks (y 6.540 to 6.740 and 0.190 to 0.390) lie over the rails. Metal4 and above are free over the whole cell.
 
 ## 14. Sign-off of the charge pump
 
-The sign-off of `cp` at the sizes of `::montage::cp::defaults` is given in section 11, from the project's own configuration. Its lines there were `pass cp: 27 devices and 9 ports match`, `pass cp: 68.61 fF and 0 resistors of wiring` and `pass cp: no violation`, with `cp.area_um2 = 325.75`.
+The sign-off of `cp` at the sizes of `::montage::cp::defaults` is given in section 11, from the project's own configuration. With the charge-balanced switch pairs of section 12, `signoff run signoff/dll.toml --only drc,lvs,pex` gave `pass cp: 27 devices and 9 ports match`, `pass cp: 68.32 fF and 0 resistors of wiring` and `pass cp: no violation`, with `cp.area_um2 = 325.75`.
 
-The same three checks passed on a scratch copy of the project at the eight other sets of sizes in the following table. Their schematics were written from `::montage::cp::devices` in the form of the xschem netlist, not by xschem.
+The same three checks passed on a scratch copy of the project at the eight other sets of sizes in the following table. These builds predate the charge-balanced switch pairs and were not repeated with them. Their schematics were written from `::montage::cp::devices` in the form of the xschem netlist, not by xschem.
 
 | Sizes changed (um) | Outline (um) | Area (um^2) |
 |---|---|---|
@@ -289,4 +291,4 @@ The same three checks passed on a scratch copy of the project at the eight other
 | switch_l 0.15, reset_w 0.5, guard_w 0.15, tail 10/1.5 | 49.335 x 6.950 | 342.88 |
 | hold 0.5/0.5, bias_n_w 0.4 | 43.370 x 6.950 | 301.42 |
 
-The pump is not yet listed in `signoff/dll.toml` or in the Makefile, so the project's own run does not check it. Density, antenna, LEF and abutment checks were not run, and the wiring was extracted without resistance. No placement of the pump under the line has been drawn or checked.
+The pump is listed in `signoff/dll.toml` and in the Makefile's layouts, so every project run checks it. Density, antenna, LEF and abutment checks were not run, and the wiring was extracted without resistance. No placement of the pump under the line has been drawn or checked.
