@@ -61,6 +61,20 @@ proc ::layout::paint_square {layer x y side} {
 # Cell files
 # ----------------------------------------------------------------------------
 # Text of a cell file without its comment lines, ready to parse as a dict
+# Bounding box of each named group of layers in the loaded cell, in um.
+# layers is a dict of name and a Magic layer list.
+proc ::layout::layer_boxes {layers} {
+    set boxes {}
+    dict for {key names} $layers {
+        select clear
+        select top cell
+        select area $names
+        dict set boxes $key [select bbox]
+    }
+    select clear
+    return $boxes
+}
+
 proc ::layout::read_cell {path} {
     if {![file readable $path]} {
         error "cannot read $path"

@@ -138,14 +138,8 @@ proc ::cp::generate {model width length count} {
     set type [string index $model 0]
     select top cell
     set shape [dict create cell $cell bounds [box values] fingers $count]
-    foreach {key layers} [list active ${type}diff,${type}dc,${type}fet pc pc poly poly,${type}fet] {
-        select clear
-        select top cell
-        select area $layers
-        dict set shape $key [select bbox]
-    }
-    select clear
-    return $shape
+    return [dict merge $shape [layer_boxes [list active ${type}diff,${type}dc,${type}fet pc pc \
+        poly poly,${type}fet]]]
 }
 
 # Heights of a generated device's parts: its active, and the reach of its

@@ -106,15 +106,9 @@ proc ::tbuf::generate {model width length fingers} {
     set type [string index $model 0]
     select top cell
     set bounds [box values]
-    set shape [dict create cell $cell bounds $bounds fingers $fingers]
-    foreach {key layers} [list active ${type}diff,${type}dc,${type}fet channel ${type}fet \
-            poly poly,${type}fet metal m1] {
-        select clear
-        select top cell
-        select area $layers
-        dict set shape $key [select bbox]
-        select clear
-    }
+    set shape [dict merge [dict create cell $cell bounds $bounds fingers $fingers] \
+        [layer_boxes [list active ${type}diff,${type}dc,${type}fet channel ${type}fet \
+            poly poly,${type}fet metal m1]]]
     lassign [dict get $shape active] x0 y0 x1 y1
     set pitch [expr {($x1 - $x0 - 2 * [rule act_cont] - [rule cont]) / $fingers}]
     set first [expr {$x0 + [rule act_cont] + [rule cont] / 2.0}]

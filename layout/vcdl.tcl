@@ -142,14 +142,7 @@ proc ::vcdl::generate {model width length contact} {
     set type [string index $model 0]
     select top cell
     set shape [dict create cell $cell bounds [box values]]
-    foreach {key layers} [list active ${type}diff,${type}dc,${type}fet pc pc] {
-        select clear
-        select top cell
-        select area $layers
-        dict set shape $key [select bbox]
-    }
-    select clear
-    return $shape
+    return [dict merge $shape [layer_boxes [list active ${type}diff,${type}dc,${type}fet pc pc]]]
 }
 
 # Place a device with the lower left of its active on (x, y). Returns the
