@@ -7,10 +7,12 @@ TCLSH     ?= tclsh
 MONTAGE    = $(TCLSH) bin/montage
 MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-JOBS      ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
+JOBS      ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
-CELLS      = gdc tbuf vcdl loopcap cp
+CELLS      = gdc tbuf vcdl loopcap cp pfd
+LOGIC      = logic_inv logic_inv4 logic_nand2 logic_nand3 logic_nor2 logic_tg logic_tinv logic_tiehi logic_starve
 LAYOUTS    = gdc tbuf vcdl loopcap cp
+MAGIC      = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      = ihp-sg13g2
@@ -56,9 +58,14 @@ netlist: setup schematic
 layout:
 	@mkdir -p build/gds
 	for cell in $(LAYOUTS); do \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null || exit 1; \
+	  $(MAGIC) layout/$$cell.tcl </dev/null || exit 1; \
 	  test -s build/gds/$$cell.gds || exit 1; \
 	done
+	$(MAGIC) layout/logic.tcl </dev/null
+	test -s build/logic/logic.lef
+	ROUTE_THREADS=$(JOBS) openroad -exit layout/pfd_route.tcl
+	$(MAGIC) layout/pfd.tcl </dev/null
+	test -s build/gds/pfd.gds
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -102,7 +109,7 @@ regenerated: setup
 	tail -n +2 design/dll.tcl | diff - <(tail -n +2 build/regenerated/dll.tcl)
 	diff design/dll.predict.csv build/regenerated/dll.predict.csv
 	$(MONTAGE) bench cells -cell cells/gdc.tcl -out build/regenerated
-	for cell in $(CELLS); do \
+	for cell in $(CELLS) $(LOGIC); do \
 	  diff xschem/$$cell.sch build/regenerated/$$cell.sch || exit 1; \
 	  diff xschem/$$cell.sym build/regenerated/$$cell.sym || exit 1; \
 	done

@@ -79,7 +79,7 @@ The following table holds the findings of the first review.
 1.2 Second reading
 ------------------
 
-The cases below were found by reading the plan and the specification. Each was checked by the arithmetic given, since the detector that would show it in simulation is not drawn yet. Each rule is written here so that the detector is drawn with it, and each case stands on ``signoff/pending`` as a ``brief:case:`` row until the ``disturb`` bench shows it fixed.
+The cases below were found by reading the plan and the specification, and each was checked by the arithmetic given. The detector is drawn with each rule, and the ``guard`` rows of ``signoff/dll.toml`` show each case on the extracted detector.
 
 .. list-table::
    :header-rows: 1
@@ -94,17 +94,17 @@ The cases below were found by reading the plan and the specification. Each was c
      - serious
      - At a 3T lock, taps 2, 6, 10 and 14 lag TAP0 by 0.375T, 1.125T, 1.875T and 2.625T, so a TAP0 edge samples reference phases 0.625, 0.875, 0.125 and 0.375. These read low, low, high, high for any duty cycle from 40 to 60%, the pattern of a correct lock, so LOCKED rises and the guard never acts. The arithmetic holds.
      - Tap 4 is also sampled on each TAP0 edge and must read low. It samples phase 0.75 at a correct lock (low) and phase 0.25 at 3T (high). The sampler load is repeated on every tap, so the tap loads stay equal.
-     - Step 3 (``pfd``) and step 4 (``disturb`` with a 3T start). Pending as ``brief:case:false-lock-3T``.
+     - Built in ``pfd``. The ``guard`` rows ``guard_harmonic3_restart_cycles`` (a line held at 3T restarts within 8 reference cycles) and ``guard_correct*`` at tt and ss_hot, ``doc/pfd_report.rst`` section 5. The ``disturb`` start at 3T comes with step 5.
    * - SR2
      - serious
      - A runt that toggles TAP0 but dies before tap 16 re-pairs TAP16 edge k with TAP0 edge k, so the detector asks for less delay and holds VCTRL at VDD. At ss_hot with a 3.5 ns minimum delay and a 60% duty cycle, taps 2, 6, 10 and 14 sample phases 0.913, 0.738, 0.563 and 0.388, which read low, low, high, high. At the permitted minimum of 0.85T the same holds at 50% duty. The guard sees the correct pattern and never restarts the line. The arithmetic holds.
      - The guard also re-asserts the internal reset when the detector has asked for less delay with TAP16 more than T/4 late for 8 cycles in a row. The ``disturb`` bench gains this case at 60% duty.
-     - Step 3 and step 4. Pending as ``brief:case:stuck-minimum``.
+     - Built in ``pfd``, with the late flag taken on the tap-8 edge (PD3). The row ``guard_stuck60_restart_cycles`` at tt and ss_hot, ``doc/pfd_report.rst`` section 5. The ``disturb`` runt comes with step 5.
    * - SR3
      - serious
      - After the reference stops, the last edge leaves tap 16 and no TAP0 edge follows, so the detector keeps asking for more delay. At 5 uA into 1.75 pF VCTRL falls 2.9 V/us and reaches the pump's lowest level within about 0.1 us. When the reference returns, the starved front dummy may pass it late or not at all, and the samplers, clocked by TAP0, hold their last pattern, so the guard never counts a wrong cycle. Only an external RESET would recover the line. The case holds by reasoning. It depends on how slow the line is at the pump's lowest level, which the ``disturb`` bench will show.
      - A watchdog clocked from CLK_REF, ahead of the starved dummy, clears LOCKED and re-asserts the internal reset when TAP0 gives no edge for 8 reference cycles.
-     - Step 3 and step 4 (``disturb`` with the reference stopped for 1 us). Pending as ``brief:case:dead-reference``.
+     - Built in ``pfd`` as a level watchdog (PD5). The row ``guard_tap0stop_restart_cycles`` at tt and ss_hot, ``doc/pfd_report.rst`` section 5. The ``disturb`` stop of 1 us comes with step 5.
 
 1.3 Findings of the project's own runs
 --------------------------------------
@@ -220,3 +220,155 @@ The sizing model of steps 1 and 2 differs from the plan (a two-edge delay law wi
      - The law is fitted from 0.40 V up and extrapolates steeply below it, and the 0.40 V floor of the pump is only assumed.
      - Not built yet. The floor comes from the ``cp`` bench of step 3, and ``size dll``'s loop stepper must stop at it.
      - Step 3 (``cp`` bench at ss_cold, stepper unit case from 0.35 V).
+
+1.7 Review of the closed loop
+-----------------------------
+
+Section 2 of the plan's design review holds five findings on the closed loop, made before the detector was drawn by a fresh reviewer who had the requirements and the plan only and worked the cases by arithmetic. They are restated here in the project's terms, with the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 28 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - LR1
+     - serious
+     - A wrong pattern counted for 8 cycles restarts the loop during an ordinary acquisition. From reset the line spans its minimum, and tap 10 reads high only once 10 tau/16 passes (1 - D) T, so at 40% duty the pattern stays wrong for 16 cycles at tt and 22 at ss_hot.
+     - A wrong pattern counts only inside the lock window. The window must therefore close before the 40% pattern turns correct, at 200 ps early. The drawn window is one starved stage of the line, so it scales with the line, and measures about 90 to 135 ps on the early side at every corner (PD1). ``size dll`` forms the pattern, the window and the counters every cycle at 40%, 50% and 60% duty and fails on a restart.
+     - ``guard_acquire40_restarts`` (the sizer's trajectory at 40% duty from reset, tt and ss_hot), ``guard_correct40_*``. ``size dll`` stepper cases in ``tests/sizedll.test``. The ``lock`` row at 40% duty comes with step 5.
+   * - LR2
+     - serious
+     - Arming the detector from the first edge out of tap 16 races at lock, where TAP16 edge k and TAP0 edge k+1 arrive together. A late TAP16 lets TAP0 edge k+1 pass unseen, and the detector then asks for a full period more delay.
+     - Both inputs are armed by the first tap-8 edge after the internal reset. At a line of 2T that edge coincides with a TAP0 edge, and the detector may take that comparison or the next. Both are pairs of the harmonic, so the guard counts 7 or 8 cycles there.
+     - Every ``guard`` case starts from reset and arms from tap 8 (``doc/pfd_report.rst`` section 5). The starts near lock of ``tap`` and ``jitter`` come with steps 4 and 6.
+   * - LR3
+     - serious
+     - At 4T with a 50% reference, taps 2, 6, 10 and 14 sit on reference edges and tap 4 at T, so a part can read the correct pattern and hold LOCKED high on a 20 ns line.
+     - Tap 3 is sampled too. The drawn sampler takes the low taps one starved stage after TAP0 and the high taps one stage before it (PD2), which leaves every harmonic from 2T to 7T at least 281 ps from the correct pattern at 40% to 60% duty, against the 625 ps of a sample at TAP0 itself. Whether the line loses the clock before 8T or the pump's floor holds it below is not shown yet.
+     - ``guard_harmonic4_restart_cycles``. The 8T question and the ``disturb`` start at 4.3T come with step 5.
+   * - LR4
+     - serious
+     - The plan's CI budget passed 60 minutes on 2 cores, and a lock run that never locks takes 640 cycles.
+     - The restart cases run as the short ``guard`` bench on the extracted detector alone. Each bench's CPU time is recorded in ``doc/ci_budget.rst``.
+     - ``doc/ci_budget.rst``.
+   * - LR5
+     - none
+     - Claimed: the triode UP source at ss leaves TAP16 50 ps late at a 200 ps reset pulse. Wrong for this pump, whose reference branch copies the UP source and its switch, so UP and DN match within 1.1%.
+     - No change. The drawn detector's reset pulse is measured in ``doc/pfd_report.rst`` section 4, and the pump's net charge with it comes with the ``tap`` bench.
+     - ``cp`` bench in CI.
+
+1.8 Findings of the detector's build
+------------------------------------
+
+The cases below came up while the detector was drawn and simulated, first on the schematic and then extracted. Each changed the circuit from the plan's description, as the fix column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 28 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - PD1
+     - serious
+     - A lock window from a chain of logic inverters (two stages on each side) measured -110/+90 ps at tt, -190/+110 ps at ss and about 60 ps either side at ff, a spread of two over the corners. The early side at ss came within 10 ps of the 200 ps at which a wrong pattern at 40% duty would count towards a restart during acquisition.
+     - The window's delay is one current-starved stage with the line cell's starving sizes, biased from VCTRL and VCP, so at lock it is about tau/32 at every corner. Two more inverters on the late side and four on the early side's clock make up for the flop's setup time. The detector gained the VCTRL and VCP inputs.
+     - Offset sweeps of TAP16 against TAP0 on the schematic at all five corners, ``doc/pfd_report.rst`` section 3.
+   * - PD2
+     - serious
+     - Taps 6 and 10 leave only 125 ps at 60% and 40% duty on each side of the TAP0 sample, about the aperture of the sampling flop at ss_hot with the pattern gates' skew. The extracted detector read the correct pattern as wrong at 60% duty at tt and ss_hot, and restarted a locked line.
+     - The low taps (2, 3, 4, 6) are sampled one starved stage after TAP0 and the high taps (10, 14) one stage before it, which is where each group has most room. The margin at the true lock grows to 281 ps, and the margin of the harmonics falls from 625 ps to 281 ps (LR3).
+     - Duty sweeps of the correct pattern on the extracted detector at tt, ss_hot and ff_cold: correct from 36% to 64% duty (``doc/pfd_report.rst`` section 3), and ``guard_correct40_*``, ``guard_correct60_*``.
+   * - PD3
+     - serious
+     - On the extracted detector at ss_hot the reset pulse holds UP for about 1.3 ns after a TAP0 edge that TAP16 matches, past the tap-4 edge, so a locked line read as late and restarted.
+     - UP is sampled on the tap-8 edge, half the line's span (T/2 at lock) rather than the plan's T/4. A line stuck at minimum delay is late by its whole span, so it is still caught at every corner.
+     - ``guard_stuck60_restart_cycles`` and ``guard_correct*_restarts`` at tt and ss_hot.
+   * - PD4
+     - serious
+     - The receivers must be the only load on each tap, so they are minimum inverters at the tap pins, and the logic they fed lay 20 to 40 um away. On the extracted detector the receivers' wires shifted the pattern sample by more than its margin and slowed UP past the late sample at ss_hot.
+     - A strong inverter (four times the logic width) stands under each receiver that feeds the logic, fixed in place by the router script, and TAP0 and TAP16 have two each in mirrored positions, so the detector's inputs stay matched.
+     - ``layout/pfd_route.tcl`` places them. The duty sweeps and ``guard`` rows above run on the extracted layout with them.
+   * - PD5
+     - serious
+     - The watchdog first used a flag set by TAP0 and cleared by a pulse after each reference edge. A pulse of five inverters (about 50 ps extracted at tt) failed to clear the flag, so a stopped line never restarted. Eleven inverters swallowed the TAP0 edge at tt and ss_hot, so a running line restarted.
+     - TAP0 toggles a flop and each reference edge samples it. The two differ from a TAP0 edge to the next reference edge, a level that holds the restart counter clear in every cycle that saw TAP0, with no pulse timed against TAP0.
+     - ``guard_tap0stop_restart_cycles`` and ``guard_correct*_restarts`` at tt and ss_hot.
+   * - PD6
+     - minor
+     - The detector of 226 instances and about 600 devices costs 4 to 6 s of CPU a cycle in ngspice, so the ``guard`` bench costs far more than the 8 CPU minutes of the plan, and every closed-loop bench of the whole line pays for the detector's devices at every time step.
+     - Not changed yet. The flops are static master-slave flops with clocked feedback, chosen for a reference that may stop for 1 us. Keeper latches would save about 70 devices.
+     - ``doc/ci_budget.rst``.
+
+1.9 Review of the drawn detector
+--------------------------------
+
+The detector as drawn departs from the plan in PD1 to PD5. It was reviewed by a fresh reviewer who saw the requirements, the plan, the earlier findings and a description of the detector, and none of the project's code or runs. The reviewer worked the cases by arithmetic on a delay curve fitted to the plan's operating points and by ngspice runs of its own representative line and flop. The findings and what was done with each are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 28 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - FR1
+     - none
+     - Read from the description: the restart hold would end after one reference period, because a cycle in the hold is neither bad nor without TAP0 and would clear the counter.
+     - No change. The counter has no count enable, so it counts every reference edge unless cleared, and the clear is held off while its top bit is set. The hold lasts 8 reference cycles (RESETB low from cycle 10.88 to 18.87 at tt on the extracted detector).
+     - ``guard_*_restart_cycles`` runs, ``doc/pfd_report.rst`` section 5.
+   * - FR2
+     - serious
+     - The hold relies on a pull-up of VCTRL that the plan does not size. Through the UP source alone, 8 cycles raise VCTRL by only about 0.26 V.
+     - The pump's RESETB drives its own pull-up, two 1 um PMOS switches in series from VDD to VCTRL (``cp``). The reviewer's run of such a switch (0.5 um effective) took 29.5 ns to bring 0.845 pF from 0 V to within 10 mV of VDD at ss_hot, inside the 40 ns hold.
+     - The ``disturb`` runs of step 5 print VCTRL at each release.
+   * - FR3
+     - serious
+     - A line that passes TAP0 but loses its edges before tap 8 leaves the detector unarmed and the pump idle, while a watchdog on TAP0 sees the line alive. It can follow a short RESET at power-up with the loop capacitor at 0 V.
+     - Fixed. The watchdog toggles on TAP16, so a cycle without a TAP16 edge counts towards a restart.
+     - ``guard_tail8dead_restart_cycles`` (taps 8 to 16 dead after the reset) at tt and ss_hot.
+   * - FR4
+     - serious
+     - While the reference is stopped nothing clocks the verdicts, so LOCKED stays high through the stop and, after a stop of 1 us, for 8 cycles after the return.
+     - Not fixed. It needs a timer on the reference that does not run from the reference, or a statement that LOCKED is valid only while CLK_REF runs. The ``disturb`` runs of step 5 judge LOCKED through a stop.
+     - Listed as ``misses:locked-during-stop``.
+   * - FR5
+     - none
+     - Read from the description: the strong inverters would load the taps unequally.
+     - No change. The strong inverters load the receivers' outputs, so every tap carries one receiver gate. The receivers' unequal output loads change their input capacitance only through the gate-drain overlap.
+     - The ``tap`` bench of step 4 measures every spacing.
+   * - FR6
+     - minor
+     - The copy of a line stage in the sampler is driven by a sharp edge and runs faster than tau/32, so the 281 ps of the pattern is an arithmetic bound, not a measured margin.
+     - The margins are quoted as measured: the extracted detector reads the correct pattern from 36% to 64% duty at tt, ss_hot and ff_cold.
+     - Duty sweeps in ``doc/pfd_report.rst`` section 3.
+   * - FR7
+     - minor
+     - The reason for moving the late sample implies a reset pulse near 1 ns at ss, which the ``cp`` bench's points (150 and 300 ps) would not cover.
+     - Partly done. The late sample moved because UP rose about 850 ps after TAP0 at ss_hot before the tap drivers were added (PD4), not because of the reset pulse alone. The pulse is 272.5 ps at tt on the extracted detector. The other corners and the ``cp`` bench at the measured pulse are not run.
+     - ``tclsh benches/checks/pfd_figures.tcl`` at ss_hot and ff_cold; ``cp`` bench points in step 4.
+   * - FR8
+     - minor
+     - The watchdog decides asynchronously to CLK_REF.
+     - No change. The toggle and its sample differ as a level from a TAP16 edge to the next reference edge, and the sample has a whole period to resolve (time constant 55 ps at tt and 272 ps at ss_cold in the reviewer's run).
+     - ``guard_tap0stop`` and ``guard_correct*`` at tt and ss_hot.
+   * - FR9
+     - none
+     - A 5-bit counter cannot pass 32.
+     - No change. LOCKED is set by the falling edge of the counter's top bit, the 32nd good cycle.
+     - ``guard_correct*_lock_cycles`` read 32.
+   * - FR10
+     - none
+     - A line between harmonics at the pump's floor.
+     - No change. The reviewer found that TAP0 dies well above the floor, so the watchdog restarts the line, and the 8T question does not arise because the line loses the clock near 3T to 4.5T.
+     - The ``disturb`` runs of step 5.
+
+The reviewer also found sound the acquisition from reset at every corner and duty, LOCKED never rising before the band, the stuck line after a runt at every corner, the lost runt, the harmonics from 2T to 7T, the window's growth with tau, the watchdog's timing and the arming after a release at VDD.

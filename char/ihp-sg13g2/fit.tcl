@@ -42,6 +42,7 @@ corners {
             {1.200 0.800} {csum 4.40137e-15 t0 5.44349e-11 slope 4.75048e-21 veff 0.25 residual 0.0064}
         }
         gamma {nmos 0.8361 pmos 1.5032}
+        logic {t_stage 4.4394e-11 q_stage 5.6303e-15 q_tap 1.1293e-14}
     }
     ss_hot {
         nmos {
@@ -78,6 +79,7 @@ corners {
             {1.200 0.800} {csum 4.44286e-15 t0 7.8223e-11 slope 3.32262e-21 veff 0.15 residual 0.0041}
         }
         gamma {nmos 0.8412 pmos 1.4995}
+        logic {t_stage 7.1471e-11 q_stage 4.8886e-15 q_tap 9.9506e-15}
     }
     ss_cold {
         nmos {
@@ -114,6 +116,7 @@ corners {
             {1.200 0.800} {csum 5.34021e-15 t0 1.07538e-10 slope 4.322e-21 veff 0.5 residual 0.0146}
         }
         gamma {nmos 0.8211 pmos 1.4745}
+        logic {t_stage 7.1881e-11 q_stage 4.9055e-15 q_tap 9.991e-15}
     }
     ff_cold {
         nmos {
@@ -150,6 +153,7 @@ corners {
             {1.200 0.800} {csum 3.603e-15 t0 4.04908e-11 slope 1.82922e-20 veff 0.4 residual 0.0091}
         }
         gamma {nmos 0.8412 pmos 1.5222}
+        logic {t_stage 2.9853e-11 q_stage 6.4442e-15 q_tap 1.274e-14}
     }
     ff_hot {
         nmos {
@@ -186,5 +190,6 @@ corners {
             {1.200 0.800} {csum 3.05134e-15 t0 4.05433e-11 slope 2.772e-20 veff 0.3 residual 0.0057}
         }
         gamma {nmos 0.8627 pmos 1.5414}
+        logic {t_stage 3.148e-11 q_stage 6.4859e-15 q_tap 1.2811e-14}
     }
 }

@@ -364,6 +364,7 @@ proc ::montage::fit::fit_tables {kit folder} {
     set delay   [read_table [file join $folder delay.csv]]
     set spread  [read_table [file join $folder mismatch.csv]]
     set noise   [read_table [file join $folder noise.csv]]
+    set logic   [read_table [file join $folder logic.csv]]
     set k_boltzmann $::montage::model::k_boltzmann
 
     set fit [dict create kit [dict get $kit name] vctrl_low $vlow residual_limit $residual_limit]
@@ -425,6 +426,8 @@ proc ::montage::fit::fit_tables {kit folder} {
             dict set fit corners $corner gamma $type [format %.4f [mean $gammas]]
         }
 
+        dict set fit corners $corner logic [logic_stage $logic $corner]
+
         set flag [over_limit [list [dict get $worst nmos] [dict get $worst pmos] $delay_worst] $residual_limit]
         if {$flag} { set ok 0 }
         lappend report [format "%-8s %13.2f%% %13.2f%% %13.2f%%%s" $corner \
@@ -441,9 +444,34 @@ proc ::montage::fit::fit_tables {kit folder} {
             $type [dict get $info avt_mv_um] [dict get $info abeta_pct_um] \
             [dict get $info samples] [dict get $info sizes]]
     }
+    dict for {corner info} [dict get $fit corners] {
+        set logic [dict get $info logic]
+        lappend report [format "logic    %-8s stage %.1f ps  charge %.2f fC a stage  %.2f fC a tap buffer" $corner \
+            [expr {[dict get $logic t_stage] * 1e12}] [expr {[dict get $logic q_stage] * 1e15}] \
+            [expr {[dict get $logic q_tap] * 1e15}]]
+    }
     lappend report [format "used range: VCTRL %.2f V to VDD, saturated points, residual limit %.0f%%" \
         $vlow [expr {100 * $residual_limit}]]
     return [list $fit [join $report \n] $ok]
+}
+
+# Stage delay and charges of the logic chain, one row per corner
+proc ::montage::fit::logic_stage {rows corner} {
+    set found {}
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner} { lappend found $row }
+    }
+    if {[llength $found] != 1} {
+        ::montage::fail characterise "logic.csv has [llength $found] rows for corner $corner, not one"
+    }
+    set row [lindex $found 0]
+    foreach key {t_stage_s q_stage_c q_tap_c} {
+        if {![dict exists $row $key] || !([dict get $row $key] > 0)} {
+            ::montage::fail characterise "logic.csv has no positive $key at $corner"
+        }
+    }
+    return [dict create t_stage [format %.5g [dict get $row t_stage_s]] \
+        q_stage [format %.5g [dict get $row q_stage_c]] q_tap [format %.5g [dict get $row q_tap_c]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -553,8 +581,8 @@ proc ::montage::fit::format_fit {fit header} {
     dict for {corner info} [dict get $fit corners] {
         lappend lines "    $corner {"
         dict for {part table} $info {
-            if {$part eq "gamma"} {
-                lappend lines "        gamma {$table}"
+            if {$part in {gamma logic}} {
+                lappend lines "        $part {$table}"
                 continue
             }
             lappend lines "        $part {"

@@ -8,7 +8,7 @@ namespace eval ::montage {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {util kit model fit optimise spice characterise cellfile drawn loopcap sizecell sizedll schematic checkcell accuracy cp} {
+foreach part {util kit model fit optimise spice characterise cellfile drawn loopcap sizecell sizedll schematic checkcell accuracy cp pfd guard} {
     source [file join $::montage::libdir $part.tcl]
 }
 

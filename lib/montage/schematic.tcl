@@ -11,12 +11,22 @@ namespace eval ::montage::schematic {
     }
     variable directions {
         IN in EN in VCN in VCP in OUT out VDD inout VSS inout A in Y out CLK_REF in VCTRL inout
-        UP in UPB in DN in DNB in RESETB in
+        UP in UPB in DN in DNB in RESETB in B in C in ENB in
+    }
+
+    # The detector drives the pump's inputs and reads the line's taps
+    variable detector_directions {
+        UP out UPB out DN out DNB out RESETB out LOCKED out RESET in VCTRL in VCP in
     }
 }
 
-proc ::montage::schematic::direction {port} {
+proc ::montage::schematic::direction {port {cell ""}} {
     variable directions
+    variable detector_directions
+    if {$cell eq "pfd"} {
+        if {[dict exists $detector_directions $port]} { return [dict get $detector_directions $port] }
+        if {[string match TAP* $port]} { return in }
+    }
     if {[dict exists $directions $port]} { return [dict get $directions $port] }
     if {[string match TAP* $port]} { return out }
     ::montage::fail bench "port '$port' has no direction"
@@ -46,12 +56,11 @@ proc ::montage::schematic::device_lines {devices x y} {
 }
 
 # Port pins stacked on the left, each joined to its net by name
-proc ::montage::schematic::port_lines {ports x y} {
-    variable directions
+proc ::montage::schematic::port_lines {ports x y {cell ""}} {
     set lines {}
     set row 0
     foreach port $ports {
-        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} [direction $port]]
+        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} [direction $port $cell]]
         lappend lines [format "C {%s} %d %d 0 0 {name=p%d lab=%s}" $symbol $x [expr {$y + 40 * $row}] $row $port]
         incr row
     }
@@ -60,11 +69,10 @@ proc ::montage::schematic::port_lines {ports x y} {
 
 proc ::montage::schematic::symbol {name ports} {
     variable version
-    variable directions
     set inputs {}
     set outputs {}
     foreach port $ports {
-        if {[direction $port] eq "out"} { lappend outputs $port } else { lappend inputs $port }
+        if {[direction $port $name] eq "out"} { lappend outputs $port } else { lappend inputs $port }
     }
     set rows [expr {max([llength $inputs], [llength $outputs])}]
     set height [expr {20 * $rows + 20}]
@@ -76,7 +84,7 @@ proc ::montage::schematic::symbol {name ports} {
     set row 0
     foreach port $inputs {
         set y [expr {20 * $row}]
-        lappend lines [format "B 5 -82.5 %.1f -77.5 %.1f {name=%s dir=%s}" [expr {$y - 2.5}] [expr {$y + 2.5}] $port [direction $port]]
+        lappend lines [format "B 5 -82.5 %.1f -77.5 %.1f {name=%s dir=%s}" [expr {$y - 2.5}] [expr {$y + 2.5}] $port [direction $port $name]]
         lappend lines [format "L 4 -80 %d -60 %d {}" $y $y]
         lappend lines [format "T {%s} -55 %d 0 0 0.2 0.2 {}" $port [expr {$y - 6}]]
         incr row
@@ -96,12 +104,12 @@ proc ::montage::schematic::symbol {name ports} {
 
 # Pin positions of a symbol written by symbol: inputs down the left side,
 # outputs down the right, 20 units apart
-proc ::montage::schematic::symbol_pins {ports} {
+proc ::montage::schematic::symbol_pins {ports {cell ""}} {
     set pins {}
     set left 0
     set right 0
     foreach port $ports {
-        if {[direction $port] eq "out"} {
+        if {[direction $port $cell] eq "out"} {
             dict set pins $port [list 80 [expr {20 * $right}]]
             incr right
         } else {
@@ -122,7 +130,29 @@ proc ::montage::schematic::instance_lines {instances ports_of x y} {
         set place_y [expr {$y + ($cell eq "tbuf" ? 250 : 0)}]
         if {$cell ne "tbuf" || $name eq "XIN"} { incr column }
         lappend lines [format "C {%s.sym} %d %d 0 0 {name=%s}" $cell $place_x $place_y $name]
-        dict for {pin offset} [symbol_pins [dict get $ports_of $cell]] {
+        dict for {pin offset} [symbol_pins [dict get $ports_of $cell] $cell] {
+            lassign $offset dx dy
+            lappend lines [format "C {lab_pin.sym} %d %d 0 %d {name=l_%s_%s sig_type=std_logic lab=%s}" \
+                [expr {$place_x + $dx}] [expr {$place_y + $dy}] [expr {$dx < 0 ? 0 : 1}] \
+                $name $pin [dict get $connections $pin]]
+        }
+    }
+    return $lines
+}
+
+# Logic cell instances of the detector on a grid, in netlist order
+proc ::montage::schematic::grid_lines {instances ports_of x y {columns 16}} {
+    set lines {}
+    set index 0
+    foreach {name info} $instances {
+        lassign $info cell connections
+        set place_x [expr {$x + 250 * ($index % $columns)}]
+        set place_y [expr {$y + 250 * ($index / $columns)}]
+        incr index
+        lappend lines [format "C {%s.sym} %d %d 0 0 {name=X%s}" $cell $place_x $place_y $name]
+        dict set connections VDD VDD
+        dict set connections VSS VSS
+        dict for {pin offset} [symbol_pins [dict get $ports_of $cell] $cell] {
             lassign $offset dx dy
             lappend lines [format "C {lab_pin.sym} %d %d 0 %d {name=l_%s_%s sig_type=std_logic lab=%s}" \
                 [expr {$place_x + $dx}] [expr {$place_y + $dy}] [expr {$dx < 0 ? 0 : 1}] \
@@ -145,9 +175,9 @@ proc ::montage::schematic::capacitor_lines {units x y} {
     return $lines
 }
 
-proc ::montage::schematic::schematic_text {generator ports body} {
+proc ::montage::schematic::schematic_text {generator ports body {cell ""}} {
     set lines [list "v {xschem version=3.4.8RC file_version=1.3 $generator}" "G {}" "K {}" "V {}" "S {}" "E {}"]
-    lappend lines {*}[port_lines $ports -400 -200]
+    lappend lines {*}[port_lines $ports -400 -200 $cell]
     lappend lines {*}$body
     return [join $lines \n]\n
 }
@@ -161,9 +191,10 @@ proc ::montage::schematic::write_cells {what args} {
     set cell [::montage::cellfile::read [dict get $options -cell]]
     set sizes [dict get $cell sizes]
     set out [dict get $options -out]
+    set detector [list wsn [dict get $sizes wsn] wsp [dict get $sizes wsp] ls [dict get $sizes ls]]
     set ports_of [dict create \
         gdc $::montage::cellfile::ports tbuf {A Y VDD VSS} vcdl $::montage::cellfile::line_ports \
-        loopcap {VCTRL VSS} cp [::montage::cp::ports]]
+        loopcap {VCTRL VSS} cp [::montage::cp::ports] pfd [::montage::pfd::ports]]
     set bodies [dict create \
         gdc [device_lines [dict get $cell devices] 0 -200] \
         tbuf [device_lines [::montage::cellfile::tap_devices] 0 -200] \
@@ -174,15 +205,21 @@ proc ::montage::schematic::write_cells {what args} {
             [::montage::loopcap::design_capacitance [file join $::montage::root design dll.tcl]] \
             $::montage::loopcap::strip_height] 0 -200] \
         cp [device_lines [::montage::cp::devices] 0 -200]]
-    set names [expr {$what eq "cells" ? {gdc tbuf vcdl loopcap cp} : [list $what]}]
+    set logic [::montage::pfd::used_cells $detector]
+    foreach name $logic {
+        dict set ports_of $name [::montage::pfd::cell_ports $name]
+        dict set bodies $name [device_lines [::montage::pfd::cell_devices $name $detector] 0 -200]
+    }
+    dict set bodies pfd [grid_lines [::montage::pfd::instances $detector] $ports_of 0 -200]
+    set names [expr {$what eq "cells" ? [concat {gdc tbuf vcdl loopcap cp pfd} $logic] : [list $what]}]
     set files {}
     foreach name $names {
         if {![dict exists $bodies $name]} {
-            ::montage::fail bench "target '$name' is not built yet; known: gdc, tbuf, vcdl, loopcap, cp, cells"
+            ::montage::fail bench "target '$name' is not built yet; known: gdc, tbuf, vcdl, loopcap, cp, pfd, cells"
         }
         set generator "Generated by montage bench $name from [dict get $options -cell]; do not edit"
         lappend files [file join $out $name.sch] \
-            [schematic_text $generator [dict get $ports_of $name] [dict get $bodies $name]]
+            [schematic_text $generator [dict get $ports_of $name] [dict get $bodies $name] $name]
         lappend files [file join $out $name.sym] [symbol $name [dict get $ports_of $name]]
     }
     ::montage::write_files $files

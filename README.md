@@ -20,8 +20,8 @@ The steps of the main job can also be run alone.
 | `make characterise` | `montage characterise -kit ihp-sg13g2` |
 | `make cell` | `montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area` |
 | `make dll` | `montage size dll -stages 16 -fref 200e6 -cell cells/gdc.tcl`: pump current, loop capacitor, loop gain and lock time per corner |
-| `make netlist` | `montage bench cells`, then xschem netlists `xschem/gdc.sch`, `tbuf.sch`, `vcdl.sch`, `loopcap.sch` and `cp.sch` to `build/xschem/` |
-| `make layout` | Magic runs `layout/gdc.tcl`, `tbuf.tcl`, `vcdl.tcl` and `loopcap.tcl` in that order and writes `build/gds/` |
+| `make netlist` | `montage bench cells`, then xschem netlists `xschem/gdc.sch`, `tbuf.sch`, `vcdl.sch`, `loopcap.sch`, `cp.sch` and `pfd.sch` to `build/xschem/` |
+| `make layout` | Magic runs `layout/gdc.tcl`, `tbuf.tcl`, `vcdl.tcl`, `loopcap.tcl`, `cp.tcl` and the logic cells `layout/logic.tcl`; OpenROAD places and routes the detector (`layout/pfd_route.tcl`), and Magic assembles it (`layout/pfd.tcl`); the GDS goes to `build/gds/`, the logic library to `build/logic/` |
 | `make rules` | The project's own layout rule check of the line and of the loop capacitor's guard ring (`tools/layout_rules.py`) |
 | `make signoff` | `signoff run signoff/dll.toml` |
 | `make cp-bench` | The project's own charge-pump bench: net charge per cycle at each corner's lock VCTRL, at most 0.1 fC |
@@ -46,6 +46,7 @@ The project needs the following tools on PATH, with the IHP SG13G2 kit under `PD
 | KLayout Python (`PYTHON_EXE`) | Layout rule check |
 | xschem | Schematic netlists |
 | Magic | Layout generators |
+| OpenROAD | Placement and routing of the detector's logic cells |
 | `signoff` | Sign-off of DRC, LVS, extraction and the specification |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which lists every open item.
@@ -60,9 +61,9 @@ The project needs the following tools on PATH, with the IHP SG13G2 kit under `PD
 | `cells/` | Sized cells |
 | `design/` | Line and loop predictions per corner (`vcdl.predict.csv`, `dll.tcl`, `dll.predict.csv`) |
 | `xschem/` | Generated schematics and symbols |
-| `layout/` | Magic Tcl generators |
-| `benches/` | Signoff bench commands and hand-check decks |
+| `layout/` | Magic Tcl generators, and the OpenROAD script of the detector |
+| `benches/` | Signoff bench commands (`accuracy`, the detector's `guard` cases) and hand-check decks |
 | `tools/` | Layout rule check |
 | `signoff/` | `dll.toml`, the locked `dll.limits.toml`, `pending` |
-| `doc/` | Design review, CI budget and reports of `gdc` and `vcdl` |
+| `doc/` | Design review, CI budget and reports of `gdc`, `vcdl`, `cp` and `pfd` |
 | `tests/` | tcltest suites, `tests/cases/`, `tests/fixtures/`, `tests/faults/` |

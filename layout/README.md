@@ -292,3 +292,113 @@ The same three checks passed on a scratch copy of the project at the eight other
 | hold 0.5/0.5, bias_n_w 0.4 | 43.370 x 6.950 | 301.42 |
 
 The pump is listed in `signoff/dll.toml` and in the Makefile's layouts, so every project run checks it. Density, antenna, LEF and abutment checks were not run, and the wiring was extracted without resistance. No placement of the pump under the line has been drawn or checked.
+
+## 15. Logic cells
+
+The logic cells of the phase detector are drawn by `layout/logic.tcl`, with the same `magic` command line as in section 1. It writes every cell as a top cell of its own to `build/logic/logic.gds`, and the site with one macro per cell to `build/logic/logic.lef`. The cells and their devices come from `::montage::pfd::cells` and `::montage::pfd::cell_devices` in `lib/montage/pfd.tcl`, which the generator sources together with `util.tcl` and `cellfile.tcl`. The starving devices of `logic_starve` take `wsn`, `wsp` and `ls` from the `sizes` of `cells/gdc.tcl`, so the window stage follows the line cell's first stage.
+
+The devices are painted in diffusion, poly and contacts rather than placed from the kit's generator, so that series devices share their diffusion without a contact. The gates are vertical, the NMOS row stands over the VSS rail and the PMOS row under the VDD rail, and every input is contacted between the rows. A cell holds only diffusion, poly, contacts and Metal1, and Metal2 and above are left to the router.
+
+The generator fails with exit status 1, and leaves neither the GDS nor the LEF, when a file of `lib/montage` or `cells/gdc.tcl` is missing, when a W is below 0.15 um, an L below 0.13 um or a size off the 5 nm grid, when the W of `logic_inv4` does not split into four fingers on that grid, when a device of `pfd.tcl` is not connected as the layout draws it, when a cell does not fit its row, or when Magic's `drc check` finds an error in any cell.
+
+### 15.1 Row
+
+The cells stand in rows of the site `logic_site`, and every other row is mirrored about x so that neighbouring rows share a rail. The parts of the row are given by the following table, with heights measured from the VSS edge of the cell.
+
+| Part | Layer | Position (um) |
+|---|---|---|
+| Site | | 0.48 wide, 3.78 high |
+| Outline | prBoundary (189/4) | (0, 0) to (width, 3.78), the width a whole number of sites |
+| VSS rail | Metal1 | y -0.22 to 0.22, full width |
+| Substrate tap | p+ Activ and Cont | y -0.15 to 0.15, full width, contacts at x = 0.24 + 0.48k |
+| NMOS actives | Activ | from y 0.48 |
+| NWell | NWell | y 1.89 to 4.17, x -0.24 to width + 0.24 |
+| PMOS actives | Activ | up to y 3.30, x 0.18 to width - 0.18 |
+| Well tap | n+ Activ and Cont | y 3.63 to 3.93, full width, contacts at x = 0.24 + 0.48k |
+| VDD rail | Metal1 | y 3.56 to 4.00, full width |
+
+The tap strips run the full width, so the strips of abutted cells merge into one, and their contacts stand on the site centres, where the contacts of a mirrored row fall on them exactly. The NWell reaches past each side by the well tap's enclosure (0.24 um, NW.e), so a row end is clean as it is and no end cap is drawn. Note that a block placed beside a row end must keep its own spacing to this NWell.
+
+Magic writes pSD 0.18 um around a PMOS active and 0.30 um around a PMOS gate. Every PMOS active therefore runs to 0.18 um from each side, so the pSD of a cell ends on its sides and meets that of an abutted cell, while a filler between two cells leaves at least 0.48 um (pSD.b needs 0.31 um). A starving PMOS narrower than MP keeps the diffusion beyond its outer contacts as high as MP's, which gives its pSD the same profile on the side as every other cell. The NMOS channels start 0.30 um above the substrate tap's pSD (pSD.j), and the pSD around the PMOS gates ends 0.30 um above the channels, where Magic cuts it back from the well tap (pSD.i).
+
+### 15.2 Cells
+
+The cells are listed in the following table at the sizes now in `pfd.tcl` (NMOS 0.30 um, PMOS 0.60 um, L 0.13 um) and `cells/gdc.tcl` (starving NMOS 0.63/0.30 um, PMOS 1.26/0.30 um). The widths are printed by the generator. The devices of `logic_inv4` are four times as wide (`scale 4`). The gate area is the sum of W L over the devices of `cell_devices`.
+
+| Cell | Function | Sites | Width (um) | Gate area (um^2) | Gate area per site (um^2) |
+|---|---|---|---|---|---|
+| `logic_inv` | inverter | 3 | 1.440 | 0.117 | 0.039 |
+| `logic_inv4` | inverter, four fingers | 6 | 2.880 | 0.468 | 0.078 |
+| `logic_nand2` | 2-input NAND | 4 | 1.920 | 0.234 | 0.059 |
+| `logic_nand3` | 3-input NAND | 5 | 2.400 | 0.351 | 0.070 |
+| `logic_nor2` | 2-input NOR | 4 | 1.920 | 0.234 | 0.059 |
+| `logic_tg` | transmission gate | 4 | 1.920 | 0.117 | 0.029 |
+| `logic_tinv` | clocked inverter | 4 | 1.920 | 0.234 | 0.059 |
+| `logic_starve` | current-starved inverter | 6 | 2.880 | 0.684 | 0.114 |
+| `logic_tiehi` | tie to VDD | 3 | 1.440 | 0.078 | 0.026 |
+| `logic_fill1` | filler | 1 | 0.480 | 0 | 0 |
+| `logic_fill2` | filler | 2 | 0.960 | 0 | 0 |
+| `logic_fill4` | filler | 4 | 1.920 | 0 | 0 |
+
+In `logic_nand2`, `logic_nand3` and `logic_nor2` the gates stand at the contacted pitch (L + 0.38 um) centred on their input columns, so that each gate contact lies on its own column. The gates of `logic_tg` are split, with the NMOS gate (EN) on column 1 and the PMOS gate (ENB) on column 2, each contacted from its own row. In `logic_tinv` both gates are split. A is contacted over each row and joined in Metal1, which lets the ENB poly pass between the two A contacts to its own contact on column 3. The gate of `logic_tiehi` is joined to the VSS rail in Metal1. The fillers hold only the rails, the taps and the NWell.
+
+In `logic_inv4`, MN and MP are each drawn as four fingers (0.30 um and 0.60 um) at the contacted pitch, centred on the cell. The supply stands on the outer and middle contact columns and Y on the other two, and the parallel fingers are merged by LVS. The Y columns of each row are joined by a Metal1 strap next to the row, and the Y line on column 3 joins the two straps. The four gates are tied by a poly bar between the straps, which carries the A contact on column 2. The width follows from the fingers, so a larger inverter size in `pfd.tcl` may widen the cell.
+
+In `logic_starve`, MN and MP share the A gate, and MNS and MPS stand left of it, each folded into the fewest fingers of at most 0.70 um on the 5 nm grid (MPS now 2 x 0.63 um). Their gates are joined by poly bars to VCN under the middle of the cell and VCP over it. A finger narrower than 0.30 um gets a dogbone contact. The width of the cell follows the starving sizes, as given by the following table of builds on scratch copies of the project (wsn/wsp/ls in um).
+
+| Starving sizes | Fingers (MNS, MPS) | Width (um) |
+|---|---|---|
+| 0.150/0.300/0.130 | 1, 1 | 1.920 |
+| 0.370/0.740/0.300 | 1, 2 | 2.880 |
+| 0.630/1.260/0.300 (current `cells/gdc.tcl`) | 1, 2 | 2.880 |
+| 0.500/1.000/0.500 | 1, 2 | 3.360 |
+| 1.000/2.000/0.800 | 2, 4 | 6.240 |
+| 2.000/4.000/1.500 | 4, 8 | 16.800 |
+
+### 15.3 Pins
+
+Every signal pin holds a Metal1 landing of at least 0.29 x 0.32 um centred on a site column (x = 0.24 + 0.48k), which takes a Via1 of either direction with the kit's enclosure (`Via1_XX` or `Via1_YX` of the kit's technology LEF). Each pin of a cell has a column of its own. The pins are listed in the following table with the centre of the landing, measured from the lower left corner of the cell.
+
+| Cell | Pin | Direction | x (um) | y (um) |
+|---|---|---|---|---|
+| `logic_inv` | A, Y | input, output | 0.720, 1.200 | 1.815 |
+| `logic_inv4` | A, Y | input, output | 1.200, 1.680 | 1.815 |
+| `logic_nand2` | A, B, Y | input, input, output | 0.720, 1.200, 1.680 | 1.645 |
+| `logic_nand3` | A, B, C, Y | input, input, input, output | 0.720, 1.200, 1.680, 2.160 | 1.645 |
+| `logic_nor2` | A, B, Y | input, input, output | 0.720, 1.200, 1.680 | 1.985 |
+| `logic_tg` | A, EN, ENB, Y | inout, input, input, inout | 0.240, 0.720, 1.200, 1.680 | 1.815 |
+| `logic_tinv` | A, EN, ENB, Y | input, input, input, output | 1.200, 0.720, 1.680, 0.240 | 1.580, 1.100, 1.580, 1.580 |
+| `logic_starve` | A, VCN, VCP, Y | input, input, input, output | 2.160, 1.680, 1.200, 2.640 | 1.755, 1.330, 2.175, 1.755 |
+| `logic_tiehi` | Y | output | 1.200 | 1.545 |
+
+Y and the A pin of `logic_tg` are vertical Metal1 lines that join the two rows, so they can also be reached at other heights. VDD and VSS are the rails, with `USE POWER` and `USE GROUND` and `SHAPE ABUTMENT`. The macros carry `CLASS CORE`, `SITE logic_site` and `SYMMETRY X Y`, and the site carries `SYMMETRY Y`. Magic lists the gate poly of an input pin in its LEF, and the generator keeps only the routing layers, so every pin and obstruction is Metal1. The pins follow the order of `pfd.tcl`, then VDD and VSS.
+
+### 15.4 Sign-off of the logic cells
+
+The generator runs Magic's `drc check` on each cell before it writes the library. The cells read back from `build/logic/logic.gds` into Magic gave 0 errors each.
+
+The kit's KLayout deck was run on a test block made by a scratch script from `build/logic/logic.gds`. The block holds 1,612 instances. Its 24 rows of 120.0 um are stacked with every other row mirrored about x so that the rails are shared. The rows contain every ordered pair of the 12 cells abutted, each cell in N and FN (576 junctions), once in an N row and once in an FS row, with row ends on fillers and on logic cells. Every cell except `logic_fill1` also stands alone in N, FN, FS and S. The deck was run from a scratch folder holding the block and a configuration of the kind `analog`:
+
+```
+signoff run signoff/check.toml --only drc -v
+```
+
+It gave `pass blocktest: no violation`. A `logic_fill1` that stands alone, with no cell on either side and no row sharing its VSS rail, breaks pSD.k, because the pSD of its tap strip covers only 0.19 um^2 (0.25 um^2 needed). In a row its tap strip merges with its neighbours'.
+
+Each cell was extracted by Magic from the GDS (`extract all`, `ext2spice lvs`) and compared by netgen (`lvs` with the kit's `ihp-sg13g2_setup.tcl`) with the subcircuit that `::montage::cellfile::subckt` writes from `cell_devices`. All nine logic cells matched uniquely with no property errors. The two 0.63 um fingers of MPS are merged into the 1.26 um device, and the four fingers of each device of `logic_inv4` into 1.20 um and 2.40 um.
+
+The project's sign-off tool was also run on a scratch configuration of the kind `cells`, with each cell split into its own GDS, the same subcircuits and `build/logic/logic.lef`:
+
+```
+signoff run signoff/cells.toml --only drc,lvs,lef,abutment,original
+```
+
+It passed drc (12 of 12), lvs (24 of 24), lef (36 of 36, size, pins and cover), abutment (300 side-by-side junctions in 22 rows) and original (9 of 9). Before `logic_inv4` was added, the same checks and a block of the other 11 cells passed on scratch copies of the project at 11 other sets of starving sizes, from 0.150/0.300/0.130 to 2.000/4.000/1.500 um, including odd multiples of 5 nm (0.635/1.270/0.305) and fingers narrower than 0.30 um.
+
+The suite `tests/logic_layout.test` runs the generator on scratch copies under `build/tests/` and passed its 9 cases:
+
+```
+tclsh tests/all.tcl logic_layout.test
+```
+
+Antenna and density rules were not run, and no routed block of these cells has been checked.
