@@ -29,27 +29,27 @@ The following table holds the findings of the first review.
      - serious
      - The detector compared the buffered tap 16 with the raw reference, so the input stage and one tap buffer (about 200 ps at tt) sat inside the loop. The first spacing came out near 500 ps (DNL +0.6 LSB) and the sixteen cells spanned only 4.67 to 4.80 ns.
      - The front dummy drives a seventeenth tap buffer, TAP0, identical to the others. The detector pairs TAP16 edge k with TAP0 edge k+1 over wires of equal length, and every spacing is measured from TAP0.
-     - The TAP0 path is built in ``vcdl``. The ``accuracy`` bench on the extracted line gave a first spacing within 0.8 ps of the mean (tt 315.4 ps against 316.1 ps, ss_hot 317.5 ps against 317.6 ps), with the input stage outside the taps (CLK_REF to TAP0 493.2 ps at tt, 561.2 ps at ss_hot), ``doc/vcdl_report.rst`` section 3. The closed-loop check comes with the ``tap`` bench of step 4.
+     - The TAP0 path is built in ``vcdl``. The ``accuracy`` bench on the extracted line gave a first spacing within 0.8 ps of the mean (tt 315.4 ps against 316.1 ps, ss_hot 317.5 ps against 317.6 ps), with the input stage outside the taps (CLK_REF to TAP0 493.2 ps at tt, 561.2 ps at ss_hot), *Open-loop delay line vcdl*, section 3. The closed-loop check comes with the ``tap`` bench of step 4.
    * - DR2
      - serious
      - With the next cell alone as load, characterisation left out the tap buffer, and the line ran 16 to 23% slower than predicted at the same VCTRL. The accuracy row would have failed at every corner, and K_DL and the loop gain with it.
      - Every characterised cell drives the next cell and a tap buffer, whose output carries 2 fF. The node capacitance of the delay model therefore holds the buffer's gate.
-     - ``montage characterise`` with the loaded fixture, and ``montage check cell`` against the extracted ``gdc`` in it (``doc/gdc_report.rst``). The ``accuracy`` row on the extracted ``vcdl`` passes at every corner (0.0 to 2.4%), ``doc/vcdl_report.rst`` section 3. The first line built showed that the tap wire adds about 0.8 fF to every cell output, so the fixture now carries the extracted tap buffer and the tap wire too.
+     - ``montage characterise`` with the loaded fixture, and ``montage check cell`` against the extracted ``gdc`` in it (*Gated delay cell gdc*). The ``accuracy`` row on the extracted ``vcdl`` passes at every corner (0.0 to 2.4%), *Open-loop delay line vcdl*, section 3. The first line built showed that the tap wire adds about 0.8 fF to every cell output, so the fixture now carries the extracted tap buffer and the tap wire too.
    * - DR3
      - serious
      - A lock run of 170 cycles was shorter than the lock that the plan's own numbers give at ss_hot (about 220 cycles), so ``lock_us`` and ``idd_ua`` would print nothing for a design that meets 3 us.
      - The ``lock`` run ends 40 cycles after LOCKED rises, or at 3 us plus 40 cycles, which fails. ``idd_ua`` is measured in the ``tap`` bench. The sizer steps the loop over the whole VCTRL range and holds the loop gain at 0.05 or more at every corner.
-     - The stop rule and the loop stepper are in ``montage size dll``, and ``tests/sizedll.test`` gives 2.0 us for a sequence that settles at cycle 400. The predicted lock from reset is 0.12 to 0.34 us (``doc/dll_sizing.rst``). The ``lock`` bench at ss_hot comes with step 4.
+     - The stop rule and the loop stepper are in ``montage size dll``, and ``tests/sizedll.test`` gives 2.0 us for a sequence that settles at cycle 400. The predicted lock from reset is 0.12 to 0.34 us (*Loop sizing*). The ``lock`` bench at ss_hot comes with step 4.
    * - DR4
      - serious
      - A plain switched pump left 0.48 fC (tt) to 0.81 fC (ff_cold) of net charge per cycle at the lock VCTRL, against 0.25 fC allowed for 50 ps, and its UP source lost 6 to 15% of its current at the ss_hot lock point.
      - Current-steering pump with its off branch held at VCTRL by a unity-gain buffer, half-size dummy switches, and a sizer constraint on UP headroom at ss_hot. The static phase error is budgeted per corner at the predicted lock VCTRL.
-     - The pump is designed at transistor level (``lib/montage/cp.tcl``, ``doc/cp_report.rst``) and its own ``cp`` bench runs in CI at each corner's predicted lock VCTRL. The net charge per cycle is at most 0.043 fC (ss_cold) with both switches on for 150 ps and for 300 ps, against 0.1 fC, on the schematic. The pump is drawn by ``layout/cp.tcl`` and passes drc, lvs and pex in signoff. The bench on the extracted pump is not run yet (``misses:cp-extracted-bench``), and the ``tap`` rows come with step 4.
+     - The pump is designed at transistor level (``lib/montage/cp.tcl``, *Charge pump cp*) and its own ``cp`` bench runs in CI at each corner's predicted lock VCTRL. The net charge per cycle is at most 0.043 fC (ss_cold) with both switches on for 150 ps and for 300 ps, against 0.1 fC, on the schematic. The pump is drawn by ``layout/cp.tcl`` and passes drc, lvs and pex in signoff. The bench on the extracted pump is not run yet (``misses:cp-extracted-bench``), and the ``tap`` rows come with step 4.
    * - DR5
      - serious
      - Transient noise and the longer lock runs pushed the CI cost to 280 to 360 CPU minutes, past 60 minutes on two cores.
-     - ``lock_us`` and ``jitter_ps`` run at tt, ss_hot and ff_cold, jitter starts from the trimmed VCTRL with NT = 20 ps, and each bench's CPU time is recorded in ``doc/ci_budget.rst``.
-     - Every step records its CPU times in ``doc/ci_budget.rst``. Step 1 holds the characterisation and signoff times.
+     - ``lock_us`` and ``jitter_ps`` run at tt, ss_hot and ff_cold, jitter starts from the trimmed VCTRL with NT = 20 ps, and each bench's CPU time is recorded in *CI budget*.
+     - Every step records its CPU times in *CI budget*. Step 1 holds the characterisation and signoff times.
    * - DR6
      - serious
      - A three-coefficient EKV current model missed the kit by 8 to 15% at VGS = VDD, so ``characterise`` would fail its own 5% gate.
@@ -94,17 +94,17 @@ The cases below were found by reading the plan and the specification, and each w
      - serious
      - At a 3T lock, taps 2, 6, 10 and 14 lag TAP0 by 0.375T, 1.125T, 1.875T and 2.625T, so a TAP0 edge samples reference phases 0.625, 0.875, 0.125 and 0.375. These read low, low, high, high for any duty cycle from 40 to 60%, the pattern of a correct lock, so LOCKED rises and the guard never acts. The arithmetic holds.
      - Tap 4 is also sampled on each TAP0 edge and must read low. It samples phase 0.75 at a correct lock (low) and phase 0.25 at 3T (high). The sampler load is repeated on every tap, so the tap loads stay equal.
-     - Built in ``pfd``. The ``guard`` rows ``guard_harmonic3_restart_cycles`` (a line held at 3T restarts within 8 reference cycles) and ``guard_correct*`` at tt and ss_hot, ``doc/pfd_report.rst`` section 5. The ``disturb`` start at 3T comes with step 5.
+     - Built in ``pfd``. The ``guard`` rows ``guard_harmonic3_restart_cycles`` (a line held at 3T restarts within 8 reference cycles) and ``guard_correct*`` at tt and ss_hot, *Phase detector and guard of the line*, section 5. The ``disturb`` start at 3T comes with step 5.
    * - SR2
      - serious
      - A runt that toggles TAP0 but dies before tap 16 re-pairs TAP16 edge k with TAP0 edge k, so the detector asks for less delay and holds VCTRL at VDD. At ss_hot with a 3.5 ns minimum delay and a 60% duty cycle, taps 2, 6, 10 and 14 sample phases 0.913, 0.738, 0.563 and 0.388, which read low, low, high, high. At the permitted minimum of 0.85T the same holds at 50% duty. The guard sees the correct pattern and never restarts the line. The arithmetic holds.
      - The guard also re-asserts the internal reset when the detector has asked for less delay with TAP16 more than T/4 late for 8 cycles in a row. The ``disturb`` bench gains this case at 60% duty.
-     - Built in ``pfd``, with the late flag taken on the tap-8 edge (PD3). The row ``guard_stuck60_restart_cycles`` at tt and ss_hot, ``doc/pfd_report.rst`` section 5. The ``disturb`` runt comes with step 5.
+     - Built in ``pfd``, with the late flag taken on the tap-8 edge (PD3). The row ``guard_stuck60_recovery_cycles`` at tt and ss_hot, *Phase detector and guard of the line*, section 5. The ``disturb`` runt comes with step 5.
    * - SR3
      - serious
      - After the reference stops, the last edge leaves tap 16 and no TAP0 edge follows, so the detector keeps asking for more delay. At 5 uA into 1.75 pF VCTRL falls 2.9 V/us and reaches the pump's lowest level within about 0.1 us. When the reference returns, the starved front dummy may pass it late or not at all, and the samplers, clocked by TAP0, hold their last pattern, so the guard never counts a wrong cycle. Only an external RESET would recover the line. The case holds by reasoning. It depends on how slow the line is at the pump's lowest level, which the ``disturb`` bench will show.
      - A watchdog clocked from CLK_REF, ahead of the starved dummy, clears LOCKED and re-asserts the internal reset when TAP0 gives no edge for 8 reference cycles.
-     - Built in ``pfd`` as a level watchdog (PD5). The row ``guard_tap0stop_restart_cycles`` at tt and ss_hot, ``doc/pfd_report.rst`` section 5. The ``disturb`` stop of 1 us comes with step 5.
+     - Built in ``pfd`` as a level watchdog (PD5). The row ``guard_tap0stop_restart_cycles`` at tt and ss_hot, *Phase detector and guard of the line*, section 5. The ``disturb`` stop of 1 us comes with step 5.
 
 1.3 Findings of the project's own runs
 --------------------------------------
@@ -169,7 +169,7 @@ The following finding came from the check of the extracted pump.
      - serious
      - The drawn pump, extracted, leaves 0.13 to 0.40 fC per cycle at the lock VCTRL of every corner but ss_cold with 150 ps pulses, against 0.1 fC and against at most 0.043 fC for the schematic pump. It grows with the pulse width, so the wiring brings in a current mismatch as well as switching charge. At 5 uA, 0.4 fC is a static phase error of 80 ps, past the 30 ps share.
      - Fixed in the layout. The cause was uneven coupling of the switch gates onto the source and sink drains (UP to the source drain 0.566 fF against 0.036 fF from UPB, DNB to the sink drain 0.362 fF against 0.070 fF from DN), found by removing groups of capacitors from the extracted netlist. The drain tracks now take the outermost Metal3 tracks, the switch gate vias stand in their lanes and the dummies are level with their switches. The extracted pump now leaves at most 0.055 fC (ss_cold, 150 ps).
-     - ``make check-cp`` in CI, ``doc/cp_report.rst`` section 4.
+     - ``make check-cp`` in CI, *Charge pump cp*, section 4.
 
 1.6 Review of the changed sizing model
 --------------------------------------
@@ -194,7 +194,7 @@ The sizing model of steps 1 and 2 differs from the plan (a two-edge delay law wi
      - serious
      - Above about 0.7 V the replica NMOS is in triode, and the current model was fitted on saturated points only. Refitted that way, the stand-in's current was off by up to 31% at VDS of 0.1 to 0.2 V, and a 3% fit in delay can hide a far larger error in K_DL where the curve is flat.
      - The project's model keeps the EKV reverse term, so it has a triode region, but its fit and gate still use saturated points only. K_DL was compared with the fixture at tt (2.7%) and at ss_hot between the lock point and VDD (1.6%). A fit gate on the triode points is not built.
-     - ``doc/gdc_report.rst`` section 6. Listed as ``misses:triode-fit``.
+     - *Gated delay cell gdc*, section 6. Listed as ``misses:triode-fit``.
    * - RV3
      - minor
      - Blending delay linearly in log W is biased slow where delay goes as 1/W, by 2 to 6% on the stand-in between 0.3 and 0.6 um.
@@ -238,13 +238,13 @@ Section 2 of the plan's design review holds five findings on the closed loop, ma
    * - LR1
      - serious
      - A wrong pattern counted for 8 cycles restarts the loop during an ordinary acquisition. From reset the line spans its minimum, and tap 10 reads high only once 10 tau/16 passes (1 - D) T, so at 40% duty the pattern stays wrong for 16 cycles at tt and 22 at ss_hot.
-     - A wrong pattern counts only inside the lock window. The window must therefore close before the 40% pattern turns correct, at 200 ps early. The drawn window is one starved stage of the line, so it scales with the line, and measures about 90 to 135 ps on the early side at every corner (PD1). ``size dll`` forms the pattern, the window and the counters every cycle at 40%, 50% and 60% duty and fails on a restart.
-     - ``guard_acquire40_restarts`` (the sizer's trajectory at 40% duty from reset, tt and ss_hot), ``guard_correct40_*``. ``size dll`` stepper cases in ``tests/sizedll.test``. The ``lock`` row at 40% duty comes with step 5.
+     - A wrong pattern counts only inside the lock window. The window must therefore close before the 40% pattern turns correct, at 200 ps early. The drawn window is one starved stage of the line, so it scales with the line. On the extracted detector its early side ends between 150 and 175 ps at tt, 125 and 150 ps at ss_hot and 175 and 200 ps at ff_cold (PD1), so ff_cold has the least room. ``size dll`` forms the pattern, the window and the counters every cycle at 40%, 50% and 60% duty and fails on a restart.
+     - ``guard_acquire40_restarts`` (the sizer's trajectory at 40% duty from reset, tt and ss_hot, and once at ff_cold by ``signoff sim``), ``guard_correct40_*``, the window sweeps of *Phase detector and guard of the line*, section 3.1. ``size dll`` stepper cases in ``tests/sizedll.test``. The ``lock`` row at 40% duty comes with step 5.
    * - LR2
      - serious
      - Arming the detector from the first edge out of tap 16 races at lock, where TAP16 edge k and TAP0 edge k+1 arrive together. A late TAP16 lets TAP0 edge k+1 pass unseen, and the detector then asks for a full period more delay.
      - Both inputs are armed by the first tap-8 edge after the internal reset. At a line of 2T that edge coincides with a TAP0 edge, and the detector may take that comparison or the next. Both are pairs of the harmonic, so the guard counts 7 or 8 cycles there.
-     - Every ``guard`` case starts from reset and arms from tap 8 (``doc/pfd_report.rst`` section 5). The starts near lock of ``tap`` and ``jitter`` come with steps 4 and 6.
+     - Every ``guard`` case starts from reset and arms from tap 8 (*Phase detector and guard of the line*, section 5). The starts near lock of ``tap`` and ``jitter`` come with steps 4 and 6.
    * - LR3
      - serious
      - At 4T with a 50% reference, taps 2, 6, 10 and 14 sit on reference edges and tap 4 at T, so a part can read the correct pattern and hold LOCKED high on a 20 ns line.
@@ -253,12 +253,12 @@ Section 2 of the plan's design review holds five findings on the closed loop, ma
    * - LR4
      - serious
      - The plan's CI budget passed 60 minutes on 2 cores, and a lock run that never locks takes 640 cycles.
-     - The restart cases run as the short ``guard`` bench on the extracted detector alone. Each bench's CPU time is recorded in ``doc/ci_budget.rst``.
-     - ``doc/ci_budget.rst``.
+     - The restart cases run as the short ``guard`` bench on the extracted detector alone. Each bench's CPU time is recorded in *CI budget*.
+     - *CI budget*.
    * - LR5
      - none
      - Claimed: the triode UP source at ss leaves TAP16 50 ps late at a 200 ps reset pulse. Wrong for this pump, whose reference branch copies the UP source and its switch, so UP and DN match within 1.1%.
-     - No change. The drawn detector's reset pulse is measured in ``doc/pfd_report.rst`` section 4, and the pump's net charge with it comes with the ``tap`` bench.
+     - No change. The drawn detector's reset pulse is measured in *Phase detector and guard of the line*, section 4, and the pump's net charge with it comes with the ``tap`` bench.
      - ``cp`` bench in CI.
 
 1.8 Findings of the detector's build
@@ -279,21 +279,21 @@ The cases below came up while the detector was drawn and simulated, first on the
      - serious
      - A lock window from a chain of logic inverters (two stages on each side) measured -110/+90 ps at tt, -190/+110 ps at ss and about 60 ps either side at ff, a spread of two over the corners. The early side at ss came within 10 ps of the 200 ps at which a wrong pattern at 40% duty would count towards a restart during acquisition.
      - The window's delay is one current-starved stage with the line cell's starving sizes, biased from VCTRL and VCP, so at lock it is about tau/32 at every corner. Two more inverters on the late side and four on the early side's clock make up for the flop's setup time. The detector gained the VCTRL and VCP inputs.
-     - Offset sweeps of TAP16 against TAP0 on the schematic at all five corners, ``doc/pfd_report.rst`` section 3.
+     - Offset sweeps of TAP16 against TAP0 on the schematic at all five corners while the window was drawn, and ``tclsh benches/checks/pfd_window.tcl`` on the extracted detector at tt, ss_hot and ff_cold (*Phase detector and guard of the line*, section 3.1).
    * - PD2
      - serious
      - Taps 6 and 10 leave only 125 ps at 60% and 40% duty on each side of the TAP0 sample, about the aperture of the sampling flop at ss_hot with the pattern gates' skew. The extracted detector read the correct pattern as wrong at 60% duty at tt and ss_hot, and restarted a locked line.
      - The low taps (2, 3, 4, 6) are sampled one starved stage after TAP0 and the high taps (10, 14) one stage before it, which is where each group has most room. The margin at the true lock grows to 281 ps, and the margin of the harmonics falls from 625 ps to 281 ps (LR3).
-     - Duty sweeps of the correct pattern on the extracted detector at tt, ss_hot and ff_cold: correct from 36% to 64% duty (``doc/pfd_report.rst`` section 3), and ``guard_correct40_*``, ``guard_correct60_*``.
+     - Duty sweeps of the correct pattern on the extracted detector at tt, ss_hot and ff_cold: correct from 34% to 66% duty at tt and ff_cold and from 38% to 66% at ss_hot, against the specification's 40% to 60% (*Phase detector and guard of the line*, section 3.2), and ``guard_correct40_*``, ``guard_correct60_*``.
    * - PD3
      - serious
      - On the extracted detector at ss_hot the reset pulse holds UP for about 1.3 ns after a TAP0 edge that TAP16 matches, past the tap-4 edge, so a locked line read as late and restarted.
      - UP is sampled on the tap-8 edge, half the line's span (T/2 at lock) rather than the plan's T/4. A line stuck at minimum delay is late by its whole span, so it is still caught at every corner.
-     - ``guard_stuck60_restart_cycles`` and ``guard_correct*_restarts`` at tt and ss_hot.
+     - ``guard_stuck60_recovery_cycles`` and ``guard_correct*_restarts`` at tt and ss_hot.
    * - PD4
      - serious
      - The receivers must be the only load on each tap, so they are minimum inverters at the tap pins, and the logic they fed lay 20 to 40 um away. On the extracted detector the receivers' wires shifted the pattern sample by more than its margin and slowed UP past the late sample at ss_hot.
-     - A strong inverter (four times the logic width) stands under each receiver that feeds the logic, fixed in place by the router script, and TAP0 and TAP16 have two each in mirrored positions, so the detector's inputs stay matched.
+     - A strong inverter (four times the logic width) stands under each receiver that feeds the logic, fixed in place by the router script, and TAP0 and TAP16 have three each in mirrored positions (detector, window and the rest), so the detector's and the window's inputs stay matched.
      - ``layout/pfd_route.tcl`` places them. The duty sweeps and ``guard`` rows above run on the extracted layout with them.
    * - PD5
      - serious
@@ -302,9 +302,9 @@ The cases below came up while the detector was drawn and simulated, first on the
      - ``guard_tap0stop_restart_cycles`` and ``guard_correct*_restarts`` at tt and ss_hot.
    * - PD6
      - minor
-     - The detector of 226 instances and about 600 devices costs 4 to 6 s of CPU a cycle in ngspice, so the ``guard`` bench costs far more than the 8 CPU minutes of the plan, and every closed-loop bench of the whole line pays for the detector's devices at every time step.
+     - The detector of 230 instances and 641 devices costs 2.2 to 6.4 s of CPU a simulated cycle in ngspice at tt (up to 8.4 s at ss_hot), so the ``guard`` bench costs far more than the 8 CPU minutes of the plan, and every closed-loop bench of the whole line pays for the detector's devices at every time step.
      - Not changed yet. The flops are static master-slave flops with clocked feedback, chosen for a reference that may stop for 1 us. Keeper latches would save about 70 devices.
-     - ``doc/ci_budget.rst``.
+     - *CI budget*.
 
 1.9 Review of the drawn detector
 --------------------------------
@@ -324,7 +324,7 @@ The detector as drawn departs from the plan in PD1 to PD5. It was reviewed by a 
      - none
      - Read from the description: the restart hold would end after one reference period, because a cycle in the hold is neither bad nor without TAP0 and would clear the counter.
      - No change. The counter has no count enable, so it counts every reference edge unless cleared, and the clear is held off while its top bit is set. The hold lasts 8 reference cycles (RESETB low from cycle 10.88 to 18.87 at tt on the extracted detector).
-     - ``guard_*_restart_cycles`` runs, ``doc/pfd_report.rst`` section 5.
+     - ``guard_*_restart_cycles`` runs, *Phase detector and guard of the line*, section 5.
    * - FR2
      - serious
      - The hold relies on a pull-up of VCTRL that the plan does not size. Through the UP source alone, 8 cycles raise VCTRL by only about 0.26 V.
@@ -348,13 +348,13 @@ The detector as drawn departs from the plan in PD1 to PD5. It was reviewed by a 
    * - FR6
      - minor
      - The copy of a line stage in the sampler is driven by a sharp edge and runs faster than tau/32, so the 281 ps of the pattern is an arithmetic bound, not a measured margin.
-     - The margins are quoted as measured: the extracted detector reads the correct pattern from 36% to 64% duty at tt, ss_hot and ff_cold.
-     - Duty sweeps in ``doc/pfd_report.rst`` section 3.
+     - The margins are quoted as measured: the extracted detector reads the correct pattern from 34% to 66% duty at tt and ff_cold and from 38% at ss_hot (``tclsh benches/checks/pfd_window.tcl`` at each), so the least margin to the specification's 40% is 2% at ss_hot.
+     - Duty sweeps in *Phase detector and guard of the line*, section 3.
    * - FR7
      - minor
      - The reason for moving the late sample implies a reset pulse near 1 ns at ss, which the ``cp`` bench's points (150 and 300 ps) would not cover.
-     - Partly done. The late sample moved because UP rose about 850 ps after TAP0 at ss_hot before the tap drivers were added (PD4), not because of the reset pulse alone. The pulse is 272.5 ps at tt on the extracted detector. The other corners and the ``cp`` bench at the measured pulse are not run.
-     - ``tclsh benches/checks/pfd_figures.tcl`` at ss_hot and ff_cold; ``cp`` bench points in step 4.
+     - Partly done. The late sample moved because UP rose about 850 ps after TAP0 at ss_hot before the tap drivers were added (PD4), not because of the reset pulse alone. On the extracted detector the pulse is 298.4 ps at tt, 519.7 ps at ss_hot and 203.7 ps at ff_cold (``tclsh benches/checks/pfd_figures.tcl`` at each), so it stays far below 1 ns. The ``cp`` bench at the measured pulse is not run.
+     - ``tclsh benches/checks/pfd_figures.tcl`` at tt, ss_hot and ff_cold (*Phase detector and guard of the line*, section 4); ``cp`` bench points in step 4.
    * - FR8
      - minor
      - The watchdog decides asynchronously to CLK_REF.

@@ -173,7 +173,7 @@ ff_cold    29.3      45.9      17.9      18.8      140.3       252.1
 ff_hot     27.0      46.1      17.8      18.8      141.2       250.9
 =========  ========  ========  ========  ========  ==========  ========
 
-The modelled total stays under the 300 uA of the specification at every corner. The detector takes about half of it, five to seven times the 20 uA that the plan gives the detector and guard, and the extracted detector draws more than the model (section 6).
+The modelled total stays under the 300 uA of the specification at every corner. The detector takes about half of it, five to seven times the 20 uA that the plan gives the detector and guard, and the extracted detector draws 212.6 uA at tt, 90 uA more than the model (section 6), which puts the block near 317 uA.
 
 4.4 Acquisition
 ---------------
@@ -201,17 +201,19 @@ The extracted open-loop line (``build/extracted/vcdl.spice`` from ``signoff extr
 6. Models against the extracted detector
 =======================================
 
-The reset pulse, the lock window and the detector current were compared once with the extracted detector at tt, as the following table gives. The reset pulse and the current come from ``tclsh benches/checks/pfd_figures.tcl tt`` (50% duty at the lock VCTRL, cycles 20 to 30, the detector on a supply of its own), and the window from sweeps of TAP16 against TAP0 in 25 to 50 ps steps (``doc/pfd_report.rst`` section 3).
+The reset pulse, the lock window and the detector current were compared once with the extracted detector of the layout in Phase detector and guard of the line, section 6 (75.36 x 49.14 um), as the following table gives. The reset pulse and the current come from ``tclsh benches/checks/pfd_figures.tcl tt`` (50% duty at the lock VCTRL, cycles 20 to 30, the detector on a supply of its own), the schematic figures from ``tclsh benches/checks/pfd_figures.tcl tt schematic`` on the same deck, and the window from ``tclsh benches/checks/pfd_window.tcl tt 5``, a sweep of TAP16 against TAP0 in 25 ps steps (Phase detector and guard of the line, section 3).
 
-=========================  ==========  ==================  ======
-Figure (tt)                size dll    Extracted detector  Ratio
-=========================  ==========  ==================  ======
-Reset pulse                222.0 ps    272.5 ps            0.81
-Window, early side         156.2 ps    150 to 200 ps       about 0.9
-Window, late side          245.0 ps    175 to 200 ps       about 1.3
-Detector supply current    122.6 uA    206.0 uA            0.60
-=========================  ==========  ==================  ======
+=========================  ==========  ==================  ==================  ======
+Figure (tt)                size dll    Extracted detector  Schematic detector  Ratio
+=========================  ==========  ==================  ==================  ======
+Reset pulse                222.0 ps    298.4 ps            194.0 ps            0.74
+Window, early side         156.2 ps    150 to 175 ps       not run             about 1.0
+Window, late side          245.0 ps    200 to 225 ps       not run             about 1.15
+Detector supply current    122.6 uA    212.6 uA            124.2 uA            0.58
+=========================  ==========  ==================  ==================  ======
 
-Each agrees closely enough to catch a factor of 2, but the current model leaves out the routed wiring of the detector: the schematic detector draws 117.0 uA on the same run, within 5% of the model, and the wiring (621 fF) adds 91 uA. The miss is listed as ``misses:pfd-current-model``. The window model counts the gate after a starved stage twice and takes the pair of starved cells as one stage of tau/32, both as measured on the extracted detector at tt (146 ps for the pair, 101 ps for the inverter after it against 44 ps for a stage).
+The ratio is that of ``size dll`` to the extracted detector. Each agrees closely enough to catch a factor of 2 or a swapped edge. The models hold for the devices: the schematic detector's current is within 2% of the model and its reset pulse within 13%. What they leave out is the routed wiring of the detector (632.4 fF in all), which adds 88 uA and 104 ps. The current miss is listed as ``misses:pfd-current-model``. The window model counts the gate after a starved stage twice and takes the pair of starved cells as one stage of tau/32, both as measured on the extracted detector at tt (146 ps for the pair, 101 ps for the inverter after it against 44 ps for a stage).
 
-The pump figures can be set against the ``cp`` bench of ``doc/cp_report.rst`` (section 3.1, ``tclsh benches/cp.tcl`` at each corner's lock VCTRL). There UP less DN was +0.36% to +1.07% and -0.48% at ss_cold, against 1.0% to 6.0% here, so the systematic model is pessimistic at the ss corners, where the UP source is in triode and the length of its devices is extrapolated. The pump drew 24.5 uA at tt on that bench against 19.8 uA here. The mismatch spread has not been simulated.
+At ss_hot and ff_cold the same bench gave a reset pulse of 519.7 ps and 203.7 ps (size dll: 357.4 ps and 149.3 ps) and a detector current of 184.4 uA and 244.3 uA (size dll: 106.4 uA and 140.3 uA). The static phase error that uses the pulse is therefore about 45% larger at ss_hot than the model's 50.7 ps; it is measured on the whole line by the ``tap`` bench of step 4.
+
+The pump figures can be set against the ``cp`` bench of *Charge pump cp* (section 3.1, ``tclsh benches/cp.tcl`` at each corner's lock VCTRL). There UP less DN was +0.36% to +1.07% and -0.48% at ss_cold, against 1.0% to 6.0% here, so the systematic model is pessimistic at the ss corners, where the UP source is in triode and the length of its devices is extrapolated. The pump drew 24.5 uA at tt on that bench against 19.8 uA here. The mismatch spread has not been simulated.

@@ -45,7 +45,7 @@ MP1 MP2     pmos    0.600   0.130
 ``montage characterise -kit ihp-sg13g2`` runs four sweeps at the five signoff corners. Each ngspice run has its own folder under ``build/run/characterise`` and one thread.
 
 - ``iv.csv``: each starving device alone, NMOS W 0.3, 0.6 and 1.2 um by L 0.3, 0.5 and 0.8 um (PMOS twice as wide), VGS from 0.30 V to VDD in 25 mV steps, VDS of 0.1 V, 0.3 V, VDD/2 and VDD.
-- ``delay.csv``: a driver, a device under test and a load ``gdc`` in series, each output loaded by a tap buffer with 2 fF on its output (design review DR2) and by 0.41 fF for the tap wire of the line, the bias replica making VCP, at the nine starving sizes and VCTRL from 0.35 V to VDD. Each size is first drawn by ``layout/gdc.tcl`` and extracted by ``signoff extract``, and the tap buffer likewise by ``layout/tbuf.tcl``, so the fit carries the wiring of the layout that the line uses (``doc/vcdl_report.rst`` section 4).
+- ``delay.csv``: a driver, a device under test and a load ``gdc`` in series, each output loaded by a tap buffer with 2 fF on its output (design review DR2) and by 0.41 fF for the tap wire of the line, the bias replica making VCP, at the nine starving sizes and VCTRL from 0.35 V to VDD. Each size is first drawn by ``layout/gdc.tcl`` and extracted by ``signoff extract``, and the tap buffer likewise by ``layout/tbuf.tcl``, so the fit carries the wiring of the layout that the line uses (*Open-loop delay line vcdl*, section 4).
 - ``mismatch.csv``: 40 mismatch samples at tt (``.option seed=7``) of each device at three sizes.
 - ``noise.csv``: drain-current noise at 1 GHz, above the flicker corner, for gamma.
 

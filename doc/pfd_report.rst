@@ -9,7 +9,7 @@ Phase detector and guard of the line
 1. Design
 =========
 
-``pfd`` closes the loop of the locked line and watches it. A tri-state phase detector compares TAP16 edge k with TAP0 edge k+1 and drives the pump's switches. It is armed by the first tap-8 edge after the internal reset, so its first comparison pairs the right edges from any line span below 2T. Each cycle it samples the tap pattern and the phase error, raises LOCKED after 32 good cycles, and restarts the loop (VCTRL to VDD through the pump's RESETB) after 8 cycles that are bad or in which TAP0 gave no edge. The circuit is the detector of the reference thesis (Design of a Time-to-Digital Converter and Multi-Time-Gated SPAD Arrays Towards Biomedical Imaging Applications, section 3.2.2) with the guard of the plan, built from the project's own logic cells and placed and routed by OpenROAD.
+``pfd`` closes the loop of the locked line and watches it. A tri-state phase detector compares TAP16 edge k with TAP0 edge k+1 and drives the pump's switches. It is armed by the first tap-8 edge after the internal reset, so its first comparison pairs the right edges from any line span below 2T. Each cycle it samples the tap pattern and the phase error, raises LOCKED after 32 good cycles, and restarts the loop (VCTRL to VDD through the pump's RESETB) after 8 cycles that are bad or in which TAP16 gave no edge. The circuit is the detector of the reference thesis (Design of a Time-to-Digital Converter and Multi-Time-Gated SPAD Arrays Towards Biomedical Imaging Applications, section 3.2.2) with the guard of the plan, built from the project's own logic cells and placed and routed by OpenROAD.
 
 The ports are given in the following table, in the order of the schematic's netlist.
 
@@ -33,7 +33,7 @@ LOCKED       output     Lock flag
 2.1 Taps
 --------
 
-Each tap drives one minimum inverter (0.30/0.60 um, L 0.13 um) and nothing else, so every tap sees the same load. The receivers of the taps the logic reads (0, 2, 3, 4, 6, 8, 10, 14 and 16) each have an inverter of four times that width beside them, which drives the wire to the logic. TAP0 and TAP16 have two each, one for the phase detector alone, placed as mirror images, so the detector's two inputs are matched. The receivers sit under their tap pins in the top row and the strong inverters under the receivers, both fixed by the router script.
+Each tap drives one minimum inverter (0.30/0.60 um, L 0.13 um) and nothing else, so every tap sees the same load. The receivers of the taps the logic reads (0, 2, 3, 4, 6, 8, 10, 14 and 16) each have an inverter of four times that width beside them, which drives the wire to the logic. TAP0 and TAP16 have three each, one for the phase detector, one for the lock window and one for the rest, placed as mirror images, so the detector's and the window's two inputs see equal loads. The receivers sit under their tap pins in the top row and the strong inverters under the receivers, both fixed by the router script.
 
 2.2 Phase detector
 ------------------
@@ -48,7 +48,7 @@ At a correct lock taps 2, 3, 4 and 6 read low and taps 10 and 14 high. With the 
 2.4 Lock window
 ---------------
 
-The phase error is inside the window when TAP16 is already high one starved stage and three inverters after TAP0 (late side), and TAP16, delayed by one starved stage and an inverter, is still low at TAP0 delayed by four inverters (early side). Both samples are levels, and together they hold exactly when the two edges lie within the window of each other, for any duty from 40% to 60%. The inverters make up for the flops' setup time. The early side must stay under 200 ps, the error at which the pattern at 40% duty turns correct during an acquisition, and the late side under 333 ps, where the pattern at 60% duty turns wrong.
+The phase error is inside the window when TAP16 is already high one starved stage and three inverters after TAP0 (late side), and TAP16, delayed by one starved stage and an inverter, is still low at TAP0 delayed by four inverters (early side). Both samples are levels, and together they hold exactly when the two edges lie within the window of each other, for any duty from 40% to 60%. The window's starved stage is two copies of the first stage of a line cell in parallel, so at lock it lasts about a quarter of a tap spacing. The inverters make up for the flops' setup time. The early side must stay under 200 ps, the error at which the pattern at 40% duty turns correct during an acquisition, and the late side under 333 ps, where the pattern at 60% duty turns wrong.
 
 2.5 Verdicts and counters
 -------------------------
@@ -60,62 +60,123 @@ Verdict          Condition                                                Effect
 ===============  =======================================================  ===================================================
 good             correct pattern, in window                               counted on tap-8 edges; LOCKED after 32, low at once otherwise
 bad              wrong pattern in window, or UP still high at tap 8       counted on reference edges; restart after 8 in a row
-no TAP0          no TAP0 edge since the last reference edge               counted with bad
+no TAP16         no TAP16 edge since the last reference edge              counted with bad
 ===============  =======================================================  ===================================================
 
 The late flag samples UP on the tap-8 edge of the same cycle, so it asserts when TAP16 is later than half the line's span (T/2 at lock). A line stuck at minimum delay with TAP0 paired first is late by its whole span, so it is caught at every corner. The plan's T/4 was measured too tight on the extracted layout (section 3).
 
-The restart counter is a 4-bit ripple counter on reference edges, held clear in any cycle that saw a TAP0 edge and was not bad. Whether TAP0 came is read from a flop that TAP0 toggles and a flop that samples it on each reference edge, which differ from a TAP0 edge until the next reference edge. At a count of 8 its top bit holds the internal reset for 8 more reference cycles (40 ns), then releases it.
+The restart counter is a 4-bit ripple counter on reference edges, held clear in any cycle that saw a TAP16 edge and was not bad. Whether TAP16 came is read from a flop that TAP16 toggles and a flop that samples it on each reference edge, which differ from a TAP16 edge until the next reference edge. The watchdog is on TAP16 rather than TAP0 so that it also sees a line that passes TAP0 but loses its edges before the end (review FR3); a stopped TAP0 stops TAP16 too. At a count of 8 its top bit holds the internal reset for 8 more reference cycles (40 ns), then releases it.
 
 2.6 Flops and cells
 -------------------
 
-Every flop is a static master-slave flop of transmission gates with clocked feedback, so its state holds while the reference is stopped. The detector has 226 cell instances and 629 devices in nine cell types, listed in the following table.
+Every flop is a static master-slave flop of transmission gates with clocked feedback, so its state holds while the reference is stopped. The detector has 230 cell instances and 641 devices in nine cell types (the count that lvs matched), listed in the following table.
 
 ==============  =========  ============================================
 Cell            Instances  Use
 ==============  =========  ============================================
 logic_inv       88         receivers, clock phases, chains, buffers
-logic_inv4      11         tap drivers
+logic_inv4      13         tap drivers (three each on TAP0 and TAP16)
 logic_tg        40         flop pass gates
 logic_tinv      40         flop feedback
 logic_nand2     23         reset, verdicts, flop masters with reset
 logic_nor2      16         flop slaves with reset, restart clear
 logic_nand3     3          pattern, window, restart
-logic_starve    4          window and pattern stages
+logic_starve    6          window and pattern stages
 logic_tiehi     1          D of the set-only flops
 ==============  =========  ============================================
 
 3. Timing
 =========
 
-TIMING_PLACEHOLDER
+3.1 Lock window
+---------------
+
+The window was measured on the extracted detector of section 6 with ``tclsh benches/checks/pfd_window.tcl C 5`` at tt, ss_hot and ff_cold. Each point is a run of 7 reference cycles at 50% duty and the lock VCTRL of the corner, with TAP16 moved against the next TAP0 edge by the given error (the whole line's span changed, the taps spaced evenly), and the window flag probed on the last cycles. The sweep takes 25 ps steps from -250 to -100 ps (TAP16 early) and from +100 to +333 ps (TAP16 late). The following table gives the last point inside and the first outside on each side, with the window of ``size dll`` (section 4 of *Loop sizing*).
+
+=========  ================  ================  ==============  ==============  =========
+Corner     Early side,       Late side,        size dll        size dll        CPU s
+           in / out ps       in / out ps       early ps        late ps
+=========  ================  ================  ==============  ==============  =========
+tt         150 / 175         200 / 225         156.2           245.0           991
+ss_hot     125 / 150         225 / 250         156.2           299.2           1254
+ff_cold    175 / 200         200 / 225         156.2           216.0           1521
+=========  ================  ================  ==============  ==============  =========
+
+The early side stays under the 200 ps at which the pattern at 40% duty turns correct during an acquisition at all three corners, with the least room at ff_cold, where -200 ps is outside and -175 ps inside. The sizer's early side is 156.2 ps at every corner. The measured edge lies 6 to 31 ps below it at ss_hot, within 19 ps of it at tt, and 19 to 44 ps above it at ff_cold, where the model errs on the unsafe side. ``guard_acquire40`` was therefore also run at ff_cold (section 5), with no restart. The late side stays under the 333 ps where the pattern at 60% duty turns wrong. The sizer refuses a window whose early side passes 200 ps (``tests/sizedll.test``).
+
+3.2 Pattern against duty
+------------------------
+
+The same bench runs the correct pattern at zero phase error and duties of 34% to 40% and 60% to 66% in 2% steps, and reads whether the cycle is good. The CPU seconds of the table above (user CPU of the whole bench, five runs at once) include this sweep. The following table gives the result.
+
+=========  ================================  =============================
+Corner     Good at duty                      Not good at duty
+=========  ================================  =============================
+tt         34% to 40%, 60% to 66%            none of those run
+ss_hot     38% to 40%, 60% to 66%            34%, 36%
+ff_cold    34% to 40%, 60% to 66%            none of those run
+=========  ================================  =============================
+
+The specification's duty range is 40% to 60%. The least margin is at ss_hot on the low side, where 38% is still good and 36% is not: a 2% margin, which covers the duty error of a reference within the specification but not much more. The plan's arithmetic bound of 281 ps (section 2.3) is not a measured margin, because the sampler's starved stage runs faster than tau/32 from a sharp edge (review FR6).
+
+3.3 Late flag
+-------------
+
+UP is sampled on the tap-8 edge of each cycle, so a TAP16 more than half the line's span late (T/2 at lock) counts as bad. The plan's T/4 was tried first: on the extracted detector at ss_hot, UP stayed high past the tap-4 edge at a true lock, through the reset pulse and the driver chain, and a locked line was read as late (review PD3). ``guard_stuck60`` shows the late flag at work, and ``guard_correct*`` that it stays low at lock.
 
 4. Reset pulse and supply current
 =================================
 
-The reset pulse (both UP and DN high at a true lock) and the detector's supply current were measured on the extracted detector at tt with ``tclsh benches/checks/pfd_figures.tcl tt``, on a supply of the detector's own, at the lock VCTRL and 50% duty, over cycles 20 to 30. They compare with ``montage size dll`` as given in the following table.
+The reset pulse (both UP and DN high at a true lock) and the detector's supply current were measured on the extracted detector with ``tclsh benches/checks/pfd_figures.tcl C`` at tt, ss_hot and ff_cold, on a supply of the detector's own, at the lock VCTRL and 50% duty, over cycles 20 to 30, and on the schematic detector at tt with ``tclsh benches/checks/pfd_figures.tcl tt schematic``. They compare with ``montage size dll`` as given in the following table.
 
-==========================  ==========  =============  =====================
-Figure (tt)                 size dll    Simulation     Ratio
-==========================  ==========  =============  =====================
-Reset pulse                 222.0 ps    272.5 ps       0.81
-Detector supply current     120.3 uA    206.0 uA       0.58
-==========================  ==========  =============  =====================
+==============================  ==========  ===========  ==========  =====================
+Figure                          size dll    Extracted    Schematic   Ratio to extracted
+==============================  ==========  ===========  ==========  =====================
+Reset pulse, tt                 222.0 ps    298.4 ps     194.0 ps    0.74
+Reset pulse, ss_hot             357.4 ps    519.7 ps     not run     0.69
+Reset pulse, ff_cold            149.3 ps    203.7 ps     not run     0.73
+Supply current, tt              122.6 uA    212.6 uA     124.2 uA    0.58
+Supply current, ss_hot          106.4 uA    184.4 uA     not run     0.58
+Supply current, ff_cold         140.3 uA    244.3 uA     not run     0.57
+==============================  ==========  ===========  ==========  =====================
 
-The reset pulse agrees within 19%. The current model counts the nets that switch at lock with the charge of a logic stage, and the schematic detector draws 117.0 uA on the same run, so the model holds for the devices and leaves out the routed wiring (621 fF in all), which adds 91 uA. With the sizer's other parts at tt (line 25.0, taps 40.7, bias 18.9 and pump 19.8 uA) the line's supply current comes near 310 uA, over the 300 uA of the specification's supply row. The row is measured on the whole line with the ``tap`` bench of step 4, and the detector's power is the first thing that step must bring down.
+Both models hold for the devices: on the schematic the current is within 2% of the model and the reset pulse within 13%. The routed wiring (632.4 fF in all) adds 88 uA and 104 ps at tt, and the ratio to the extracted detector is nearly the same at every corner, so the wiring scales the model rather than changing its sense. The current miss is listed as ``misses:pfd-current-model``. With the sizer's other parts at tt (line 25.0, taps 40.7, bias 18.9 and pump 19.8 uA) the line's supply current comes near 317 uA, over the 300 uA of the specification's supply row. The row is measured on the whole line with the ``tap`` bench of step 4, and the detector's power is the first thing that step must bring down (``misses:pfd-power``).
 
 5. Guard
 ========
 
-GUARD_PLACEHOLDER
+The ``guard`` bench runs each case of architecture 4.1 on the extracted detector alone, at tt and ss_hot, with the line's bias replica making VCP from VCTRL as in the line. The taps are written for each case as piecewise-linear waveforms with 40 ps edges: one span of the line per reference edge, the tap edges spaced evenly over it, and the reference ahead of TAP0 by the input stage and the front dummy. Each case is a [[spec]] row of ``signoff/dll.toml`` whose count a broken guard fails: restarts of the internal reset (at most 0), reference cycles from entering the window to the restart (1 to 8), or reference cycles from the first comparison to LOCKED (32 or 33).
+
+The figures of the following table were printed by ``signoff run signoff/dll.toml --only drc,lvs,pex,spec -j 8`` on the layout of section 6, with the ten cases at two corners run eight at a time on the 8-core machine, and, for ``tap0stop``, by ``signoff sim signoff/dll.toml guard_tap0stop --corner tt`` and ``--corner ss_hot`` after its count was moved to start at the first missing TAP16 edge. Cycles count the whole run, 3 cycles of external reset included; the seconds are the wall time of each run in the spec run, which is close to its CPU time since no more runs than cores were started.
+
+============  ==========================================  ========  ======  ======  ===========  ============
+Case          What the taps do                            Limit     tt      ss_hot  Cycles       Wall s
+============  ==========================================  ========  ======  ======  ===========  ============
+correct40     Locked at 40% duty                          0; 32-33  0; 32   0; 32   38           346 / 356
+correct50     Locked at 50% duty                          0; 32-33  0; 32   0; 32   38           302 / 302
+correct60     Locked at 60% duty                          0; 32-33  0; 32   0; 32   38           358 / 360
+acquire40     The sizer's acquisition at 40% duty         0         0       0       40 / 63      415 / 530
+harmonic2     Held at 2T, 50% duty                        1-8       7       7       17           110 / 111
+harmonic3     Held at 3T, 50% duty                        1-8       8       8       17           132 / 148
+harmonic4     Held at 4T, 50% duty                        1-8       8       8       19           85 / 124
+stuck60       At minimum delay, 60% duty                  1-8       7       2       19           176 / 178
+tap0stop      Line stopped after 6 cycles, CLK_REF runs   1-8       8       8       21           100 / 111
+tail8dead     TAP0 passes, taps 8 to 16 dead              1-8       8       8       15           103 / 95
+============  ==========================================  ========  ======  ======  ===========  ============
+
+In the ``correct`` rows the first figure is the restarts and the second the cycles to LOCKED. ``acquire40`` follows the trajectory of the ``size dll`` stepper at the corner, VCTRL and span per cycle, from the reset to 10 cycles after its first good cycle; it was also run once at ff_cold, where the early side of the window is widest (section 3), with ``signoff sim signoff/dll.toml guard_acquire40 --corner ff_cold``: 0 restarts in 32 cycles, 210 CPU s. ``stuck60`` counts from the first late comparison to the restart, or to the detector pairing TAP16 first again; at ss_hot the line at minimum delay is slow enough for the second. ``tap0stop`` and the harmonic rows at 8 cycles sit on their limit: the restart counter needs 8 bad cycles, and one more cycle of delay in the guard fails the row.
+
+The extracted detector costs 2.2 to 6.4 CPU s a simulated cycle at tt when run alone (``correct50`` at tt: 244 CPU s for 38 cycles), and up to 9 s a cycle at ss_hot when eight runs share the machine. The spec stage of that run took 674 s of wall time and 3213 s of user CPU, most of it the 20 guard runs.
+
+No case failed, so every ``brief:case:`` row of the guard is off ``signoff/pending``. The cases were not run at ff_cold, ss_cold and ff_hot except the one ``acquire40`` run above; the reason stands on each row: a case is one run of 15 to 63 cycles at 3 to 9 CPU s a cycle, and tt and ss_hot bound the flops' aperture and the pattern margin. The early side of the window is widest at ff_cold, and its margin there is the one ``acquire40`` run.
 
 6. Layout
 =========
 
 The detector is placed and routed by OpenROAD from the structural netlist that ``montage::pfd::verilog`` writes, on the project's logic cells (``layout/logic.tcl``, described in the layout README). ``layout/pfd_route.tcl`` sets the floorplan, the pins, the fixed receivers and drivers, a supply ring on Metal2 and Metal3 fed by the rows' rails, and routes the signals on Metal2 to Metal4. ``layout/pfd.tcl`` reads the cells, the kit's technology LEF and the routed DEF into Magic, labels the supplies on the ring and writes the GDS.
 
-The outline is 75.36 x 45.36 um (3418.3 um2), with ten rows of 3.78 um. The TAP pins lie on the top edge at the line cell's pitch (4.17 um from x = 4.32 um), the pump's and the bias pins on the bottom edge, and CLK_REF, RESET and LOCKED on the left edge. The signoff run (``signoff run signoff/dll.toml --only drc,lvs,pex``) passes drc, lvs and pex of ``pfd`` with 621.1 fF of wiring. Density and antenna rules were not run.
+The outline is 75.36 x 49.14 um (3703.2 um2), with eleven rows of 3.78 um. The TAP pins lie on the top edge at the line cell's pitch (4.17 um from x = 4.32 um), the pump's and the bias pins on the bottom edge, and CLK_REF, RESET and LOCKED on the left edge. The signoff run (``signoff run signoff/dll.toml --only drc,lvs,pex,spec -j 8``) passed drc, lvs (641 devices and 29 ports) and pex of ``pfd``, with 632.4 fF of wiring and 725 devices in the extracted netlist. Density and antenna rules were not run.
 
 7. Open items
 =============

@@ -92,7 +92,7 @@ The hand figure is 21% short over the buffer. Nearly all of the gap is in the se
 5.2 Line delay at tt
 --------------------
 
-The predicted tap delay at the tt lock VCTRL (0.5858 V) is 312.5 ps. The extracted line gave 316.14 ps in the ``accuracy`` run (ratio 1.012), and the extracted cell in the sweep fixture 313.1 ps (``doc/gdc_report.rst`` section 6).
+The predicted tap delay at the tt lock VCTRL (0.5858 V) is 312.5 ps. The extracted line gave 316.14 ps in the ``accuracy`` run (ratio 1.012), and the extracted cell in the sweep fixture 313.1 ps (*Gated delay cell gdc*, section 6).
 
 6. Layout rule check
 ====================

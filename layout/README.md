@@ -240,7 +240,7 @@ Diffusion columns on VDD or VSS run in Metal1 straight to their rail. Where neit
 
 A gate shorter than 0.44 um lies too close to its diffusion columns for a stub of its own. Such a device is therefore followed by a 0.59 um lane instead of the active spacing, and its gate via stands in the lane.
 
-The switch pairs are drawn for charge balance. An edge of UP, UPB, DN or DNB that couples onto the source drain (`src`) or the sink drain (`snk`) is passed on to VCTRL, and the two gates of a pair cancel only if they couple to the drain equally. The `src` and `snk` tracks are therefore taken as the outermost free tracks, over the rails and away from the gate tracks. The gate vias of the switches and dummies (MPUP, MPUPD, MPUPX, MNDN, MNDND, MNDNX) always stand in their lanes, and each dummy is placed level with its switch on the gate side (MPUPX with MPUP, MNDNX with MNDN), so that its gate via faces the next drain column as the switch's does. The extracted pump then leaves at most 0.055 fC per cycle (`doc/cp_report.rst` section 4). On a dogbone device (W below 0.30 um) the gate strip is lifted to keep the Metal1 spacing from the columns. The devices are flattened into `cp` before the GDS is written, as in `gdc`.
+The switch pairs are drawn for charge balance. An edge of UP, UPB, DN or DNB that couples onto the source drain (`src`) or the sink drain (`snk`) is passed on to VCTRL, and the two gates of a pair cancel only if they couple to the drain equally. The `src` and `snk` tracks are therefore taken as the outermost free tracks, over the rails and away from the gate tracks. The gate vias of the switches and dummies (MPUP, MPUPD, MPUPX, MNDN, MNDND, MNDNX) always stand in their lanes, and each dummy is placed level with its switch on the gate side (MPUPX with MPUP, MNDNX with MNDN), so that its gate via faces the next drain column as the switch's does. The extracted pump then leaves at most 0.055 fC per cycle (Charge pump cp, section 4). On a dogbone device (W below 0.30 um) the gate strip is lifted to keep the Metal1 spacing from the columns. The devices are flattened into `cp` before the GDS is written, as in `gdc`.
 
 The generator fails with exit status 1, and leaves no GDS, when a file of `lib/montage` is missing, when a device of the pump has no place in the rows or a placed device is not in the pump, when a size is below the kit minimum, when a W cannot be folded into fingers of at most 2 um on the 10 nm grid or an L is off that grid (1.785 um, for example), when MNHOLD does not fit under the VDD rail, when a net finds no track after 400 passes, or when a shape reaches outside the outline.
 
