@@ -2,9 +2,9 @@
 .. design_review.rst  Design review table of the locked line
 .. ----------------------------------------------------------------------------
 
-=============================
+==============================
 Design review of montage-delay
-=============================
+==============================
 
 1. Findings
 ===========

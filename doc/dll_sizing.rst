@@ -199,7 +199,7 @@ No corner restarts at any duty, and the watchdog counts 0 in every cycle.
 The extracted open-loop line (``build/extracted/vcdl.spice`` from ``signoff extract signoff/dll.toml vcdl``) was driven at tt with the deck of the ``accuracy`` bench (``montage::accuracy::deck``, 200 MHz, 2 fF on every tap) at the lock VCTRL and 10 mV either side. The mean TAP0 to TAP16 delay over both edges was 5.3083 ns at 0.57579 V, 5.0583 ns at 0.58579 V and 4.8322 ns at 0.59579 V, so the line's delay gain over the 20 mV is 23.81 ns/V. The model gives 22.94 ns/V between the same points and 22.88 ns/V at the lock point. The ratio of 1.038 would catch a factor of 2 or a swapped sense.
 
 6. Models against the extracted detector
-=======================================
+========================================
 
 The reset pulse, the lock window and the detector current were compared once with the extracted detector of the layout in Phase detector and guard of the line, section 6 (75.36 x 49.14 um), as the following table gives. The reset pulse and the current come from ``tclsh benches/checks/pfd_figures.tcl tt`` (50% duty at the lock VCTRL, cycles 20 to 30, the detector on a supply of its own), the schematic figures from ``tclsh benches/checks/pfd_figures.tcl tt schematic`` on the same deck, and the window from ``tclsh benches/checks/pfd_window.tcl tt 5``, a sweep of TAP16 against TAP0 in 25 ps steps (Phase detector and guard of the line, section 3).
 

@@ -146,30 +146,30 @@ Both models hold for the devices: on the schematic the current is within 2% of t
 5. Guard
 ========
 
-The ``guard`` bench runs each case of architecture 4.1 on the extracted detector alone, at tt and ss_hot, with the line's bias replica making VCP from VCTRL as in the line. The taps are written for each case as piecewise-linear waveforms with 40 ps edges: one span of the line per reference edge, the tap edges spaced evenly over it, and the reference ahead of TAP0 by the input stage and the front dummy. Each case is a [[spec]] row of ``signoff/dll.toml`` whose count a broken guard fails: restarts of the internal reset (at most 0), reference cycles from entering the window to the restart (1 to 8), or reference cycles from the first comparison to LOCKED (32 or 33).
+The ``guard`` bench runs each case of architecture 4.1 on the extracted detector alone, at tt and ss_hot (``acquire40`` at ff_cold too), with the line's bias replica making VCP from VCTRL as in the line. The taps are written for each case as piecewise-linear waveforms with 40 ps edges: one span of the line per reference edge, the tap edges spaced evenly over it, and the reference ahead of TAP0 by the input stage and the front dummy. Each case is a [[spec]] row of ``signoff/dll.toml`` whose count a broken guard fails: restarts of the internal reset (at most 0), reference cycles from entering the window to the restart (1 to 8), or reference cycles from the first comparison to LOCKED (32 or 33).
 
-The figures of the following table were printed by ``signoff run signoff/dll.toml --only drc,lvs,pex,spec -j 8`` on the layout of section 6, with the ten cases at two corners run eight at a time on the 8-core machine, and, for ``tap0stop``, by ``signoff sim signoff/dll.toml guard_tap0stop --corner tt`` and ``--corner ss_hot`` after its count was moved to start at the first missing TAP16 edge. Cycles count the whole run, 3 cycles of external reset included; the seconds are the wall time of each run in the spec run, which is close to its CPU time since no more runs than cores were started.
+The figures of the following table were printed by ``signoff run signoff/dll.toml -j 8`` in ``.ci/run`` on a clean clone of main at the commit that put ``acquire40`` at ff_cold (8 cores, empty HOME), on the layout of section 6. Cycles count the whole run, 3 cycles of external reset included; the CPU seconds are those of ngspice as the bench prints them (``cpu_s``), with eight runs sharing the 8-core machine.
 
-============  ==========================================  ========  ======  ======  ===========  ============
-Case          What the taps do                            Limit     tt      ss_hot  Cycles       Wall s
-============  ==========================================  ========  ======  ======  ===========  ============
-correct40     Locked at 40% duty                          0; 32-33  0; 32   0; 32   38           346 / 356
-correct50     Locked at 50% duty                          0; 32-33  0; 32   0; 32   38           302 / 302
-correct60     Locked at 60% duty                          0; 32-33  0; 32   0; 32   38           358 / 360
-acquire40     The sizer's acquisition at 40% duty         0         0       0       40 / 63      415 / 530
-harmonic2     Held at 2T, 50% duty                        1-8       7       7       17           110 / 111
-harmonic3     Held at 3T, 50% duty                        1-8       8       8       17           132 / 148
-harmonic4     Held at 4T, 50% duty                        1-8       8       8       19           85 / 124
-stuck60       At minimum delay, 60% duty                  1-8       7       2       19           176 / 178
-tap0stop      Line stopped after 6 cycles, CLK_REF runs   1-8       8       8       21           100 / 111
-tail8dead     TAP0 passes, taps 8 to 16 dead              1-8       8       8       15           103 / 95
-============  ==========================================  ========  ======  ======  ===========  ============
+============  ==========================================  ========  ======  ======  =======  ==========  =================
+Case          What the taps do                            Limit     tt      ss_hot  ff_cold  Cycles      CPU s tt / ss_hot
+============  ==========================================  ========  ======  ======  =======  ==========  =================
+correct40     Locked at 40% duty                          0; 32-33  0; 32   0; 32   not run  38          251 / 249
+correct50     Locked at 50% duty                          0; 32-33  0; 32   0; 32   not run  38          198 / 211
+correct60     Locked at 60% duty                          0; 32-33  0; 32   0; 32   not run  38          264 / 270
+acquire40     The sizer's acquisition at 40% duty         0         0       0       0        40 / 63     320 / 441
+harmonic2     Held at 2T, 50% duty                        1-8       7       7       not run  17          96 / 106
+harmonic3     Held at 3T, 50% duty                        1-8       8       8       not run  17          112 / 101
+harmonic4     Held at 4T, 50% duty                        1-8       8       8       not run  19          69 / 86
+stuck60       At minimum delay, 60% duty                  1-8       7       2       not run  19          121 / 121
+tap0stop      Line stopped after 6 cycles, CLK_REF runs   1-8       8       8       not run  21          64 / 74
+tail8dead     TAP0 passes, taps 8 to 16 dead              1-8       8       8       not run  15          66 / 72
+============  ==========================================  ========  ======  ======  =======  ==========  =================
 
-In the ``correct`` rows the first figure is the restarts and the second the cycles to LOCKED. ``acquire40`` follows the trajectory of the ``size dll`` stepper at the corner, VCTRL and span per cycle, from the reset to 10 cycles after its first good cycle; it was also run once at ff_cold, where the early side of the window is widest (section 3), with ``signoff sim signoff/dll.toml guard_acquire40 --corner ff_cold``: 0 restarts in 32 cycles, 210 CPU s. ``stuck60`` counts from the first late comparison to the restart, or to the detector pairing TAP16 first again; at ss_hot the line at minimum delay is slow enough for the second. ``tap0stop`` and the harmonic rows at 8 cycles sit on their limit: the restart counter needs 8 bad cycles, and one more cycle of delay in the guard fails the row.
+In the ``correct`` rows the first figure is the restarts and the second the cycles to LOCKED. ``acquire40`` follows the trajectory of the ``size dll`` stepper at the corner, VCTRL and span per cycle, from the reset to 10 cycles after its first good cycle; at ff_cold, where the early side of the window is widest (section 3.1), it ran 32 cycles in 268 CPU s. ``stuck60`` counts from the first late comparison to the restart, or to the detector pairing TAP16 first again; at tt it restarted after 7 cycles, and at ss_hot the line at minimum delay is slow enough for the detector to pair TAP16 first again after 2. ``tap0stop``, ``tail8dead`` and the ``harmonic3`` and ``harmonic4`` rows at 8 cycles sit on their limit: the restart counter needs 8 bad cycles, and one more cycle of delay in the guard fails the row.
 
-The extracted detector costs 2.2 to 6.4 CPU s a simulated cycle at tt when run alone (``correct50`` at tt: 244 CPU s for 38 cycles), and up to 9 s a cycle at ss_hot when eight runs share the machine. The spec stage of that run took 674 s of wall time and 3213 s of user CPU, most of it the 20 guard runs.
+The 21 runs took 3559 CPU s (59 CPU minutes), 2.9 to 8.4 CPU s a simulated cycle (``correct50`` at tt 5.2 s, ``acquire40`` at ff_cold 8.4 s), and the spec stage 554 s of wall time on 8 cores.
 
-No case failed, so every ``brief:case:`` row of the guard is off ``signoff/pending``. The cases were not run at ff_cold, ss_cold and ff_hot except the one ``acquire40`` run above; the reason stands on each row: a case is one run of 15 to 63 cycles at 3 to 9 CPU s a cycle, and tt and ss_hot bound the flops' aperture and the pattern margin. The early side of the window is widest at ff_cold, and its margin there is the one ``acquire40`` run.
+No case failed, so every ``brief:case:`` row of the guard is off ``signoff/pending``. Only ``acquire40`` runs at ff_cold, and no case runs at ss_cold or ff_hot; the reason stands on each row: a case is one run of 15 to 63 cycles at 3 to 9 CPU s a cycle, tt and ss_hot bound the flops' aperture and the pattern's duty margin, and ff_cold the window's early side, which matters in the acquisition.
 
 6. Layout
 =========

@@ -2,9 +2,9 @@
 .. vcdl_report.rst  Open-loop delay line: layout, accuracy, checks
 .. ----------------------------------------------------------------------------
 
-============================
+=============================
 Open-loop delay line ``vcdl``
-============================
+=============================
 
 1. Design
 =========
