@@ -11,21 +11,41 @@ CI budget
 
 ``.ci/run`` runs the unit tests, rebuilds every generated file and compares it with the committed one, netlists and draws every cell, runs ``signoff run signoff/dll.toml`` and checks the predicted cell delay against the extracted cell. The characterisation is the largest part, because the committed sweep tables are rebuilt and compared byte for byte.
 
-The following table gives the times of a run of ``.ci/run`` on a clean clone of main at the commit that added the check of the extracted pump, with an empty HOME, on the 8-core machine while other work shared it. The wall times are those that ``.ci/run`` prints.
+The following table gives the times of a run of ``.ci/run`` on a clean clone of main at the commit that put the guard's ``acquire40`` case at ff_cold (issue 8), with an empty HOME, on the 8-core machine with nothing else running. The wall times are those that ``.ci/run`` prints; the CPU times are user CPU.
 
-=====================  ==========  =========================================
-Part                   Wall        Contents
-=====================  ==========  =========================================
-Unit tests             114 s       Fifteen tcltest suites, 182 cases, with the Magic runs of the layout rule cases
-Rebuild and compare    318 s       ``montage characterise`` (24 CPU min on 7 runs at once), ``size cell``, ``size dll``, schematics, netlists, five layouts, layout rule checks
-signoff                88 s        drc, lvs and pex of five cells, the ``accuracy`` bench at five corners with the runs at VDD and at the pump's floor, the ``no_dummy`` fault
-check-cell             8 s         One fixture run with the extracted ``gdc`` and ``tbuf``
-cp-bench               24 s        Fifteen runs of the schematic pump, four at a time
-check-cp               40 s        Ten runs of the extracted pump
-Whole ``.ci/run``      9 min 52 s  39 min 59 s of user CPU
-=====================  ==========  =========================================
+=====================  ===========  ==============================================================
+Part                   Wall         Contents
+=====================  ===========  ==============================================================
+Unit tests             156 s        Nineteen tcltest suites, 301 cases, with the Magic runs of the layout rule cases
+Rebuild and compare    347 s        ``montage characterise`` with the logic chain (8 runs at once), ``size cell``, ``size dll``, schematics, netlists, the logic cells, the detector's placement and routing by OpenROAD, six layouts, layout rule checks
+signoff                575 s        drc, lvs and pex of six cells, the ``accuracy`` bench at five corners, the 21 ``guard`` runs, the ``no_dummy`` fault
+check-cell             17 s         One fixture run with the extracted ``gdc`` and ``tbuf``
+cp-bench               25 s         Fifteen runs of the schematic pump
+check-cp               64 s         Ten runs of the extracted pump
+Whole ``.ci/run``      19 min 44 s  106 min 17 s of user CPU and 56 s of system CPU
+=====================  ===========  ==============================================================
 
-2. Two cores
+2. Benches
+==========
+
+The following table gives the CPU time of each bench in that run: for ``guard`` the ngspice CPU that the bench prints (``cpu_s``, read from /proc), for ``accuracy`` and the characterisation the sum of ngspice's own elapsed time over the runs (at most eight at once on eight cores, so close to their CPU), and for the pump benches, which print neither, the wall time of their part.
+
+=============================  ==============  ===============================================================
+Bench                          CPU             Runs
+=============================  ==============  ===============================================================
+``guard``                      3559 s          21 runs of the extracted detector, 15 to 63 cycles each, 2.9 to 8.4 CPU s a cycle
+``montage characterise``       1819 s          572 ngspice runs of the sweep tables and the logic chain
+``accuracy``                   412 s           15 runs of the extracted line: five corners at the lock VCTRL, at VDD and at the pump's floor
+``cp`` bench                   25 s wall       fifteen runs of the schematic pump, four at a time
+``check cp``                   64 s wall       ten runs of the extracted pump
+``check cell``                 1 s             one fixture run
+=============================  ==============  ===============================================================
+
+The ``guard`` bench is 56% of the CPU of ``.ci/run``, against 8 CPU minutes in the plan (architecture 4.2). The plan assumed about 2 s a cycle; the extracted detector has 725 devices (641 after lvs merges the fingers) and costs 5.2 CPU s a cycle in ``correct50`` at tt, with eight runs sharing the machine. Run alone, the same case took 244 CPU s (6.4 s a cycle) in an earlier run, so sharing does not change the figure much. The detector's devices are the lever: keeper latches in place of the flops' clocked feedback would save about 70 devices (review PD6), and the ``tap``, ``lock`` and ``jitter`` benches of the whole line pay for every one of them at each time step.
+
+The make file now starts as many characterisation runs as there are cores (``JOBS`` defaults to ``nproc``, not ``nproc`` less one), so a 2-core machine runs two at a time.
+
+3. Two cores
 ============
 
-The same script under ``taskset -c 0,1``, at the commit that put the pump bench into CI (before the check of the extracted pump), took 31 min 12 s: tests 134 s, rebuild 1481 s, signoff 170 s, check-cell 4 s, and the pump bench. The characterisation runs one ngspice at a time there and takes most of it. The check of the extracted pump adds about 3 CPU minutes, so a two-core run is expected near 34 minutes, inside the 60 minutes that CI allows. The characterisation is the part to watch as the sweeps grow.
+The same script under ``taskset -c 0,1``, on a clean clone of the next commit, which changed only documents, with an empty HOME, while other work used the other six cores, took 46 min 55 s: tests 168 s, rebuild 825 s, signoff 1643 s, check-cell 19 s, cp-bench 79 s and check-cp 81 s, with 84 min 51 s of user CPU and 47 s of system CPU. It ended SIGNOFF OPEN with ``301 passed, 0 failed``. The make file ran two characterisation runs at a time there (``JOBS`` is ``nproc``), and signoff two guard runs at a time, so the 59 CPU minutes of the ``guard`` bench take about 30 minutes of the wall time. The run is inside the 60 minutes that CI allows by 13 minutes, and the ``guard`` bench is the part to watch: every case added at two corners costs 2 to 4 more minutes on two cores. The user CPU is lower than on 8 cores because eight runs at once share the machine's caches and memory bandwidth.
