@@ -9,7 +9,7 @@ MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 JOBS      ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
-CELLS      = gdc tbuf vcdl loopcap cp pfd
+CELLS      = gdc tbuf vcdl loopcap cp pfd dll
 LOGIC      = logic_inv logic_inv4 logic_nand2 logic_nand3 logic_nor2 logic_tg logic_tinv logic_tiehi logic_starve
 LAYOUTS    = gdc tbuf vcdl loopcap cp
 MAGIC      = magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -17,7 +17,7 @@ MAGIC      = magic -dnull -noconsole -rcfile $(MAGICRC)
 export PDK_ROOT ?= /opt/pdk
 export PDK      = ihp-sg13g2
 
-.PHONY: all setup characterise cell dll schematic netlist layout rules signoff check-cell check-cp cp-bench test regenerated clean
+.PHONY: all setup characterise cell dll schematic netlist layout layout-line rules signoff check-cell check-cp cp-bench test regenerated clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -66,6 +66,17 @@ layout:
 	ROUTE_THREADS=$(JOBS) openroad -exit layout/pfd_route.tcl
 	$(MAGIC) layout/pfd.tcl </dev/null
 	test -s build/gds/pfd.gds
+	$(MAGIC) layout/dll.tcl </dev/null
+	test -s build/gds/dll.gds
+
+# The open-loop line alone, for the planted fault no_dummy, whose line the
+# locked line's generator cannot place
+layout-line:
+	@mkdir -p build/gds
+	for cell in gdc tbuf vcdl; do \
+	  $(MAGIC) layout/$$cell.tcl </dev/null || exit 1; \
+	  test -s build/gds/$$cell.gds || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -74,6 +85,7 @@ layout:
 rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/vcdl.gds
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/loopcap.gds
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/dll.gds
 
 signoff:
 	signoff run signoff/dll.toml -j $(JOBS)

@@ -7,9 +7,9 @@ pump_ratio         0.265004
 pump_tt            5e-06
 capacitance        7.67825e-13
 units              {count 3 w 21.24 l 7.96 columns 3 rows 1}
-area               4110.08
-width              146.94
-height             27.9711
+area               9446.56
+width              151
+height             62.56
 detector           {n_w 0.30 p_w 0.60 l 0.13 wsn 0.630 wsp 1.260 ls 0.300 reset_stages 0 setup_stages 4 sample_stages 3 late_stages 3}
 reset_loop_stages  5
 switching_nets     108.844

@@ -49,3 +49,20 @@ The make file now starts as many characterisation runs as there are cores (``JOB
 ============
 
 The same script under ``taskset -c 0,1``, on a clean clone of the next commit, which changed only documents, with an empty HOME, while other work used the other six cores, took 46 min 55 s: tests 168 s, rebuild 825 s, signoff 1643 s, check-cell 19 s, cp-bench 79 s and check-cp 81 s, with 84 min 51 s of user CPU and 47 s of system CPU. It ended SIGNOFF OPEN with ``301 passed, 0 failed``. The make file ran two characterisation runs at a time there (``JOBS`` is ``nproc``), and signoff two guard runs at a time, so the 59 CPU minutes of the ``guard`` bench take about 30 minutes of the wall time. The run is inside the 60 minutes that CI allows by 13 minutes, and the ``guard`` bench is the part to watch: every case added at two corners costs 2 to 4 more minutes on two cores. The user CPU is lower than on 8 cores because eight runs at once share the machine's caches and memory bandwidth.
+
+4. Locked line
+==============
+
+The locked line adds to CI its layout (one Magic run, a few seconds), its drc, lvs and pex in signoff (909 devices, a few seconds each), the layout rule check of ``dll.gds``, and the ``sizing`` bench, which reads one number. Their times were not measured apart; the next run of ``.ci/run`` gives the parts' wall times.
+
+The ``tap`` bench is not in CI. ``signoff sim signoff/tap.toml tap --corner tt`` on 20 December 2026 gave the CPU times of the following table, as the bench prints them (``cpu_s``), with one ngspice run at a time while other work shared the machine.
+
+==================  ======  ==========  ================
+Run                 Cycles  CPU s       CPU s a cycle
+==================  ======  ==========  ================
+tt                  46      644.1       14.0
+tt sample 1         46      561.3       12.2
+tt sample 2         46      603.5       13.1
+==================  ======  ==========  ================
+
+A scratch run of the extracted ``dll`` alone at tt took 571.8 CPU s for 40 cycles (14.3 s a cycle). At about 13 CPU s a cycle the bench's five corners and ten samples cost about 2.5 CPU hours, twice the whole budget, which is why its rows stay open (review LL6).

@@ -74,7 +74,7 @@ The following table holds the findings of the first review.
      - minor
      - The area model summed parts, so a square MIM beside a thin row left about 2000 um2 empty and the prediction came out 35 to 50% low.
      - The predicted area is the floorplan's bounding box, with the MIM as a strip of the row's height.
-     - ``montage size dll`` predicts the floorplan's bounding box with the loop capacitor as a strip of the row's height, and ``tests/sizedll.test`` compares the strip with a square capacitor beside a thin row (48% more area). ``area_error_pct`` comes with the drawn ``dll`` of step 4.
+     - ``montage size dll`` predicts the floorplan's bounding box with the loop capacitor as a strip of the row's height, and ``tests/sizedll.test`` compares the model with the drawn locked line (9448.4 um2), and CI's goal ``area_error_pct`` compares the prediction with the drawn ``dll`` on every build (0.02%).
 
 1.2 Second reading
 ------------------
@@ -372,3 +372,68 @@ The detector as drawn departs from the plan in PD1 to PD5. It was reviewed by a 
      - The ``disturb`` runs of step 5.
 
 The reviewer also found sound the acquisition from reset at every corner and duty, LOCKED never rising before the band, the stuck line after a runt at every corner, the lost runt, the harmonics from 2T to 7T, the window's growth with tau, the watchdog's timing and the arming after a release at VDD.
+
+1.10 Review of the drawn locked line
+------------------------------------
+
+The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two ways: the pump stands beside the detector under the capacitor's strip rather than under the middle of the row, and the detector's pump pins reach it through a channel of Metal3 tracks under the detector. ``vcdl`` gained a VCP port for the pump and the detector. The floorplan, the first closed-loop run and the bench cost were reviewed by a fresh reviewer who saw the requirements, the plan and a description of the layout and the runs, and none of the project's code. The reviewer worked LL1, LL3, LL4 and LL6 to LL9 by arithmetic, with assumed coupling, rail dip and leakage figures, and only read LL2 and LL5. The findings and what was done with each are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 28 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - LL1
+     - serious
+     - The static phase error may pass the 50 ps that the lock row leaves. The pump's predicted 26 ps, the detector's 15 ps of UP over DN with aligned inputs and up to 10 ps of tap mismatch sum to 51 ps at tt.
+     - Not fixed. The ``tap`` bench at tt measured TAP16 192.5 ps early (4.808 ns, and 4.803 and 4.852 ns on the first two mismatch samples), below the row's 4.95 ns (Locked line ``dll``, section 4), so the case is real and far larger than the reviewer's sum. The pulses at the pump's inputs are part of it: in the closed loop UP and DN reach the pump as runts that barely cross half the supply (LL10).
+     - ``signoff sim signoff/tap.toml tap --corner tt``; the other corners and the samples are not run.
+   * - LL2
+     - serious
+     - The tap wires are equal up to the detector's pins, but inside the detector TAP0 and TAP16 run on router-chosen nets some 60 um apart, and TAP0 also clocks the samplers and counters.
+     - Not fixed. The detector's core is to be drawn as a mirrored pair with its own matched drivers, and the samplers clocked through one buffer on TAP0.
+     - The detector alone with aligned inputs, UP and DN within 3 ps at every corner; not run yet.
+   * - LL3
+     - serious
+     - VCTRL runs in the channel beside UP, UPB, DN and DNB and crosses the pump twice. Each 1 fF from a 1.2 V line moves VCTRL by 1.56 mV, 36 ps at tap 16.
+     - Not fixed. The pump pins are to move to the detector's right edge, facing the pump, which deletes the channel (3.46 um of height, 523 um2), and VCTRL is to drop from the capacitor straight into the pump between VSS tracks.
+     - The coupling of VCTRL in the extracted ``dll``, and the ``tap`` bench after the change.
+   * - LL4
+     - serious
+     - The pump's VDD rail continues a row rail of the detector, and the pump stands 1.0 um from switching logic with no substrate ring between.
+     - Not fixed. The pump is to be fed by its own straps from the spines and ringed by substrate contacts.
+     - The pump's supplies in the ``tap`` run, and the ``cp`` bench with the detector switching; not run yet.
+   * - LL5
+     - minor
+     - VCP runs about 35 um down the gap and over the pump, where the UP switch kicks it.
+     - Not fixed; decoupling at the pump is to be weighed with the study of ``misses:vcdl-decap-removed``.
+     - VCP during UP pulses in the ``tap`` run; not run yet.
+   * - LL6
+     - serious
+     - At 16 CPU s a cycle the ``tap`` bench alone takes about 3 CPU hours for its five corners and ten samples, past the whole CI budget of 120 CPU minutes.
+     - The ``tap`` bench runs apart from CI (``signoff/tap.toml``) until its cost fits, and its rows stay on ``signoff/pending``. The detector's devices are the lever (LL7); the parallel fingers of ``logic_inv4``, which the extraction keeps as 78 more devices, are a second.
+     - *CI budget*, section 2.
+   * - LL7
+     - serious
+     - Dynamic flops would cut the detector's devices, but lose the counters' state while the reference stops for 1 us.
+     - Not changed. The reviewer proposes to keep every flop static and to share one TAP0 counter between LOCKED and the two restarts, which cannot occur together.
+     - A ``guard`` row at ff_hot that stops both clocks for 1 us mid-count, with the change.
+   * - LL8
+     - minor
+     - 9448.4 um2 passes the 10000 um2 row by 552 um2, and the blocks alone exceed the 5000 um2 stretch row. The detector takes 3703 um2 against the plan's 1500 um2.
+     - The area model of ``size dll`` now follows the drawn floorplan (it predicts 9446.6 um2). Deleting the channel (LL3) and a wider, lower detector under the whole row would save area.
+     - ``area_um2`` and ``area_error_pct`` in CI.
+   * - LL9
+     - minor
+     - The pump's pull-up raises VCTRL by about 30 mV in the 0.4 ns between the end of RESET and RESETB's rise, so a run started at the lock VCTRL starts about 700 ps short.
+     - The ``tap`` bench's trim measures that jump and starts each run below the settled VCTRL by it. RESET stays in the start, so that the detector arms from tap 8 (LR2).
+     - The trim starts printed by the ``tap`` bench (``vctrl_start``).
+   * - LL10
+     - serious
+     - Found in the project's own run, not by the reviewer: in the closed loop at tt the detector's UP and DN outputs at the pump never make a full pulse. From cycle 5 to cycle 40 UP at the pump stayed between -0.14 V and 0.08 V, and DN rose to only 0.57 to 0.65 V in each cycle, while on the ``guard`` bench, with 2 fF loads, both made pulses of about 310 ps. The detector's reset clears its flops before the two minimum inverters behind each flop have driven the channel's wiring and the pump's switch gates, so the detector has a dead zone and the loop settles where DN's runts balance the rest of the pump's charge.
+     - Not fixed. The buffers to the pump are to be sized against the extracted load of the channel and the switch gates, and the reset delay set so that the pulse outlasts their edges; the ``guard`` bench's loads on UP, UPB, DN and DNB are to be those of the extracted ``dll``.
+     - A scratch run of the extracted ``dll`` at tt over 40 cycles (Locked line ``dll``, section 4).

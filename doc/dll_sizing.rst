@@ -137,7 +137,7 @@ ff_cold    0.511    32.88       4.73     0.691     0.225    0.120
 ff_hot     0.493    27.70       4.73     0.691     0.190    0.145
 =========  =======  ==========  =======  ========  =======  ========
 
-Every gain lies in the band, and every predicted lock is inside the 1 us of the stretch row. The floorplan's bounding box is predicted at 146.9 by 28.0 um (4110 um2): the line (730 um2), the loop capacitor strip beside it (616 um2 drawn by ``layout/loopcap.tcl``), and the detector and pump under the row, whose 1500 um2 are the plan's estimate until they are drawn.
+Every gain lies in the band, and every predicted lock is inside the 1 us of the stretch row. The floorplan's bounding box is predicted at 151.0 by 62.56 um (9446.6 um2), from the floorplan that ``layout/dll.tcl`` draws (``::montage::dll::outline``): the line and the loop capacitor strip in one row, the detector under the line with its height from its cells' drawn widths (``::montage::pfd::outline``, 11 rows, 49.14 um), and the channel of the pump's wires under it. The drawn ``dll`` measured 9448.4 um2 in ``signoff run signoff/dll.toml --only drc,lvs,pex`` (*Locked line dll*, section 3). The earlier prediction, with the plan's 1500 um2 for detector and pump, was 4110 um2.
 
 4.2 Detector, phase error and ripple
 ------------------------------------

@@ -16,13 +16,9 @@ namespace eval ::route {
     # Floorplan in um. The tap pins lie on the top edge at the line's cell
     # pitch, each over its receiver in the top row, so every tap wire is
     # the same. The ring of VDD and VSS runs between core and edge.
+    # The site, rows, margins, tap offset and utilisation come from
+    # ::montage::pfd::floorplan, which the area model of size dll shares.
     variable plan {
-        site         0.48
-        row          3.78
-        margin_x     3.36
-        margin_y     3.78
-        tap_offset   4.32
-        utilisation  0.60
         ring_width   0.60
         ring_space   0.42
         ring_offset  0.42
@@ -96,6 +92,7 @@ proc ::route::main {} {
     link_design pfd
 
     # Floorplan: the tap span sets the width, the cell area the rows
+    set plan [dict merge $plan $::montage::pfd::floorplan]
     set site [dict get $plan site]
     set row [dict get $plan row]
     set margin [dict get $plan margin_x]
@@ -105,6 +102,15 @@ proc ::route::main {} {
     set width [snap [expr {2 * $offset + ($taps - 1) * $pitch}] $site]
     set core_width [expr {$width - 2 * $margin}]
     set rows [expr {int(ceil([cell_width] / ($core_width * [dict get $plan utilisation])))}]
+    # The area model of size dll sums the same widths from its own table
+    set model [::montage::pfd::cell_width $params]
+    if {abs($model - [cell_width]) > 1e-6} {
+        fail "the placed cells are [cell_width] um wide, ::montage::pfd::cell_widths gives $model um"
+    }
+    set outline [::montage::pfd::outline $pitch $params]
+    if {abs([dict get $outline width] - $width) > 1e-6 || [dict get $outline rows] != $rows} {
+        fail "the floorplan ($width um, $rows rows) differs from ::montage::pfd::outline ($outline)"
+    }
     set height [expr {$rows * $row + 2 * $margin_y}]
     initialize_floorplan -die_area [list 0 0 $width $height] \
         -core_area [list $margin $margin_y [expr {$width - $margin}] [expr {$height - $margin_y}]] -site logic_site

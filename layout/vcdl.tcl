@@ -420,6 +420,12 @@ proc ::vcdl::build {} {
     }
     lappend label_at VDD [list $left $vdd_bottom [+ $left 0.1] $height m1] \
                      VSS [list $left [- $tap_top $tap_vss] [+ $left 0.1] $vss_top m1]
+
+    # VCP at the right end of its strap, where the pump and the detector
+    # of the locked line take it
+    lassign $strap(VCP) vcp_bottom vcp_top
+    paint_box m2 [- $row_end 0.1] $vcp_bottom $row_end $vcp_top
+    lappend label_at VCP [list [- $row_end 0.1] $vcp_bottom $row_end $vcp_top m2]
     label_ports $label_at
 
     # GDS

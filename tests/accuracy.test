@@ -117,6 +117,11 @@ test accuracy-4.5 {the deck follows the netlist's port order} -body {
     regexp -line {^xline clk vctrl vdd 0 tap0 tap1 .* tap16 vcdl$} $text
 } -result 1
 
+test accuracy-4.5b {the line's VCP port is left on a net of its own} -body {
+    set text [montage::accuracy::deck h.spice n.spice {CLK_REF VCTRL VCP VDD VSS TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16} 0.6 1.2 tt]
+    list [regexp -line {^xline clk vctrl vcp vdd 0 tap0 tap1 .* tap16 vcdl$} $text] [regexp -line {^v\S* vcp } $text]
+} -result {1 0}
+
 test accuracy-4.6 {an unknown port fails} -body {
     failure {montage::accuracy::deck h.spice n.spice {CLK_REF VCTRL EXTRA} 0.6 1.2 tt}
 } -result {MONTAGE {accuracy: vcdl port 'EXTRA' is not known to the bench}}

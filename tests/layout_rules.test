@@ -243,5 +243,53 @@ test layout_rules-4.7 {missing strip GDS fails} -body {
     first_error [layout_rules [file join $scratch loopcap none loopcap.gds]]
 } -match glob -result {1 {layout rules: fail} {error: no GDS file */none/loopcap.gds}}
 
+# ----------------------------------------------------------------------------
+# Locked line
+# ----------------------------------------------------------------------------
+# A locked line assembled from a drawn line and strip by a test script, with
+# outline-only stand-ins for the detector and the pump (layout/dll.tcl itself
+# is checked on every build by make rules)
+proc dll_copy {variant {line clean}} {
+    if {![info exists ::dll_parts($line)]} {
+        set ::dll_parts($line) [list [line_copy dll_$line [expr {$line eq "clean" ? "" : \
+            [file join $::test_root tests faults $line.patch]}]] [loopcap_copy dll]]
+    }
+    lassign $::dll_parts($line) line_gds cap_gds
+    set out [file join $::scratch dll_$variant.gds]
+    exec $::python [file join $::cases dll_assembly.py] $line_gds $cap_gds $out $variant
+    return $out
+}
+
+test layout_rules-5.1 {assembled locked line passes, row, ring and tap wires found} -body {
+    set result [layout_rules [dll_copy clean] --cell dll]
+    list {*}[verdict $result] [regexp -line {^taps: TAP0 wire 1.000 um, TAP16 wire 1.000 um$} [lindex $result 1]] \
+        [regexp -line {^row: 18 gdc found, 18 wanted$} [lindex $result 1]] \
+        [regexp -line {^ring: 5 of 5 MIM shapes inside$} [lindex $result 1]]
+} -result {0 {layout rules: pass} {} 1 1 1}
+
+test layout_rules-5.2 {strip one grid step below the row} -body {
+    verdict [layout_rules [dll_copy cap_low] --cell dll]
+} -match glob -result {1 {layout rules: fail} {{violation: loopcap spans y * um, the line's row * um}}}
+
+test layout_rules-5.3 {TAP16 wire longer than TAP0's} -body {
+    verdict [layout_rules [dll_copy tap16_long] --cell dll]
+} -result {1 {layout rules: fail} {{violation: taps: TAP0 wire is 1.000 um long, TAP16 wire 1.100 um}}}
+
+test layout_rules-5.4 {detector reaching into the row} -body {
+    verdict [layout_rules [dll_copy pfd_high] --cell dll]
+} -match glob -result {1 {layout rules: fail} {{violation: pfd reaches up to y * um, above the line's bottom at * um}}}
+
+test layout_rules-5.5 {a second pump} -body {
+    verdict [layout_rules [dll_copy two_pumps] --cell dll]
+} -result {1 {layout rules: fail} {{violation: cp: 2 placed, one wanted}}}
+
+test layout_rules-5.6 {no TAP16 wire or label} -body {
+    verdict [layout_rules [dll_copy no_tap16] --cell dll]
+} -result {1 {layout rules: fail} {{violation: taps: no label TAP16 at the top level}}}
+
+test layout_rules-5.7 {line without its end dummy inside the locked line, the planted fault no_dummy} -body {
+    verdict [layout_rules [dll_copy clean no_dummy] --cell dll]
+} -match glob -result {1 {layout rules: fail} {*{violation: end dummy missing: *}*}}
+
 file delete -force $scratch
 cleanupTests

@@ -49,19 +49,32 @@ test sizedll-2.3 {gains just inside the band pass} -body {
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The strip of the row's height leaves no empty area: line 125 x 20 um and
-# 1167 um2 of capacitor as a 58.35 um strip give 183.35 x 20 = 3667 um2,
-# the sum of the parts. The same capacitor as a 34.16 um square beside the
-# row would need (125 + 34.16) x 34.16 = 5437 um2, 48% more.
-test sizedll-3.1 {strip floorplan against a square capacitor beside a thin row} -body {
-    set strip [montage::sizedll::floorplan 125.0 20.0 [expr {1167.0 / 20.0}] 0]
-    set square [expr {(125.0 + sqrt(1167.0)) * sqrt(1167.0)}]
-    list [near [dict get $strip area] [expr {125.0 * 20.0 + 1167.0}] 1e-9] [near $square 5437.2 1e-4]
-} -result {1 1}
+# The drawn locked line (layout/dll.tcl, signoff run of 20 December 2026):
+# line 79.74 x 9.16 um, strip 67.23 um, detector 49.14 um high; the outline
+# is 2.32 + 79.74 + 1.74 + 67.23 = 151.03 um by 9.16 + 0.80 + 49.14 + 0.60
+# + 6 x 0.41 + 0.40 = 62.56 um, which signoff measured as 9448.4 um2.
+test sizedll-3.1 {floorplan model against the drawn locked line} -body {
+    set plan [montage::sizedll::floorplan 79.74 9.16 67.23 49.14]
+    list [near [dict get $plan width] 151.03 1e-9] [near [dict get $plan height] 62.56 1e-9] \
+        [near [dict get $plan area] 9448.4 1e-5]
+} -result {1 1 1}
 
-test sizedll-3.2 {blocks under the row add their height over the whole width} -body {
-    dict get [montage::sizedll::floorplan 100.0 10.0 50.0 1000.0] area
-} -result 3000.0
+# 230 cells of 418.56 um in all on a 68.64 um core at 60% need 10.2 rows,
+# so 11 rows of 3.78 um and two margins of 3.78 um: 49.14 um, as drawn
+test sizedll-3.2 {detector outline from the drawn cell widths} -body {
+    set cell [montage::cellfile::read [file join $test_root cells gdc.tcl]]
+    set sizes [dict get $cell sizes]
+    set given [list wsn [dict get $sizes wsn] wsp [dict get $sizes wsp] ls [dict get $sizes ls]]
+    set outline [montage::pfd::outline 4.17 $given]
+    list [near [montage::pfd::cell_width $given] 418.56 1e-9] [near [dict get $outline width] 75.36 1e-9] \
+        [dict get $outline rows] [near [dict get $outline height] 49.14 1e-9]
+} -result {1 1 11 1}
+
+test sizedll-3.3 {a taller detector adds its height over the whole width} -body {
+    set low [montage::sizedll::floorplan 100.0 10.0 50.0 40.0]
+    set high [montage::sizedll::floorplan 100.0 10.0 50.0 43.78]
+    near [expr {[dict get $high area] - [dict get $low area]}] [expr {3.78 * 154.06}] 1e-9
+} -result 1
 
 # ----------------------------------------------------------------------------
 # Bad input

@@ -37,8 +37,11 @@ LAYERS = {
     "MIM":            (36, 0),
     "Via3":           (49, 0),
     "Metal4":         (50, 0),
+    "Metal4.pin":     (50, 2),
+    "Metal4.text":    (50, 25),
     "Via4":           (66, 0),
     "Metal5":         (67, 0),
+    "TopVia1":        (125, 0),
     "TopMetal1":      (126, 0),
     "TopMetal1.pin":  (126, 2),
     "TopMetal1.text": (126, 25),
@@ -447,9 +450,103 @@ class LoopCapacitor:
         self.report.note(f"ring: {inside} of {self.mim.count()} MIM shapes inside")
 
 
+# ----------------------------------------------------------------------------
+# Rule set of dll
+# ----------------------------------------------------------------------------
+class LockedLine:
+    """The locked line: the line's row and the capacitor's strip side by side,
+    the detector under the line with TAP0 and TAP16 on wires of one length."""
+
+    cells = ("vcdl", "pfd", "cp", "loopcap")
+    devices = ()
+    layers = ("Metal1", "Metal1.pin", "Metal1.text", "Via1",
+              "Metal2", "Metal2.pin", "Metal2.text", "Via2",
+              "Metal3", "Metal3.pin", "Metal3.text", "Via3",
+              "Metal4", "Metal4.pin", "Metal4.text", "Via4",
+              "Metal5", "TopVia1", "TopMetal1", "prBoundary")
+
+    def __init__(self, layout, top, report):
+        self.layout = layout
+        self.top = top
+        self.report = report
+
+    def check(self):
+        layout, top, report = self.layout, self.top, self.report
+        check_known(layout, top, report, self.cells, self.devices, self.layers)
+        placed = {}
+        for placement in placements(layout, top):
+            placed.setdefault(placement.cell_name, []).append(placement)
+        for name in self.cells:
+            count = len(placed.get(name, []))
+            if count != 1:
+                report.fail(f"{name}: {count} placed, one wanted")
+        # The row and the ring, as drawn in the cells this layout places
+        if layout.cell("vcdl") is not None:
+            DelayLine(layout, layout.cell("vcdl"), report).check()
+        if layout.cell("loopcap") is not None:
+            LoopCapacitor(layout, layout.cell("loopcap"), report).check()
+        if all(len(placed.get(name, [])) == 1 for name in ("vcdl", "pfd", "loopcap")):
+            self.check_floorplan(placed["vcdl"][0], placed["pfd"][0], placed["loopcap"][0])
+        self.check_tap_wires()
+
+    # The strip is beside the row and as high; the detector is under the row
+    def check_floorplan(self, line, detector, capacitor):
+        report = self.report
+        um = report.um
+        if capacitor.box.bottom != line.box.bottom or capacitor.box.top != line.box.top:
+            report.fail(f"loopcap spans y {um(capacitor.box.bottom)} to {um(capacitor.box.top)} um, "
+                        f"the line's row {um(line.box.bottom)} to {um(line.box.top)} um")
+        if capacitor.box.left < line.box.right and capacitor.box.right > line.box.left:
+            report.fail("loopcap overlaps the line's row")
+        if detector.box.top > line.box.bottom:
+            report.fail(f"pfd reaches up to y {um(detector.box.top)} um, above the line's bottom "
+                        f"at {um(line.box.bottom)} um")
+        if detector.box.left < line.box.left or detector.box.right > line.box.right:
+            report.fail(f"pfd spans x {um(detector.box.left)} to {um(detector.box.right)} um, "
+                        f"outside the line's {um(line.box.left)} to {um(line.box.right)} um")
+        report.note(f"floorplan: loopcap beside the row, pfd under it from x "
+                    f"{um(detector.box.left)} to {um(detector.box.right)} um")
+
+    # TAP0 and TAP16 each on one straight top-level Metal2 wire of the
+    # same length
+    def check_tap_wires(self):
+        layout, top, report = self.layout, self.top, self.report
+        index = layout.find_layer(*LAYERS["Metal2"])
+        metal = db.Region(top.shapes(index)) if index is not None else db.Region()
+        metal.merge()
+        spans = {}
+        for text, x, y in labels(layout, top):
+            if text not in ("TAP0", "TAP16"):
+                continue
+            wires = [polygon for polygon in metal.each()
+                     if polygon.bbox().contains(db.Point(x, y))]
+            if len(wires) != 1:
+                report.fail(f"taps: {text} label at ({um_pair(report, x, y)}) um is on "
+                            f"{len(wires)} top-level Metal2 wires, one wanted")
+                continue
+            box = wires[0].bbox()
+            if wires[0].num_points() != 4:
+                report.fail(f"taps: {text} wire is not one straight bar")
+            spans[text] = box.height()
+        for text in ("TAP0", "TAP16"):
+            if text not in spans and not any(t == text for t, _, _ in labels(layout, top)):
+                report.fail(f"taps: no label {text} at the top level")
+        if len(spans) == 2:
+            report.note(f"taps: TAP0 wire {report.um(spans['TAP0'])} um, TAP16 wire "
+                        f"{report.um(spans['TAP16'])} um")
+            if spans["TAP0"] != spans["TAP16"]:
+                report.fail(f"taps: TAP0 wire is {report.um(spans['TAP0'])} um long, TAP16 wire "
+                            f"{report.um(spans['TAP16'])} um")
+
+
+def um_pair(report, x, y):
+    return f"{report.um(x)}, {report.um(y)}"
+
+
 RULE_SETS = {
     "vcdl": DelayLine,
     "loopcap": LoopCapacitor,
+    "dll": LockedLine,
 }
 
 

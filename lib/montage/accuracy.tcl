@@ -79,6 +79,7 @@ proc ::montage::accuracy::instance_nets {ports} {
         switch -glob -- $port {
             CLK_REF { lappend nets clk }
             VCTRL   { lappend nets vctrl }
+            VCP     { lappend nets vcp }
             VDD     { lappend nets vdd }
             VSS     { lappend nets 0 }
             TAP*    { lappend nets [string tolower $port] }

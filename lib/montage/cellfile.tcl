@@ -20,7 +20,7 @@ namespace eval ::montage::cellfile {
     variable tap_wire 0.41e-15
 
     # Line ports, and the port order of each xschem netlist
-    variable line_ports [concat CLK_REF VCTRL [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {string cat TAP $k}] VDD VSS]
+    variable line_ports [concat CLK_REF VCTRL VCP [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {string cat TAP $k}] VDD VSS]
 }
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ namespace eval ::montage {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {util kit model fit optimise spice characterise cellfile drawn loopcap sizecell sizedll schematic checkcell accuracy cp pfd guard} {
+foreach part {util kit model fit optimise spice characterise cellfile drawn loopcap sizecell sizedll schematic checkcell accuracy cp pfd guard dll layout tap} {
     source [file join $::montage::libdir $part.tcl]
 }
 
@@ -31,14 +31,19 @@ proc ::montage::check {what args} {
     }
 }
 
+proc ::montage::layout {what args} {
+    return [layout::run $what {*}$args]
+}
+
 proc ::montage::bench {what args} {
     return [schematic::write_cells $what {*}$args]
 }
 
 namespace eval ::montage {
-    namespace export size characterise bench check
+    namespace export size characterise bench check layout
     namespace ensemble create -command ::montage -map {
         size         ::montage::size
+        layout       ::montage::layout
         characterise ::montage::characterise
         bench        ::montage::bench
         check        ::montage::check

@@ -4,6 +4,32 @@
 namespace eval ::montage::pfd {
     variable taps 16
 
+    # Floorplan of the drawn detector in um, used by layout/pfd_route.tcl
+    # and by the area model of size dll: the tap span sets the width, the
+    # cells' summed width at the placer's utilisation the rows.
+    variable floorplan {
+        site         0.48
+        row          3.78
+        margin_x     3.36
+        margin_y     3.78
+        tap_offset   4.32
+        utilisation  0.60
+    }
+
+    # Widths of the drawn logic cells in um, as layout/logic.tcl draws them.
+    # layout/pfd_route.tcl fails when the placed cells' summed width differs.
+    variable cell_widths {
+        logic_inv    1.44
+        logic_inv4   2.88
+        logic_nand2  1.92
+        logic_nand3  2.40
+        logic_nor2   1.92
+        logic_tg     1.92
+        logic_tinv   1.92
+        logic_starve 2.88
+        logic_tiehi  1.44
+    }
+
     # Logic device sizes in um, the same in every cell, and the starving
     # pair of the window stage, which copies the line cell's first stage
     variable defaults {
@@ -520,4 +546,34 @@ proc ::montage::pfd::verilog {{given {}}} {
     }
     lappend lines endmodule
     return [join $lines \n]\n
+}
+
+# ----------------------------------------------------------------------------
+# Outline
+# ----------------------------------------------------------------------------
+# Summed width of the detector's cells in um
+proc ::montage::pfd::cell_width {{given {}}} {
+    variable cell_widths
+    set total 0.0
+    foreach {name info} [instances $given] {
+        set cell [lindex $info 0]
+        if {![dict exists $cell_widths $cell]} {
+            ::montage::fail pfd "no drawn width for cell $cell"
+        }
+        set total [expr {$total + [dict get $cell_widths $cell]}]
+    }
+    return $total
+}
+
+# Outline of the drawn detector for a line cell pitch in um, as a dict of
+# width, height and rows, as layout/pfd_route.tcl lays it out
+proc ::montage::pfd::outline {pitch {given {}}} {
+    variable floorplan
+    variable taps
+    set site [dict get $floorplan site]
+    set width [expr {round((2 * [dict get $floorplan tap_offset] + $taps * $pitch) / $site) * $site}]
+    set core [expr {$width - 2 * [dict get $floorplan margin_x]}]
+    set rows [expr {int(ceil([cell_width $given] / ($core * [dict get $floorplan utilisation])))}]
+    set height [expr {$rows * [dict get $floorplan row] + 2 * [dict get $floorplan margin_y]}]
+    return [dict create width $width height $height rows $rows]
 }

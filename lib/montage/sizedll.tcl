@@ -627,15 +627,12 @@ proc ::montage::sizedll::check_window {corner early late period phase_error} {
 # ----------------------------------------------------------------------------
 # Area
 # ----------------------------------------------------------------------------
-# Bounding box of the floorplan: the open-loop line, the loop capacitor as a
-# strip of the row's height beside it, and the detector and pump under the
-# middle of the row, whose outline is taken from the plan until they are
-# drawn.
-proc ::montage::sizedll::floorplan {line_width line_height strip_width blocks_area} {
-    set width [expr {$line_width + $strip_width}]
-    set blocks_height [expr {$blocks_area / $line_width}]
-    return [dict create width $width height [expr {$line_height + $blocks_height}] \
-        area [expr {$width * ($line_height + $blocks_height)}]]
+# Bounding box of the floorplan as layout/dll.tcl draws it: the open-loop
+# line, the loop capacitor as a strip of the row's height beside it, the
+# detector under the line, the pump beside the detector under the strip,
+# and the channel of the pump's wires under the detector.
+proc ::montage::sizedll::floorplan {line_width line_height strip_width detector_height} {
+    return [::montage::dll::outline $line_width $line_height $strip_width $detector_height]
 }
 
 # ----------------------------------------------------------------------------
@@ -643,7 +640,7 @@ proc ::montage::sizedll::floorplan {line_width line_height strip_width blocks_ar
 # ----------------------------------------------------------------------------
 proc ::montage::size_dll {args} {
     set options [parse_options "size dll" {
-        -stages 16 -fref 200e6 -cell cells/gdc.tcl -fit "" -blocks 1500
+        -stages 16 -fref 200e6 -cell cells/gdc.tcl -fit ""
         -out design/dll.tcl -predict design/dll.predict.csv
     } $args]
     set stages [dict get $options -stages]
@@ -775,7 +772,8 @@ proc ::montage::size_dll {args} {
     set line_height [expr {$cell_height + [dict get $::montage::sizecell::pitch tap_row_height]}]
     set line_width [expr {$line_area / $line_height}]
     set strip [loopcap::outline $units $::montage::loopcap::strip_height]
-    set plan [sizedll::floorplan $line_width $line_height [dict get $strip width] [dict get $options -blocks]]
+    set outline [::montage::pfd::outline $cell_width $detector]
+    set plan [sizedll::floorplan $line_width $line_height [dict get $strip width] [dict get $outline height]]
 
     set command "montage size dll -stages $stages -fref [dict get $options -fref] -cell [dict get $options -cell]"
     lassign [sizedll::pattern_limits $period] early_limit late_limit
@@ -952,7 +950,7 @@ proc ::montage::sizedll::report {design} {
     lappend lines [format "gain held between %.2f and %.2f; lock from reset within %.0f ps of the period, target %.1f us" \
         [dict get $rules gain_min] [dict get $rules gain_max] [expr {[dict get $rules lock_band] * 1e12}] \
         [expr {[dict get $rules lock_target] * 1e6}]]
-    lappend lines [format "floorplan %.1f x %.1f um, %.0f um2 (line, loop capacitor strip beside it, detector and pump under the row)" \
+    lappend lines [format "floorplan %.1f x %.1f um, %.0f um2 (line and loop capacitor strip in one row, detector under the line, pump beside it)" \
         [dict get $design width] [dict get $design height] [dict get $design area]]
 
     # Detector and phase error

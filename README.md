@@ -20,10 +20,12 @@ The steps of the main job can also be run alone.
 | `make characterise` | `montage characterise -kit ihp-sg13g2` |
 | `make cell` | `montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -objective area` |
 | `make dll` | `montage size dll -stages 16 -fref 200e6 -cell cells/gdc.tcl`: pump current, loop capacitor, loop gain and lock time per corner |
-| `make netlist` | `montage bench cells`, then xschem netlists `xschem/gdc.sch`, `tbuf.sch`, `vcdl.sch`, `loopcap.sch`, `cp.sch` and `pfd.sch` to `build/xschem/` |
-| `make layout` | Magic runs `layout/gdc.tcl`, `tbuf.tcl`, `vcdl.tcl`, `loopcap.tcl`, `cp.tcl` and the logic cells `layout/logic.tcl`; OpenROAD places and routes the detector (`layout/pfd_route.tcl`), and Magic assembles it (`layout/pfd.tcl`); the GDS goes to `build/gds/`, the logic library to `build/logic/` |
-| `make rules` | The project's own layout rule check of the line and of the loop capacitor's guard ring (`tools/layout_rules.py`) |
+| `make netlist` | `montage bench cells`, then xschem netlists `xschem/gdc.sch`, `tbuf.sch`, `vcdl.sch`, `loopcap.sch`, `cp.sch`, `pfd.sch` and `dll.sch` to `build/xschem/` |
+| `make layout` | Magic runs `layout/gdc.tcl`, `tbuf.tcl`, `vcdl.tcl`, `loopcap.tcl`, `cp.tcl` and the logic cells `layout/logic.tcl`; OpenROAD places and routes the detector (`layout/pfd_route.tcl`), and Magic assembles it (`layout/pfd.tcl`) and then the locked line (`layout/dll.tcl`); the GDS goes to `build/gds/`, the logic library to `build/logic/` |
+| `make rules` | The project's own layout rule check of the line, of the loop capacitor's guard ring and of the locked line's floorplan (`tools/layout_rules.py`) |
 | `make signoff` | `signoff run signoff/dll.toml` |
+| `montage layout dll` | `make netlist layout rules`, then `signoff run signoff/dll.toml`; prints signoff's last line and fails when a tool is missing, the build fails or signoff fails (`-jobs N` shares the cores) |
+| `signoff sim signoff/tap.toml tap --corner C` | The locked line's `tap` bench at one corner; `signoff/tap.toml` is `signoff/dll.toml` with the bench, which CI does not run yet (see `signoff/pending`) |
 | `make cp-bench` | The project's own charge-pump bench: net charge per cycle at each corner's lock VCTRL, at most 0.1 fC |
 | `make check-cp` | `montage check cp`: the pump's net charge per cycle on the extracted pump |
 | `make check-cell` | `montage check cell`: the predicted cell delay at tt against the extracted `gdc` in the sweep fixture |
