@@ -53,7 +53,7 @@ The same script under ``taskset -c 0,1``, on a clean clone of the next commit, w
 4. Locked line
 ==============
 
-The locked line adds to CI its layout (one Magic run, a few seconds), its drc, lvs and pex in signoff (909 devices, a few seconds each), the layout rule check of ``dll.gds``, and the ``sizing`` bench, which reads one number. Their times were not measured apart; the next run of ``.ci/run`` gives the parts' wall times.
+The locked line adds to CI its layout (one Magic run, a few seconds), its drc, lvs and pex in signoff (909 devices, a few seconds each), the layout rule check of ``dll.gds`` with its seven test cases, the ``montage layout`` and ``tap`` test suites, and the ``sizing`` bench, which reads one number. Their times were not measured apart. ``.ci/run`` on a clean clone of the commit that added the locked line, with an empty HOME on 8 cores, took 20 min 18 s: tests 134 s (349 cases), build 341 s, signoff 601 s, check-cell 25 s, cp-bench 36 s and check-cp 81 s, with 96 min 22 s of user CPU. Scratch ngspice runs used one or two of the cores during it. It ended SIGNOFF OPEN with ``349 passed, 0 failed``.
 
 The ``tap`` bench is not in CI. ``signoff sim signoff/tap.toml tap --corner tt`` on 20 December 2026 gave the CPU times of the following table, as the bench prints them (``cpu_s``), with one ngspice run at a time while other work shared the machine.
 

@@ -435,5 +435,5 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
    * - LL10
      - serious
      - Found in the project's own run, not by the reviewer: in the closed loop at tt the detector's UP and DN outputs at the pump never make a full pulse. From cycle 5 to cycle 40 UP at the pump stayed between -0.14 V and 0.08 V, and DN rose to only 0.57 to 0.65 V in each cycle, while on the ``guard`` bench, with 2 fF loads, both made pulses of about 310 ps. The detector's reset clears its flops before the two minimum inverters behind each flop have driven the channel's wiring and the pump's switch gates, so the detector has a dead zone and the loop settles where DN's runts balance the rest of the pump's charge.
-     - Not fixed. The buffers to the pump are to be sized against the extracted load of the channel and the switch gates, and the reset delay set so that the pulse outlasts their edges; the ``guard`` bench's loads on UP, UPB, DN and DNB are to be those of the extracted ``dll``.
+     - Not fixed. One attempt was run on a scratch build and not kept: a reset delay of four inverters (``reset_stages 4``) and ``logic_inv4`` drivers for UP, UPB, DN and DNB. In the same 20-cycle run from VCTRL = 0.568 V both switches then saw full pulses (UPB low for 620 to 680 ps, DNB for 560 to 580 ps), but TAP16 settled 80 to 145 ps late, with VCTRL still falling 1 mV in four cycles, so the pump's charge with sharp, long pulses (its switches' feed-through and the both-on current) sets the error instead. The buffers, the reset delay and the pump's switch edges are to be sized together against the extracted load, and the ``guard`` bench's loads on UP, UPB, DN and DNB made those of the extracted ``dll``.
      - A scratch run of the extracted ``dll`` at tt over 40 cycles (Locked line ``dll``, section 4).

@@ -90,6 +90,25 @@ proc ::layout::read_cell {path} {
     return $body
 }
 
+# Label box of a port of a loaded cell, in um. Painting goes to the loaded
+# cell, so a generator that paints its own top cell names it as back, and
+# that cell is loaded again before the box is returned.
+proc ::layout::label_box {cell name {back ""}} {
+    load $cell
+    units microns
+    select top cell
+    select clear
+    if {[catch {findlabel $name}]} {
+        error "cell $cell has no label $name"
+    }
+    set bounds [box values]
+    if {$back ne ""} {
+        load $back
+        units microns
+    }
+    return $bounds
+}
+
 # ----------------------------------------------------------------------------
 # Ports, outline and output
 # ----------------------------------------------------------------------------

@@ -159,20 +159,9 @@ proc ::dll::cp_at {x y} {
     return [list [+ $x $dx] [+ $y $dy]]
 }
 
-# Label box of a port of a loaded subcell, in that cell's own um
+# Label box of a port of a placed block, in that block's own um
 proc ::dll::label_box {cell name} {
-    load $cell
-    units microns
-    select top cell
-    select clear
-    if {[catch {findlabel $name}]} {
-        error "cell $cell has no label $name"
-    }
-    set bounds [box values]
-    # Painting goes to the loaded cell, so the top cell is loaded again
-    load dll
-    units microns
-    return $bounds
+    return [::layout::label_box $cell $name dll]
 }
 
 # Outline of a loaded subcell in its own um: its fixed bounding box where

@@ -81,18 +81,6 @@ proc ::vcdl::m3_line {x0 y0 x1 y1} {
     paint_box m3 [- [min $x0 $x1] $half] [- [min $y0 $y1] $half] [+ [max $x0 $x1] $half] [+ [max $y0 $y1] $half]
 }
 
-# Label box of a port of a loaded cell, in um
-proc ::vcdl::label_box {cell name} {
-    load $cell
-    units microns
-    select top cell
-    select clear
-    if {[catch {findlabel $name}]} {
-        error "cell $cell has no label $name"
-    }
-    return [box values]
-}
-
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------

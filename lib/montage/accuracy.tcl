@@ -139,28 +139,13 @@ proc ::montage::accuracy::figures {times target} {
 # Predictions
 # ----------------------------------------------------------------------------
 proc ::montage::accuracy::prediction {path corner} {
-    if {![file readable $path]} {
-        ::montage::fail accuracy "no line prediction at '$path'; run montage size cell"
-    }
-    set header {}
-    foreach line [split [::montage::read_text $path] \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        set fields [split $line ,]
-        if {$header eq ""} { set header $fields; continue }
-        if {[llength $fields] != [llength $header]} {
-            ::montage::fail accuracy "'$path' has a row of [llength $fields] fields against [llength $header] columns"
+    set row [::montage::prediction_row accuracy $path $corner "no line prediction at '$path'; run montage size cell"]
+    foreach key {vctrl_lock_v tap_delay_ps} {
+        if {![dict exists $row $key] || ![string is double -strict [dict get $row $key]]} {
+            ::montage::fail accuracy "'$path' has no number $key at $corner"
         }
-        if {[lindex $fields 0] ne $corner} { continue }
-        set row {}
-        foreach key $header value $fields { dict set row $key $value }
-        foreach key {vctrl_lock_v tap_delay_ps} {
-            if {![dict exists $row $key] || ![string is double -strict [dict get $row $key]]} {
-                ::montage::fail accuracy "'$path' has no number $key at $corner"
-            }
-        }
-        return $row
     }
-    ::montage::fail accuracy "'$path' has no row for corner $corner"
+    return $row
 }
 
 # ----------------------------------------------------------------------------

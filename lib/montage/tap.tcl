@@ -365,26 +365,12 @@ proc ::montage::tap::run {{predictions design/dll.predict.csv} {max_step ""}} {
 
 # Lock VCTRL that size dll predicts at a corner, from its prediction table
 proc ::montage::tap::lock_vctrl {path corner} {
-    if {![file readable $path]} {
-        ::montage::fail tap "no loop prediction at '$path'; run montage size dll"
+    set row [::montage::prediction_row tap $path $corner "no loop prediction at '$path'; run montage size dll"]
+    set value [expr {[dict exists $row vctrl_lock_v] ? [dict get $row vctrl_lock_v] : ""}]
+    if {![string is double -strict $value] || $value <= 0} {
+        ::montage::fail tap "'$path' has no lock VCTRL at $corner"
     }
-    set header {}
-    foreach line [split [::montage::read_text $path] \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        set fields [split $line ,]
-        if {$header eq ""} { set header $fields; continue }
-        if {[llength $fields] != [llength $header]} {
-            ::montage::fail tap "'$path' has a row of [llength $fields] fields against [llength $header] columns"
-        }
-        if {[lindex $fields 0] ne $corner} { continue }
-        set index [lsearch -exact $header vctrl_lock_v]
-        set value [expr {$index < 0 ? "" : [lindex $fields $index]}]
-        if {![string is double -strict $value] || $value <= 0} {
-            ::montage::fail tap "'$path' has no lock VCTRL at $corner"
-        }
-        return $value
-    }
-    ::montage::fail tap "'$path' has no row for corner $corner"
+    return $value
 }
 
 proc ::montage::tap::simulate {name deck} {

@@ -85,3 +85,27 @@ proc ::montage::format_si {value unit {digits 4}} {
     }
     return "[format %.${digits}g [expr {$value / $scale}]] $prefix$unit"
 }
+
+# Row of a corner in a prediction table written by size cell or size dll,
+# as a dict of column and value. who names the command in the messages, and
+# missing is what to say when the file is absent.
+proc ::montage::prediction_row {who path corner missing} {
+    if {![file readable $path]} {
+        fail $who $missing
+    }
+    set header {}
+    foreach line [split [read_text $path] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        set fields [split $line ,]
+        if {$header eq ""} { set header $fields; continue }
+        if {[llength $fields] != [llength $header]} {
+            fail $who "'$path' has a row of [llength $fields] fields against [llength $header] columns"
+        }
+        if {[lindex $fields 0] ne $corner} { continue }
+        set row {}
+        foreach key $header value $fields { dict set row $key $value }
+        return $row
+    }
+    fail $who "'$path' has no row for corner $corner"
+}
+
