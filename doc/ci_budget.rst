@@ -55,14 +55,13 @@ The same script under ``taskset -c 0,1``, on a clean clone of the next commit, w
 
 The locked line adds to CI its layout (one Magic run, a few seconds), its drc, lvs and pex in signoff (909 devices, a few seconds each), the layout rule check of ``dll.gds`` with its seven test cases, the ``montage layout`` and ``tap`` test suites, and the ``sizing`` bench, which reads one number. Their times were not measured apart. ``.ci/run`` on a clean clone of the commit that added the locked line, with an empty HOME on 8 cores, took 20 min 18 s: tests 134 s (349 cases), build 341 s, signoff 601 s, check-cell 25 s, cp-bench 36 s and check-cp 81 s, with 96 min 22 s of user CPU. Scratch ngspice runs used one or two of the cores during it. It ended SIGNOFF OPEN with ``349 passed, 0 failed``.
 
-The ``tap`` bench is not in CI. ``signoff sim signoff/tap.toml tap --corner tt`` on 20 December 2026 gave the CPU times of the following table, as the bench prints them (``cpu_s``), with one ngspice run at a time while other work shared the machine.
+The ``tap`` bench is not in CI. ``signoff sim signoff/tap.toml tap --corner tt`` on 20 December 2026 gave the CPU times of the following table, as the bench prints them (``cpu_s``), with one ngspice run at a time while other work, two CI runs among it, shared the machine. The eleven runs took 7144 CPU s (1 h 59 min).
 
 ==================  ======  ==========  ================
 Run                 Cycles  CPU s       CPU s a cycle
 ==================  ======  ==========  ================
 tt                  46      644.1       14.0
-tt sample 1         46      561.3       12.2
-tt sample 2         46      603.5       13.1
+tt, 10 samples      46      561 to 756  12.2 to 16.4
 ==================  ======  ==========  ================
 
 A scratch run of the extracted ``dll`` alone at tt took 571.8 CPU s for 40 cycles (14.3 s a cycle). At about 13 CPU s a cycle the bench's five corners and ten samples cost about 2.5 CPU hours, twice the whole budget, which is why its rows stay open (review LL6).

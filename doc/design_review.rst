@@ -390,7 +390,7 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
    * - LL1
      - serious
      - The static phase error may pass the 50 ps that the lock row leaves. The pump's predicted 26 ps, the detector's 15 ps of UP over DN with aligned inputs and up to 10 ps of tap mismatch sum to 51 ps at tt.
-     - Not fixed. The ``tap`` bench at tt measured TAP16 192.5 ps early (4.808 ns, and 4.803 and 4.852 ns on the first two mismatch samples), below the row's 4.95 ns (Locked line ``dll``, section 4), so the case is real and far larger than the reviewer's sum. The pulses at the pump's inputs are part of it: in the closed loop UP and DN reach the pump as runts that barely cross half the supply (LL10).
+     - Not fixed. The ``tap`` bench at tt measured TAP16 192.5 ps early (4.808 ns, and 4.750 to 4.954 ns on the ten mismatch samples, nine of them outside the row), below the row's 4.95 ns (Locked line ``dll``, section 4), so the case is real and far larger than the reviewer's sum. The pulses at the pump's inputs are part of it: in the closed loop UP and DN reach the pump as runts that barely cross half the supply (LL10).
      - ``signoff sim signoff/tap.toml tap --corner tt``; the other corners and the samples are not run.
    * - LL2
      - serious
@@ -431,7 +431,7 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
      - minor
      - The pump's pull-up raises VCTRL by about 30 mV in the 0.4 ns between the end of RESET and RESETB's rise, so a run started at the lock VCTRL starts about 700 ps short.
      - The ``tap`` bench's trim measures that jump and starts each run below the settled VCTRL by it. RESET stays in the start, so that the detector arms from tap 8 (LR2).
-     - The trim starts printed by the ``tap`` bench (``vctrl_start``).
+     - The start of the measured run (``vctrl_start_v``) and the trim runs' starts that the ``tap`` bench prints.
    * - LL10
      - serious
      - Found in the project's own run, not by the reviewer: in the closed loop at tt the detector's UP and DN outputs at the pump never make a full pulse. From cycle 5 to cycle 40 UP at the pump stayed between -0.14 V and 0.08 V, and DN rose to only 0.57 to 0.65 V in each cycle, while on the ``guard`` bench, with 2 fF loads, both made pulses of about 310 ps. The detector's reset clears its flops before the two minimum inverters behind each flop have driven the channel's wiring and the pump's switch gates, so the detector has a dead zone and the loop settles where DN's runts balance the rest of the pump's charge.

@@ -55,21 +55,20 @@ Density and antenna rules were not run, and the wiring was extracted without res
 
 The ``tap`` bench (``lib/montage/tap.tcl``, ``benches/tap.tcl``) closes the loop of the extracted ``dll`` from the external reset, released 20 ps into the run, so that the detector arms from tap 8 (review LR2). VCTRL starts, by ``.ic``, at the lock VCTRL that ``size dll`` predicts. Two trim runs of 8 cycles each take the mean VCTRL of each cycle, extrapolate where it settles from the last three (Aitken's rule), and start the next run that far below it by the jump that the reset gives VCTRL in the first cycle (review LL9). The measured run lasts 30 cycles, and the figures average its last 20 whole cycles: ``locked_ns`` is the mean TAP0 to TAP16 delay over rising and falling edges, ``dnl_lsb`` the worst absolute DNL of the sixteen spacings over both senses with LSB = locked delay / 16, ``idd_ua`` the mean supply current, and ``phase_error_ps`` TAP16 less the next TAP0 edge of the same sense. Every tap carries the fixture's 2 fF.
 
-``signoff sim signoff/tap.toml tap --corner tt`` on 20 December 2026 gave the following figures for the nominal run and the first mismatch samples that had ended when this was written (the samples run at tt with the kit's mismatch models and signoff's fixed seeds).
+``signoff sim signoff/tap.toml tap --corner tt`` on 20 December 2026 ran the nominal corner and the ten mismatch samples of the ``_mc`` rows (tt with the kit's mismatch models and signoff's fixed seeds 1 to 10), one at a time. It gave the figures of the following table; the samples' line gives the least and the greatest of the ten.
 
-===============  ===================  ==========  ========  =========  =========  ========  ======
-Run              VCTRL starts (V)     locked ns   DNL LSB   Idd uA     Phase ps   Restarts  CPU s
-===============  ===================  ==========  ========  =========  =========  ========  ======
-tt               0.586, 0.569, 0.568  4.808       0.036     337.0      -192.5     0         644
-tt sample 1      0.586, 0.573, 0.570  4.803       0.104     337.5      -196.9     0         561
-tt sample 2      0.586, 0.572, 0.571  4.852       0.104     336.8      -148.6     0         604
-===============  ===================  ==========  ========  =========  =========  ========  ======
+=================  ===================  ===============  ==============  ===============  =================  ========  ==========
+Run                VCTRL starts (V)     locked ns        DNL LSB         Idd uA           Phase ps           Restarts  CPU s
+=================  ===================  ===============  ==============  ===============  =================  ========  ==========
+tt                 0.586, 0.569, 0.568  4.808            0.036           337.0            -192.5             0         644
+tt, 10 samples     0.586, then trimmed  4.750 to 4.954   0.103 to 0.171  332.9 to 339.9   -250.0 to -46.4    0         561 to 756
+=================  ===================  ===============  ==============  ===============  =================  ========  ==========
 
-Against the specification the tap spacing holds with room (0.104 LSB against 0.3), and the locked delay and the supply current fail: the line locks 150 to 200 ps short of 5.00 ns (limit 4.95 ns) and draws 337 uA (limit 300 uA). VCTRL held within 2 mV over the measured cycles, and no run restarted.
+signoff's verdict on the rows was: ``dnl_lsb`` and ``dnl_mc_lsb`` met (0.036 and at most 0.171 LSB, limit 0.3, a margin of 0.13 LSB on the worst sample); ``lock_ns`` missed at tt (4.808 ns, limit 4.95 to 5.05 ns) and ``lock_mc_ns`` on 9 of the 10 samples (the least 4.750 ns, sample 5; only sample 6 at 4.954 ns inside); ``idd_ua`` missed at tt (337.0 uA, limit 300 uA). The samples' locked delay spreads with a sigma of 55 ps. VCTRL held within 2 mV over the measured cycles, and no run restarted.
 
 The short lock is the detector's dead zone (review LL10). A scratch ngspice run of the extracted ``dll`` at tt with no load on the taps, 40 cycles from VCTRL = 0.5975 V, probed the nets between detector and pump: from cycle 5 on, UP at the pump never rose above 0.08 V and DN reached only 0.57 to 0.65 V. The loop settles where DN's runts balance the rest of the pump's charge, not where the edges align, so the settled error moves with small changes of the circuit: that run settled with TAP16 66 to 124 ps early (4.905 ns), the bench's runs 150 to 200 ps early. The supply current agrees with the forecast of *Phase detector and guard of the line*, section 4 (about 317 uA from the parts): the detector draws most of it.
 
-The comparison with ``size dll`` at tt is as follows. Its static phase error of 26.3 ps and its current of 226.9 uA are far from the 192.5 ps and 337.0 uA measured, and its ripple of 0.30 mV was not compared. Both misses follow from the detector as it is: the phase error from LL10, which the sizer's model (a reset pulse that both outputs make in full) does not hold, and the current from the routed wiring of the detector (``misses:pfd-current-model``). The check of default step control against a 20 ps step limit, the other four corners and samples 3 to 10 were not run for this report.
+The comparison with ``size dll`` at tt is as follows. Its static phase error of 26.3 ps and its current of 226.9 uA are far from the 192.5 ps and 337.0 uA measured, and its ripple of 0.30 mV was not compared. Both misses follow from the detector as it is: the phase error from LL10, which the sizer's model (a reset pulse that both outputs make in full) does not hold, and the current from the routed wiring of the detector (``misses:pfd-current-model``). The check of default step control against a 20 ps step limit and the other four corners were not run for this report.
 
 5. Bench cost
 =============

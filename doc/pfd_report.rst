@@ -184,5 +184,6 @@ The outline is 75.36 x 49.14 um (3703.2 um2), with eleven rows of 3.78 um. The T
 The following items are not done and stand on ``signoff/pending`` or in the next steps.
 
 * The supply current of the detector (section 4).
+* The drive of the pump's switches in the locked line: in the closed loop of the extracted ``dll`` the outputs reach the pump as runts, which the 2 fF loads of the ``guard`` bench do not show (*Design review of montage-delay*, review LL10; ``misses:pfd-pump-drive`` and ``misses:guard-pump-load``).
 * The ``disturb`` runs of the whole line (step 5), which show the restarts in a closed loop.
 * The question of the plan whether a line can reach 8T, where every sampled tap sits on an edge.

@@ -350,7 +350,8 @@ proc ::montage::tap::run {{predictions design/dll.predict.csv} {max_step ""}} {
     set after [::montage::sweep::child_cpu]
     set figures [figures $table $vdd $cycles]
 
-    set lines [list [format "vctrl_start = %s" [join [lmap v $starts {format %.5f $v}] ,]] \
+    set lines [list [format "vctrl_start_v = %.5f" [lindex $starts end]] \
+        "# vctrl starts of the trim runs and the measured run: [join [lmap v $starts {format %.5f $v}] { }]" \
         [format "cycles = %d" [expr {[dict get $bench trims] * [dict get $bench trial] + $cycles}]]]
     if {$cpu ne "" && $after ne ""} {
         lappend lines [format "cpu_s = %.1f" [expr {$after - $cpu}]]
