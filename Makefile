@@ -11,7 +11,8 @@ JOBS      ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS      = gdc tbuf vcdl loopcap cp pfd dll
 LOGIC      = logic_inv logic_inv4 logic_nand2 logic_nand3 logic_nor2 logic_tg logic_tinv logic_tiehi logic_starve
-LAYOUTS    = gdc tbuf vcdl loopcap cp
+LINE       = gdc tbuf vcdl
+LAYOUTS    = loopcap cp
 MAGIC      = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 export PDK_ROOT ?= /opt/pdk
@@ -55,8 +56,17 @@ netlist: setup schematic
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-layout:
+# The open-loop line first: the planted fault no_dummy builds it alone,
+# because the locked line's generator cannot place a line without its end
+# dummy
+layout-line:
 	@mkdir -p build/gds
+	for cell in $(LINE); do \
+	  $(MAGIC) layout/$$cell.tcl </dev/null || exit 1; \
+	  test -s build/gds/$$cell.gds || exit 1; \
+	done
+
+layout: layout-line
 	for cell in $(LAYOUTS); do \
 	  $(MAGIC) layout/$$cell.tcl </dev/null || exit 1; \
 	  test -s build/gds/$$cell.gds || exit 1; \
@@ -68,15 +78,6 @@ layout:
 	test -s build/gds/pfd.gds
 	$(MAGIC) layout/dll.tcl </dev/null
 	test -s build/gds/dll.gds
-
-# The open-loop line alone, for the planted fault no_dummy, whose line the
-# locked line's generator cannot place
-layout-line:
-	@mkdir -p build/gds
-	for cell in gdc tbuf vcdl; do \
-	  $(MAGIC) layout/$$cell.tcl </dev/null || exit 1; \
-	  test -s build/gds/$$cell.gds || exit 1; \
-	done
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -90,6 +90,19 @@ proc ::layout::read_cell {path} {
     return $body
 }
 
+# Read the GDS of each subcell, a dict of cell and path, kept exactly as
+# its generator wrote it
+proc ::layout::read_subcells {subcells} {
+    gds readonly true
+    gds rescale false
+    dict for {cell path} $subcells {
+        if {![file readable $path]} {
+            error "cannot read $path; run layout/$cell.tcl first"
+        }
+        gds read $path
+    }
+}
+
 # Label box of a port of a loaded cell, in um. Painting goes to the loaded
 # cell, so a generator that paints its own top cell names it as back, and
 # that cell is loaded again before the box is returned.

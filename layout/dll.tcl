@@ -207,14 +207,7 @@ proc ::dll::build {} {
     variable pump_risers
     variable channel
 
-    gds readonly true
-    gds rescale false
-    dict for {cell path} $subcells {
-        if {![file readable $path]} {
-            error "cannot read $path; run layout/$cell.tcl first"
-        }
-        gds read $path
-    }
+    read_subcells $subcells
 
     # Outlines, each in its cell's own frame
     foreach cell [dict keys $subcells] {
@@ -227,7 +220,6 @@ proc ::dll::build {} {
     set pfd_w [- $pfd_x1 $pfd_x0]
     set pfd_h [- $pfd_y1 $pfd_y0]
     set cp_w [- $cp_x1 $cp_x0]
-    set cp_h [- $cp_y1 $cp_y0]
     set cap_w [- $cap_x1 $cap_x0]
     set cap_h [- $cap_y1 $cap_y0]
     if {abs($cap_h - ($line_y1 - $line_y0)) > 1e-3} {

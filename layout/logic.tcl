@@ -569,24 +569,44 @@ proc ::logic::draw_logic_inv4 {devices} {
     return [list $sites [list A $a Y [pin_box $line $y]]]
 }
 
-proc ::logic::draw_logic_nand2 {devices} {
-    set sites 4
-    frame $sites
-    set lengths [lmap name {MNA MNB MPA MPB} {dict get $devices $name l}]
-    lassign [pitched 1 2 $lengths] xa xb
-    foreach name {MNA MNB MPA MPB} x [list $xa $xb $xa $xb] {
+# Gates of a NAND or NOR of count inputs (A, B, C): the NMOS and PMOS of
+# input k stand on one gate of a contacted pitch. Sets e0, e1 and w of each
+# device in the caller, and returns the contact columns left of the first
+# gate and right of each gate.
+proc ::logic::input_gates {devices count} {
+    upvar 1 e0 e0 e1 e1 w w
+    set inputs [lrange {A B C} 0 [- $count 1]]
+    set names [concat [lmap g $inputs {string cat MN $g}] [lmap g $inputs {string cat MP $g}]]
+    set lengths [lmap name $names {dict get $devices $name l}]
+    set xs [pitched 1 $count $lengths]
+    foreach name $names x [concat $xs $xs] {
         lassign [gate_at $x [dict get $devices $name l]] e0($name) e1($name)
         set w($name) [dict get $devices $name w]
     }
-    set c0 [beside [min $e0(MNA) $e0(MPA)] left]
-    set c1 [beside [max $e1(MPA) $e1(MNA)] right]
-    set c2 [beside [max $e1(MNB) $e1(MPB)] right]
+    set columns [list [beside [min $e0(MNA) $e0(MPA)] left]]
+    foreach g $inputs {
+        lappend columns [beside [max $e1(MN$g) $e1(MP$g)] right]
+    }
+    return $columns
+}
+
+# Poly of each input from the NMOS row to the PMOS row, once the rows stand
+proc ::logic::join_inputs {count} {
+    upvar 1 e0 e0 e1 e1
+    foreach g [lrange {A B C} 0 [- $count 1]] {
+        join_gate $e0(MN$g) $e1(MN$g) $e0(MP$g) $e1(MP$g)
+    }
+}
+
+proc ::logic::draw_logic_nand2 {devices} {
+    set sites 4
+    frame $sites
+    lassign [input_gates $devices 2] c0 c1 c2
     set nrow [row nmos [list [list c $c0 VSS] [list g $e0(MNA) $e1(MNA) $w(MNA)] \
         [list g $e0(MNB) $e1(MNB) $w(MNB)] [list c $c2 Y]]]
     set prow [row pmos [list [list c $c0 Y] [list g $e0(MPA) $e1(MPA) $w(MPA)] [list c $c1 VDD] \
         [list g $e0(MPB) $e1(MPB) $w(MPB)] [list c $c2 Y]]]
-    join_gate $e0(MNA) $e1(MNA) $e0(MPA) $e1(MPA)
-    join_gate $e0(MNB) $e1(MNB) $e0(MPB) $e1(MPB)
+    join_inputs 2
 
     lassign [metal_bounds $nrow $prow] low high
     set line [pin_line [track 3] [lindex [columns $nrow Y] 0] [lindex [columns $prow Y] end]]
@@ -601,25 +621,13 @@ proc ::logic::draw_logic_nand2 {devices} {
 proc ::logic::draw_logic_nand3 {devices} {
     set sites 5
     frame $sites
-    set names {MNA MNB MNC MPA MPB MPC}
-    set lengths [lmap name $names {dict get $devices $name l}]
-    lassign [pitched 1 3 $lengths] xa xb xc
-    foreach name $names x [list $xa $xb $xc $xa $xb $xc] {
-        lassign [gate_at $x [dict get $devices $name l]] e0($name) e1($name)
-        set w($name) [dict get $devices $name w]
-    }
-    set c0 [beside [min $e0(MNA) $e0(MPA)] left]
-    set c1 [beside [max $e1(MNA) $e1(MPA)] right]
-    set c2 [beside [max $e1(MNB) $e1(MPB)] right]
-    set c3 [beside [max $e1(MNC) $e1(MPC)] right]
+    lassign [input_gates $devices 3] c0 c1 c2 c3
     set nrow [row nmos [list [list c $c0 VSS] [list g $e0(MNA) $e1(MNA) $w(MNA)] \
         [list g $e0(MNB) $e1(MNB) $w(MNB)] [list g $e0(MNC) $e1(MNC) $w(MNC)] [list c $c3 Y]]]
     set prow [row pmos [list [list c $c0 VDD] [list g $e0(MPA) $e1(MPA) $w(MPA)] [list c $c1 Y] \
         [list g $e0(MPB) $e1(MPB) $w(MPB)] [list c $c2 VDD] [list g $e0(MPC) $e1(MPC) $w(MPC)] \
         [list c $c3 Y]]]
-    foreach gate {A B C} {
-        join_gate $e0(MN$gate) $e1(MN$gate) $e0(MP$gate) $e1(MP$gate)
-    }
+    join_inputs 3
 
     lassign [metal_bounds $nrow $prow] low high
     set line [pin_line [track 4] [column $nrow Y] [lindex [columns $prow Y] end]]
@@ -636,21 +644,12 @@ proc ::logic::draw_logic_nand3 {devices} {
 proc ::logic::draw_logic_nor2 {devices} {
     set sites 4
     frame $sites
-    set lengths [lmap name {MNA MNB MPA MPB} {dict get $devices $name l}]
-    lassign [pitched 1 2 $lengths] xa xb
-    foreach name {MNA MNB MPA MPB} x [list $xa $xb $xa $xb] {
-        lassign [gate_at $x [dict get $devices $name l]] e0($name) e1($name)
-        set w($name) [dict get $devices $name w]
-    }
-    set c0 [beside [min $e0(MNA) $e0(MPA)] left]
-    set c1 [beside [max $e1(MNA) $e1(MPA)] right]
-    set c2 [beside [max $e1(MNB) $e1(MPB)] right]
+    lassign [input_gates $devices 2] c0 c1 c2
     set nrow [row nmos [list [list c $c0 VSS] [list g $e0(MNA) $e1(MNA) $w(MNA)] [list c $c1 Y] \
         [list g $e0(MNB) $e1(MNB) $w(MNB)] [list c $c2 VSS]]]
     set prow [row pmos [list [list c $c0 VDD] [list g $e0(MPA) $e1(MPA) $w(MPA)] \
         [list g $e0(MPB) $e1(MPB) $w(MPB)] [list c $c2 Y]]]
-    join_gate $e0(MNA) $e1(MNA) $e0(MPA) $e1(MPA)
-    join_gate $e0(MNB) $e1(MNB) $e0(MPB) $e1(MPB)
+    join_inputs 2
 
     # The NMOS drain joins the Y line over the row, across the VSS column
     lassign [metal_bounds $nrow $prow] low high

@@ -174,14 +174,7 @@ proc ::vcdl::build {} {
     set devices [read_sizes]
 
     # Subcells, kept exactly as their generators wrote them
-    gds readonly true
-    gds rescale false
-    dict for {cell path} $subcells {
-        if {![file readable $path]} {
-            error "cannot read $path; run layout/$cell.tcl first"
-        }
-        gds read $path
-    }
+    read_subcells $subcells
 
     # Geometry of the subcells, from their outlines and port labels
     # getcell lines up the prBoundary, which labels may overhang

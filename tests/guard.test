@@ -218,16 +218,14 @@ test guard-4.8 {a trajectory that is never good fails} -body {
 } -result {MONTAGE {guard: the sizer's trajectory at tt never reaches a good cycle}}
 
 test guard-4.4 {the design file must hold the corner} -body {
-    set path [file join $scratch design.tcl]
-    set channel [open $path w]
-    puts $channel "# test\ncorners {tt {vlock 0.5 tau_min 2e-9}}"
-    close $channel
-    list [dict get [montage::guard::design_row $path tt] vlock] [failure {montage::guard::design_row $path ss_hot}]
-} -match glob -result {0.5 {MONTAGE {guard: '*design.tcl' has no corner ss_hot}}}
+    set path [file join $test_root design dll.tcl]
+    list [string is double -strict [dict get [montage::guard::design_row $path tt] vlock]] \
+        [failure {montage::guard::design_row $path ss_warm}]
+} -match glob -result {1 {MONTAGE {guard: '*dll.tcl' has no corner ss_warm}}}
 
 test guard-4.5 {a missing design file fails} -body {
     failure {montage::guard::design_row [file join $scratch none.tcl] tt}
-} -match glob -result {MONTAGE {guard: cannot read '*none.tcl'; run montage size dll}}
+} -match glob -result {MONTAGE {-design: cannot read loop design '*none.tcl'; run montage size dll}}
 
 test guard-4.6 {the bench refuses to run outside signoff} -body {
     set saved [array get ::env SIGNOFF_*]

@@ -5,6 +5,19 @@ source [file join [file dirname [info script]] common.tcl]
 
 set cases [file join $test_root tests cases]
 set bench [file join $test_root benches sizing.tcl]
+set scratch [makeDirectory sizing_scratch]
+
+# A copy of the committed loop with its area line replaced, or dropped
+# when line is empty
+proc design_copy {name line} {
+    set text [montage::read_text [file join $::test_root design dll.tcl]]
+    set lines [lmap l [split $text \n] {expr {[string match {area *} $l] ? $line : $l}}]
+    set path [file join $::scratch $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [join [lsearch -all -inline -not -exact $lines {}] \n]
+    close $channel
+    return $path
+}
 
 proc sizing {args} {
     set saved [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}]
@@ -25,20 +38,24 @@ test sizing-1.1 {the committed loop's area is printed} -body {
 } -result {0 1}
 
 test sizing-1.2 {the area line is read as written} -body {
-    sizing [file join $cases dll_design_area.tcl]
+    sizing [design_copy area {area               9448.44}]
 } -result {0 {predicted_area_um2 = 9448.44}}
 
 test sizing-2.1 {a missing file fails} -body {
     sizing [file join $cases none.tcl]
-} -match glob -result {1 {sizing: cannot read the sized loop */none.tcl}}
+} -match glob -result {1 {-design: cannot read loop design '*/none.tcl'; run montage size dll}}
 
 test sizing-2.2 {a file without an area line fails} -body {
-    sizing [file join $cases dll_design_no_window.tcl]
-} -match glob -result {1 {sizing: * has no area line}}
+    sizing [design_copy no_area {}]
+} -match glob -result {1 {sizing: * has no area entry}}
 
 test sizing-2.3 {a garbled area fails} -body {
-    sizing [file join $cases dll_design_bad_area.tcl]
+    sizing [design_copy bad_area {area               wide}]
 } -match glob -result {1 {sizing: * gives the area 'wide', not a positive number}}
+
+test sizing-2.6 {a garbled loop file fails} -body {
+    sizing [file join $cases dll_garbled_design.tcl]
+} -match glob -result {1 {-design: loop design * does not parse as a dict}}
 
 test sizing-2.4 {a netlist without the locked line fails} -body {
     sizing -netlist [file join $cases cp_charges.txt]
@@ -48,4 +65,5 @@ test sizing-2.5 {no netlist fails} -body {
     sizing -netlist [file join $cases none.spice]
 } -result {1 {sizing: no extracted netlist in SIGNOFF_NETLIST; the bench runs under signoff}}
 
+removeDirectory sizing_scratch
 cleanupTests

@@ -122,12 +122,7 @@ proc ::montage::cellfile::read {path} {
     if {![file readable $path]} {
         ::montage::fail -cell "cannot read cell file '$path'"
     }
-    set text [::montage::read_text $path]
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match {#*} [string trimleft $line]]} { continue }
-        append body $line \n
-    }
+    set body [::montage::uncommented [::montage::read_text $path]]
     if {[catch {dict size $body}]} {
         ::montage::fail -cell "cell file '$path' does not parse as a dict"
     }

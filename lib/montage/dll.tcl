@@ -6,8 +6,6 @@
 # bias makes VCP from VCTRL, and the pump and the detector's starved stages
 # take both.
 namespace eval ::montage::dll {
-    variable taps 16
-
     # Floorplan in um, shared by layout/dll.tcl and the area model of size
     # dll. The line's row and the capacitor's strip form the top row; the
     # detector sits under the line, the pump right of it under the strip.
@@ -49,23 +47,16 @@ proc ::montage::dll::outline {line_width line_height strip_width detector_height
     return [dict create width $width height $height area [expr {$width * $height}]]
 }
 
-proc ::montage::dll::tap_ports {} {
-    variable taps
-    set ports {}
-    for {set k 0} {$k <= $taps} {incr k} { lappend ports TAP$k }
-    return $ports
-}
-
 # Ports in the order of architecture 1.1
 proc ::montage::dll::ports {} {
-    return [concat CLK_REF RESET [tap_ports] LOCKED VDD VSS]
+    return [concat CLK_REF RESET [::montage::pfd::tap_ports] LOCKED VDD VSS]
 }
 
 # Subcell instances as {name {cell {port net ...}}}, each port of each cell
 # given, in the cell's own port order
 proc ::montage::dll::instances {} {
     set same {}
-    foreach tap [tap_ports] { lappend same $tap $tap }
+    foreach tap [::montage::pfd::tap_ports] { lappend same $tap $tap }
     set line [concat [list CLK_REF CLK_REF VCTRL VCTRL VCP VCP] $same [list VDD VDD VSS VSS]]
     set detector [concat $same [list CLK_REF CLK_REF RESET RESET VCTRL VCTRL VCP VCP VDD VDD VSS VSS \
         UP UP UPB UPB DN DN DNB DNB RESETB RESETB LOCKED LOCKED]]
@@ -74,19 +65,15 @@ proc ::montage::dll::instances {} {
     return [list XLINE [list vcdl $line] XPFD [list pfd $detector] XCP [list cp $pump] XCAP [list loopcap $capacitor]]
 }
 
-# Predicted bounding-box area in um2 of the locked line, from the area line
-# of the loop written by size dll. A missing file or a missing, garbled or
-# non-positive area fails.
+# Predicted bounding-box area in um2 of the locked line, from the loop
+# that size dll wrote. A missing or garbled loop, or a missing, garbled or
+# non-positive area, fails.
 proc ::montage::dll::predicted_area {path} {
-    if {![file readable $path]} {
-        ::montage::fail sizing "cannot read the sized loop $path"
+    set design [::montage::sizedll::read_design $path]
+    if {![dict exists $design area]} {
+        ::montage::fail sizing "$path has no area entry"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^area\s+(\S+)\s*$} $text -> value]} {
-        ::montage::fail sizing "$path has no area line"
-    }
+    set value [dict get $design area]
     if {![string is double -strict $value] || $value <= 0} {
         ::montage::fail sizing "$path gives the area '$value', not a positive number"
     }

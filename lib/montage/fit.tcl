@@ -605,11 +605,7 @@ proc ::montage::fit::read_fit {path} {
     if {![file readable $path]} {
         ::montage::fail -kit "no fit at '$path'; run montage characterise first"
     }
-    set body {}
-    foreach line [split [::montage::read_text $path] \n] {
-        if {[string match {#*} [string trimleft $line]]} { continue }
-        append body $line \n
-    }
+    set body [::montage::uncommented [::montage::read_text $path]]
     if {[catch {dict size $body}] || ![dict exists $body corners] || ![dict exists $body mismatch]} {
         ::montage::fail -kit "fit file '$path' does not parse"
     }

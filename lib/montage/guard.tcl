@@ -303,20 +303,13 @@ proc ::montage::guard::figures {table plan edges vdd} {
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
-# Design figures of one corner from the sizer's file, read without
-# evaluating it
+# Design figures of one corner from the loop that size dll wrote
 proc ::montage::guard::design_row {path corner} {
-    if {![file readable $path]} {
-        ::montage::fail guard "cannot read '$path'; run montage size dll"
-    }
-    set body {}
-    foreach line [split [::montage::read_text $path] \n] {
-        if {[string match {#*} [string trimleft $line]]} { continue }
-        append body $line \n
-    }
-    if {[catch {dict get $body corners $corner} row]} {
+    set design [::montage::sizedll::read_design $path]
+    if {![dict exists $design corners $corner]} {
         ::montage::fail guard "'$path' has no corner $corner"
     }
+    set row [dict get $design corners $corner]
     foreach key {vlock tau_min} {
         if {![dict exists $row $key] || ![string is double -strict [dict get $row $key]]} {
             ::montage::fail guard "'$path' has no number $key at $corner"

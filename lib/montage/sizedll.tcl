@@ -861,11 +861,7 @@ proc ::montage::sizedll::read_design {path} {
     if {![file readable $path]} {
         ::montage::fail -design "cannot read loop design '$path'; run montage size dll"
     }
-    set body {}
-    foreach line [split [::montage::read_text $path] \n] {
-        if {[string match {#*} [string trimleft $line]]} { continue }
-        append body $line \n
-    }
+    set body [::montage::uncommented [::montage::read_text $path]]
     if {[catch {dict size $body}]} {
         ::montage::fail -design "loop design '$path' does not parse as a dict"
     }

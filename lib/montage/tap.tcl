@@ -29,7 +29,8 @@ namespace eval ::montage::tap {
         swing      0.10
         max_step   ""
     }
-    variable taps 16
+    # Stages of the line, as the detector counts them
+    variable taps $::montage::pfd::taps
 }
 
 # ----------------------------------------------------------------------------
@@ -56,7 +57,7 @@ proc ::montage::tap::deck {title include_lines ports vdd vstart cycles {max_step
             default { ::montage::fail tap "dll port '$port' is not known to the bench" }
         }
     }
-    foreach needed [concat CLK_REF RESET VDD VSS [lmap k [lseq_taps] {string cat TAP $k}]] {
+    foreach needed [concat CLK_REF RESET VDD VSS [lmap k [tap_numbers] {string cat TAP $k}]] {
         if {$needed ni $ports} {
             ::montage::fail tap "the dll has no port $needed"
         }
@@ -67,14 +68,14 @@ proc ::montage::tap::deck {title include_lines ports vdd vstart cycles {max_step
             [expr {$period / 2.0 - $edge}] $period] \
         [format "vreset reset 0 pwl(0 %s %.6g 0)" $vdd [dict get $bench release]] \
         "xdut [join $nets { }] dll"]
-    foreach k [lseq_taps] {
+    foreach k [tap_numbers] {
         lappend lines [format "ctap%d tap%d 0 %g" $k $k [dict get $bench tap_load]]
     }
     if {"LOCKED" in $ports} {
         lappend lines [format "clocked locked 0 %g" [dict get $bench flag_load]]
     }
     lappend lines [format ".ic v(xdut.vctrl)=%.5f" $vstart]
-    set probes [concat [lmap k [lseq_taps] {string cat "v(tap$k)"}] v(xdut.vctrl) v(xdut.resetb) v(clk) i(vdd)]
+    set probes [concat [lmap k [tap_numbers] {string cat "v(tap$k)"}] v(xdut.vctrl) v(xdut.resetb) v(clk) i(vdd)]
     lappend lines "" ".control" \
         [expr {$max_step eq "" ? [format "tran 20p %.6gn" [expr {$stop * 1e9}]] \
             : [format "tran 20p %.6gn 0 %s" [expr {$stop * 1e9}] $max_step]}] \
@@ -82,11 +83,8 @@ proc ::montage::tap::deck {title include_lines ports vdd vstart cycles {max_step
     return [join $lines \n]\n
 }
 
-proc ::montage::tap::lseq_taps {} {
-    variable taps
-    set list {}
-    for {set k 0} {$k <= $taps} {incr k} { lappend list $k }
-    return $list
+proc ::montage::tap::tap_numbers {} {
+    return [lmap port [::montage::pfd::tap_ports] {string range $port 3 end}]
 }
 
 # Columns of the table that deck writes: taps 0 to 16, then VCTRL, RESETB,
@@ -179,7 +177,7 @@ proc ::montage::tap::next_start {table start origin} {
 proc ::montage::tap::tap_edges {table vdd window_start window_end} {
     variable taps
     set crossings {}
-    foreach k [lseq_taps] {
+    foreach k [tap_numbers] {
         dict set crossings $k [::montage::guard::crossings $table [expr {$k + 1}] $vdd]
     }
     set edges {}

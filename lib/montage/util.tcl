@@ -71,6 +71,17 @@ proc ::montage::write_files {files} {
     }
 }
 
+# Text of a file written as a Tcl dict under a comment header, without its
+# comment lines, ready to parse as a dict without evaluating it
+proc ::montage::uncommented {text} {
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match {#*} [string trimleft $line]]} { continue }
+        append body $line \n
+    }
+    return $body
+}
+
 proc ::montage::read_text {path} {
     set channel [open $path r]
     set text [read $channel]
