@@ -6,28 +6,30 @@ command   {montage size cell -kit ihp-sg13g2 -td 312.5p -vdd 1.2 -fanout 1 -obje
 td        3.125e-10
 vctrl_low 0.40
 sizes {
-    wsn  0.630
+    wsn  0.700
     ls   0.300
-    wsp  1.260
+    wsp  1.400
     wn   0.30
     wp   0.60
     lsw  0.13
+    wen  0.60
 }
 devices {
-    MP1S  {model pmos d p1 g VCP s VDD b VDD w 1.260 l 0.300}
+    MP1S  {model pmos d p1 g VCP s VDD b VDD w 1.400 l 0.300}
     MP1   {model pmos d X g IN s p1 b VDD w 0.60 l 0.13}
     MN1   {model nmos d X g IN s n1e b VSS w 0.30 l 0.13}
-    MN1E  {model nmos d n1e g EN s n1 b VSS w 0.30 l 0.13}
-    MN1S  {model nmos d n1 g VCN s VSS b VSS w 0.630 l 0.300}
-    MP2S  {model pmos d p2 g VCP s VDD b VDD w 1.260 l 0.300}
+    MN1E  {model nmos d n1e g EN s n1 b VSS w 0.60 l 0.13}
+    MN1S  {model nmos d n1 g VCN s VSS b VSS w 0.700 l 0.300}
+    MP2S  {model pmos d p2 g VCP s VDD b VDD w 1.400 l 0.300}
     MP2   {model pmos d OUT g X s p2 b VDD w 0.60 l 0.13}
-    MN2   {model nmos d OUT g X s n2 b VSS w 0.30 l 0.13}
-    MN2S  {model nmos d n2 g VCN s VSS b VSS w 0.630 l 0.300}
+    MN2   {model nmos d OUT g X s n2e b VSS w 0.30 l 0.13}
+    MN2E  {model nmos d n2e g EN s n2 b VSS w 0.60 l 0.13}
+    MN2S  {model nmos d n2 g VCN s VSS b VSS w 0.700 l 0.300}
 }
 predict {
-    tt       {vlock 0.58579 vcp 0.49387 kdl 2.2878e-08 tau_min 2.4942e-09 tau_max 1.6582e-08 vfloor 0.43128 tau_floor 2.4951e-08 tcell_min 1.5589e-10 tcell_max 1.0364e-09 i_n 1.7833e-05 i_p 1.7705e-05 sigma_cell 7.8742e-12 jitter 1.6845e-12 csum 5.776e-15 t0 5.59e-11 slope 4.9666e-21 veff 0.3}
-    ss_hot   {vlock 0.74512 vcp 0.23896 kdl 7.302e-09 tau_min 4.1023e-09 tau_max 2.418e-08 vfloor 0.43128 tau_floor 3.5089e-08 tcell_min 2.564e-10 tcell_max 1.5112e-09 i_n 2.7428e-05 i_p 1.9331e-05 sigma_cell 2.9695e-12 jitter 1.5368e-12 csum 6.5594e-15 t0 7.7843e-11 slope 2.8414e-22 veff 0.20352}
-    ss_cold  {vlock 0.75329 vcp 0.22724 kdl 8.9623e-09 tau_min 3.9802e-09 tau_max 5.7388e-08 vfloor 0.43128 tau_floor 1.0775e-07 tcell_min 2.4877e-10 tcell_max 3.5868e-09 i_n 3.4557e-05 i_p 2.9721e-05 sigma_cell 3.4207e-12 jitter 1.009e-12 csum 7.5063e-15 t0 9.1856e-11 slope 6.3639e-23 veff 0.47888}
-    ff_cold  {vlock 0.51052 vcp 0.6766 kdl 3.2879e-08 tau_min 1.6425e-09 tau_max 9.9163e-09 vfloor 0.43128 tau_floor 1.4743e-08 tcell_min 1.0266e-10 tcell_max 6.1977e-10 i_n 1.6578e-05 i_p 1.7375e-05 sigma_cell 1.1257e-11 jitter 1.7475e-12 csum 6.1647e-15 t0 3.2697e-11 slope 4.7951e-21 veff 0.39296}
-    ff_hot   {vlock 0.493 vcp 0.69276 kdl 2.77e-08 tau_min 1.81e-09 tau_max 7.549e-09 vfloor 0.43128 tau_floor 9.9532e-09 tcell_min 1.1312e-10 tcell_max 4.7181e-10 i_n 1.6581e-05 i_p 1.7408e-05 sigma_cell 9.6345e-12 jitter 1.9353e-12 csum 5.6806e-15 t0 3.5901e-11 slope 1.3215e-20 veff 0.4}
+    tt       {vlock 0.56262 vcp 0.51969 kdl 2.4061e-08 tau_min 2.4512e-09 tau_max 1.4056e-08 vfloor 0.42968 tau_floor 2.0512e-08 tcell_min 1.532e-10 tcell_max 8.7851e-10 i_n 1.7112e-05 i_p 1.718e-05 sigma_cell 7.7281e-12 jitter 1.6666e-12 csum 5.2647e-15 t0 6.0704e-11 slope 5.5235e-21 veff 0.37776}
+    ss_hot   {vlock 0.71001 vcp 0.26627 kdl 8.5599e-09 tau_min 3.9665e-09 tau_max 2.0587e-08 vfloor 0.42968 tau_floor 2.9036e-08 tcell_min 2.479e-10 tcell_max 1.2867e-09 i_n 2.3921e-05 i_p 1.6631e-05 sigma_cell 2.9825e-12 jitter 1.6765e-12 csum 5.8426e-15 t0 7.4729e-11 slope 3.848e-22 veff 0.16112}
+    ss_cold  {vlock 0.72679 vcp 0.24782 kdl 9.869e-09 tau_min 3.9426e-09 tau_max 4.8394e-08 vfloor 0.42968 tau_floor 8.5675e-08 tcell_min 2.4641e-10 tcell_max 3.0246e-09 i_n 3.3302e-05 i_p 2.9647e-05 sigma_cell 3.3381e-12 jitter 9.9215e-13 csum 6.9926e-15 t0 9.4993e-11 slope -3.0646e-22 veff 0.4444}
+    ff_cold  {vlock 0.48876 vcp 0.70295 kdl 3.5714e-08 tau_min 1.6141e-09 tau_max 8.4575e-09 vfloor 0.42968 tau_floor 1.221e-08 tcell_min 1.0088e-10 tcell_max 5.2859e-10 i_n 1.516e-05 i_p 1.6153e-05 sigma_cell 1.1654e-11 jitter 1.8023e-12 csum 5.5722e-15 t0 3.4768e-11 slope 4.3878e-21 veff 0.37776}
+    ff_hot   {vlock 0.46797 vcp 0.721 kdl 3.0093e-08 tau_min 1.7723e-09 tau_max 6.4929e-09 vfloor 0.42968 tau_floor 8.3628e-09 tcell_min 1.1077e-10 tcell_max 4.0581e-10 i_n 1.5275e-05 i_p 1.6297e-05 sigma_cell 9.9606e-12 jitter 1.9781e-12 csum 5.116e-15 t0 3.7796e-11 slope 1.2813e-20 veff 0.37776}
 }

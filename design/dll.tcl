@@ -3,23 +3,23 @@
 command            {montage size dll -stages 16 -fref 200e6 -cell cells/gdc.tcl}
 stages             16
 fref               2e+08
-pump_ratio         0.265004
+pump_ratio         0.279977
 pump_tt            5e-06
-capacitance        7.67825e-13
-units              {count 3 w 21.24 l 7.96 columns 3 rows 1}
-area               9446.56
-width              151
-height             62.56
-detector           {n_w 0.30 p_w 0.60 l 0.13 wsn 0.630 wsp 1.260 ls 0.300 reset_stages 0 setup_stages 4 sample_stages 3 late_stages 3}
-reset_loop_stages  5
-switching_nets     108.844
+capacitance        8.7312e-13
+units              {count 3 w 24.16 l 7.96 columns 3 rows 1}
+area               9686.94
+width              164.8
+height             58.78
+detector           {n_w 0.30 p_w 0.60 l 0.13 wsn 0.700 wsp 1.400 ls 0.300 reset_stages 0 setup_stages 4 sample_stages 3 late_stages 3}
+reset_loop_stages  7
+switching_nets     114.844
 pump_branches      3.96629
 window_early_limit 2e-10
 window_late_limit  3.33333e-10
 corners {
-    tt {vlock 0.58579 kdl 2.2878e-08 pump 5e-06 gain 0.14898 lock 1.7e-07 capacitance 7.6782e-13 replica 1.8868e-05 tau_min 2.4942e-09 tau_max 1.6582e-08 stage 4.4394e-11 reset 2.2197e-10 early 1.5625e-10 late 2.4504e-10 systematic 0.011564 sigma 0.035701 qnet 1.317e-16 phase_error 2.634e-11 ripple 0.00030176 ripple_tap 6.9037e-12 idd_line 2.4952e-05 idd_taps 4.0655e-05 idd_bias 1.8868e-05 idd_pump 1.9831e-05 idd_detector 0.00012256 idd_total 0.00022687 band 35 locked40 59 restarts40 0 locked50 59 restarts50 0 locked60 59 restarts60 0}
-    ss_hot {vlock 0.74512 kdl 7.302e-09 pump 7.7024e-06 gain 0.066591 lock 3.4e-07 capacitance 8.4461e-13 replica 2.9065e-05 tau_min 4.1023e-09 tau_max 2.418e-08 stage 7.1471e-11 reset 3.5735e-10 early 1.5625e-10 late 2.9919e-10 systematic 0.059639 sigma 0.027453 qnet 3.9085e-16 phase_error 5.0744e-11 ripple 0.00058116 ripple_tap 4.2436e-12 idd_line 2.5503e-05 idd_taps 3.5822e-05 idd_bias 2.9065e-05 idd_pump 3.055e-05 idd_detector 0.00010642 idd_total 0.00022736 band 69 locked40 82 restarts40 0 locked50 82 restarts50 0 locked60 82 restarts60 0}
-    ss_cold {vlock 0.75329 kdl 8.9623e-09 pump 8.2672e-06 gain 0.087725 lock 2.7e-07 capacitance 8.4461e-13 replica 3.1197e-05 tau_min 3.9802e-09 tau_max 5.7388e-08 stage 7.1881e-11 reset 3.594e-10 early 1.5625e-10 late 3.0001e-10 systematic 0.039001 sigma 0.030732 qnet 3.8982e-16 phase_error 4.7153e-11 ripple 0.00057994 ripple_tap 5.1976e-12 idd_line 2.9185e-05 idd_taps 3.5968e-05 idd_bias 3.1197e-05 idd_pump 3.279e-05 idd_detector 0.00010679 idd_total 0.00023593 band 55 locked40 72 restarts40 0 locked50 72 restarts50 0 locked60 72 restarts60 0}
-    ff_cold {vlock 0.51052 kdl 3.2879e-08 pump 4.7317e-06 gain 0.22513 lock 1.2e-07 capacitance 6.9104e-13 replica 1.7855e-05 tau_min 1.6425e-09 tau_max 9.9163e-09 stage 2.9853e-11 reset 1.4927e-10 early 1.5625e-10 late 2.1596e-10 systematic 0.01034 sigma 0.039879 qnet 9.1799e-17 phase_error 1.9401e-11 ripple 0.00027755 ripple_tap 9.1256e-12 idd_line 2.9295e-05 idd_taps 4.5864e-05 idd_bias 1.7855e-05 idd_pump 1.8767e-05 idd_detector 0.00014028 idd_total 0.00025206 band 25 locked40 51 restarts40 0 locked50 51 restarts50 0 locked60 51 restarts60 0}
-    ff_hot {vlock 0.493 kdl 2.77e-08 pump 4.7281e-06 gain 0.18952 lock 1.45e-07 capacitance 6.9104e-13 replica 1.7842e-05 tau_min 1.81e-09 tau_max 7.549e-09 stage 3.148e-11 reset 1.574e-10 early 1.5625e-10 late 2.1921e-10 systematic 0.015121 sigma 0.033321 qnet 8.5645e-17 phase_error 1.8114e-11 ripple 0.00026864 ripple_tap 7.4415e-12 idd_line 2.6994e-05 idd_taps 4.612e-05 idd_bias 1.7842e-05 idd_pump 1.8753e-05 idd_detector 0.00014119 idd_total 0.0002509 band 30 locked40 55 restarts40 0 locked50 55 restarts50 0 locked60 55 restarts60 0}
+    tt {vlock 0.56262 kdl 2.4061e-08 pump 5e-06 gain 0.13779 lock 1.8e-07 capacitance 8.7312e-13 replica 1.7859e-05 tau_min 2.4512e-09 tau_max 1.4056e-08 stage 4.4394e-11 reset 3.1076e-10 early 1.5625e-10 late 2.4504e-10 systematic 0.011114 sigma 0.038173 qnet 1.9521e-16 phase_error 3.9042e-11 ripple 0.00033811 ripple_tap 8.1351e-12 idd_line 2.2744e-05 idd_taps 4.0655e-05 idd_bias 1.7859e-05 idd_pump 1.9831e-05 idd_detector 0.00012932 idd_total 0.00023041 band 37 locked40 60 restarts40 0 locked50 60 restarts50 0 locked60 60 restarts60 0}
+    ss_hot {vlock 0.71001 kdl 8.5599e-09 pump 7.9703e-06 gain 0.071035 lock 3.25e-07 capacitance 9.6043e-13 replica 2.8468e-05 tau_min 3.9665e-09 tau_max 2.0587e-08 stage 7.1471e-11 reset 5.003e-10 early 1.5625e-10 late 2.9919e-10 systematic 0.060879 sigma 0.028362 qnet 5.8204e-16 phase_error 7.3026e-11 ripple 0.00071014 ripple_tap 6.0787e-12 idd_line 2.2716e-05 idd_taps 3.5822e-05 idd_bias 2.8468e-05 idd_pump 3.1612e-05 idd_detector 0.00011229 idd_total 0.0002309 band 66 locked40 81 restarts40 0 locked50 81 restarts50 0 locked60 81 restarts60 0}
+    ss_cold {vlock 0.72679 kdl 9.869e-09 pump 8.7389e-06 gain 0.089797 lock 2.7e-07 capacitance 9.6043e-13 replica 3.1213e-05 tau_min 3.9426e-09 tau_max 4.8394e-08 stage 7.1881e-11 reset 5.0317e-10 early 1.5625e-10 late 3.0001e-10 systematic 0.04424 sigma 0.031709 qnet 6.1281e-16 phase_error 7.0125e-11 ripple 0.00074218 ripple_tap 7.3246e-12 idd_line 2.7187e-05 idd_taps 3.5968e-05 idd_bias 3.1213e-05 idd_pump 3.4661e-05 idd_detector 0.00011267 idd_total 0.0002417 band 55 locked40 73 restarts40 0 locked50 73 restarts50 0 locked60 73 restarts60 0}
+    ff_cold {vlock 0.48876 kdl 3.5714e-08 pump 4.6448e-06 gain 0.2111 lock 1.25e-07 capacitance 7.8581e-13 replica 1.659e-05 tau_min 1.6141e-09 tau_max 8.4575e-09 stage 2.9853e-11 reset 2.0897e-10 early 1.5625e-10 late 2.1596e-10 systematic 0.0098348 sigma 0.043146 qnet 1.3518e-16 phase_error 2.9104e-11 ripple 0.00029929 ripple_tap 1.0689e-11 idd_line 2.6479e-05 idd_taps 4.5864e-05 idd_bias 1.659e-05 idd_pump 1.8422e-05 idd_detector 0.00014802 idd_total 0.00025537 band 26 locked40 52 restarts40 0 locked50 52 restarts50 0 locked60 52 restarts60 0}
+    ff_hot {vlock 0.46797 kdl 3.0093e-08 pump 4.676e-06 gain 0.17907 lock 1.55e-07 capacitance 7.8581e-13 replica 1.6701e-05 tau_min 1.7723e-09 tau_max 6.4929e-09 stage 3.148e-11 reset 2.2036e-10 early 1.5625e-10 late 2.1921e-10 systematic 0.014362 sigma 0.03578 qnet 1.254e-16 phase_error 2.6818e-11 ripple 0.00028684 ripple_tap 8.632e-12 idd_line 2.4311e-05 idd_taps 4.612e-05 idd_bias 1.6701e-05 idd_pump 1.8546e-05 idd_detector 0.00014897 idd_total 0.00025465 band 32 locked40 57 restarts40 0 locked50 57 restarts50 0 locked60 57 restarts60 0}
 }

@@ -395,8 +395,8 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
    * - LL2
      - serious
      - The tap wires are equal up to the detector's pins, but inside the detector TAP0 and TAP16 run on router-chosen nets some 60 um apart, and TAP0 also clocks the samplers and counters.
-     - Not fixed. The detector's core is to be drawn as a mirrored pair with its own matched drivers, and the samplers clocked through one buffer on TAP0.
-     - The detector alone with aligned inputs, UP and DN within 3 ps at every corner; not run yet.
+     - Fixed in part. Measured on the extracted detector with the pump as load, the TAP0 edge reached the UP flop's inner node 72 ps after TAP16's reached the DN flop's, because the placer had put the UP flop far from TAP0's driver (16.8 fF on its clock wire against 8.4 fF). The two flops now stand in one row beside their taps' drivers with the reset gates between them (*Phase detector and guard of the line*, section 6), which leaves 8.9 and 8.0 fF on the clock wires. The samplers still share TAP0's receiver.
+     - ``tclsh benches/checks/pfd_pump.tcl C``, the pump's charge per cycle against the phase error (*Phase detector and guard of the line*, section 4.1).
    * - LL3
      - serious
      - VCTRL runs in the channel beside UP, UPB, DN and DNB and crosses the pump twice. Each 1 fF from a 1.2 V line moves VCTRL by 1.56 mV, 36 ps at tap 16.
@@ -435,5 +435,80 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
    * - LL10
      - serious
      - Found in the project's own run, not by the reviewer: in the closed loop at tt the detector's UP and DN outputs at the pump never make a full pulse. From cycle 5 to cycle 40 UP at the pump stayed between -0.14 V and 0.08 V, and DN rose to only 0.57 to 0.65 V in each cycle, while on the ``guard`` bench, with 2 fF loads, both made pulses of about 310 ps. The detector's reset clears its flops before the two minimum inverters behind each flop have driven the channel's wiring and the pump's switch gates, so the detector has a dead zone and the loop settles where DN's runts balance the rest of the pump's charge.
-     - Not fixed. One attempt was run on a scratch build and not kept: a reset delay of four inverters (``reset_stages 4``) and ``logic_inv4`` drivers for UP, UPB, DN and DNB. In the same 20-cycle run from VCTRL = 0.568 V both switches then saw full pulses (UPB low for 620 to 680 ps, DNB for 560 to 580 ps), but TAP16 settled 80 to 145 ps late, with VCTRL still falling 1 mV in four cycles, so the pump's charge with sharp, long pulses (its switches' feed-through and the both-on current) sets the error instead. The buffers, the reset delay and the pump's switch edges are to be sized together against the extracted load, and the ``guard`` bench's loads on UP, UPB, DN and DNB made those of the extracted ``dll``.
-     - A scratch run of the extracted ``dll`` at tt over 40 cycles (Locked line ``dll``, section 4).
+     - Fixed. A first attempt, not kept, gave ``logic_inv4`` drivers to UP, UPB, DN and DNB and a reset delay of four inverters: both switches saw full pulses, but TAP16 settled 80 to 145 ps late. The pump's charge against phase error, measured on the extracted detector with the pump as load, then showed why: with the drivers alone the charge fell with the error at 5.1 uA but crossed zero at +125 ps, because of the TAP0 path of LL2. The kept design drives each switch through a minimum inverter and an ``inv4``, the current switches from the flops' inner nodes and their dump twins from the outputs, takes the reset from the inner nodes (LL12) and places the two flops as in LL2. The ``guard`` bench now drives the pump with the wiring of the extracted ``dll`` on each net, so ``misses:guard-pump-load`` is closed.
+     - ``tclsh benches/checks/pfd_pump.tcl C`` at tt, ss_hot and ff_cold, and the ``tap`` rows in CI (*Locked line dll*, section 4).
+   * - LL11
+     - serious
+     - Found in the project's own run: rising edges take longer through the line than falling edges, 185 ps over the sixteen cells of the extracted ``vcdl`` at tt and VCTRL = 0.598 V (152 ps on the schematic) and 682 ps at ss_hot and 0.76 V. The first stage of ``gdc`` has the enable switch in series in its pull-down and the second stage has none, so a rising input edge passes one more series device than a falling one. The detector aligns rising edges only, while ``locked_ns`` is the mean of both, so a perfect detector still leaves the mean 92 ps short at tt.
+     - Fixed. The second stage has its own enable switch (``MN2E``, gate on EN) under its input device, so every edge passes one switch and EN low holds an edge in either stage. On the extracted line the difference fell to 4 ps at tt and -122 ps at ss_hot (falling edges now the slower). A dummy load on the inner node equal to the tap buffer's input brought the schematic's ss_hot difference from -55 to 22 ps but slowed the line by 16%, and was not kept.
+     - ``tap`` prints ``phase_rise_ps`` and ``phase_fall_ps``; the rise and fall spans of the extracted ``vcdl`` in *Locked line dll*, section 4.
+   * - LL12
+     - serious
+     - Found in the project's own run: with the reset taken from the two flops' outputs, the symmetric placement of LL2 let the reset end before the UP flop's master had cleared. The slave's NOR clears the output at once, but the master clears through the inverted reset on a 21 fF wire; the flop set again while TAP0 was high and gave three UP pulses a cycle.
+     - Fixed. The reset is a NAND of the flops' inverted inner nodes, so it holds until an inner node has cleared, which needs the master cleared while the clock is high. The release still follows the first flop to clear, not both (DV8).
+     - ``guard_correct*`` at tt and ss_hot, and ``pfd_pump.tcl`` (one UPB and one DN pulse a cycle).
+
+1.11 Review of the detector's pump drive
+----------------------------------------
+
+The pump drive of LL10, the reset of LL12, the placement of LL2 and the delay cell of LL11 were reviewed by a fresh reviewer who saw the requirements, the plan and a description of the change with its measured figures, and none of the project's code. The reviewer worked DV1 to DV7 by arithmetic, with an assumed driver current, pump transconductance and gate delay where stated, and only read DV8 to DV10. The findings and what was done with each are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 28 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - DV1
+     - serious
+     - With rising edges aligned, the falling TAP0 to TAP16 delay is 185 ps shorter at tt, so ``locked_ns``, the mean of both, reads about 4.90 ns against the row's 4.95 ns even with no detector offset.
+     - Fixed in the delay cell (LL11), where the reviewer also placed it: a detector on both edges would fix the mean only, and a bench on rising edges only would change what the row measures.
+     - ``tap`` with ``phase_rise_ps`` and ``phase_fall_ps`` at every corner.
+   * - DV2
+     - serious
+     - At 40% duty the line's asymmetry eats the pattern's margin: tap 10 falls about 10 ps before the TAP0 edge that samples it, the pattern reads wrong at a correct lock, and the line restarts every 8 cycles. The ``guard`` bench drives the detector with symmetric tap waveforms and cannot see it.
+     - Reduced by the cell of LL11 (4 ps of asymmetry at tt, -122 ps at ss_hot). Not run: the ``lock`` row at 40% duty comes with step 5, and the ``guard`` waveforms still carry equal rising and falling delays.
+     - ``lock`` at 40% duty at tt and ss_hot (step 5).
+   * - DV3
+     - serious
+     - The detector alone draws about 261 uA at tt against the plan's 20 uA share; the new drivers add about 48 uA of it.
+     - Not fixed. The ``tap`` bench measures the whole line's current at every corner (*Locked line dll*, section 4), and ``misses:pfd-power`` stands. The reviewer's first step, the detector's current with its clocks stopped and with TAP0 alone, was not run.
+     - ``tap`` rows ``idd_ua``.
+   * - DV4
+     - serious
+     - Both current switches are on for about 850 ps at zero error at tt, longer at ss, so every on-time error of the pump grows about six times against the 150 ps the ``cp`` bench assumes. With the pump's UP source in triode at ss (``misses:cp-up-headroom-ss``), the closed loop settled with rising edges 165 to 191 ps late at ss_cold and ss_hot before the cell change.
+     - Not fixed. The reset loop is to be shortened (stronger drive of the two 18 and 21 fF reset wires, the inverters of the inner nodes beside their flops), and the ``cp`` bench is to run at the pulse measured on the extracted detector. Listed as ``misses:pfd-reset-length``.
+     - ``cp`` at the measured pulse; ``tap`` at ss_hot and ss_cold.
+   * - DV5
+     - minor
+     - The two sides are not built alike: two stages to UPB against three to DN, 27 and 21 fF of wiring on UP and UPB against 19 and 15 fF on DN and DNB, and the DN flop placed as the same sequence rather than as a mirror image.
+     - Not fixed. A mirror-image placement and a matched delay in place of DN's extra inverter are the proposed changes.
+     - ``pfd_pump.tcl`` at every corner, zero within 10 ps.
+   * - DV6
+     - minor
+     - The slope of the pump's charge against phase error read 6.8 fC/ns on the first sweep, against the 5 uA pump current at tt, which would raise the loop gain near its 0.3 ceiling at ff_cold.
+     - The sweep was repeated at a 20 ps step limit with ``pfd_pump.tcl`` (*Phase detector and guard of the line*, section 4.1).
+     - ``pfd_pump.tcl`` at tt, ss_hot and ff_cold.
+   * - DV7
+     - minor
+     - The pump's sources integrate their noise over the 850 ps pulses, about 1.3 ps of loop jitter at tt by the reviewer's estimate, near the 2 ps share.
+     - Not run; the ``jitter`` bench of step 6 is to inject noise on the pump's sources too.
+     - ``jitter`` at ff_cold with and without the pump's sources (step 6).
+   * - DV8
+     - minor
+     - The reset releases when the first flop's inner node clears, and the second flop is covered only by the delay of the release path, about three gates and two wires during an acquisition.
+     - Not fixed. A C-element that sets the reset when both flops are set and clears it when both are clear is the proposed change.
+     - One UPB and one DN pulse a cycle in every closed-loop run.
+   * - DV9
+     - minor
+     - ngspice takes the output step as the step ceiling when no maximum is given, so the 50 ps output step is a 50 ps limit, and the falling delays, which the loop does not align, keep the step error of the open line.
+     - The bench's default is stated as a 50 ps limit. The check against a 20 ps limit compares ``phase_rise_ps`` and ``phase_fall_ps`` as well as ``locked_ns``. The shunt resistors the reviewer questioned were replaced by starting the operating point with gmin stepping.
+     - ``signoff sim signoff/tap.toml tap_step20 --corner tt``.
+   * - DV10
+     - minor
+     - Circuits that read pulse width (the late flag, the window) may read the longer pulses differently.
+     - Every ``guard`` case runs in CI on the new detector with the pump as load.
+     - ``guard_*`` rows at tt and ss_hot.

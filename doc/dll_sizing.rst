@@ -119,25 +119,25 @@ The five runs took 10.6 s of CPU (3.4 s wall with 7 jobs on 8 cores) out of 1479
 4. Results
 ==========
 
-The figures of this section were printed by ``make dll`` at the commit that adds the detector, using the fit written by ``make characterise`` on the same tree. Any change to the detector's netlist changes the counts of section 2, and ``make regenerated`` then asks for a new ``make dll``.
+The figures of this section were printed by ``montage size dll -stages 16 -fref 200e6 -cell cells/gdc.tcl`` on 21 December 2026, after the delay cell gained its second enable switch and the detector its pump drivers, using the fit written by ``montage characterise`` on the same tree. Any change to the detector's netlist changes the counts of section 2, and ``make regenerated`` then asks for a new ``make dll``.
 
 4.1 Loop
 --------
 
-The pump ratio is 0.265 of the replica current, and the loop capacitor is 0.768 pF typical in three units of 21.24 by 7.96 um. The loop at each corner is given in the following table.
+The pump ratio is 0.280 of the replica current, and the loop capacitor is 0.873 pF typical in three units of 24.16 by 7.96 um. The loop at each corner is given in the following table.
 
 =========  =======  ==========  =======  ========  =======  ========
 Corner     Lock V   K_DL ns/V   Pump uA  C_loop    Gain G   Lock us
                                          pF
 =========  =======  ==========  =======  ========  =======  ========
-tt         0.586    22.88       5.00     0.768     0.149    0.170
-ss_hot     0.745    7.30        7.70     0.845     0.067    0.340
-ss_cold    0.753    8.96        8.27     0.845     0.088    0.270
-ff_cold    0.511    32.88       4.73     0.691     0.225    0.120
-ff_hot     0.493    27.70       4.73     0.691     0.190    0.145
+tt         0.563    24.06       5.00     0.873     0.138    0.180
+ss_hot     0.710    8.56        7.97     0.960     0.071    0.325
+ss_cold    0.727    9.87        8.74     0.960     0.090    0.270
+ff_cold    0.489    35.71       4.64     0.786     0.211    0.125
+ff_hot     0.468    30.09       4.68     0.786     0.179    0.155
 =========  =======  ==========  =======  ========  =======  ========
 
-Every gain lies in the band, and every predicted lock is inside the 1 us of the stretch row. The floorplan's bounding box is predicted at 151.0 by 62.56 um (9446.6 um2), from the floorplan that ``layout/dll.tcl`` draws (``::montage::dll::outline``): the line and the loop capacitor strip in one row, the detector under the line with its height from its cells' drawn widths (``::montage::pfd::outline``, 11 rows, 49.14 um), and the channel of the pump's wires under it. The drawn ``dll`` measured 9448.4 um2 in ``signoff run signoff/dll.toml --only drc,lvs,pex`` (*Locked line dll*, section 3). The earlier prediction, with the plan's 1500 um2 for detector and pump, was 4110 um2.
+Every gain lies in the band, and every predicted lock is inside the 1 us of the stretch row. The floorplan's bounding box is predicted at 164.8 by 58.78 um (9686.9 um2), from the floorplan that ``layout/dll.tcl`` draws (``::montage::dll::outline``): the line and the loop capacitor strip in one row, the detector under the line with its height from its cells' drawn widths (``::montage::pfd::outline``, 10 rows, 45.36 um), and the channel of the pump's wires under it. The drawn ``dll`` measured 9686.9 um2 (*Locked line dll*, section 3). The earlier prediction, with the plan's 1500 um2 for detector and pump, was 4110 um2.
 
 4.2 Detector, phase error and ripple
 ------------------------------------
@@ -148,14 +148,14 @@ The reset pulse, the window, the static phase error and the ripple are given in 
 Corner     t_stage   Reset     Early     Late      dI_sys  3 sig   Q_net     t_pe      Ripple    Tap 16
            ps        ps        ps        ps        %       %       fC        ps        mV        ps
 =========  ========  ========  ========  ========  ======  ======  ========  ========  ========  ========
-tt         44.4      222.0     156.2     245.0     1.16    10.71   0.132     26.3      0.302     6.90
-ss_hot     71.5      357.4     156.3     299.2     5.96    8.24    0.391     50.7      0.581     4.24
-ss_cold    71.9      359.4     156.3     300.0     3.90    9.22    0.390     47.2      0.580     5.20
-ff_cold    29.9      149.3     156.2     216.0     1.03    11.96   0.092     19.4      0.278     9.13
-ff_hot     31.5      157.4     156.2     219.2     1.51    10.00   0.086     18.1      0.269     7.44
+tt         44.4      310.8     156.2     245.0     1.11    11.45   0.195     39.0      0.338     8.14
+ss_hot     71.5      500.3     156.3     299.2     6.09    8.51    0.582     73.0      0.710     6.08
+ss_cold    71.9      503.2     156.3     300.0     4.42    9.51    0.613     70.1      0.742     7.32
+ff_cold    29.9      209.0     156.2     216.0     0.98    12.94   0.135     29.1      0.299     10.69
+ff_hot     31.5      220.4     156.2     219.2     1.44    10.73   0.125     26.8      0.287     8.63
 =========  ========  ========  ========  ========  ======  ======  ========  ========  ========  ========
 
-Every side is under the sizer's pattern thresholds (200 ps early, 333.3 ps late, those of a sample at TAP0 itself, which the drawn detector's shifted samples relax to 429 ps and 818 ps) and over t_pe + 30 ps. At both ss corners the static phase error exceeds the 30 ps that the plan gives it, because the reset pulse is long there and the model's systematic difference is large (section 6).
+Every side is under the sizer's pattern thresholds (200 ps early, 333.3 ps late, those of a sample at TAP0 itself, which the drawn detector's shifted samples relax to 429 ps and 818 ps) and over t_pe + 30 ps. At every corner but the ff ones the static phase error exceeds the 30 ps that the plan gives it, because the reset loop now runs through the flops' masters (seven stages) and the model's systematic difference is large at ss (section 6).
 
 4.3 Supply current
 ------------------
@@ -166,14 +166,14 @@ The supply current of the block and its parts are given in the following table.
 Corner     Line uA   Taps uA   Bias uA   Pump uA   Detector    Total
                                                    uA          uA
 =========  ========  ========  ========  ========  ==========  ========
-tt         25.0      40.7      18.9      19.8      122.6       226.9
-ss_hot     25.5      35.8      29.1      30.6      106.4       227.4
-ss_cold    29.2      36.0      31.2      32.8      106.8       235.9
-ff_cold    29.3      45.9      17.9      18.8      140.3       252.1
-ff_hot     27.0      46.1      17.8      18.8      141.2       250.9
+tt         22.7      40.7      17.9      19.8      129.3       230.4
+ss_hot     22.7      35.8      28.5      31.6      112.3       230.9
+ss_cold    27.2      36.0      31.2      34.7      112.7       241.7
+ff_cold    26.5      45.9      16.6      18.4      148.0       255.4
+ff_hot     24.3      46.1      16.7      18.5      149.0       254.7
 =========  ========  ========  ========  ========  ==========  ========
 
-The modelled total stays under the 300 uA of the specification at every corner. The detector takes about half of it, five to seven times the 20 uA that the plan gives the detector and guard, and the extracted detector draws 212.6 uA at tt, 90 uA more than the model (section 6), which puts the block near 317 uA.
+The modelled total stays under the 300 uA of the specification at every corner. The detector takes about half of it, five to seven times the 20 uA that the plan gives the detector and guard. The model counts the switching nets and not the pump drivers' wiring, and the whole line measured with the ``tap`` bench draws far more (*Locked line dll*, section 4).
 
 4.4 Acquisition
 ---------------
@@ -184,11 +184,11 @@ The acquisition from reset is given in the following table. The band cycle is th
 Corner     Band      LOCKED      LOCKED      LOCKED      Restarts
            cycle     40%         50%         60%
 =========  ========  ==========  ==========  ==========  ========
-tt         35        59          59          59          0
-ss_hot     69        82          82          82          0
-ss_cold    55        72          72          72          0
-ff_cold    25        51          51          51          0
-ff_hot     30        55          55          55          0
+tt         37        60          60          60          0
+ss_hot     66        81          81          81          0
+ss_cold    55        73          73          73          0
+ff_cold    26        52          52          52          0
+ff_hot     32        57          57          57          0
 =========  ========  ==========  ==========  ==========  ========
 
 No corner restarts at any duty, and the watchdog counts 0 in every cycle.
@@ -196,12 +196,12 @@ No corner restarts at any duty, and the watchdog counts 0 in every cycle.
 5. Second simulation of K_DL
 ============================
 
-The extracted open-loop line (``build/extracted/vcdl.spice`` from ``signoff extract signoff/dll.toml vcdl``) was driven at tt with the deck of the ``accuracy`` bench (``montage::accuracy::deck``, 200 MHz, 2 fF on every tap) at the lock VCTRL and 10 mV either side. The mean TAP0 to TAP16 delay over both edges was 5.3083 ns at 0.57579 V, 5.0583 ns at 0.58579 V and 4.8322 ns at 0.59579 V, so the line's delay gain over the 20 mV is 23.81 ns/V. The model gives 22.94 ns/V between the same points and 22.88 ns/V at the lock point. The ratio of 1.038 would catch a factor of 2 or a swapped sense.
+The following check was run on the line with one enable switch a cell and the sizes of that time (0.63/1.26/0.30 um), and was not repeated for the present cell. The extracted open-loop line (``build/extracted/vcdl.spice`` from ``signoff extract signoff/dll.toml vcdl``) was driven at tt with the deck of the ``accuracy`` bench (``montage::accuracy::deck``, 200 MHz, 2 fF on every tap) at the lock VCTRL and 10 mV either side. The mean TAP0 to TAP16 delay over both edges was 5.3083 ns at 0.57579 V, 5.0583 ns at 0.58579 V and 4.8322 ns at 0.59579 V, so the line's delay gain over the 20 mV is 23.81 ns/V. The model gives 22.94 ns/V between the same points and 22.88 ns/V at the lock point. The ratio of 1.038 would catch a factor of 2 or a swapped sense.
 
 6. Models against the extracted detector
 ========================================
 
-The reset pulse, the lock window and the detector current were compared once with the extracted detector of the layout in Phase detector and guard of the line, section 6 (75.36 x 49.14 um), as the following table gives. The reset pulse and the current come from ``tclsh benches/checks/pfd_figures.tcl tt`` (50% duty at the lock VCTRL, cycles 20 to 30, the detector on a supply of its own), the schematic figures from ``tclsh benches/checks/pfd_figures.tcl tt schematic`` on the same deck, and the window from ``tclsh benches/checks/pfd_window.tcl tt 5``, a sweep of TAP16 against TAP0 in 25 ps steps (Phase detector and guard of the line, section 3).
+The reset pulse, the lock window and the detector current were compared once with the extracted detector of an earlier layout (75.36 x 49.14 um, before the pump drivers of review LL10, with the reset taken from the flops' outputs), as the following table gives. The comparison was not repeated on the present detector; its pulse on the pump's current switches was about 850 ps at tt in a scratch run of the extracted detector with the pump as load (review DV4), against 310.8 ps from the model. The reset pulse and the current come from ``tclsh benches/checks/pfd_figures.tcl tt`` (50% duty at the lock VCTRL, cycles 20 to 30, the detector on a supply of its own), the schematic figures from ``tclsh benches/checks/pfd_figures.tcl tt schematic`` on the same deck, and the window from ``tclsh benches/checks/pfd_window.tcl tt 5``, a sweep of TAP16 against TAP0 in 25 ps steps (Phase detector and guard of the line, section 3).
 
 =========================  ==========  ==================  ==================  ======
 Figure (tt)                size dll    Extracted detector  Schematic detector  Ratio

@@ -38,7 +38,9 @@ Each tap drives one minimum inverter (0.30/0.60 um, L 0.13 um) and nothing else,
 2.2 Phase detector
 ------------------
 
-UP is set by TAP0 and DN by TAP16, each in a master-slave flop with D tied high, and both are cleared by a NAND of the two outputs through a second NAND with the arming flop. The arming flop is set by the first tap-8 edge after the internal reset and cleared by it. UP and DN are buffered by two inverters and UPB and DNB by one.
+UP is set by TAP0 and DN by TAP16, each in a master-slave flop with D tied high. The reset is a NAND of the two flops' inner slave nodes, inverted, through a second NAND with the arming flop, so it holds until both masters have cleared. A reset taken from the flops' outputs ends as soon as the slave's NOR has cleared the output, which can be before the master has cleared: on the symmetric placement of section 6 the flop then set again while its clock was still high and gave three UP pulses a cycle (review LL12). The arming flop is set by the first tap-8 edge after the internal reset and cleared by it.
+
+Each pump output ends in a ``logic_inv4``, because the outputs drive the channel to the pump and the pump's switch gates (UP 27.0 fF, UPB 21.4 fF, DN 18.7 fF and DNB 14.7 fF of wiring outside the detector). The switches that steer the pump's current into VCTRL (UPB low, DN high) follow the flops' inner nodes, through two and three inverters, and their dump twins (UP, DNB) follow the flops' outputs, through two and three. The inner node leads the output by one gate when a flop sets, so each pair makes before it breaks at turn-on and the current's source and sink never float. Both current switches follow the same node of their flops, so their pulses are as wide as the flops' states. With minimum inverters in place of these drivers the pump saw only runts in the closed loop, and the detector had a dead zone (review LL10, section 4.1).
 
 2.3 Tap pattern
 ---------------
@@ -70,13 +72,13 @@ The restart counter is a 4-bit ripple counter on reference edges, held clear in 
 2.6 Flops and cells
 -------------------
 
-Every flop is a static master-slave flop of transmission gates with clocked feedback, so its state holds while the reference is stopped. The detector has 230 cell instances and 641 devices in nine cell types (the count that lvs matched), listed in the following table.
+Every flop is a static master-slave flop of transmission gates with clocked feedback, so its state holds while the reference is stopped. The detector has 236 cell instances and 653 devices in nine cell types, listed in the following table.
 
 ==============  =========  ============================================
 Cell            Instances  Use
 ==============  =========  ============================================
-logic_inv       88         receivers, clock phases, chains, buffers
-logic_inv4      13         tap drivers (three each on TAP0 and TAP16)
+logic_inv       90         receivers, clock phases, chains, buffers
+logic_inv4      17         tap drivers (three each on TAP0 and TAP16), pump drivers
 logic_tg        40         flop pass gates
 logic_tinv      40         flop feedback
 logic_nand2     23         reset, verdicts, flop masters with reset
@@ -174,9 +176,9 @@ No case failed, so every ``brief:case:`` row of the guard is off ``signoff/pendi
 6. Layout
 =========
 
-The detector is placed and routed by OpenROAD from the structural netlist that ``montage::pfd::verilog`` writes, on the project's logic cells (``layout/logic.tcl``, described in the layout README). ``layout/pfd_route.tcl`` sets the floorplan, the pins, the fixed receivers and drivers, a supply ring on Metal2 and Metal3 fed by the rows' rails, and routes the signals on Metal2 to Metal4. ``layout/pfd.tcl`` reads the cells, the kit's technology LEF and the routed DEF into Magic, labels the supplies on the ring and writes the GDS.
+The detector is placed and routed by OpenROAD from the structural netlist that ``montage::pfd::verilog`` writes, on the project's logic cells (``layout/logic.tcl``, described in the layout README). ``layout/pfd_route.tcl`` sets the floorplan, the pins, the fixed receivers and drivers, a supply ring on Metal2 and Metal3 fed by the rows' rails, and routes the signals on Metal2 to Metal4. The phase detector's two flops are placed by hand in the fourth row, the UP flop's seven cells from the left edge beside TAP0's drivers and the DN flop's from the right edge beside TAP16's, each with its clock inverter outermost, and the reset gates in the middle of that row. The two clock wires then carry 8.9 and 8.0 fF, the two flop outputs 7.7 and 8.5 fF. Left to the placer, the UP flop's clock wire carried 16.8 fF against 8.4 fF on the DN flop's, and the TAP0 edge reached the UP flop's inner node 72 ps after TAP16's reached the DN flop's (review LL2). ``layout/pfd.tcl`` reads the cells, the kit's technology LEF and the routed DEF into Magic, labels the supplies on the ring and writes the GDS.
 
-The outline is 75.36 x 49.14 um (3703.2 um2), with eleven rows of 3.78 um. The TAP pins lie on the top edge at the line cell's pitch (4.17 um from x = 4.32 um), the pump's and the bias pins on the bottom edge, and CLK_REF, RESET and LOCKED on the left edge. The signoff run (``signoff run signoff/dll.toml --only drc,lvs,pex,spec -j 8``) passed drc, lvs (641 devices and 29 ports) and pex of ``pfd``, with 632.4 fF of wiring and 725 devices in the extracted netlist. Density and antenna rules were not run.
+The outline is 75.36 x 49.14 um (3703.2 um2), with eleven rows of 3.78 um. The TAP pins lie on the top edge at the line cell's pitch (4.17 um from x = 4.32 um), the pump's and the bias pins on the bottom edge, and CLK_REF, RESET and LOCKED on the left edge. The signoff run of section 5 passed drc, lvs and pex of ``pfd``, with 664.1 fF of wiring and 761 devices in the extracted netlist (653 after lvs merges the fingers). Density and antenna rules were not run.
 
 7. Open items
 =============

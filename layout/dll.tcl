@@ -54,8 +54,10 @@ namespace eval ::dll {
     #   pfd_vdd, pfd_vss  heights of the supply straps into the detector's
     #                ring, above its bottom edge
     #   pump_vss_via, pump_vdd_rail  the detector's inner ring (VSS) where
-    #                the pump's VSS strap takes it, and the detector's row
-    #                rail (VDD) that runs on into the pump's VDD rail
+    #                the pump's VSS strap takes it, left of the detector's
+    #                right edge, and the detector's row rail (VDD) that runs
+    #                on into the pump's VDD rail
+    #   pump_vdd_x   start of that rail left of the detector's right edge
     set ::layout::size {
         vdd_spine    0.10
         vss_spine    1.00
@@ -66,8 +68,9 @@ namespace eval ::dll {
         vcp_jog      -34.00
         pfd_vdd      10.00
         pfd_vss      20.00
-        pump_vss_via 72.72
+        pump_vss_via 2.64
         pump_vdd_rail {14.90 15.34}
+        pump_vdd_x   1.32
     }
 
     # Pump tracks: the net, and where along the track (from its labelled
@@ -236,9 +239,14 @@ proc ::dll::build {} {
     set pfd_bottom [- $pfd_top $pfd_h]
     set pfd_right [+ $pfd_left $pfd_w]
 
-    # Capacitor beside the line, pump under it right of the detector
+    # Capacitor beside the line, pump under it right of the detector, with
+    # its VCTRL riser under the gap between line and capacitor
     set cap_left [+ $line_x1 [dimension cap_gap]]
-    set cp_left [+ $pfd_right [dimension pump_gap]]
+    lassign [label_box cp VCTRL] a b c d
+    set cp_left [snap [- [+ $line_x1 [dimension vctrl_x]] [- [+ $a [dict get $pump_risers VCTRL]] $cp_x0]]]
+    if {$cp_left < $pfd_right + [dimension pump_gap] - 1e-3} {
+        error "the pump ([format %.3f $cp_left] um) would stand closer than [dimension pump_gap] um to the detector ([format %.3f $pfd_right] um)"
+    }
     set cp_bottom [+ $pfd_bottom [dimension pump_rise]]
     if {$cp_left + $cp_w > $cap_left + $cap_w} {
         error "the pump reaches past the capacitor's right edge"
@@ -375,11 +383,12 @@ proc ::dll::build {} {
     # the pump's rails from the detector's right side: VDD on a row rail of
     # the detector, VSS from the ring by Via1
     lassign [dimension pump_vdd_rail] r0 r1
-    lassign [pfd_at 74.04 $r0] x0 y0
-    lassign [pfd_at 74.04 $r1] x1 y1
+    set rail_x [- $pfd_x1 [dimension pump_vdd_x]]
+    lassign [pfd_at $rail_x $r0] x0 y0
+    lassign [pfd_at $rail_x $r1] x1 y1
     paint m1 [- $x0 0.10] $y0 [+ $cp_left 0.50] $y1
     lassign [cp_at 0 0] cx cy
-    lassign [pfd_at [dimension pump_vss_via] 0] vx_ring y
+    lassign [pfd_at [- $pfd_x1 [dimension pump_vss_via]] 0] vx_ring y
     paint m1 [- $vx_ring 0.19] $cy [+ $cp_left 0.50] [+ $cy 0.36]
     square via1 $vx_ring [+ $cy 0.18] [rule via]
 

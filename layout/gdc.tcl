@@ -50,7 +50,7 @@ namespace eval ::gdc {
     # Device columns: stage one on the left, stage two on the right
     variable column {
         MP1S a  MP1 a  MN1 a  MN1E a  MN1S a
-        MP2S b  MP2 b  MN2 b  MN2S b
+        MP2S b  MP2 b  MN2 b  MN2E b  MN2S b
     }
 
     # Connections the floorplan draws; internal nets may carry other names
@@ -62,7 +62,8 @@ namespace eval ::gdc {
         MN1S {nmos n1  VCN VSS VSS}
         MP2S {pmos p2  VCP VDD VDD}
         MP2  {pmos OUT X   p2  VDD}
-        MN2  {nmos OUT X   n2  VSS}
+        MN2  {nmos OUT X   n2e VSS}
+        MN2E {nmos n2e EN  n2  VSS}
         MN2S {nmos n2  VCN VSS VSS}
     }
     variable ports {IN OUT EN VCN VCP VDD VSS}
@@ -359,7 +360,7 @@ proc ::gdc::build {} {
     dict for {name side} $column {
         set item [dict get $shape $name]
         set type [string index [dict get $item model] 0]
-        set shift [expr {$name in {MP1S MN1E MN1S MP2S MN2S} ? [via_shift $item] : 0.0}]
+        set shift [expr {$name in {MP1S MN1E MN1S MP2S MN2E MN2S} ? [via_shift $item] : 0.0}]
         dict set shape $name shift $shift
         set via_left  [expr {-$shift - [pad left]}]
         set via_right [expr {-$shift + [pad right]}]
@@ -418,7 +419,7 @@ proc ::gdc::build {} {
     set tap [dimension tap_height]
     set tap_top [rule nw_tap]
     set p_top [expr {$tap_top + $tap + [rule act_space]}]
-    foreach name {MP1S MP2S MN1S MN2S MN1E MP1 MP2 MN1 MN2} {
+    foreach name {MP1S MP2S MN1S MN2S MN1E MN2E MP1 MP2 MN1 MN2} {
         lassign [depths [dict get $shape $name]] centre($name) height($name)
     }
     set vcp [expr {$p_top + [max $centre(MP1S) $centre(MP2S)]}]
@@ -429,10 +430,11 @@ proc ::gdc::build {} {
     set well [expr {$well + [rule nw_pact]}]
     set top(MN1) [expr {$well + [rule nw_nact]}]
     set top(MN2) $top(MN1)
-    set top(MN1E) [expr {$top(MN1) + $height(MN1) + [rule act_space]}]
-    set en [expr {$top(MN1E) + $centre(MN1E)}]
+    set en [max [expr {$top(MN1) + $height(MN1) + [rule act_space] + $centre(MN1E)}] \
+                [expr {$top(MN2) + $height(MN2) + [rule act_space] + $centre(MN2E)}]]
+    foreach name {MN1E MN2E} { set top($name) [expr {$en - $centre($name)}] }
     set vcn [max [expr {$top(MN1E) + $height(MN1E) + [rule act_space] + $centre(MN1S)}] \
-                 [expr {$top(MN2) + $height(MN2) + [rule act_space] + $centre(MN2S)}]]
+                 [expr {$top(MN2E) + $height(MN2E) + [rule act_space] + $centre(MN2S)}]]
     foreach name {MN1S MN2S} { set top($name) [expr {$vcn - $centre($name)}] }
     set ptap_top [expr {[max [+ $top(MN1S) $height(MN1S)] [+ $top(MN2S) $height(MN2S)]] + [rule act_space]}]
     set height_all [snap_up [expr {$ptap_top + $tap + [rule psd_tap]}]]
@@ -484,7 +486,7 @@ proc ::gdc::build {} {
     }
 
     # Series joins
-    foreach {upper lower} {MP1S MP1  MP2S MP2  MP1 MN1  MP2 MN2  MN1 MN1E  MN1E MN1S  MN2 MN2S} {
+    foreach {upper lower} {MP1S MP1  MP2S MP2  MP1 MN1  MP2 MN2  MN1 MN1E  MN1E MN1S  MN2 MN2E  MN2E MN2S} {
         lassign [dict get $placed $upper low] ux0 uy0 ux1 uy1
         lassign [dict get $placed $lower high] lx0 ly0 lx1 ly1
         set x0 [max $ux0 $lx0]
@@ -523,7 +525,7 @@ proc ::gdc::build {} {
     # Bias and enable straps
     set half_strap [expr {[dimension strap] / 2.0}]
     set straps [list VCP [snap [- $height_all $vcp]] {MP1S MP2S} \
-                     EN  [snap [- $height_all $en]]  {MN1E} \
+                     EN  [snap [- $height_all $en]]  {MN1E MN2E} \
                      VCN [snap [- $height_all $vcn]] {MN1S MN2S}]
     foreach {net y names} $straps {
         paint_box m2 0 [- $y $half_strap] $width [+ $y $half_strap]

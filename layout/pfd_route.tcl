@@ -27,6 +27,13 @@ namespace eval ::route {
         seed         1
     }
 
+    # Cells of the phase detector's core placed by hand: the parts of each
+    # flop, from its clock inverter inward, and the reset gates
+    variable core {
+        flop  {ci t1 f1 b1 t2 f2 b2}
+        reset {both rpn rpi}
+    }
+
     # Pins by edge; the pump's and the bias pins face the pump below
     variable edges {
         left   {CLK_REF RESET LOCKED}
@@ -181,6 +188,42 @@ proc ::route::main {} {
             place_inst -name $name -location [list [ord::dbu_to_microns $at] [ord::dbu_to_microns $y]] \
                 -orientation [$row_of($level) getOrient] -status FIRM
         }
+    }
+
+    # Phase detector core: the UP flop beside TAP0's drivers and the DN flop
+    # beside TAP16's, each in the fourth row from the top with its clock
+    # inverter outermost, and the reset gates in the middle of that row.
+    # The two clock wires, the wires from the flops' inner nodes to the
+    # reset gates and the reset's wires back to the flops are then of about
+    # equal length, so TAP0 and TAP16 see the same paths to UP and DN.
+    variable core
+    lassign [[lindex $rows_by_height 3 1] getOrigin] core_x core_y
+    set core_orient [[lindex $rows_by_height 3 1] getOrient]
+    set core_right [expr {$core_x + [ord::microns_to_dbu $core_width]}]
+    set x $core_x
+    set xr $core_right
+    foreach part [dict get $core flop] {
+        set left [$block findInst upf_$part]
+        set right [$block findInst dnf_$part]
+        if {$left eq "NULL" || $right eq "NULL"} { fail "the detector has no flop cell upf_$part or dnf_$part" }
+        place_inst -name upf_$part -location [list [ord::dbu_to_microns $x] [ord::dbu_to_microns $core_y]] \
+            -orientation $core_orient -status FIRM
+        set x [expr {$x + [[$left getMaster] getWidth]}]
+        set xr [expr {$xr - [[$right getMaster] getWidth]}]
+        place_inst -name dnf_$part -location [list [ord::dbu_to_microns $xr] [ord::dbu_to_microns $core_y]] \
+            -orientation $core_orient -status FIRM
+    }
+    set reset_width 0
+    foreach name [dict get $core reset] {
+        if {[$block findInst $name] eq "NULL"} { fail "the detector has no reset gate $name" }
+        incr reset_width [[[$block findInst $name] getMaster] getWidth]
+    }
+    set x [expr {($core_x + $core_right - $reset_width) / 2}]
+    set x [expr {$core_x + ($x - $core_x) / $site_dbu * $site_dbu}]
+    foreach name [dict get $core reset] {
+        place_inst -name $name -location [list [ord::dbu_to_microns $x] [ord::dbu_to_microns $core_y]] \
+            -orientation $core_orient -status FIRM
+        incr x [[[$block findInst $name] getMaster] getWidth]
     }
 
     # Supplies: rails of every row into a ring around the core

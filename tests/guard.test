@@ -332,4 +332,59 @@ test guard-6.10 {a duty of one is refused} -body {
     failure {montage::guard::window tt nofile {0} 1.0}
 } -result {MONTAGE {guard: duty '1.0' is not between 0 and 1}}
 
+# ----------------------------------------------------------------------------
+# Deck: the pump as the detector's load
+# ----------------------------------------------------------------------------
+set kit [montage::kit::get ihp-sg13g2]
+set pfd_ports [montage::pfd::ports]
+
+test guard-7.1 {the fixture holds the bias replica, the decoupling and the pump on the held VCTRL} -body {
+    lassign [montage::guard::fixture $kit {wsn 0.63 wsp 1.26 ls 0.3}] cells lines
+    list [llength $cells] [regexp -line {^\.subckt cp UP UPB DN DNB RESETB VCP VCTRL VDD VSS$} [lindex $cells 2]] $lines
+} -result {3 1 {{xbias vctrl vcp vdd 0 bias} {xdecap vctrl vcp vdd 0 decap} {xcp up upb dn dnb resetb vcp vctrl vdd 0 cp}}}
+
+test guard-7.2 {each pump net carries its wiring outside the detector, the largest on UP} -body {
+    set text [montage::guard::deck t {} {} $pfd_ports 1.2 {1 1} {0.6 0.6} 0.5]
+    list [regexp -line {^cwup up 0 2\.7e-14$} $text] [regexp -line {^cwupb upb 0 2\.14e-14$} $text] \
+        [regexp -line {^cwdn dn 0 1\.87e-14$} $text] [regexp -line {^cwdnb dnb 0 1\.47e-14$} $text] \
+        [regexp -line {^cwresetb resetb 0 1\.24e-14$} $text] [regexp -all -line {^c\S+ (up|upb|dn|dnb|resetb) 0 } $text]
+} -result {1 1 1 1 1 5}
+
+test guard-7.3 {the deck solves with KLU from gmin stepping} -body {
+    regexp -line {^\.option klu noopiter$} [montage::guard::deck t {} {} $pfd_ports 1.2 {1 1} {0.6 0.6} 0.5]
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Transfer of detector and pump
+# ----------------------------------------------------------------------------
+test guard-8.1 {the zero lies between the points that bracket it, the slope is their charge over error} -body {
+    lassign [montage::guard::transfer_zero {{-50e-12 -0.30e-15} {0 -0.10e-15} {50e-12 0.40e-15}}] zero slope
+    list [near $zero 10e-12 1e-6] [near $slope 10e-6 1e-6]
+} -result {1 1}
+
+test guard-8.2 {the points may come in any order} -body {
+    lassign [montage::guard::transfer_zero {{50e-12 0.40e-15} {-50e-12 -0.30e-15} {0 -0.10e-15}}] zero slope
+    list [near $zero 10e-12 1e-6] [near $slope 10e-6 1e-6]
+} -result {1 1}
+
+test guard-8.3 {a zero just past the last point is not found} -body {
+    failure {montage::guard::transfer_zero {{-50e-12 -0.30e-15} {50e-12 -0.01e-15}}}
+} -result {MONTAGE {guard: the charge does not cross zero within the errors run}}
+
+test guard-8.4 {a charge that falls with the error fails} -body {
+    failure {montage::guard::transfer_zero {{-50e-12 0.30e-15} {50e-12 -0.40e-15}}}
+} -result {MONTAGE {guard: the charge falls with the error between -50 and 50 ps}}
+
+test guard-8.5 {a garbled point fails} -body {
+    failure {montage::guard::transfer_zero {{-50e-12 0.3e-15} {50e-12 none}}}
+} -result {MONTAGE {guard: transfer point '50e-12 none' is not {error charge}}}
+
+test guard-8.6 {one point is not a transfer} -body {
+    failure {montage::guard::transfer_zero {{0 0.1e-15}}}
+} -result {MONTAGE {guard: a transfer needs two points, got 1}}
+
+test guard-8.7 {a run too short for three measured cycles is refused} -body {
+    failure {montage::guard::transfer tt nofile {0} 6}
+} -result {MONTAGE {guard: a transfer run needs at least 7 cycles, not '6'}}
+
 cleanupTests

@@ -131,7 +131,7 @@ test pfd-3.1 {one Verilog instance per cell instance, supplies left out} -body {
     set text [montage::pfd::verilog]
     list [llength [regexp -all -inline -line {^  logic_\S+ \S+ \(} $text]] [expr {[llength [montage::pfd::instances]] / 2}] \
         [regexp {module pfd \(TAP0,} $text] [regexp {VDD|VSS} $text]
-} -result {230 230 1 0}
+} -result {236 236 1 0}
 
 test pfd-3.2 {a net read by no other pin is left open in the Verilog} -body {
     set text [montage::pfd::verilog]
@@ -149,5 +149,30 @@ test pfd-3.4 {pin directions} -body {
     list [montage::pfd::pin_direction logic_tg A] [montage::pfd::pin_direction logic_tg EN] \
         [montage::pfd::pin_direction logic_nand2 Y] [montage::pfd::pin_direction logic_nand2 B]
 } -result {inout input output input}
+
+# ----------------------------------------------------------------------------
+# Pump drive
+# ----------------------------------------------------------------------------
+test pfd-6.1 {the pump's current switches follow the flops' inner nodes, their dump twins the outputs} -body {
+    set cells [montage::sizedll::detector_cells {}]
+    set flops [montage::sizedll::detector_flops $cells]
+    lmap port {UPB UP DN DNB} { montage::sizedll::flop_behind $cells $flops $port }
+} -result {{upf upf_s} {upf upq} {dnf dnf_s} {dnf dnq}}
+
+test pfd-6.2 {each pump output ends in a strong inverter} -body {
+    set cells [montage::sizedll::detector_cells {}]
+    set drivers {}
+    dict for {name info} $cells {
+        if {[dict get $info output] in {UP UPB DN DNB}} { lappend drivers [dict get $info output] [dict get $info cell] }
+    }
+    lsort -stride 2 $drivers
+} -result {DN logic_inv4 DNB logic_inv4 UP logic_inv4 UPB logic_inv4}
+
+test pfd-6.3 {the reset is a NAND of the two inverted inner nodes} -body {
+    set cells [montage::sizedll::detector_cells {}]
+    set inputs [dict get $cells both inputs]
+    list [dict get $cells both cell] [lmap {pin net} $inputs {set net}] \
+        [dict get $cells upb1 inputs A] [dict get $cells dn1 inputs A]
+} -result {logic_nand2 {upb_a dn_a} upf_s dnf_s}
 
 cleanupTests

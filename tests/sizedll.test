@@ -59,14 +59,14 @@ test sizedll-3.1 {floorplan model against the drawn locked line} -body {
         [near [dict get $plan area] 9448.4 1e-5]
 } -result {1 1 1}
 
-# 230 cells of 418.56 um in all on a 68.64 um core at 60% need 10.2 rows,
+# 236 cells of 432.96 um in all on a 68.64 um core at 60% need 10.5 rows,
 # so 11 rows of 3.78 um and two margins of 3.78 um: 49.14 um, as drawn
 test sizedll-3.2 {detector outline from the drawn cell widths} -body {
     set cell [montage::cellfile::read [file join $test_root cells gdc.tcl]]
     set sizes [dict get $cell sizes]
     set given [list wsn [dict get $sizes wsn] wsp [dict get $sizes wsp] ls [dict get $sizes ls]]
     set outline [montage::pfd::outline 4.17 $given]
-    list [near [montage::pfd::cell_width $given] 418.56 1e-9] [near [dict get $outline width] 75.36 1e-9] \
+    list [near [montage::pfd::cell_width $given] 432.96 1e-9] [near [dict get $outline width] 75.36 1e-9] \
         [dict get $outline rows] [near [dict get $outline height] 49.14 1e-9]
 } -result {1 1 11 1}
 
@@ -132,7 +132,7 @@ test sizedll-5.1 {the committed cell sizes a loop with every gain in the band} -
         [regexp -line {^corner +band LOCKED 40% +restarts LOCKED 50% +restarts LOCKED 60% +restarts$} $text] \
         [llength [lrange $table 2 end]] [llength [split [lindex $table 1] ,]] \
         [dict get $design detector wsn] [dict get $design reset_loop_stages]
-} -result {1 1 1 5 23 0.630 5}
+} -result {1 1 1 5 23 0.700 7}
 
 # ----------------------------------------------------------------------------
 # Tap pattern
@@ -275,10 +275,12 @@ test sizedll-8.5 {a window side that is not a number fails} -body {
 # ----------------------------------------------------------------------------
 # Detector structure
 # ----------------------------------------------------------------------------
-# Clock to output 2, NAND 1, reset NAND 1, clear 1, and any reset inverters
+# Clock to the inner node 1 (the slave's gate), the node's inverter, the
+# NAND and the reset NAND 3, the clear through the reset inverter, the
+# master's NAND and the slave's gate 3, and any reset inverters
 test sizedll-9.1 {the reset loop counts its stages from the netlist} -body {
     list [montage::sizedll::reset_loop {}] [montage::sizedll::reset_loop {reset_stages 2}]
-} -result {5 7}
+} -result {7 9}
 
 # Starved stage 150 ps and 40 ps stages, the inverter after a starved
 # stage counting twice: early 150 + (2 - 4 + 2) 40 and late 150 + (2 + 2
@@ -341,7 +343,7 @@ test sizedll-10.3 {the trajectory starts at VDD and is within the band at LOCKED
     set end [lindex $steps end]
     list [expr {[dict get $first vctrl] == 1.2}] [expr {abs([dict get $end error]) < 50e-12}] \
         [near [dict get $end span] [expr {5e-9 + [dict get $end error]}] 1e-9] [dict get $end cycle]
-} -result {1 1 1 59}
+} -result {1 1 1 60}
 
 test sizedll-10.4 {a negative -after is refused} -body {
     failure {montage::sizedll::acquisition tt 0.5 -cycles 10 -after -1}

@@ -79,4 +79,23 @@ test spice-batch-5 {the job count must be a positive whole number} -body {
 } -returnCodes error -match glob -result {-jobs: *}
 
 removeDirectory spice_runs
+# ----------------------------------------------------------------------------
+# Recovered operating points
+# ----------------------------------------------------------------------------
+test spice-recovered-1 {a singular matrix that gmin stepping then solved is dropped} -body {
+    ::montage::spice::recovered "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.n2\n\nNote: Dynamic gmin stepping completed"
+} -result "Note: Starting dynamic gmin stepping\n\nNote: Dynamic gmin stepping completed"
+
+test spice-recovered-2 {a singular matrix with no stepping completed after it stays} -body {
+    regexp {singular matrix} [::montage::spice::recovered "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.n2\nWarning: Dynamic gmin stepping failed"]
+} -result 1
+
+test spice-recovered-3 {a singular matrix after a completed stepping stays} -body {
+    regexp {singular matrix} [::montage::spice::recovered "Note: Source stepping completed\nWarning: singular matrix:  check node x.n2"]
+} -result 1
+
+test spice-recovered-4 {other failures are kept} -body {
+    ::montage::spice::recovered "Error: timestep too small\nNote: Dynamic gmin stepping completed"
+} -result "Error: timestep too small\nNote: Dynamic gmin stepping completed"
+
 cleanupTests

@@ -119,6 +119,31 @@ test tap-1.8 {a late TAP16 gives a positive phase error} -body {
     near [montage::tap::phase_error $edges] 30e-12 1e-6
 } -result 1
 
+# Rising edges span 5.00 ns, falling edges 4.80 ns: each sense apart
+test tap-1.9 {the phase error of each sense, rising and falling spans unequal} -body {
+    set rise [even [expr {5.00e-9 / 16}]]
+    set fall [even [expr {4.80e-9 / 16}]]
+    set edges [list [line_edges rise 1e-9 $rise] [line_edges fall 3.5e-9 $fall] \
+        [line_edges rise 6e-9 $rise] [line_edges fall 8.5e-9 $fall]]
+    list [expr {abs([montage::tap::phase_error $edges rise]) < 1e-15}] \
+        [near [montage::tap::phase_error $edges fall] -200e-12 1e-6] \
+        [near [montage::tap::phase_error $edges] -100e-12 1e-6]
+} -result {1 1 1}
+
+test tap-1.10 {the same spans the other way round swap the two errors} -body {
+    set rise [even [expr {4.80e-9 / 16}]]
+    set fall [even [expr {5.00e-9 / 16}]]
+    set edges [list [line_edges rise 1e-9 $rise] [line_edges fall 3.5e-9 $fall] \
+        [line_edges rise 6e-9 $rise] [line_edges fall 8.5e-9 $fall]]
+    list [near [montage::tap::phase_error $edges rise] -200e-12 1e-6] \
+        [expr {abs([montage::tap::phase_error $edges fall]) < 1e-15}]
+} -result {1 1}
+
+test tap-1.11 {a window without the sense asked for fails} -body {
+    set edges [list [line_edges rise 1e-9 [even 312.5e-12]] [line_edges rise 6e-9 [even 312.5e-12]]]
+    failure {montage::tap::phase_error $edges fall}
+} -result {MONTAGE {tap: no fall TAP16 edge is followed by a TAP0 edge of its sense}}
+
 # ----------------------------------------------------------------------------
 # Table figures
 # ----------------------------------------------------------------------------
@@ -131,6 +156,24 @@ test tap-2.1 {figures of a written table: delay, worst spacing and current} -bod
         [near [dict get $f dnl_lsb] [expr {1.16 * 312.5e-12 / ($delay / 16) - 1}] 1e-3] \
         [dict get $f idd_ua] [dict get $f restarts] [lindex [dict get $f dnl_at] 0 1]
 } -result {1 1 250.00 0 9}
+
+# VCTRL swings 2 mV in every cycle of the window, then 4 mV in one
+test tap-2.5 {the ripple is the mean swing of VCTRL within each cycle} -body {
+    set rows {}
+    for {set n 0} {$n <= 40} {incr n} {
+        set t [expr {$n * 0.25e-9}]
+        set phase [expr {$n % 4}]
+        lappend rows [list $t [expr {0.6 + ($phase == 2 ? 0.002 : 0.0)}]]
+    }
+    set even [montage::tap::ripple $rows 1 0.0 2]
+    lset rows 22 1 0.604
+    set odd [montage::tap::ripple $rows 1 0.0 2]
+    list [near $even 2e-3 1e-9] [near $odd 3e-3 1e-9]
+} -result {1 1}
+
+test tap-2.6 {a cycle with no sample fails} -body {
+    failure {montage::tap::ripple {{0 0.6} {1e-9 0.6}} 1 0.0 2}
+} -match glob -result {MONTAGE {tap: no sample of the run lies in the cycle from 5e-09 s}}
 
 test tap-2.2 {a run too short for the measured cycles fails} -body {
     failure {montage::tap::figures [tap_table 3 [even 312.5e-12] 0] 1.2 21}
@@ -166,10 +209,20 @@ test tap-3.3 {fewer than three cycle means fail} -body {
     failure {montage::tap::settled {0.6 0.61}}
 } -result {MONTAGE {tap: the trim needs three cycle means, got 2}}
 
+# Steps of -1.50 and -1.49 mV: Aitken's rule would add 149 steps
+test tap-3.5 {a trim adds at most ten last steps} -body {
+    list [near [montage::tap::settled {0.5829 0.5814 0.5799 0.57841}] [expr {0.57841 - 0.0149}] 1e-9] \
+        [near [montage::tap::settled {0.70 0.65 0.625 0.6125} 0.5] [expr {0.6125 - 0.00625}] 1e-9]
+} -result {1 1}
+
+test tap-3.6 {a geometric sequence inside the reach is extrapolated in full} -body {
+    near [montage::tap::settled {0.70 0.65 0.625 0.6125} 1.0] 0.6 1e-9
+} -result 1
+
 test tap-3.4 {the committed prediction gives the start at tt and ss_hot} -body {
     set path [file join $test_root design dll.predict.csv]
     list [montage::tap::lock_vctrl $path tt] [montage::tap::lock_vctrl $path ss_hot]
-} -result {0.58579 0.74512}
+} -result {0.56262 0.71001}
 
 test tap-3.5 {a missing corner or a garbled prediction fails} -body {
     list [failure {montage::tap::lock_vctrl [file join $test_root design dll.predict.csv] nokit_corner}] \
@@ -186,11 +239,11 @@ test tap-4.1 {the deck follows the port order, starts from VCTRL and releases th
     list [regexp -line {^xdut clk reset vdd 0 tap0 tap1 .* tap16 locked dll$} $text] \
         [regexp -line {^\.ic v\(xdut\.vctrl\)=0\.58579$} $text] \
         [regexp -line {^vreset reset 0 pwl\(0 1\.2 2e-11 0\)$} $text] \
-        [regexp -line {^tran 20p 151n$} $text] [regexp -line {^ctap16 tap16 0 2e-15$} $text]
-} -result {1 1 1 1 1}
+        [regexp -line {^tran 50p 151n$} $text] [regexp -line {^\.option klu noopiter$} $text] [regexp -line {^ctap16 tap16 0 2e-15$} $text]
+} -result {1 1 1 1 1 1}
 
 test tap-4.2 {a step limit is passed to tran} -body {
-    regexp -line {^tran 20p 151n 0 20p$} [montage::tap::deck t {} $ports 1.2 0.6 30 20p]
+    regexp -line {^tran 50p 151n 0 20p$} [montage::tap::deck t {} $ports 1.2 0.6 30 20p]
 } -result 1
 
 test tap-4.3 {an unknown port fails} -body {

@@ -31,15 +31,15 @@ corners {
             {2.400 0.800} {vt 0.338949 n 1.14055 beta 8.88572e-5 theta 0.121947 lambda 0.0611961 sigma -0.000283459 residual 0.0125}
         }
         delay {
-            {0.300 0.300} {csum 6.36277e-15 t0 6.7073e-11 slope 2.80495e-21 veff 0.4 residual 0.004}
-            {0.300 0.500} {csum 5.95596e-15 t0 8.02959e-11 slope 3.52516e-21 veff 0.4 residual 0.0063}
-            {0.300 0.800} {csum 6.80211e-15 t0 4.0645e-11 slope 4.12269e-22 veff 0.3 residual 0.0042}
-            {0.600 0.300} {csum 5.82697e-15 t0 5.60142e-11 slope 4.57195e-21 veff 0.3 residual 0.0068}
-            {0.600 0.500} {csum 5.24496e-15 t0 6.82729e-11 slope 7.06646e-21 veff 0.4 residual 0.007}
-            {0.600 0.800} {csum 5.67168e-15 t0 5.39067e-11 slope 2.0871e-21 veff 0.3 residual 0.0048}
-            {1.200 0.300} {csum 5.10225e-15 t0 5.43924e-11 slope 1.01781e-20 veff 0.3 residual 0.0082}
-            {1.200 0.500} {csum 5.231e-15 t0 5.44753e-11 slope 1.96654e-21 veff 0.3 residual 0.0062}
-            {1.200 0.800} {csum 4.40137e-15 t0 5.44349e-11 slope 4.75048e-21 veff 0.25 residual 0.0064}
+            {0.300 0.300} {csum 5.91504e-15 t0 7.32935e-11 slope 3.12806e-21 veff 0.5 residual 0.0046}
+            {0.300 0.500} {csum 5.39759e-15 t0 9.03378e-11 slope 3.89198e-21 veff 0.5 residual 0.0069}
+            {0.300 0.800} {csum 6.18858e-15 t0 5.26061e-11 slope 5.29436e-22 veff 0.3 residual 0.0018}
+            {0.600 0.300} {csum 5.38755e-15 t0 6.20223e-11 slope 4.97243e-21 veff 0.4 residual 0.005}
+            {0.600 0.500} {csum 4.94266e-15 t0 6.63676e-11 slope 5.17045e-21 veff 0.3 residual 0.0069}
+            {0.600 0.800} {csum 5.15483e-15 t0 6.01625e-11 slope 1.87644e-21 veff 0.3 residual 0.0038}
+            {1.200 0.300} {csum 4.8353e-15 t0 5.60944e-11 slope 7.45044e-21 veff 0.3 residual 0.0061}
+            {1.200 0.500} {csum 4.92798e-15 t0 5.39628e-11 slope -1.64318e-22 veff 0.25 residual 0.0047}
+            {1.200 0.800} {csum 4.02121e-15 t0 5.80599e-11 slope 3.35819e-21 veff 0.25 residual 0.0063}
         }
         gamma {nmos 0.8361 pmos 1.5032}
         logic {t_stage 4.4394e-11 q_stage 5.6303e-15 q_tap 1.1293e-14}
@@ -68,15 +68,15 @@ corners {
             {2.400 0.800} {vt 0.343492 n 1.12432 beta 6.6389e-5 theta 0.00980449 lambda 0.0601331 sigma -0.000203246 residual 0.0054}
         }
         delay {
-            {0.300 0.300} {csum 5.55735e-15 t0 1.18869e-11 slope 7.56156e-22 veff 0.1 residual 0.0099}
-            {0.300 0.500} {csum 6.35907e-15 t0 3.57867e-11 slope 4.57164e-22 veff 0.15 residual 0.0079}
-            {0.300 0.800} {csum 6.93623e-15 t0 2.62255e-11 slope -3.3727e-22 veff 0.2 residual 0.0045}
-            {0.600 0.300} {csum 6.60455e-15 t0 7.71482e-11 slope 3.98514e-23 veff 0.2 residual 0.0063}
-            {0.600 0.500} {csum 5.73735e-15 t0 6.8532e-11 slope 1.70024e-21 veff 0.15 residual 0.008}
-            {0.600 0.800} {csum 6.1327e-15 t0 6.64133e-11 slope -9.26393e-23 veff 0.2 residual 0.0031}
-            {1.200 0.300} {csum 5.96336e-15 t0 8.70249e-11 slope 3.51038e-21 veff 0.25 residual 0.0069}
-            {1.200 0.500} {csum 5.82725e-15 t0 8.20354e-11 slope -1.17987e-22 veff 0.2 residual 0.004}
-            {1.200 0.800} {csum 4.44286e-15 t0 7.8223e-11 slope 3.32262e-21 veff 0.15 residual 0.0041}
+            {0.300 0.300} {csum 5.20964e-15 t0 2.43054e-11 slope 5.81889e-22 veff 0.1 residual 0.0073}
+            {0.300 0.500} {csum 5.831e-15 t0 5.49571e-11 slope 4.29908e-22 veff 0.15 residual 0.013}
+            {0.300 0.800} {csum 6.03156e-15 t0 1.57816e-10 slope 3.066e-22 veff 0.5 residual 0.0237}
+            {0.600 0.300} {csum 5.89699e-15 t0 7.14116e-11 slope 7.76478e-23 veff 0.15 residual 0.0057}
+            {0.600 0.500} {csum 5.42871e-15 t0 7.53919e-11 slope 1.00034e-21 veff 0.15 residual 0.0086}
+            {0.600 0.800} {csum 5.75454e-15 t0 7.53325e-11 slope -5.75468e-22 veff 0.2 residual 0.0055}
+            {1.200 0.300} {csum 5.6522e-15 t0 8.63292e-11 slope 1.45879e-21 veff 0.2 residual 0.0062}
+            {1.200 0.500} {csum 5.56611e-15 t0 8.59383e-11 slope -1.66704e-21 veff 0.2 residual 0.0055}
+            {1.200 0.800} {csum 3.03105e-15 t0 7.93165e-11 slope 4.20588e-21 veff 0.1 residual 0.0047}
         }
         gamma {nmos 0.8412 pmos 1.4995}
         logic {t_stage 7.1471e-11 q_stage 4.8886e-15 q_tap 9.9506e-15}
@@ -105,15 +105,15 @@ corners {
             {2.400 0.800} {vt 0.393995 n 1.05511 beta 8.05729e-5 theta -0.04268 lambda 0.0588327 sigma 0.000451957 residual 0.0124}
         }
         delay {
-            {0.300 0.300} {csum 6.56986e-15 t0 -3.84932e-12 slope -5.72245e-23 veff 0.1 residual 0.0334}
-            {0.300 0.500} {csum 6.18403e-15 t0 -1.31796e-11 slope 1.98932e-22 veff 0.1 residual 0.0193}
-            {0.300 0.800} {csum 6.86425e-15 t0 1.49036e-10 slope 1.86021e-22 veff 0.5 residual 0.0223}
-            {0.600 0.300} {csum 7.56109e-15 t0 9.26776e-11 slope 1.03606e-22 veff 0.5 residual 0.0156}
-            {0.600 0.500} {csum 6.85956e-15 t0 1.03956e-10 slope 3.37899e-22 veff 0.4 residual 0.0077}
-            {0.600 0.800} {csum 6.33827e-15 t0 1.19569e-10 slope 9.54643e-22 veff 0.5 residual 0.0121}
-            {1.200 0.300} {csum 6.78275e-15 t0 8.10016e-11 slope -4.64188e-22 veff 0.2 residual 0.013}
-            {1.200 0.500} {csum 6.17602e-15 t0 9.12992e-11 slope 1.51676e-21 veff 0.25 residual 0.0099}
-            {1.200 0.800} {csum 5.34021e-15 t0 1.07538e-10 slope 4.322e-21 veff 0.5 residual 0.0146}
+            {0.300 0.300} {csum 6.14639e-15 t0 1.00026e-11 slope -1.02599e-22 veff 0.1 residual 0.0416}
+            {0.300 0.500} {csum 6.79437e-15 t0 1.33379e-10 slope -5.8381e-23 veff 0.5 residual 0.0234}
+            {0.300 0.800} {csum 6.31789e-15 t0 1.62712e-10 slope 1.19353e-22 veff 0.5 residual 0.0167}
+            {0.600 0.300} {csum 7.13644e-15 t0 9.70113e-11 slope -1.64246e-22 veff 0.5 residual 0.0199}
+            {0.600 0.500} {csum 6.4716e-15 t0 1.08816e-10 slope -4.51088e-23 veff 0.4 residual 0.0081}
+            {0.600 0.800} {csum 5.88117e-15 t0 1.27117e-10 slope 6.72501e-22 veff 0.5 residual 0.0158}
+            {1.200 0.300} {csum 6.48969e-15 t0 8.7935e-11 slope -8.0373e-22 veff 0.25 residual 0.0109}
+            {1.200 0.500} {csum 5.87723e-15 t0 9.48128e-11 slope 5.62101e-22 veff 0.25 residual 0.0095}
+            {1.200 0.800} {csum 4.84787e-15 t0 8.86791e-11 slope 2.19649e-21 veff 0.15 residual 0.0157}
         }
         gamma {nmos 0.8211 pmos 1.4745}
         logic {t_stage 7.1881e-11 q_stage 4.9055e-15 q_tap 9.991e-15}
@@ -142,15 +142,15 @@ corners {
             {2.400 0.800} {vt 0.307961 n 1.07815 beta 9.97922e-5 theta 0.199716 lambda 0.0434097 sigma 0.000927468 residual 0.0239}
         }
         delay {
-            {0.300 0.300} {csum 7.13754e-15 t0 2.90218e-11 slope 1.82838e-21 veff 0.4 residual 0.0179}
-            {0.300 0.500} {csum 6.42985e-15 t0 4.35127e-11 slope 5.20387e-21 veff 0.5 residual 0.0161}
-            {0.300 0.800} {csum 6.19611e-15 t0 4.84811e-11 slope 5.22708e-21 veff 0.5 residual 0.0152}
-            {0.600 0.300} {csum 6.22307e-15 t0 3.27636e-11 slope 4.79618e-21 veff 0.4 residual 0.0167}
-            {0.600 0.500} {csum 5.66451e-15 t0 3.67473e-11 slope 7.98413e-21 veff 0.4 residual 0.0135}
-            {0.600 0.800} {csum 5.13541e-15 t0 3.92708e-11 slope 9.93559e-21 veff 0.4 residual 0.0162}
-            {1.200 0.300} {csum 5.3943e-15 t0 3.1816e-11 slope 4.78072e-21 veff 0.3 residual 0.0142}
-            {1.200 0.500} {csum 4.47239e-15 t0 3.76346e-11 slope 1.45715e-20 veff 0.4 residual 0.0107}
-            {1.200 0.800} {csum 3.603e-15 t0 4.04908e-11 slope 1.82922e-20 veff 0.4 residual 0.0091}
+            {0.300 0.300} {csum 6.56559e-15 t0 3.30366e-11 slope 2.35313e-21 veff 0.4 residual 0.0151}
+            {0.300 0.500} {csum 5.85142e-15 t0 4.82017e-11 slope 5.54801e-21 veff 0.5 residual 0.0158}
+            {0.300 0.800} {csum 5.89437e-15 t0 4.11877e-11 slope 4.35209e-21 veff 0.4 residual 0.0131}
+            {0.600 0.300} {csum 5.73259e-15 t0 3.51391e-11 slope 4.79701e-21 veff 0.4 residual 0.014}
+            {0.600 0.500} {csum 5.15499e-15 t0 3.98268e-11 slope 7.84086e-21 veff 0.4 residual 0.0116}
+            {0.600 0.800} {csum 4.5664e-15 t0 4.36922e-11 slope 1.01041e-20 veff 0.4 residual 0.0155}
+            {1.200 0.300} {csum 5.01134e-15 t0 3.347e-11 slope 2.95685e-21 veff 0.3 residual 0.0102}
+            {1.200 0.500} {csum 4.08952e-15 t0 3.94129e-11 slope 1.22306e-20 veff 0.4 residual 0.0074}
+            {1.200 0.800} {csum 3.17435e-15 t0 4.28836e-11 slope 1.65167e-20 veff 0.4 residual 0.008}
         }
         gamma {nmos 0.8412 pmos 1.5222}
         logic {t_stage 2.9853e-11 q_stage 6.4442e-15 q_tap 1.274e-14}
@@ -179,15 +179,15 @@ corners {
             {2.400 0.800} {vt 0.257042 n 1.11243 beta 7.99098e-5 theta 0.198406 lambda 0.04676 sigma -0.000248913 residual 0.0165}
         }
         delay {
-            {0.300 0.300} {csum 6.84494e-15 t0 3.09148e-11 slope 6.0754e-21 veff 0.4 residual 0.0105}
-            {0.300 0.500} {csum 6.17459e-15 t0 4.82149e-11 slope 9.23993e-21 veff 0.5 residual 0.0081}
-            {0.300 0.800} {csum 6.13262e-15 t0 5.15444e-11 slope 7.72037e-21 veff 0.5 residual 0.0075}
-            {0.600 0.300} {csum 5.7549e-15 t0 3.57891e-11 slope 1.26818e-20 veff 0.4 residual 0.0076}
-            {0.600 0.500} {csum 5.29486e-15 t0 4.00537e-11 slope 1.48388e-20 veff 0.4 residual 0.007}
-            {0.600 0.800} {csum 4.87289e-15 t0 4.20176e-11 slope 1.50427e-20 veff 0.4 residual 0.0086}
-            {1.200 0.300} {csum 4.69871e-15 t0 3.73785e-11 slope 2.02627e-20 veff 0.4 residual 0.0054}
-            {1.200 0.500} {csum 4.0753e-15 t0 4.08723e-11 slope 2.30344e-20 veff 0.4 residual 0.0057}
-            {1.200 0.800} {csum 3.05134e-15 t0 4.05433e-11 slope 2.772e-20 veff 0.3 residual 0.0057}
+            {0.300 0.300} {csum 6.27891e-15 t0 3.53555e-11 slope 6.89028e-21 veff 0.4 residual 0.0082}
+            {0.300 0.500} {csum 5.60096e-15 t0 5.34977e-11 slope 9.82226e-21 veff 0.5 residual 0.0078}
+            {0.300 0.800} {csum 5.81233e-15 t0 4.10014e-11 slope 7.33578e-21 veff 0.4 residual 0.0071}
+            {0.600 0.300} {csum 5.2998e-15 t0 3.82478e-11 slope 1.24079e-20 veff 0.4 residual 0.0059}
+            {0.600 0.500} {csum 4.80068e-15 t0 4.3452e-11 slope 1.47348e-20 veff 0.4 residual 0.0057}
+            {0.600 0.800} {csum 4.2925e-15 t0 4.7231e-11 slope 1.55403e-20 veff 0.4 residual 0.0083}
+            {1.200 0.300} {csum 4.47321e-15 t0 3.62172e-11 slope 1.42301e-20 veff 0.3 residual 0.0047}
+            {1.200 0.500} {csum 3.7108e-15 t0 3.96596e-11 slope 2.06238e-20 veff 0.3 residual 0.0036}
+            {1.200 0.800} {csum 2.29013e-15 t0 4.2674e-11 slope 2.89394e-20 veff 0.25 residual 0.005}
         }
         gamma {nmos 0.8627 pmos 1.5414}
         logic {t_stage 3.148e-11 q_stage 6.4859e-15 q_tap 1.2811e-14}

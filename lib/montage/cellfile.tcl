@@ -5,8 +5,11 @@ namespace eval ::montage::cellfile {
     variable ports {IN OUT EN VCN VCP VDD VSS}
 
     # Switch and tap-buffer sizes in um; the sizer chooses the starving pair.
+    # The enable switches are twice the input switches, because two of them
+    # in series with the starving device at full current would otherwise
+    # lengthen the line's least delay at ss_hot past its limit.
     variable fixed {
-        wn 0.30  wp 0.60  lsw 0.13
+        wn 0.30  wp 0.60  lsw 0.13  wen 0.60
         tap_wn1 0.20  tap_wp1 0.40  tap_wn2 0.50  tap_wp2 1.00  tap_l 0.13
         wsp_ratio 2.0
         decap_w 2.00  decap_l 2.00
@@ -26,22 +29,27 @@ namespace eval ::montage::cellfile {
 # ----------------------------------------------------------------------------
 # Devices of one gdc
 # ----------------------------------------------------------------------------
-# Stage one is gated by an NMOS switch in its pull-down, under the input
-# device, so EN low freezes a rising edge at IN as the gated line needs.
+# Both stages are gated by an NMOS switch in their pull-downs, under the
+# input device, so EN low freezes an edge in the cell as the gated line
+# needs. The second stage's switch also makes both edges through the cell
+# pass one switch: with a switch in the first stage only, rising edges
+# took 152 ps longer than falling ones over the sixteen cells.
 proc ::montage::cellfile::devices {sizes} {
     set sn [list w [dict get $sizes wsn] l [dict get $sizes ls]]
     set sp [list w [dict get $sizes wsp] l [dict get $sizes ls]]
     set n  [list w [dict get $sizes wn]  l [dict get $sizes lsw]]
     set p  [list w [dict get $sizes wp]  l [dict get $sizes lsw]]
+    set e  [list w [dict get $sizes wen] l [dict get $sizes lsw]]
     return [list \
         MP1S [list model pmos d p1  g VCP s VDD b VDD {*}$sp] \
         MP1  [list model pmos d X   g IN  s p1  b VDD {*}$p] \
         MN1  [list model nmos d X   g IN  s n1e b VSS {*}$n] \
-        MN1E [list model nmos d n1e g EN  s n1  b VSS {*}$n] \
+        MN1E [list model nmos d n1e g EN  s n1  b VSS {*}$e] \
         MN1S [list model nmos d n1  g VCN s VSS b VSS {*}$sn] \
         MP2S [list model pmos d p2  g VCP s VDD b VDD {*}$sp] \
         MP2  [list model pmos d OUT g X   s p2  b VDD {*}$p] \
-        MN2  [list model nmos d OUT g X   s n2  b VSS {*}$n] \
+        MN2  [list model nmos d OUT g X   s n2e b VSS {*}$n] \
+        MN2E [list model nmos d n2e g EN  s n2  b VSS {*}$e] \
         MN2S [list model nmos d n2  g VCN s VSS b VSS {*}$sn]]
 }
 
@@ -96,7 +104,7 @@ proc ::montage::cellfile::full_sizes {wsn ls} {
     variable fixed
     return [dict create wsn $wsn ls $ls \
         wsp [format %.3f [expr {[dict get $fixed wsp_ratio] * $wsn}]] \
-        wn [dict get $fixed wn] wp [dict get $fixed wp] lsw [dict get $fixed lsw]]
+        wn [dict get $fixed wn] wp [dict get $fixed wp] lsw [dict get $fixed lsw] wen [dict get $fixed wen]]
 }
 
 # ----------------------------------------------------------------------------
@@ -134,7 +142,7 @@ proc ::montage::cellfile::read {path} {
     if {[catch {dict size [dict get $body devices]}] || [catch {dict size [dict get $body sizes]}]} {
         ::montage::fail -cell "cell file '$path' has a garbled devices or sizes entry"
     }
-    foreach key {wsn wsp ls wn wp lsw} {
+    foreach key {wsn wsp ls wn wp lsw wen} {
         if {![dict exists $body sizes $key] || ![string is double -strict [dict get $body sizes $key]]} {
             ::montage::fail -cell "cell file '$path' has no numeric size '$key'"
         }

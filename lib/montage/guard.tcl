@@ -9,10 +9,21 @@ namespace eval ::montage::guard {
         edge        40e-12
         ahead       150e-12
         reset       3
-        load        2e-15
         flag_load   5e-15
         tail        6
         max_step    200p
+    }
+
+    # Wiring of the pump's nets outside the detector, in F: the extracted
+    # dll's capacitance on each net less the extracted detector's own. The
+    # pump's switch gates come with the pump, which the bench drives as the
+    # line does (review LL10).
+    variable pump_wires {
+        up      27.0e-15
+        upb     21.4e-15
+        dn      18.7e-15
+        dnb     14.7e-15
+        resetb  12.4e-15
     }
 
     # Cases: duty, line span in periods or a rule, cycles of the run after
@@ -85,12 +96,27 @@ proc ::montage::guard::pwl {edges edge vdd} {
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
+# What the detector sees of the line beside its taps: the line's bias
+# replica making VCP from VCTRL, its decoupling, and the pump, whose
+# switches load UP, UPB, DN and DNB and whose output goes into the held
+# VCTRL. Returns the subcircuit texts and the instance lines.
+proc ::montage::guard::fixture {kit sizes} {
+    set cells [list \
+        [::montage::cellfile::subckt bias {VCTRL VCP VDD VSS} [::montage::cellfile::bias_devices $sizes] $kit] \
+        [::montage::cellfile::subckt decap {VCTRL VCP VDD VSS} [::montage::cellfile::decap_devices] $kit] \
+        [::montage::cp::subckt $kit]]
+    set lines [list "xbias vctrl vcp vdd 0 bias" "xdecap vctrl vcp vdd 0 decap" \
+        "xcp [join [lmap port [::montage::cp::ports] {string tolower [expr {$port eq "VSS" ? 0 : $port}]}] { }] cp"]
+    return [list $cells $lines]
+}
+
 # spans: one line span per reference cycle, in periods, and vctrl the
 # control voltage of each cycle, which the bias replica of the fixture
 # turns into VCP for the window stage. The external reset is held for the
 # first cycles of the run.
-proc ::montage::guard::deck {title include_lines fixture ports vdd spans vctrl duty {drop ""} {stop ""} {probes {}} {measure {}} {dead ""}} {
+proc ::montage::guard::deck {title include_lines fixture ports vdd spans vctrl duty {drop ""} {stop ""} {probes {}} {measure {}} {dead ""} {max_step ""}} {
     variable bench
+    if {$max_step eq ""} { set max_step [dict get $bench max_step] }
     set period [dict get $bench period]
     set taps [expr {[llength [lsearch -all -inline -glob $ports TAP*]] - 1}]
     set edges [edges $spans $duty $period [dict get $bench ahead] $taps $drop $stop [::montage::pfd::read_taps] $dead]
@@ -120,12 +146,14 @@ proc ::montage::guard::deck {title include_lines fixture ports vdd spans vctrl d
         lappend lines "vddd vddd 0 $vdd"
     }
     lappend lines "xdut [join $nets { }] pfd"
-    foreach net {up upb dn dnb resetb} {
-        lappend lines [format "c%s %s 0 %g" $net $net [dict get $bench load]]
+    variable pump_wires
+    dict for {net value} $pump_wires {
+        lappend lines [format "cw%s %s 0 %g" $net $net $value]
     }
     lappend lines [format "clocked locked 0 %g" [dict get $bench flag_load]]
-    lappend lines "" ".control" \
-        [format "tran 20p %.6gn 0 %s" [expr {$stop_time * 1e9}] [dict get $bench max_step]] \
+    # KLU, and gmin stepping from the start, as in the tap bench
+    lappend lines "" ".option klu noopiter" ".control" \
+        [format "tran 20p %.6gn 0 %s" [expr {$stop_time * 1e9}] $max_step] \
         "wrdata guard.out v(resetb) v(locked) v(tap0) v(clk_ref) v(up) v(dn) [join $probes { }]" \
         {*}$measure ".endc" .end
     return [join $lines \n]\n
@@ -409,11 +437,8 @@ proc ::montage::guard::run {name {cell_path cells/gdc.tcl} {design_path design/d
     set plan [plan $name $corner $context]
 
     # Deck
-    set fixture_cells [list \
-        [::montage::cellfile::subckt bias {VCTRL VCP VDD VSS} [::montage::cellfile::bias_devices $sizes] $kit] \
-        [::montage::cellfile::subckt decap {VCTRL VCP VDD VSS} [::montage::cellfile::decap_devices] $kit]]
+    lassign [fixture $kit $sizes] fixture_cells fixture
     set include [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" {*}$fixture_cells]
-    set fixture [list "xbias vctrl vcp vdd 0 bias" "xdecap vctrl vcp vdd 0 decap"]
     set drop [expr {[dict exists $plan drop] ? [dict get $plan drop] : ""}]
     set stop [expr {[dict exists $plan stop] ? [dict get $plan stop] : ""}]
     set dead [expr {[dict exists $plan dead] ? [dict get $plan dead] : ""}]
@@ -521,10 +546,8 @@ proc ::montage::guard::window {corner netlist errors {duty 0.5} {probe inwin} {s
         ::montage::fail guard "$netlist holds no pfd subcircuit"
     }
     set ports [regexp -all -inline {[^\s+]+} $header]
-    set include [list {*}[::montage::sweep::model_lines $kit $corner] ".include [file normalize $netlist]" \
-        [::montage::cellfile::subckt bias {VCTRL VCP VDD VSS} [::montage::cellfile::bias_devices $sizes] $kit] \
-        [::montage::cellfile::subckt decap {VCTRL VCP VDD VSS} [::montage::cellfile::decap_devices] $kit]]
-    set fixture [list "xbias vctrl vcp vdd 0 bias" "xdecap vctrl vcp vdd 0 decap"]
+    lassign [fixture $kit $sizes] fixture_cells fixture
+    set include [list {*}[::montage::sweep::model_lines $kit $corner] ".include [file normalize $netlist]" {*}$fixture_cells]
 
     set decks [dict create]
     foreach error $errors {
@@ -552,6 +575,99 @@ proc ::montage::guard::window {corner netlist errors {duty 0.5} {probe inwin} {s
         lappend found [list $error $inside]
     }
     return $found
+}
+
+# Net charge of the pump per cycle against the phase error, with VCTRL
+# held at the corner's lock point: the detector's and pump's transfer.
+# Each error is one run of `cycles` cycles at a 5 ps step limit, and the
+# charge is the mean over its last three whole cycles. Only the pump's own
+# current is integrated, through a zero-volt source: the detector's
+# starved stages kick VCTRL by several fC within each cycle, which a
+# coarser step does not integrate to zero. Returns {error charge} pairs
+# in s and C, the charge into VCTRL.
+proc ::montage::guard::transfer {corner netlist errors {cycles 8} {jobs 1} {cell_path cells/gdc.tcl} {design_path design/dll.tcl}} {
+    variable bench
+    set cell [::montage::cellfile::read $cell_path]
+    set kit [::montage::kit::get [dict get $cell kit]]
+    set vdd [dict get $kit corners $corner vdd]
+    set period [dict get $bench period]
+    if {![string is integer -strict $cycles] || $cycles < [dict get $bench reset] + 4} {
+        ::montage::fail guard "a transfer run needs at least [expr {[dict get $bench reset] + 4}] cycles, not '$cycles'"
+    }
+    foreach error $errors {
+        if {![string is double -strict $error] || abs($error) >= $period} {
+            ::montage::fail guard "phase error '$error' is not a number below one period"
+        }
+    }
+    set row [design_row $design_path $corner]
+    set text [::montage::read_text $netlist]
+    if {![regexp {(?n)^\.subckt\s+pfd\s+((?:[^\n]*\n\+[^\n]*)*[^\n]*)} $text -> header]} {
+        ::montage::fail guard "$netlist holds no pfd subcircuit"
+    }
+    set ports [regexp -all -inline {[^\s+]+} $header]
+    lassign [fixture $kit [dict get $cell sizes]] fixture_cells fixture
+    set fixture [lmap line $fixture {regsub { vctrl vdd 0 cp$} $line { vctrl_pump vdd 0 cp}}]
+    lappend fixture "vpump vctrl_pump vctrl 0"
+    set include [list {*}[::montage::sweep::model_lines $kit $corner] ".include [file normalize $netlist]" {*}$fixture_cells]
+
+    set measure {}
+    for {set k [expr {$cycles - 3}]} {$k < $cycles} {incr k} {
+        lappend measure [format "meas tran q%d integ i(vpump) from=%.6gn to=%.6gn" $k \
+            [expr {($k - 0.5) * $period * 1e9}] [expr {($k + 0.5) * $period * 1e9}]]
+    }
+    set decks [dict create]
+    foreach error $errors {
+        set span [expr {1.0 + $error / $period}]
+        set name [format "%s_%s%.0fps" $corner [expr {$error < 0 ? "early" : "late"}] [expr {abs($error) * 1e12}]]
+        dict set decks $name [deck "pfd and pump at [format %.0f [expr {$error * 1e12}]] ps, corner $corner" \
+            $include $fixture $ports $vdd [lrepeat $cycles $span] [lrepeat $cycles [dict get $row vlock]] 0.5 \
+            "" "" {} $measure "" 5p]
+    }
+    set results [::montage::spice::run_batch [file join build run pfd_pump] $decks -jobs $jobs]
+
+    set found {}
+    foreach error $errors name [dict keys $decks] {
+        set result [dict get $results $name]
+        if {[dict get $result status] ne "ok"} {
+            ::montage::fail guard "the transfer run $name failed: [dict get $result reason]"
+        }
+        set keys [lmap line $measure {lindex $line 2}]
+        set values [::montage::spice::require [dict get $result output] $keys]
+        set sum 0.0
+        foreach key $keys { set sum [expr {$sum + [dict get $values $key]}] }
+        lappend found [list $error [expr {$sum / [llength $keys]}]]
+    }
+    return $found
+}
+
+# Zero and slope of the transfer from {error charge} pairs: the error at
+# which the charge crosses zero, taken between the two points that bracket
+# it, and the slope there in A (charge per second of error). The charge
+# must rise with the error, as a later TAP16 asks for less delay.
+proc ::montage::guard::transfer_zero {points} {
+    set sorted {}
+    foreach point $points {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]] || ![string is double -strict [lindex $point 1]]} {
+            ::montage::fail guard "transfer point '$point' is not {error charge}"
+        }
+        lappend sorted $point
+    }
+    set sorted [lsort -real -index 0 $sorted]
+    if {[llength $sorted] < 2} {
+        ::montage::fail guard "a transfer needs two points, got [llength $sorted]"
+    }
+    for {set i 0} {$i + 1 < [llength $sorted]} {incr i} {
+        lassign [lindex $sorted $i] e0 q0
+        lassign [lindex $sorted [expr {$i + 1}]] e1 q1
+        if {$q0 <= 0 && $q1 >= 0 && $q0 != $q1} {
+            set zero [expr {$e0 - $q0 * ($e1 - $e0) / ($q1 - $q0)}]
+            return [list $zero [expr {($q1 - $q0) / ($e1 - $e0)}]]
+        }
+        if {$q0 > 0 && $q1 < 0} {
+            ::montage::fail guard "the charge falls with the error between [format %.0f [expr {$e0 * 1e12}]] and [format %.0f [expr {$e1 * 1e12}]] ps"
+        }
+    }
+    ::montage::fail guard "the charge does not cross zero within the errors run"
 }
 
 # Edges of the lock window from {error inside} pairs: on each side the
@@ -606,10 +722,8 @@ proc ::montage::guard::check {corner netlist {cycles 30} {cell_path cells/gdc.tc
         ::montage::fail guard "$netlist holds no pfd subcircuit"
     }
     set ports [regexp -all -inline {[^\s+]+} $header]
-    set include [list {*}[::montage::sweep::model_lines $kit $corner] ".include [file normalize $netlist]" \
-        [::montage::cellfile::subckt bias {VCTRL VCP VDD VSS} [::montage::cellfile::bias_devices $sizes] $kit] \
-        [::montage::cellfile::subckt decap {VCTRL VCP VDD VSS} [::montage::cellfile::decap_devices] $kit]]
-    set fixture [list "xbias vctrl vcp vdd 0 bias" "xdecap vctrl vcp vdd 0 decap"]
+    lassign [fixture $kit $sizes] fixture_cells fixture
+    set include [list {*}[::montage::sweep::model_lines $kit $corner] ".include [file normalize $netlist]" {*}$fixture_cells]
     set from [expr {($cycles - 10) * $period}]
     set to [expr {$cycles * $period}]
     set measure [list [format "meas tran idd avg i(vddd) from=%.6gn to=%.6gn" [expr {$from * 1e9}] [expr {$to * 1e9}]]]

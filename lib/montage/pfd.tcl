@@ -323,10 +323,16 @@ proc ::montage::pfd::instances {{given {}}} {
     # Detector armed by the first tap-8 edge after reset
     flop list arm one t$half arm rint rib
 
-    # Tri-state detector: TAP0 first asks for less delay (UP)
+    # Tri-state detector: TAP0 first asks for less delay (UP). The reset
+    # holds until a flop's inner node has cleared, not only its output,
+    # which the reset clears at once through the slave's NOR: a reset taken
+    # from the outputs can end before the master has cleared, and the flop
+    # then sets again while its clock is still high.
     flop list upf one t0p upq rp rpb
     flop list dnf one t${taps}p dnq rp rpb
-    gate list both logic_nand2 upq dnq both_b
+    gate list upb1 logic_inv upf_s upb_a
+    gate list dn1 logic_inv dnf_s dn_a
+    gate list both logic_nand2 upb_a dn_a both_b
     set cleared both_b
     if {[dict get $params reset_stages] > 0} {
         chain list rd both_b both_d [dict get $params reset_stages]
@@ -334,10 +340,22 @@ proc ::montage::pfd::instances {{given {}}} {
     }
     gate list rpn logic_nand2 arm $cleared rp
     gate list rpi logic_inv rp rpb
-    gate list upb logic_inv upq UPB
-    gate list up logic_inv UPB UP
-    gate list dnb logic_inv dnq DNB
-    gate list dn logic_inv DNB DN
+
+    # Pump drive. Each output ends in a strong inverter for the channel and
+    # the pump's switch gates. The switch that steers the current into
+    # VCTRL (UPB low, DN high) follows the flop's inner node _s, which
+    # leads q when the flop sets, and its dump twin (UP, DNB) follows q, so
+    # each pair makes before it breaks when it turns on and the current's
+    # source and sink never float then. Both current switches follow the
+    # same node of their flops, so their pulses are as wide as the flops'.
+    gate list upb logic_inv4 upb_a UPB
+    gate list up1 logic_inv upq up_a
+    gate list up logic_inv4 up_a UP
+    gate list dn2 logic_inv dn_a dn_b
+    gate list dn logic_inv4 dn_b DN
+    gate list dnb1 logic_inv dnq dnb_a
+    gate list dnb2 logic_inv dnb_a dnb_b
+    gate list dnb logic_inv4 dnb_b DNB
 
     # Lock window: TAP16 already high one starved stage after TAP0, and a
     # copy of TAP16 delayed by one starved stage still low at TAP0. Both

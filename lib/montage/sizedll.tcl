@@ -332,41 +332,51 @@ proc ::montage::sizedll::path_delay {cells from to {delays {* 1}}} {
     return [dict get $best $to]
 }
 
-# The flop whose output reaches a port through inverters only
+# The flop whose output q or inner node s reaches a port through inverters
+# only, as {flop node}
 proc ::montage::sizedll::flop_behind {cells flops port} {
+    set nodes {}
+    dict for {flop info} $flops {
+        dict set nodes [dict get $info q] $flop
+        dict set nodes [dict get $info s] $flop
+    }
     set drivers {}
     dict for {name info} $cells {
         dict set drivers [dict get $info output] $name
     }
     set net $port
     for {set depth 0} {$depth < 8} {incr depth} {
+        if {[dict exists $nodes $net]} {
+            return [list [dict get $nodes $net] $net]
+        }
         if {![dict exists $drivers $net]} { break }
         set name [dict get $drivers $net]
-        if {[string match *_f2 $name] && [dict exists $flops [string range $name 0 end-3]]} {
-            return [string range $name 0 end-3]
-        }
-        if {[dict get $cells $name cell] ne "logic_inv"} { break }
+        if {[dict get $cells $name cell] ni {logic_inv logic_inv4}} { break }
         set net [dict get $cells $name inputs A]
     }
     ::montage::fail "size dll" "no flop drives $port of the detector through inverters"
 }
 
-# Stages of the both-on pulse: the later flop's clock to output (slave gate
-# and NOR2), the NAND of UP and DN, any reset inverters, the reset NAND,
-# and the clear through the slave's NOR2. The longer of UP and DN counts.
+# Stages of the both-on pulse of the pump's current switches (UPB low, DN
+# high): the later flop's clock to the node the switch follows, from that
+# node to the clear and from the clear back to the node. The clear comes
+# while the clock is high, when the slave passes the master and its own
+# feedback is off, so an inner node clears through the master. The longer
+# of the two switches counts.
 proc ::montage::sizedll::reset_loop {detector} {
     set cells [detector_cells $detector]
     set flops [detector_flops $cells]
     set longest 0
-    foreach port {UP DN} {
-        set flop [dict get $flops [flop_behind $cells $flops $port]]
+    foreach port {UPB DN} {
+        lassign [flop_behind $cells $flops $port] name node
+        set flop [dict get $flops $name]
         if {[dict get $flop reset] eq ""} {
             ::montage::fail "size dll" "the flop behind $port of the detector has no clear"
         }
-        set q [dict get $flop q]
-        set stages [expr {round([path_delay $cells [dict get $flop clock] $q]
-            + [path_delay $cells $q [dict get $flop reset]]
-            + [path_delay $cells [dict get $flop reset] $q])}]
+        set open [dict remove $cells ${name}_b2]
+        set stages [expr {round([path_delay $cells [dict get $flop clock] $node]
+            + [path_delay $cells $node [dict get $flop reset]]
+            + [path_delay $open [dict get $flop reset] $node])}]
         set longest [expr {max($longest, $stages)}]
     }
     return $longest
@@ -449,8 +459,11 @@ proc ::montage::sizedll::switching_nets {detector} {
     set self_cleared {}
     dict for {flop info} $flops {
         set reset [dict get $info reset]
-        if {$reset ne "" && ![catch {path_delay $gates [dict get $info q] $reset}]} {
-            lappend self_cleared $flop
+        foreach node [list [dict get $info q] [dict get $info s]] {
+            if {$reset ne "" && ![catch {path_delay $gates $node $reset}]} {
+                lappend self_cleared $flop
+                break
+            }
         }
     }
 

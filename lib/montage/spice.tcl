@@ -149,7 +149,7 @@ proc ::montage::spice::judge {rundir name code output} {
         dict set result reason "ngspice exit $code"
     }
     foreach pattern $failure_patterns {
-        foreach text [list $output $errors] {
+        foreach text [list $output [recovered $errors]] {
             if {[regexp -nocase -line "^.*(?:$pattern).*$" $text line]} {
                 dict set result status fail
                 dict set result reason [string trim $line]
@@ -158,6 +158,26 @@ proc ::montage::spice::judge {rundir name code output} {
         }
     }
     return $result
+}
+
+# ngspice's messages less the singular-matrix warnings of an operating
+# point that gmin or source stepping then solved: the warning comes from a
+# step that the stepping replaces, and a stepping that does not complete
+# stays in the text, as does a singular matrix after the operating point.
+proc ::montage::spice::recovered {errors} {
+    set kept {}
+    set pending {}
+    foreach line [split $errors \n] {
+        if {[regexp -nocase {singular matrix} $line]} {
+            lappend pending $line
+            continue
+        }
+        if {[llength $pending] && [regexp -nocase {(gmin|source) stepping completed} $line]} {
+            set pending {}
+        }
+        lappend kept $line
+    }
+    return [join [concat $kept $pending] \n]
 }
 
 # ----------------------------------------------------------------------------

@@ -15,6 +15,10 @@ namespace eval ::montage::tap {
     #   cycles       cycles of the measured run
     #   measured     cycles at its end that the figures average
     #   swing        largest trim step from the starting VCTRL, in V
+    #   reach        largest extrapolation of a trim, in last cycle steps,
+    #                that of a loop gain of 0.09 a cycle
+    #   print_step   ngspice's output step; with no maximum step given,
+    #                ngspice also takes it as the largest time step
     variable bench {
         period     5e-9
         delay      1e-9
@@ -24,10 +28,11 @@ namespace eval ::montage::tap {
         flag_load  5e-15
         trial      8
         trims      2
-        cycles     30
+        cycles     28
         measured   20
         swing      0.10
-        max_step   ""
+        reach      10
+        print_step 50p
     }
     # Stages of the line, as the detector counts them
     variable taps $::montage::pfd::taps
@@ -76,9 +81,15 @@ proc ::montage::tap::deck {title include_lines ports vdd vstart cycles {max_step
     }
     lappend lines [format ".ic v(xdut.vctrl)=%.5f" $vstart]
     set probes [concat [lmap k [tap_numbers] {string cat "v(tap$k)"}] v(xdut.vctrl) v(xdut.resetb) v(clk) i(vdd)]
-    lappend lines "" ".control" \
-        [expr {$max_step eq "" ? [format "tran 20p %.6gn" [expr {$stop * 1e9}]] \
-            : [format "tran 20p %.6gn 0 %s" [expr {$stop * 1e9}] $max_step]}] \
+    # KLU solves the extracted line's matrix in half the time of the
+    # default solver, with tap edges within 1 ps of it (CI budget, section
+    # 4). Its first Newton step of the operating point with VCTRL held
+    # finds the matrix singular at the models' noise nodes, so the
+    # operating point starts with gmin stepping instead.
+    set print [dict get $bench print_step]
+    lappend lines "" ".option klu noopiter" ".control" \
+        [expr {$max_step eq "" ? [format "tran %s %.6gn" $print [expr {$stop * 1e9}]] \
+            : [format "tran %s %.6gn 0 %s" $print [expr {$stop * 1e9}] $max_step]}] \
         "wrdata tap.out [join $probes { }]" ".endc" .end
     return [join $lines \n]\n
 }
@@ -144,8 +155,13 @@ proc ::montage::tap::average {table column t0 t1} {
 
 # The settled value of a sequence that approaches it geometrically, from
 # its last three members (Aitken's extrapolation). Where the steps do not
-# shrink, or the sequence is flat, the last member is returned.
-proc ::montage::tap::settled {values} {
+# shrink, or the sequence is flat, the last member is returned. The
+# extrapolation adds at most `reach` times the last step: two nearly equal
+# steps of a slow loop, each carrying the cycle-to-cycle scatter of VCTRL,
+# would otherwise ask for a move of many times the loop's own reach.
+proc ::montage::tap::settled {values {reach ""}} {
+    variable bench
+    if {$reach eq ""} { set reach [dict get $bench reach] }
     if {[llength $values] < 3} {
         ::montage::fail tap "the trim needs three cycle means, got [llength $values]"
     }
@@ -155,7 +171,7 @@ proc ::montage::tap::settled {values} {
     if {abs($d1) < 1e-9 || abs($d2) >= abs($d1) || $d1 * $d2 <= 0} {
         return $c
     }
-    return [expr {$c + $d2 * ($d2 / ($d1 - $d2))}]
+    return [expr {$c + $d2 * min($d2 / ($d1 - $d2), $reach)}]
 }
 
 # Start of the next run: the settled VCTRL less the jump that the external
@@ -247,11 +263,15 @@ proc ::montage::tap::spacing_figures {edges period} {
     return [dict create locked $locked dnl [expr {abs($worst)}] dnl_signed $worst dnl_at $where]
 }
 
-# Phase error: each TAP16 edge less the next TAP0 edge of the same sense
-proc ::montage::tap::phase_error {edges} {
+# Phase error: each TAP16 edge less the next TAP0 edge of the same sense,
+# over both senses or over the one given. The detector compares rising
+# edges only, so the rising error is its static phase error and the
+# falling one adds the line's difference of rise and fall delay.
+proc ::montage::tap::phase_error {edges {only ""}} {
     set errors {}
     for {set i 0} {$i + 1 < [llength $edges]} {incr i} {
         lassign [lindex $edges $i] sense times
+        if {$only ne "" && $sense ne $only} { continue }
         foreach later [lrange $edges [expr {$i + 1}] end] {
             lassign $later s t
             if {$s eq $sense} {
@@ -261,9 +281,35 @@ proc ::montage::tap::phase_error {edges} {
         }
     }
     if {![llength $errors]} {
-        ::montage::fail tap "no TAP16 edge is followed by a TAP0 edge of its sense"
+        ::montage::fail tap "no [expr {$only eq "" ? "" : "$only "}]TAP16 edge is followed by a TAP0 edge of its sense"
     }
     return [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
+}
+
+# Ripple of a column: its swing within each cycle of the window, peak to
+# peak, as the mean over the window's cycles
+proc ::montage::tap::ripple {table column from cycles} {
+    variable bench
+    set period [dict get $bench period]
+    set swings {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set t0 [expr {$from + $k * $period}]
+        set t1 [expr {$t0 + $period}]
+        set low ""
+        set high ""
+        foreach row $table {
+            set time [lindex $row 0]
+            if {$time < $t0 || $time > $t1} { continue }
+            set value [lindex $row $column]
+            if {$low eq "" || $value < $low} { set low $value }
+            if {$high eq "" || $value > $high} { set high $value }
+        }
+        if {$low eq ""} {
+            ::montage::fail tap [format "no sample of the run lies in the cycle from %.4g s" $t0]
+        }
+        lappend swings [expr {$high - $low}]
+    }
+    return [expr {[tcl::mathop::+ {*}$swings] / [llength $swings]}]
 }
 
 # Times at which RESETB falls after the first cycle: restarts of the loop
@@ -298,9 +344,12 @@ proc ::montage::tap::figures {table vdd cycles} {
         dnl_lsb [format %.4f [dict get $spacing dnl]] \
         idd_ua [format %.2f [expr {$idd * 1e6}]] \
         phase_error_ps [format %.1f [expr {[phase_error $edges] * 1e12}]] \
+        phase_rise_ps [format %.1f [expr {[phase_error $edges rise] * 1e12}]] \
+        phase_fall_ps [format %.1f [expr {[phase_error $edges fall] * 1e12}]] \
         restarts [llength [restarts $table $vdd [expr {$delay + $period}]]] \
         dnl_at [list [dict get $spacing dnl_at]] \
         vctrl_drift_mv [format %.2f [expr {([lindex $vctrl end] - [lindex $vctrl end-$measured]) * 1e3}]] \
+        vctrl_ripple_mv [format %.3f [expr {[ripple $table [dict get $col vctrl] $start $measured] * 1e3}]] \
         vctrl_cycles [list [lmap v $vctrl {format %.4f $v}]]]
 }
 
@@ -354,7 +403,7 @@ proc ::montage::tap::run {{predictions design/dll.predict.csv} {max_step ""}} {
     if {$cpu ne "" && $after ne ""} {
         lappend lines [format "cpu_s = %.1f" [expr {$after - $cpu}]]
     }
-    foreach key {locked_ns dnl_lsb idd_ua phase_error_ps restarts vctrl_drift_mv} {
+    foreach key {locked_ns dnl_lsb idd_ua phase_error_ps phase_rise_ps phase_fall_ps restarts vctrl_drift_mv vctrl_ripple_mv} {
         lappend lines "$key = [dict get $figures $key]"
     }
     lappend lines "# worst spacing: [lindex [dict get $figures dnl_at] 0]" \

@@ -16,7 +16,7 @@ The generators share their rule tables' accessors, the port labelling, the outli
 
 Each device is a single-finger `sg13_lv_nmos` or `sg13_lv_pmos` from the kit's generator, rotated so that its gate runs horizontally and its poly contact lies on the left. Stage one forms the left column and stage two the right column. Each column is a series stack from the VDD rail down to the VSS rail, and neighbouring devices are joined in Metal1 across a 0.21 um diffusion gap. The PMOS devices sit in one NWell that spans the top of the cell. An ntap row lies under the VDD rail and a ptap row lies over the VSS rail.
 
-The gate contacts of each column line up in one vertical track. In the left column this track carries IN from MP1 to MN1. In the right column it carries X from MP2 to MN2. The starving and enable gates are tied through Via1 to horizontal Metal2 straps that run over their gates. The drains of MP1 and MN1 (X) and of MP2 and MN2 (OUT) are joined across the NWell edge, and IN, X and OUT share one Metal1 track along that edge.
+The gate contacts of each column line up in one vertical track. In the left column this track carries IN from MP1 to MN1. In the right column it carries X from MP2 to MN2. Each column has its enable switch (MN1E, MN2E) between the input NMOS and the starving NMOS, so both stages have the same stack. The starving and enable gates are tied through Via1 to horizontal Metal2 straps that run over their gates. The drains of MP1 and MN1 (X) and of MP2 and MN2 (OUT) are joined across the NWell edge, and IN, X and OUT share one Metal1 track along that edge.
 
 The devices are flattened into `gdc` before the GDS is written, so that Magic draws the pSD implant over the merged PMOS devices rather than cell by cell. Their placement still follows each generated device's measured shapes, and diffusions never overlap. The NWell margin of the PMOS devices does overlap inside the common NWell.
 
@@ -34,7 +34,7 @@ The ports are listed in the following table, at the sizes now in `cells/gdc.tcl`
 | VCP | Metal2 | strap over MP1S and MP2S, full width | 5.540 to 5.840 |
 | IN | Metal1 | stub on the left edge, on the NWell edge | 3.770 to 3.970 |
 | OUT | Metal1 | stub on the right edge, on the NWell edge | 3.770 to 3.970 |
-| EN | Metal2 | strap over MN1E, full width | 1.985 to 2.285 |
+| EN | Metal2 | strap over MN1E and MN2E, full width | 1.985 to 2.285 |
 | VCN | Metal2 | strap over MN1S and MN2S, full width | 0.880 to 1.180 |
 | VSS | Metal1 | rail along the bottom edge, full width | 0.000 to 0.260 |
 
@@ -57,13 +57,14 @@ The following table gives the outline at some of the sizes that were built.
 |---|---|---|---|
 | 0.500/1.000/0.500 (provisional) | 3.650 | 7.330 | 26.75 |
 | 0.370/0.740/0.300 | 3.130 | 6.930 | 21.69 |
-| 0.630/1.260/0.300 (current `cells/gdc.tcl`) | 4.170 | 6.930 | 28.90 |
+| 0.630/1.260/0.300 (before the second enable switch) | 4.170 | 6.930 | 28.90 |
+| 0.700/1.400/0.300 (current `cells/gdc.tcl`) | 4.450 | 6.930 | 30.84 |
 | 0.150/0.300/0.130 (smallest) | 2.850 | 6.650 | 18.95 |
 | 2.000/4.000/1.500 (largest) | 9.650 | 9.330 | 90.03 |
 
 ## 4. Sign-off
 
-The sign-off of every drawn cell is given in section 11. Besides the committed sizes, drc, lvs and pex of `gdc` passed on scratch copies of the project at 70 other sizes of the starving devices, with wsn from 0.15 to 2.0 um (wsp twice that) and ls from 0.13 to 1.5 um, including both ends, odd multiples of 5 nm, and the dogbone widths below 0.30 um.
+The sign-off of every drawn cell is given in section 11. Besides the committed sizes, drc, lvs and pex of `gdc` passed on scratch copies of the project at 70 other sizes of the starving devices, with wsn from 0.15 to 2.0 um (wsp twice that) and ls from 0.13 to 1.5 um, including both ends, odd multiples of 5 nm, and the dogbone widths below 0.30 um. Those builds predate the second enable switch and were not repeated with it. With it, `montage characterise` drew and extracted the cell at the nine sizes of its sweep (wsn 0.30, 0.60 and 1.20 um, ls 0.30, 0.50 and 0.80 um), and drc and lvs passed at the committed sizes.
 
 ## 5. Notes
 
