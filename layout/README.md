@@ -413,26 +413,26 @@ The floorplan is given by the following table, in the line's own coordinates (it
 
 | Part | Place (um) |
 |---|---|
-| `vcdl` | x -4.680 to 75.060, y -2.230 to 6.930 |
-| `loopcap` | 1.74 right of the line, x 76.800 to 144.030, y -2.230 to 6.930 |
-| `pfd` | 0.80 under the line, x -1.860 to 73.500, y -52.170 to -3.030; its TAP0 pin lies under the line's TAP0 pin, so every tap pin of the detector lies under the line's |
-| `cp` | 1.00 right of the detector and 8.52 above its bottom edge, x 74.500 to 121.370, y -43.650 to -36.700, where its VDD rail runs on from a VDD row rail of the detector |
+| `vcdl` | x -4.680 to 80.100, y -2.230 to 6.930 |
+| `loopcap` | 1.74 right of the line, x 81.840 to 157.800, y -2.230 to 6.930 |
+| `pfd` | 0.80 under the line, x -1.580 to 78.100, y -48.390 to -3.030; its TAP0 pin lies under the line's TAP0 pin, so every tap pin of the detector lies under the line's |
+| `cp` | 8.52 above the detector's bottom edge and as far right as puts its VCTRL riser in the gap between line and capacitor (1.44 right of the detector, at least 1.00), x 79.540 to 126.410, y -39.870 to -32.920, where its VDD rail runs on from a VDD row rail of the detector |
 | Channel | seven Metal3 tracks under the detector, 0.60 to 3.06 below its bottom edge at a 0.41 pitch |
-| Outline | x -7.000 to 144.030, y -55.630 to 6.930: 151.030 x 62.560 um (9448.44 um^2), from (0, 0) in the cell |
+| Outline | x -7.000 to 157.800, y -51.850 to 6.930: 164.800 x 58.780 um (9686.94 um^2), from (0, 0) in the cell |
 
 The wiring is as follows.
 
 * Taps: one Metal2 wire each from the line's pin to the detector's, 1.0 um long and straight, so TAP0's and TAP16's wires are equal. The ports TAP0 to TAP16 are labelled on these wires.
 * Pump and bias pins of the detector (VCTRL, VCP, UP, UPB, DN, DNB, RESETB): down from its bottom edge in Metal2 to a channel track each, along the track in Metal3, and up a Metal4 riser into the pump's Metal3 track of the same net, where Via3 lands. Each riser stands where the pump's track leaves 0.05 um of end enclosure, and the risers are 0.41 um apart or more.
 * VCTRL: from the line's VCN strap at its right end, a stack of Via2 to TopVia1 in the gap up to a TopMetal1 pad (1.64 um) that runs onto the capacitor's top plate; the Metal4 riser of the stack runs down through the pump's VCTRL track to the channel.
-* VCP: from the line's VCP strap at its right end, down the gap in Metal4, across on Metal3 at y = -34.00 above the pump, and down a Metal4 riser through the pump's VCP track to the channel.
-* Supplies: two Metal4 spines at the left edge (VDD at x -6.900, VSS at x -6.000, 0.60 um wide). The line's two VDD rails and its VSS rail run out in Metal1 to stacks on the spines. Metal3 straps (0.40 um) take VDD to the detector's outer ring and VSS to its inner ring on its left side. The pump's VDD rail continues a VDD row rail of the detector, and its VSS rail takes the detector's inner ring on the right side by Via1. The capacitor's ring meets the line's VSS rail across the gap in Metal1.
+* VCP: from the line's VCP strap at its right end, down the gap in Metal4, across on Metal3 at y = -34.00 over the pump, and down a Metal4 riser through the pump's VCP track to the channel.
+* Supplies: two Metal4 spines at the left edge (VDD at x -6.900, VSS at x -6.000, 0.60 um wide). The line's two VDD rails and its VSS rail run out in Metal1 to stacks on the spines. Metal3 straps (0.40 um) take VDD to the detector's outer ring and VSS to its inner ring on its left side. The pump's VDD rail continues a VDD row rail of the detector from 1.32 um inside its right edge, and its VSS rail takes the detector's inner ring 2.64 um inside that edge by Via1. The capacitor's ring meets the line's VSS rail across the gap in Metal1.
 * CLK_REF: from the line's pin at its left edge to a Metal4 riser at x -5.000, down to the detector's CLK_REF pin and out to the left edge in Metal3. RESET and LOCKED run straight out to the left edge in Metal3.
 
 The ports are labelled in the top cell: CLK_REF, RESET and LOCKED on Metal3 at the left edge, TAP0 to TAP16 on Metal2 in the gap between line and detector, VDD and VSS on their Metal4 spines.
 
 ### 16.1 Sign-off of the locked line
 
-`signoff run signoff/dll.toml --only drc,lvs,pex -j 6` on 20 December 2026 gave, for `dll`, `pass dll: 909 devices and 22 ports match`, `pass dll: 914.9 fF and 0 resistors of wiring`, no DRC violation, and `dll.area_um2 = 9448.4`. `tools/layout_rules.py build/gds/dll.gds` passed: the line's row of 18 `gdc` with both dummies and 17 tap buffers, the capacitor's three MIM units inside its ring, the strip beside the row and as high, the detector under the line, and TAP0's and TAP16's wires both 1.000 um. Density and antenna rules were not run, and the wiring was extracted without resistance.
+`signoff run signoff/dll.toml -j 8` on 21 December 2026, on the layout above, passed drc, lvs and pex for `dll` and gave `dll.area_um2 = 9686.9`. `tools/layout_rules.py build/gds/dll.gds` passed: the line's row of 18 `gdc` with both dummies and 17 tap buffers, the capacitor's three MIM units inside its ring, the strip beside the row and as high, the detector under the line, and TAP0's and TAP16's wires both 1.000 um. Density and antenna rules were not run, and the wiring was extracted without resistance.
 
-The generator fails with exit status 1, and leaves no GDS, when a block's GDS is missing, when a block lacks a port label it wires, when the capacitor's strip is not as high as the line's row, when a tap pin of the detector is not under the line's, when the VCTRL riser of the pump is not under the gap, or when the pump reaches past the capacitor's right edge.
+The generator fails with exit status 1, and leaves no GDS, when a block's GDS is missing, when a block lacks a port label it wires, when the capacitor's strip is not as high as the line's row, when a tap pin of the detector is not under the line's, when the pump would stand closer than 1.00 um to the detector, or when the pump reaches past the capacitor's right edge.
