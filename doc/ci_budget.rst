@@ -65,3 +65,33 @@ tt, 10 samples      46      561 to 756  12.2 to 16.4
 ==================  ======  ==========  ================
 
 A scratch run of the extracted ``dll`` alone at tt took 571.8 CPU s for 40 cycles (14.3 s a cycle). At about 13 CPU s a cycle the bench's five corners and ten samples cost about 2.5 CPU hours, twice the whole budget, which is why its rows stay open (review LL6).
+
+5. Locked line with the tap bench
+=================================
+
+The ``tap`` bench now runs in CI at the five corners and on the ten mismatch samples, and the planted fault ``tap9_half_nmos`` runs its ``dnl_lsb`` row at the five corners again. The following table gives the times of ``.ci/run`` on a clean clone of main on 21 December 2026, with an empty HOME, on the 8-core machine, at the commit that added the pending row of ``tap9_half_nmos``. A ``signoff sim`` run of one ngspice process shared the machine during the first 13 minutes.
+
+=====================  ===========  ==============================================================
+Part                   Wall         Contents
+=====================  ===========  ==============================================================
+Unit tests             186 s        374 cases
+Rebuild and compare    355 s        ``montage characterise`` (574 delay runs, 1677 CPU s), ``size cell``, ``size dll``, schematics, netlists, layouts, layout rule checks
+signoff                1733 s       drc, lvs and pex, the ``accuracy``, ``tap`` and ``guard`` benches (1141 s), the faults ``no_dummy`` and ``tap9_half_nmos`` (591 s)
+check-cell             21 s         One fixture run with the extracted ``gdc`` and ``tbuf``
+cp-bench               32 s         Fifteen runs of the schematic pump
+check-cp               61 s         Ten runs of the extracted pump
+Whole ``.ci/run``      39 min 49 s  203 min 25 s of user CPU and 82 s of system CPU
+=====================  ===========  ==============================================================
+
+It ended SIGNOFF OPEN with ``374 passed, 0 failed``. The CPU time of the benches of that run, as they print it (``cpu_s``), is given in the following table.
+
+==========================  =======  ==========================================================
+Bench                       CPU s    Runs
+==========================  =======  ==========================================================
+``tap``                     4273     15 runs of 44 cycles, 240 to 308 s each, 5.5 to 7.0 s a cycle
+``tap`` under the fault     1325     5 runs of 44 cycles, 228 to 329 s each
+``guard``                   3733     21 runs, 4.4 to 8.9 s a cycle
+``montage characterise``    1694     574 ngspice runs of the sweep tables and the logic chain
+==========================  =======  ==========================================================
+
+The whole run takes 203 CPU minutes, against the 120 that would let a machine of two cores finish within the 60 minutes of CI. On 8 cores it ends in 40 minutes. The ``tap`` bench and its fault take 93 CPU minutes and the ``guard`` bench 62. This is over the budget and stands as ``misses:ci-budget``. The plan's estimate assumed about 450 devices in the extracted ``dll`` and 25 cycles a run, while the line has 1084 and each run needs two trim runs and 28 measured cycles to settle (``misses:tap-settling``). The detector's devices remain the lever (review LL7): it holds 761 of the 1084, and every closed-loop and guard run pays for each of them at each step. KLU, which the ``tap`` and ``guard`` decks now use, and the 50 ps step limit in place of 20 ps brought a cycle of the ``dll`` from 14 to 16 CPU s to 5.5 to 7.0 CPU s. On 8 cycles of the first ``dll`` at tt, KLU alone took 0.59 of the default solver's CPU at a 20 ps step, and KLU with a 50 ps step 0.37. The ``guard`` runs took 3733 CPU s against 3559 s before, with KLU and the pump (27 more devices) added; KLU's share there was not measured apart. The run under ``taskset -c 0,1`` was not made.

@@ -390,12 +390,12 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
    * - LL1
      - serious
      - The static phase error may pass the 50 ps that the lock row leaves. The pump's predicted 26 ps, the detector's 15 ps of UP over DN with aligned inputs and up to 10 ps of tap mismatch sum to 51 ps at tt.
-     - Not fixed. The ``tap`` bench at tt measured TAP16 192.5 ps early (4.808 ns, and 4.750 to 4.954 ns on the ten mismatch samples, nine of them outside the row), below the row's 4.95 ns (Locked line ``dll``, section 4), so the case is real and far larger than the reviewer's sum. The pulses at the pump's inputs are part of it: in the closed loop UP and DN reach the pump as runts that barely cross half the supply (LL10).
-     - ``signoff sim signoff/tap.toml tap --corner tt``; the other corners and the samples are not run.
+     - Fixed in part. The first ``tap`` run at tt measured TAP16 192.5 ps early (4.808 ns), from the dead zone of LL10 and the rise and fall difference of LL11. After both fixes the rising edges settle within 20 ps at every corner, and ``locked_ns`` meets the row at tt, ss_hot and ss_cold (4.965 to 4.984 ns) and misses at ff_cold (4.9495 ns) and ff_hot (4.916 ns), where the falling edges still run 118 and 152 ps early. On the ten samples it lies from 4.859 to 5.063 ns, seven outside the row (*Locked line dll*, section 4).
+     - The ``tap`` rows in CI.
    * - LL2
      - serious
      - The tap wires are equal up to the detector's pins, but inside the detector TAP0 and TAP16 run on router-chosen nets some 60 um apart, and TAP0 also clocks the samplers and counters.
-     - Fixed in part. Measured on the extracted detector with the pump as load, the TAP0 edge reached the UP flop's inner node 72 ps after TAP16's reached the DN flop's, because the placer had put the UP flop far from TAP0's driver (16.8 fF on its clock wire against 8.4 fF). The two flops now stand in one row beside their taps' drivers with the reset gates between them (*Phase detector and guard of the line*, section 6), which leaves 8.9 and 8.0 fF on the clock wires. The samplers still share TAP0's receiver.
+     - Fixed in part. Measured on the extracted detector with the pump as load, the TAP0 edge reached the UP flop's inner node 72 ps after TAP16's reached the DN flop's, because the placer had put the UP flop far from TAP0's driver (16.8 fF on its clock wire against 8.4 fF). The two flops now stand in one row beside their taps' drivers with the reset gates between them (*Phase detector and guard of the line*, section 6), which leaves 9.2 and 8.2 fF on the clock wires. The inverted inner nodes that feed the reset gates still differ (9.1 and 5.9 fF), and the samplers still share TAP0's receiver.
      - ``tclsh benches/checks/pfd_pump.tcl C``, the pump's charge per cycle against the phase error (*Phase detector and guard of the line*, section 4.1).
    * - LL3
      - serious
@@ -415,7 +415,7 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
    * - LL6
      - serious
      - At 16 CPU s a cycle the ``tap`` bench alone takes about 3 CPU hours for its five corners and ten samples, past the whole CI budget of 120 CPU minutes.
-     - The ``tap`` bench runs apart from CI (``signoff/tap.toml``) until its cost fits, and its rows stay on ``signoff/pending``. The detector's devices are the lever (LL7); the parallel fingers of ``logic_inv4``, which the extraction keeps as 78 more devices, are a second.
+     - Not fixed. The ``tap`` bench first ran apart from CI. It now runs in CI with KLU and a 50 ps step limit, at 5.5 to 7.0 CPU s a cycle, and its 15 runs take 71 CPU minutes; the whole ``.ci/run`` takes 203 CPU minutes, over the budget (``misses:ci-budget``). The detector's devices are the lever (LL7); the parallel fingers of ``logic_inv4``, which the extraction keeps as separate devices, are a second.
      - *CI budget*, section 2.
    * - LL7
      - serious
@@ -435,7 +435,7 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
    * - LL10
      - serious
      - Found in the project's own run, not by the reviewer: in the closed loop at tt the detector's UP and DN outputs at the pump never make a full pulse. From cycle 5 to cycle 40 UP at the pump stayed between -0.14 V and 0.08 V, and DN rose to only 0.57 to 0.65 V in each cycle, while on the ``guard`` bench, with 2 fF loads, both made pulses of about 310 ps. The detector's reset clears its flops before the two minimum inverters behind each flop have driven the channel's wiring and the pump's switch gates, so the detector has a dead zone and the loop settles where DN's runts balance the rest of the pump's charge.
-     - Fixed. A first attempt, not kept, gave ``logic_inv4`` drivers to UP, UPB, DN and DNB and a reset delay of four inverters: both switches saw full pulses, but TAP16 settled 80 to 145 ps late. The pump's charge against phase error, measured on the extracted detector with the pump as load, then showed why: with the drivers alone the charge fell with the error at 5.1 uA but crossed zero at +125 ps, because of the TAP0 path of LL2. The kept design drives each switch through a minimum inverter and an ``inv4``, the current switches from the flops' inner nodes and their dump twins from the outputs, takes the reset from the inner nodes (LL12) and places the two flops as in LL2. The ``guard`` bench now drives the pump with the wiring of the extracted ``dll`` on each net, so ``misses:guard-pump-load`` is closed.
+     - Fixed. A first attempt, not kept, gave ``logic_inv4`` drivers to UP, UPB, DN and DNB and a reset delay of four inverters: both switches saw full pulses, but TAP16 settled 80 to 145 ps late. A scratch sweep of the pump's charge against phase error on the extracted detector with the pump as load then showed why: with the drivers alone the charge followed the error at 5.1 uA but balanced at +125 ps, because of the TAP0 path of LL2. The kept design drives each switch through a minimum inverter and an ``inv4``, the current switches from the flops' inner nodes and their dump twins from the outputs, takes the reset from the inner nodes (LL12) and places the two flops as in LL2. The ``guard`` bench now drives the pump with the wiring of the extracted ``dll`` on each net, so ``misses:guard-pump-load`` is closed.
      - ``tclsh benches/checks/pfd_pump.tcl C`` at tt, ss_hot and ff_cold, and the ``tap`` rows in CI (*Locked line dll*, section 4).
    * - LL11
      - serious
@@ -446,7 +446,12 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
      - serious
      - Found in the project's own run: with the reset taken from the two flops' outputs, the symmetric placement of LL2 let the reset end before the UP flop's master had cleared. The slave's NOR clears the output at once, but the master clears through the inverted reset on a 21 fF wire; the flop set again while TAP0 was high and gave three UP pulses a cycle.
      - Fixed. The reset is a NAND of the flops' inverted inner nodes, so it holds until an inner node has cleared, which needs the master cleared while the clock is high. The release still follows the first flop to clear, not both (DV8).
-     - ``guard_correct*`` at tt and ss_hot, and ``pfd_pump.tcl`` (one UPB and one DN pulse a cycle).
+     - ``guard_correct*`` at tt and ss_hot. The pulses per cycle were counted on the waveforms of a scratch run of the extracted detector at tt (one UPB and one DN pulse a cycle after the change, three before); no bench counts them.
+   * - LL13
+     - minor
+     - Found in the project's own run: the planted fault ``tap9_half_nmos``, the ninth cell's first starving NMOS at half width, raises ``dnl_lsb`` to 0.254 LSB at tt, 0.176 at ss_hot, 0.186 at ss_cold, 0.262 at ff_cold and 0.288 at ff_hot. Each is under the row's 0.3 LSB, so the row does not catch the fault. Halving one stage's current adds about half that stage's delay to the cell's rising edge, about a quarter of an LSB.
+     - Not fixed, because the design is not to be weakened for a fault to be caught. The fault is built and stays open on ``signoff/pending`` (``dll:faults:tap9_half_nmos``). The DNL of the same line without the fault is 0.043 to 0.156 LSB over the corners.
+     - The ``faults`` check of ``signoff run signoff/dll.toml``.
 
 1.11 Review of the detector's pump drive
 ----------------------------------------
@@ -484,13 +489,13 @@ The pump drive of LL10, the reset of LL12, the placement of LL2 and the delay ce
      - ``cp`` at the measured pulse; ``tap`` at ss_hot and ss_cold.
    * - DV5
      - minor
-     - The two sides are not built alike: two stages to UPB against three to DN, 27 and 21 fF of wiring on UP and UPB against 19 and 15 fF on DN and DNB, and the DN flop placed as the same sequence rather than as a mirror image.
+     - The two sides are not built alike: two stages to UPB against three to DN, 28.4 and 22.6 fF of wiring on UP and UPB against 19.4 and 15.3 fF on DN and DNB, and the DN flop placed as the same sequence rather than as a mirror image.
      - Not fixed. A mirror-image placement and a matched delay in place of DN's extra inverter are the proposed changes.
      - ``pfd_pump.tcl`` at every corner, zero within 10 ps.
    * - DV6
      - minor
      - The slope of the pump's charge against phase error read 6.8 fC/ns on the first sweep, against the 5 uA pump current at tt, which would raise the loop gain near its 0.3 ceiling at ff_cold.
-     - The sweep was repeated at a 20 ps step limit with ``pfd_pump.tcl`` (*Phase detector and guard of the line*, section 4.1).
+     - Not a real gain. The first sweep integrated all the current into VCTRL at a 200 ps step limit, which the detector's kicks upset. Repeated with the pump's own current at a 5 ps step limit (``pfd_pump.tcl``, *Phase detector and guard of the line*, section 4.1), the slope is 3.84 uA at tt, 5.26 uA at ss_hot and 2.75 uA at ff_cold, below the sizer's pump current, so the loop gain is lower than designed, not higher.
      - ``pfd_pump.tcl`` at tt, ss_hot and ff_cold.
    * - DV7
      - minor

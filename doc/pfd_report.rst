@@ -40,7 +40,7 @@ Each tap drives one minimum inverter (0.30/0.60 um, L 0.13 um) and nothing else,
 
 UP is set by TAP0 and DN by TAP16, each in a master-slave flop with D tied high. The reset is a NAND of the two flops' inner slave nodes, inverted, through a second NAND with the arming flop, so it holds until both masters have cleared. A reset taken from the flops' outputs ends as soon as the slave's NOR has cleared the output, which can be before the master has cleared: on the symmetric placement of section 6 the flop then set again while its clock was still high and gave three UP pulses a cycle (review LL12). The arming flop is set by the first tap-8 edge after the internal reset and cleared by it.
 
-Each pump output ends in a ``logic_inv4``, because the outputs drive the channel to the pump and the pump's switch gates (UP 27.0 fF, UPB 21.4 fF, DN 18.7 fF and DNB 14.7 fF of wiring outside the detector). The switches that steer the pump's current into VCTRL (UPB low, DN high) follow the flops' inner nodes, through two and three inverters, and their dump twins (UP, DNB) follow the flops' outputs, through two and three. The inner node leads the output by one gate when a flop sets, so each pair makes before it breaks at turn-on and the current's source and sink never float. Both current switches follow the same node of their flops, so their pulses are as wide as the flops' states. With minimum inverters in place of these drivers the pump saw only runts in the closed loop, and the detector had a dead zone (review LL10, section 4.1).
+Each pump output ends in a ``logic_inv4``, because the outputs drive the channel to the pump and the pump's switch gates (UP 28.4 fF, UPB 22.6 fF, DN 19.4 fF and DNB 15.3 fF of wiring outside the detector, in the extracted ``dll``). The switches that steer the pump's current into VCTRL (UPB low, DN high) follow the flops' inner nodes, through two and three inverters, and their dump twins (UP, DNB) follow the flops' outputs, through two and three. The inner node leads the output by one gate when a flop sets, so each pair makes before it breaks at turn-on and the current's source and sink never float. Both current switches follow the same node of their flops, so their pulses are as wide as the flops' states. With minimum inverters in place of these drivers the pump saw only runts in the closed loop, and the detector had a dead zone (review LL10, section 4.1).
 
 2.3 Tap pattern
 ---------------
@@ -94,7 +94,7 @@ logic_tiehi     1          D of the set-only flops
 3.1 Lock window
 ---------------
 
-The window was measured on the extracted detector of section 6 with ``tclsh benches/checks/pfd_window.tcl C 5`` at tt, ss_hot and ff_cold. Each point is a run of 7 reference cycles at 50% duty and the lock VCTRL of the corner, with TAP16 moved against the next TAP0 edge by the given error (the whole line's span changed, the taps spaced evenly), and the window flag probed on the last cycles. The sweep takes 25 ps steps from -250 to -100 ps (TAP16 early) and from +100 to +333 ps (TAP16 late). The following table gives the last point inside and the first outside on each side, with the window of ``size dll`` (section 4 of *Loop sizing*).
+The window was measured on the extracted detector of the earlier layout, before the pump drivers of section 2.2, with ``tclsh benches/checks/pfd_window.tcl C 5`` at tt, ss_hot and ff_cold, and was not measured again. Each point is a run of 7 reference cycles at 50% duty and the lock VCTRL of the corner, with TAP16 moved against the next TAP0 edge by the given error (the whole line's span changed, the taps spaced evenly), and the window flag probed on the last cycles. The sweep takes 25 ps steps from -250 to -100 ps (TAP16 early) and from +100 to +333 ps (TAP16 late). The following table gives the last point inside and the first outside on each side, with the window of ``size dll`` (section 4 of *Loop sizing*).
 
 =========  ================  ================  ==============  ==============  =========
 Corner     Early side,       Late side,        size dll        size dll        CPU s
@@ -130,7 +130,7 @@ UP is sampled on the tap-8 edge of each cycle, so a TAP16 more than half the lin
 4. Reset pulse and supply current
 =================================
 
-The reset pulse (both UP and DN high at a true lock) and the detector's supply current were measured on the extracted detector with ``tclsh benches/checks/pfd_figures.tcl C`` at tt, ss_hot and ff_cold, on a supply of the detector's own, at the lock VCTRL and 50% duty, over cycles 20 to 30, and on the schematic detector at tt with ``tclsh benches/checks/pfd_figures.tcl tt schematic``. They compare with ``montage size dll`` as given in the following table.
+The reset pulse (both UP and DN high at a true lock) and the detector's supply current were measured on the extracted detector of the earlier layout, before the pump drivers of section 2.2, with ``tclsh benches/checks/pfd_figures.tcl C`` at tt, ss_hot and ff_cold, on a supply of the detector's own, at the lock VCTRL and 50% duty, over cycles 20 to 30, and on the schematic detector at tt with ``tclsh benches/checks/pfd_figures.tcl tt schematic``. They compare with ``montage size dll`` as given in the following table.
 
 ==============================  ==========  ===========  ==========  =====================
 Figure                          size dll    Extracted    Schematic   Ratio to extracted
@@ -145,47 +145,65 @@ Supply current, ff_cold         140.3 uA    244.3 uA     not run     0.57
 
 Both models hold for the devices: on the schematic the current is within 2% of the model and the reset pulse within 13%. The routed wiring (632.4 fF in all) adds 88 uA and 104 ps at tt, and the ratio to the extracted detector is nearly the same at every corner, so the wiring scales the model rather than changing its sense. The current miss is listed as ``misses:pfd-current-model``. With the sizer's other parts at tt (line 25.0, taps 40.7, bias 18.9 and pump 19.8 uA) the line's supply current comes near 317 uA, over the 300 uA of the specification's supply row. The row is measured on the whole line with the ``tap`` bench of step 4, and the detector's power is the first thing that step must bring down (``misses:pfd-power``).
 
+4.1 Pump charge against phase error
+-----------------------------------
+
+``tclsh benches/checks/pfd_pump.tcl C 2`` runs the extracted detector (``signoff extract signoff/dll.toml pfd``) with the pump of ``::montage::cp::devices`` as its load, the wiring of the extracted ``dll`` on each pump net, and VCTRL held at the lock point of ``size dll``. Each point is a run of 8 cycles at 50% duty with TAP16 moved against the next TAP0 edge by the given error, at a 5 ps step limit, and the charge is the pump's own current integrated over the last three cycles, through a zero-volt source at the pump's VCTRL pin. The detector's starved stages kick VCTRL by several fC within a cycle, which a 200 ps step limit did not integrate to zero. The runs of 21 December 2026, on the committed layout, gave the figures of the following table (charge into VCTRL per cycle).
+
+=========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+Corner     -100 ps   -50 ps    -25 ps    0 ps      +25 ps    +50 ps    +100 ps   Zero ps   Slope uA
+=========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+tt         -0.290    -0.100    -0.003    +0.093    +0.188    +0.281    +0.466    -24.2     3.84
+ss_hot     -0.087    +0.176    +0.308    +0.441    +0.572    +0.703    +0.961    -83.4     5.26
+ff_cold    -0.256    -0.122    -0.046    +0.022    +0.095    +0.170    +0.321    -8.1      2.75
+=========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+
+The charge is linear in the error at every corner, so the dead zone of the first detector (review LL10) is gone. A scratch sweep of the first detector, which integrated all the current into VCTRL at a 200 ps step limit, read about the same charge from -100 to +50 ps at tt. The zero lies on the early side at every corner. The slope is the pump's current as the detector delivers it, 3.84 uA at tt against the 5.00 uA that ``size dll`` designs for, so the loop gain is about a quarter lower than the sizer's 0.138. The charge differs by up to 0.4 fC from cycle to cycle within each run, the same at every error, which the three-cycle mean does not remove. The closed loop settles elsewhere than these zeros (*Locked line dll*, section 4), because there the pump is the extracted one, VCTRL is the line's own and moves, and VCP comes from the line's replica. The three corners took 1339 to 1354 CPU s each, with two runs at a time at low priority beside other simulations.
+
 5. Guard
 ========
 
-The ``guard`` bench runs each case of architecture 4.1 on the extracted detector alone, at tt and ss_hot (``acquire40`` at ff_cold too), with the line's bias replica making VCP from VCTRL as in the line. The taps are written for each case as piecewise-linear waveforms with 40 ps edges: one span of the line per reference edge, the tap edges spaced evenly over it, and the reference ahead of TAP0 by the input stage and the front dummy. Each case is a [[spec]] row of ``signoff/dll.toml`` whose count a broken guard fails: restarts of the internal reset (at most 0), reference cycles from entering the window to the restart (1 to 8), or reference cycles from the first comparison to LOCKED (32 or 33).
+The ``guard`` bench runs each case of architecture 4.1 on the extracted detector alone, at tt and ss_hot (``acquire40`` at ff_cold too), with the line's bias replica making VCP from VCTRL as in the line, and the pump of ``::montage::cp::devices`` on UP, UPB, DN, DNB and RESETB with the wiring that those nets carry outside the detector in the extracted ``dll`` (section 2.2). The taps are written for each case as piecewise-linear waveforms with 40 ps edges: one span of the line per reference edge, the tap edges spaced evenly over it, and the reference ahead of TAP0 by the input stage and the front dummy. Each case is a [[spec]] row of ``signoff/dll.toml`` whose count a broken guard fails: restarts of the internal reset (at most 0), reference cycles from entering the window to the restart (1 to 8), or reference cycles from the first comparison to LOCKED (32 or 33).
 
-The figures of the following table were printed by ``signoff run signoff/dll.toml -j 8`` in ``.ci/run`` on a clean clone of main at the commit that put ``acquire40`` at ff_cold (8 cores, empty HOME), on the layout of section 6. Cycles count the whole run, 3 cycles of external reset included; the CPU seconds are those of ngspice as the bench prints them (``cpu_s``), with eight runs sharing the 8-core machine.
+The figures of the following table were printed by ``signoff run signoff/dll.toml -j 8`` in ``.ci/run`` on a clean clone of main on 21 December 2026 (8 cores, empty HOME), on the layout of section 6 (*CI budget*, section 5). Cycles count the whole run, 3 cycles of external reset included; the CPU seconds are those of ngspice as the bench prints them (``cpu_s``), with eight runs sharing the 8-core machine.
 
 ============  ==========================================  ========  ======  ======  =======  ==========  =================
 Case          What the taps do                            Limit     tt      ss_hot  ff_cold  Cycles      CPU s tt / ss_hot
 ============  ==========================================  ========  ======  ======  =======  ==========  =================
-correct40     Locked at 40% duty                          0; 32-33  0; 32   0; 32   not run  38          251 / 249
-correct50     Locked at 50% duty                          0; 32-33  0; 32   0; 32   not run  38          198 / 211
-correct60     Locked at 60% duty                          0; 32-33  0; 32   0; 32   not run  38          264 / 270
-acquire40     The sizer's acquisition at 40% duty         0         0       0       0        40 / 63     320 / 441
-harmonic2     Held at 2T, 50% duty                        1-8       7       7       not run  17          96 / 106
-harmonic3     Held at 3T, 50% duty                        1-8       8       8       not run  17          112 / 101
-harmonic4     Held at 4T, 50% duty                        1-8       8       8       not run  19          69 / 86
-stuck60       At minimum delay, 60% duty                  1-8       7       2       not run  19          121 / 121
-tap0stop      Line stopped after 6 cycles, CLK_REF runs   1-8       8       8       not run  21          64 / 74
-tail8dead     TAP0 passes, taps 8 to 16 dead              1-8       8       8       not run  15          66 / 72
+correct40     Locked at 40% duty                          0; 32-33  0; 32   0; 32   not run  38          279 / 246
+correct50     Locked at 50% duty                          0; 32-33  0; 32   0; 32   not run  38          232 / 213
+correct60     Locked at 60% duty                          0; 32-33  0; 32   0; 32   not run  38          271 / 259
+acquire40     The sizer's acquisition at 40% duty         0         0       0       0        41 / 62     321 / 457
+harmonic2     Held at 2T, 50% duty                        1-8       7       7       not run  17          91 / 74
+harmonic3     Held at 3T, 50% duty                        1-8       8       8       not run  17          101 / 93
+harmonic4     Held at 4T, 50% duty                        1-8       8       8       not run  19          81 / 77
+stuck60       At minimum delay, 60% duty                  1-8       7       2       not run  19          162 / 144
+tap0stop      Line stopped after 6 cycles, CLK_REF runs   1-8       8       8       not run  21          89 / 78
+tail8dead     TAP0 passes, taps 8 to 16 dead              1-8       8       8       not run  15          91 / 79
 ============  ==========================================  ========  ======  ======  =======  ==========  =================
 
-In the ``correct`` rows the first figure is the restarts and the second the cycles to LOCKED. ``acquire40`` follows the trajectory of the ``size dll`` stepper at the corner, VCTRL and span per cycle, from the reset to 10 cycles after its first good cycle; at ff_cold, where the early side of the window is widest (section 3.1), it ran 32 cycles in 268 CPU s. ``stuck60`` counts from the first late comparison to the restart, or to the detector pairing TAP16 first again; at tt it restarted after 7 cycles, and at ss_hot the line at minimum delay is slow enough for the detector to pair TAP16 first again after 2. ``tap0stop``, ``tail8dead`` and the ``harmonic3`` and ``harmonic4`` rows at 8 cycles sit on their limit: the restart counter needs 8 bad cycles, and one more cycle of delay in the guard fails the row.
+In the ``correct`` rows the first figure is the restarts and the second the cycles to LOCKED. ``acquire40`` follows the trajectory of the ``size dll`` stepper at the corner, VCTRL and span per cycle, from the reset to 10 cycles after its first good cycle; at ff_cold, where the early side of the window is widest (section 3.1), it ran 33 cycles in 295 CPU s. ``stuck60`` counts from the first late comparison to the restart, or to the detector pairing TAP16 first again; at tt it restarted after 7 cycles, and at ss_hot the line at minimum delay is slow enough for the detector to pair TAP16 first again after 2. ``tap0stop``, ``tail8dead`` and the ``harmonic3`` and ``harmonic4`` rows at 8 cycles sit on their limit: the restart counter needs 8 bad cycles, and one more cycle of delay in the guard fails the row.
 
-The 21 runs took 3559 CPU s (59 CPU minutes), 2.9 to 8.4 CPU s a simulated cycle (``correct50`` at tt 5.2 s, ``acquire40`` at ff_cold 8.4 s), and the spec stage 554 s of wall time on 8 cores.
+The 21 runs took 3733 CPU s (62 CPU minutes), 4.4 to 8.9 CPU s a simulated cycle (``correct50`` at tt 6.1 s, ``acquire40`` at ff_cold 8.9 s), with the ``tap`` bench's runs sharing the machine. The counts are those of the detector with minimum inverters and 2 fF loads on its pump outputs, so the drivers, the reset from the inner nodes and the pump as load changed no count. The same window and duty sweeps of sections 3.1 and 3.2 were not repeated on the present detector.
 
 No case failed, so every ``brief:case:`` row of the guard is off ``signoff/pending``. Only ``acquire40`` runs at ff_cold, and no case runs at ss_cold or ff_hot; the reason stands on each row: a case is one run of 15 to 63 cycles at 3 to 9 CPU s a cycle, tt and ss_hot bound the flops' aperture and the pattern's duty margin, and ff_cold the window's early side, which matters in the acquisition.
 
 6. Layout
 =========
 
-The detector is placed and routed by OpenROAD from the structural netlist that ``montage::pfd::verilog`` writes, on the project's logic cells (``layout/logic.tcl``, described in the layout README). ``layout/pfd_route.tcl`` sets the floorplan, the pins, the fixed receivers and drivers, a supply ring on Metal2 and Metal3 fed by the rows' rails, and routes the signals on Metal2 to Metal4. The phase detector's two flops are placed by hand in the fourth row, the UP flop's seven cells from the left edge beside TAP0's drivers and the DN flop's from the right edge beside TAP16's, each with its clock inverter outermost, and the reset gates in the middle of that row. The two clock wires then carry 8.9 and 8.0 fF, the two flop outputs 7.7 and 8.5 fF. Left to the placer, the UP flop's clock wire carried 16.8 fF against 8.4 fF on the DN flop's, and the TAP0 edge reached the UP flop's inner node 72 ps after TAP16's reached the DN flop's (review LL2). ``layout/pfd.tcl`` reads the cells, the kit's technology LEF and the routed DEF into Magic, labels the supplies on the ring and writes the GDS.
+The detector is placed and routed by OpenROAD from the structural netlist that ``montage::pfd::verilog`` writes, on the project's logic cells (``layout/logic.tcl``, described in the layout README). ``layout/pfd_route.tcl`` sets the floorplan, the pins, the fixed receivers and drivers, a supply ring on Metal2 and Metal3 fed by the rows' rails, and routes the signals on Metal2 to Metal4. The phase detector's two flops are placed by hand in the fourth row, the UP flop's seven cells from the left edge beside TAP0's drivers and the DN flop's from the right edge beside TAP16's, each with its clock inverter outermost, and the reset gates in the middle of that row. The two clock wires then carry 9.2 and 8.2 fF, the inverted inner nodes that feed the reset 9.1 and 5.9 fF, and the two reset wires 20.8 and 18.3 fF. Left to the placer, the UP flop's clock wire carried 16.8 fF against 8.4 fF on the DN flop's, and the TAP0 edge reached the UP flop's inner node 72 ps after TAP16's reached the DN flop's (review LL2). ``layout/pfd.tcl`` reads the cells, the kit's technology LEF and the routed DEF into Magic, labels the supplies on the ring and writes the GDS.
 
-The outline is 75.36 x 49.14 um (3703.2 um2), with eleven rows of 3.78 um. The TAP pins lie on the top edge at the line cell's pitch (4.17 um from x = 4.32 um), the pump's and the bias pins on the bottom edge, and CLK_REF, RESET and LOCKED on the left edge. The signoff run of section 5 passed drc, lvs and pex of ``pfd``, with 664.1 fF of wiring and 761 devices in the extracted netlist (653 after lvs merges the fingers). Density and antenna rules were not run.
+The outline is 79.68 x 45.36 um (3614.3 um2), with ten rows of 3.78 um. The TAP pins lie on the top edge at the line cell's pitch (4.45 um from x = 4.32 um), the pump's and the bias pins on the bottom edge, and CLK_REF, RESET and LOCKED on the left edge. The signoff run of section 5 passed drc, lvs and pex of ``pfd``, with 678.1 fF of wiring and 761 devices in the extracted netlist (653 after lvs merges the fingers). Density and antenna rules were not run.
 
 7. Open items
 =============
 
 The following items are not done and stand on ``signoff/pending`` or in the next steps.
 
-* The supply current of the detector (section 4).
-* The drive of the pump's switches in the locked line: in the closed loop of the extracted ``dll`` the outputs reach the pump as runts, which the 2 fF loads of the ``guard`` bench do not show (*Design review of montage-delay*, review LL10; ``misses:pfd-pump-drive`` and ``misses:guard-pump-load``).
+* The supply current of the detector, about 261 uA at tt with the pump drivers (``misses:pfd-power``, review DV3).
+* The length of the pump's current pulses, about 850 ps at tt, and the ``cp`` bench at that length (``misses:pfd-reset-length``, review DV4).
+* The two sides of the phase detector, which differ in stages and wiring, and the zero of the pump's charge at -8 to -83 ps (``misses:pfd-sides-unlike``, review DV5).
+* A reset that ends only when both flops have cleared (``misses:pfd-release-first``, review DV8).
+* The window and duty sweeps of section 3 and the figures of section 4 on the present detector.
 * The ``disturb`` runs of the whole line (step 5), which show the restarts in a closed loop.
 * The question of the plan whether a line can reach 8T, where every sampled tap sits on an edge.

@@ -28,7 +28,7 @@ The schematics of ``gdc``, ``tbuf`` and ``vcdl`` are written by ``montage bench 
 2. Sign-off
 ===========
 
-``signoff run signoff/dll.toml`` on the committed sizes ended SIGNOFF OPEN, with drc, lvs and pex passing for ``gdc``, ``tbuf``, ``vcdl`` (238 devices and 21 ports) and ``loopcap``, the ``no_dummy`` fault caught, and every other failure on ``signoff/pending``. It gave ``vcdl.area_um2 = 730.42``, against the 730.42 um2 that ``size cell`` predicts for the line's outline.
+``signoff run signoff/dll.toml -j 8`` in ``.ci/run`` on a clean clone of main on 21 December 2026, on the committed sizes with the second enable switch of the cell, passed drc, lvs and pex for ``gdc``, ``tbuf``, ``vcdl`` (256 devices and 22 ports) and ``loopcap``, and caught the ``no_dummy`` fault. It gave ``vcdl.area_um2 = 776.58``, against the 776.58 um2 that ``size cell`` predicts for the line's outline.
 
 3. Accuracy of the sizing tool
 ==============================
@@ -39,14 +39,14 @@ The ``accuracy`` bench (``benches/accuracy.tcl``, a signoff command, measurement
 Corner     VCTRL V  Tap delay    Error %    TAP0-TAP16   CLK-TAP0 ps  TAP0-TAP1   Open-loop
                     ps                      ns                        ps          DNL LSB
 =========  =======  ===========  =========  ===========  ===========  ==========  =========
-tt         0.5858   316.14       1.17       5.058        493.2        315.4       0.004
-ss_hot     0.7451   317.58       1.63       5.081        561.2        317.5       0.005
-ss_cold    0.7533   312.50       0.00       5.000        557.6        312.4       0.005
-ff_cold    0.5105   320.04       2.41       5.121        450.3        318.8       0.006
-ff_hot     0.4930   319.16       2.13       5.107        443.4        317.9       0.006
+tt         0.5626   316.42       1.25       5.063        494.7        315.5       0.005
+ss_hot     0.7100   317.90       1.73       5.086        562.9        317.7       0.005
+ss_cold    0.7268   311.87       0.20       4.990        558.2        311.7       0.004
+ff_cold    0.4888   322.90       3.33       5.166        447.4        321.4       0.007
+ff_hot     0.4680   320.93       2.70       5.135        438.8        319.4       0.007
 =========  =======  ===========  =========  ===========  ===========  ==========  =========
 
-Every corner is inside the 10% of the accuracy row, so ``delay_error_pct`` passes and its pending row is gone. The first spacing from TAP0 equals the others within 1.3 ps, because TAP0 comes from a buffer identical to the other taps. The CLK_REF to TAP0 delay (443 to 561 ps) lies outside the loop.
+Every corner is inside the 10% of the accuracy row, so ``delay_error_pct`` passes and its pending row is gone. The first spacing from TAP0 equals the others within 1.3 ps, because TAP0 comes from a buffer identical to the other taps. The CLK_REF to TAP0 delay (439 to 563 ps) lies outside the loop.
 
 The same bench checks the range rule on the drawn line. It drives the extracted line at VCTRL = VDD with the 200 MHz reference, and at the pump's floor (0.40 V) with a single edge, because a starved line that slow would lose the pulses of a 5 ns clock. The project's own rows ``range_min_ns`` (at most 0.85T = 4.25 ns) and ``range_floor_ns`` (at least 1.15T = 5.75 ns) judge the spans, which the following table gives with the sizer's predictions.
 
@@ -54,14 +54,14 @@ The same bench checks the range rule on the drawn line. It drives the extracted 
 Corner     Span at VDD ns  Predicted ns    Span at 0.40 V    Predicted ns
                                            ns
 =========  ==============  ==============  ================  ================
-tt         2.502           2.494           24.94             24.95
-ss_hot     4.160           4.102           34.80             35.09
-ss_cold    4.042           3.980           107.95            107.75
-ff_cold    1.677           1.643           14.79             14.74
-ff_hot     1.836           1.810           10.07             9.95
+tt         2.440           2.451           21.37             20.51
+ss_hot     4.053           3.967           29.86             29.04
+ss_cold    3.953           3.943           90.35             85.68
+ff_cold    1.635           1.614           12.76             12.21
+ff_hot     1.782           1.772           8.71              8.36
 =========  ==============  ==============  ================  ================
 
-The line was first sized without the loop-gain window, at 0.52/1.04 um, and there the same bench gave errors of 0.8% (tt), 5.1% (ss_hot), 5.9% (ss_cold), 2.5% (ff_cold) and 2.4% (ff_hot). The larger errors sat where the lock VCTRL was high and the replica NMOS near triode (design review OR2). The wider devices of the committed sizing lock lower and leave the ss corners within 1.7%.
+The line was first sized without the loop-gain window, at 0.52/1.04 um, and there the same bench gave errors of 0.8% (tt), 5.1% (ss_hot), 5.9% (ss_cold), 2.5% (ff_cold) and 2.4% (ff_hot). The larger errors sat where the lock VCTRL was high and the replica NMOS near triode (design review OR2). The wider devices of the later sizings lock lower and leave the ss corners within 1.8%.
 
 4. How the sweeps came to match the line
 =========================================

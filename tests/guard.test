@@ -345,9 +345,9 @@ test guard-7.1 {the fixture holds the bias replica, the decoupling and the pump 
 
 test guard-7.2 {each pump net carries its wiring outside the detector, the largest on UP} -body {
     set text [montage::guard::deck t {} {} $pfd_ports 1.2 {1 1} {0.6 0.6} 0.5]
-    list [regexp -line {^cwup up 0 2\.7e-14$} $text] [regexp -line {^cwupb upb 0 2\.14e-14$} $text] \
-        [regexp -line {^cwdn dn 0 1\.87e-14$} $text] [regexp -line {^cwdnb dnb 0 1\.47e-14$} $text] \
-        [regexp -line {^cwresetb resetb 0 1\.24e-14$} $text] [regexp -all -line {^c\S+ (up|upb|dn|dnb|resetb) 0 } $text]
+    list [regexp -line {^cwup up 0 2\.84e-14$} $text] [regexp -line {^cwupb upb 0 2\.26e-14$} $text] \
+        [regexp -line {^cwdn dn 0 1\.94e-14$} $text] [regexp -line {^cwdnb dnb 0 1\.53e-14$} $text] \
+        [regexp -line {^cwresetb resetb 0 1\.27e-14$} $text] [regexp -all -line {^c\S+ (up|upb|dn|dnb|resetb) 0 } $text]
 } -result {1 1 1 1 1 5}
 
 test guard-7.3 {the deck solves with KLU from gmin stepping} -body {

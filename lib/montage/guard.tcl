@@ -19,11 +19,11 @@ namespace eval ::montage::guard {
     # pump's switch gates come with the pump, which the bench drives as the
     # line does (review LL10).
     variable pump_wires {
-        up      27.0e-15
-        upb     21.4e-15
-        dn      18.7e-15
-        dnb     14.7e-15
-        resetb  12.4e-15
+        up      28.4e-15
+        upb     22.6e-15
+        dn      19.4e-15
+        dnb     15.3e-15
+        resetb  12.7e-15
     }
 
     # Cases: duty, line span in periods or a rule, cycles of the run after

@@ -25,7 +25,9 @@ The steps of the main job can also be run alone.
 | `make rules` | The project's own layout rule check of the line, of the loop capacitor's guard ring and of the locked line's floorplan (`tools/layout_rules.py`) |
 | `make signoff` | `signoff run signoff/dll.toml` |
 | `montage layout dll` | `make netlist layout rules`, then `signoff run signoff/dll.toml`; prints signoff's last line and fails when a tool is missing, the build fails or signoff fails (`-jobs N` shares the cores) |
-| `signoff sim signoff/tap.toml tap --corner C` | The locked line's `tap` bench at one corner; `signoff/tap.toml` is `signoff/dll.toml` with the bench, which CI does not run yet (see `signoff/pending`) |
+| `signoff sim signoff/dll.toml tap --corner C --samples 0` | The locked line's `tap` bench at one corner, as CI runs it |
+| `signoff sim signoff/tap.toml tap_step20 --corner tt --samples 0` | The same bench with ngspice's step held at 20 ps, the check of its step control |
+| `tclsh benches/checks/pfd_pump.tcl C N` | The pump's charge per cycle against the detector's phase error on the extracted detector, N runs at once (after `signoff extract signoff/dll.toml pfd`) |
 | `make cp-bench` | The project's own charge-pump bench: net charge per cycle at each corner's lock VCTRL, at most 0.1 fC |
 | `make check-cp` | `montage check cp`: the pump's net charge per cycle on the extracted pump |
 | `make check-cell` | `montage check cell`: the predicted cell delay at tt against the extracted `gdc` in the sweep fixture |

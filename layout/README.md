@@ -188,7 +188,7 @@ The sign-off of `loopcap` at the capacitance of `design/dll.tcl` is given in sec
 
 ## 11. Sign-off of the drawn cells
 
-The following run was made from the project root on the committed sizes (`cells/gdc.tcl` with starving devices 0.630/0.300 and 1.260/0.300 um, `design/dll.tcl` with 0.768 pF, the pump's defaults) and the xschem netlists in `build/xschem/`. It was made after the pump's switch pairs were balanced (section 12).
+The following run was made from the project root on the sizes of that time (`cells/gdc.tcl` with starving devices 0.630/0.300 and 1.260/0.300 um and one enable switch, `design/dll.tcl` with 0.768 pF, the pump's defaults) and the xschem netlists in `build/xschem/`. It was made after the pump's switch pairs were balanced (section 12).
 
 ```
 signoff run signoff/dll.toml --only drc,lvs,pex -v --out build/signoff-layout
@@ -223,6 +223,8 @@ PASS  drc          5 of 5 items passed, 7 s
 figures: loopcap.area_um2=615.83 gdc.area_um2=28.898 tbuf.area_um2=7.6935 cp.area_um2=325.75 vcdl.area_um2=730.42 loopcap.wiring_fF=8.3032 gdc.wiring_fF=4.2627 tbuf.wiring_fF=1.7502 cp.wiring_fF=68.317 vcdl.wiring_fF=114.43
 SIGNOFF PARTIAL dll (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
 ```
+
+On the present sizes, with the second enable switch, `.ci/run` on a clean clone of main on 21 December 2026 passed drc, lvs and pex of every cell: lvs matched 10 devices for `gdc`, 256 for `vcdl`, 27 for `cp`, 653 for `pfd` and 939 for `dll`, and pex gave 4.671 fF of wiring for `gdc`, 122.2 fF for `vcdl`, 9.243 fF for `loopcap` and 972.4 fF for `dll`, with `gdc.area_um2 = 30.838`, `vcdl.area_um2 = 776.58` and `loopcap.area_um2 = 695.79`.
 
 ## 12. Charge pump
 
@@ -352,7 +354,8 @@ In `logic_starve`, MN and MP share the A gate, and MNS and MPS stand left of it,
 |---|---|---|
 | 0.150/0.300/0.130 | 1, 1 | 1.920 |
 | 0.370/0.740/0.300 | 1, 2 | 2.880 |
-| 0.630/1.260/0.300 (current `cells/gdc.tcl`) | 1, 2 | 2.880 |
+| 0.630/1.260/0.300 (earlier `cells/gdc.tcl`) | 1, 2 | 2.880 |
+| 0.700/1.400/0.300 (current `cells/gdc.tcl`) | 1, 2 | 2.880 |
 | 0.500/1.000/0.500 | 1, 2 | 3.360 |
 | 1.000/2.000/0.800 | 2, 4 | 6.240 |
 | 2.000/4.000/1.500 | 4, 8 | 16.800 |
