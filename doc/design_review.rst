@@ -410,7 +410,7 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
    * - LL5
      - minor
      - VCP runs about 35 um down the gap and over the pump, where the UP switch kicks it.
-     - Not fixed; decoupling at the pump is to be weighed with the study of ``misses:vcdl-decap-removed``.
+     - Not fixed. With ``vcdl``'s decoupling taken out of the extracted ``dll``, VCTRL's swing within a cycle rose by 10% at tt (*Locked line dll*, section 4.6); decoupling at the pump was not tried.
      - VCP during UP pulses in the ``tap`` run; not run yet.
    * - LL6
      - serious

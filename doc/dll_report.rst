@@ -120,6 +120,21 @@ VCTRL ripple             0.338 mV        7.607 mV            the model is the pu
 
 The ripple that the bench measures is VCTRL's whole swing within a cycle, which holds the kicks of every starving gate on VCTRL as the line switches, and was not split into its parts. The supply current's miss was foretold by the extracted detector alone (*Phase detector and guard of the line*, section 4).
 
+4.6 Decoupling and the pump's dummy
+-----------------------------------
+
+Two faults of a random draw passed every check of CI: both decoupling capacitors of ``vcdl`` removed, and the pump's DN dummy switch removed. Each was taken out of the extracted ``dll`` of section 3 (the devices deleted from the netlist, their wiring kept), and the ``tap`` bench was run at tt on it outside signoff, with signoff's environment variables pointing at the edited netlist, one run each. The following table gives the figures with those of the committed line.
+
+=========================  =========  ========  =========  =========  ========
+Line                       locked ns  DNL LSB   Rise ps    Fall ps    Swing mV
+=========================  =========  ========  =========  =========  ========
+Committed                  4.9653     0.1006    -0.9       -73.4      7.61
+Without the decoupling     4.9883     0.1194    +23.2      -51.1      8.37
+Without the DN dummy       4.9726     0.1009    +7.3       -66.4      8.04
+=========================  =========  ========  =========  =========  ========
+
+The decoupling keeps VCTRL's swing within a cycle 10% lower and the DNL 0.02 LSB lower, and moves the rising edges by 24 ps, so it earns a little; whether it earns its area against the jitter row is left to the ``jitter`` bench of step 6. The DN dummy moves the rising edges by 8 ps and leaves the DNL as it is. No case was found in which it matters more at these sizes, so the pump keeps the half-width dummy of *Charge pump cp*, section 1, and both faults stay listed (``misses:vcdl-decap-removed``, ``misses:cp-dn-dummy-removed``).
+
 5. Bench cost
 =============
 
@@ -134,5 +149,5 @@ The following items are not done and stand on ``signoff/pending``.
 * The supply current, over the 300 uA of the specification at every corner (review DV3).
 * The planted fault ``tap9_half_nmos``, which the ``dnl_lsb`` row does not catch (review LL13).
 * The trims' settling and the step check (``misses:tap-settling``, ``misses:tap-step-check``).
-* The studies of ``misses:vcdl-decap-removed`` and ``misses:cp-dn-dummy-removed``, which were not run.
+* The decoupling's worth against the jitter row (section 4.6, step 6).
 * The changes of review LL3 to LL5 (the channel, the pump's supplies and VCP's decoupling) and of DV4, DV5 and DV8 (the reset's length, the detector's two sides and its release).

@@ -191,7 +191,7 @@ No case failed, so every ``brief:case:`` row of the guard is off ``signoff/pendi
 6. Layout
 =========
 
-The detector is placed and routed by OpenROAD from the structural netlist that ``montage::pfd::verilog`` writes, on the project's logic cells (``layout/logic.tcl``, described in the layout README). ``layout/pfd_route.tcl`` sets the floorplan, the pins, the fixed receivers and drivers, a supply ring on Metal2 and Metal3 fed by the rows' rails, and routes the signals on Metal2 to Metal4. The phase detector's two flops are placed by hand in the fourth row, the UP flop's seven cells from the left edge beside TAP0's drivers and the DN flop's from the right edge beside TAP16's, each with its clock inverter outermost, and the reset gates in the middle of that row. The two clock wires then carry 9.2 and 8.2 fF, the inverted inner nodes that feed the reset 9.1 and 5.9 fF, and the two reset wires 20.8 and 18.3 fF. Left to the placer, the UP flop's clock wire carried 16.8 fF against 8.4 fF on the DN flop's, and the TAP0 edge reached the UP flop's inner node 72 ps after TAP16's reached the DN flop's (review LL2). ``layout/pfd.tcl`` reads the cells, the kit's technology LEF and the routed DEF into Magic, labels the supplies on the ring and writes the GDS.
+The detector is placed and routed by OpenROAD from the structural netlist that ``montage::pfd::verilog`` writes, on the project's logic cells (``layout/logic.tcl``, described in the layout README). ``layout/pfd_route.tcl`` sets the floorplan, the pins, the fixed receivers and drivers, a supply ring on Metal2 and Metal3 fed by the rows' rails, and routes the signals on Metal2 to Metal4. The phase detector's two flops are placed by the script at fixed places in the fourth row, the UP flop's seven cells from the left edge beside TAP0's drivers and the DN flop's from the right edge beside TAP16's, each with its clock inverter outermost, and the reset gates in the middle of that row. The two clock wires then carry 9.2 and 8.2 fF, the inverted inner nodes that feed the reset 9.1 and 5.9 fF, and the two reset wires 20.8 and 18.3 fF. Left to the placer, the UP flop's clock wire carried 16.8 fF against 8.4 fF on the DN flop's, and the TAP0 edge reached the UP flop's inner node 72 ps after TAP16's reached the DN flop's (review LL2). ``layout/pfd.tcl`` reads the cells, the kit's technology LEF and the routed DEF into Magic, labels the supplies on the ring and writes the GDS.
 
 The outline is 79.68 x 45.36 um (3614.3 um2), with ten rows of 3.78 um. The TAP pins lie on the top edge at the line cell's pitch (4.45 um from x = 4.32 um), the pump's and the bias pins on the bottom edge, and CLK_REF, RESET and LOCKED on the left edge. The signoff run of section 5 passed drc, lvs and pex of ``pfd``, with 678.1 fF of wiring and 761 devices in the extracted netlist (653 after lvs merges the fingers). Density and antenna rules were not run.
 

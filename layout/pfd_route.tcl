@@ -27,7 +27,7 @@ namespace eval ::route {
         seed         1
     }
 
-    # Cells of the phase detector's core placed by hand: the parts of each
+    # Cells of the phase detector's core at fixed places: the parts of each
     # flop, from its clock inverter inward, and the reset gates
     variable core {
         flop  {ci t1 f1 b1 t2 f2 b2}
