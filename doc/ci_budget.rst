@@ -94,4 +94,6 @@ Bench                       CPU s    Runs
 ``montage characterise``    1694     574 ngspice runs of the sweep tables and the logic chain
 ==========================  =======  ==========================================================
 
-The whole run takes 203 CPU minutes, against the 120 that would let a machine of two cores finish within the 60 minutes of CI. On 8 cores it ends in 40 minutes. The ``tap`` bench and its fault take 93 CPU minutes and the ``guard`` bench 62. This is over the budget and stands as ``misses:ci-budget``. The plan's estimate assumed about 450 devices in the extracted ``dll`` and 25 cycles a run, while the line has 1084 and each run needs two trim runs and 28 measured cycles to settle (``misses:tap-settling``). The detector's devices remain the lever (review LL7): it holds 761 of the 1084, and every closed-loop and guard run pays for each of them at each step. KLU, which the ``tap`` and ``guard`` decks now use, and the 50 ps step limit in place of 20 ps brought a cycle of the ``dll`` from 14 to 16 CPU s to 5.5 to 7.0 CPU s. On 8 cycles of the first ``dll`` at tt, KLU alone took 0.59 of the default solver's CPU at a 20 ps step, and KLU with a 50 ps step 0.37. The ``guard`` runs took 3733 CPU s against 3559 s before, with KLU and the pump (27 more devices) added; KLU's share there was not measured apart. The run under ``taskset -c 0,1`` was not made.
+The next run of ``.ci/run`` on a clean clone (f9bc04c, which changed only documents and the pending list), with nothing else on the machine, took 34 min 58 s with 180 min 27 s of user CPU: tests 127 s, build 282 s (the characterisation's delay runs 1466 CPU s), signoff 1556 s, check-cell 22 s, cp-bench 33 s and check-cp 78 s. Its benches took 3976 CPU s for the ``tap`` runs (230 to 299 s each), 1413 s for the ``tap`` runs under the fault and 2867 s for the ``guard`` runs, and every figure of the rows came out as in the first run. It ended SIGNOFF OPEN with ``374 passed, 0 failed``.
+
+The whole run takes 180 to 203 CPU minutes, against the 120 that would let a machine of two cores finish within the 60 minutes of CI. On 8 cores it ends in 35 to 40 minutes. The ``tap`` bench and its fault take 89 to 93 CPU minutes and the ``guard`` bench 48 to 62. This is over the budget and stands as ``misses:ci-budget``. The plan's estimate assumed about 450 devices in the extracted ``dll`` and 25 cycles a run, while the line has 1084 and each run needs two trim runs and 28 measured cycles to settle (``misses:tap-settling``). The detector's devices remain the lever (review LL7): it holds 761 of the 1084, and every closed-loop and guard run pays for each of them at each step. KLU, which the ``tap`` and ``guard`` decks now use, and the 50 ps step limit in place of 20 ps brought a cycle of the ``dll`` from 14 to 16 CPU s to 5.5 to 7.0 CPU s. On 8 cycles of the first ``dll`` at tt, KLU alone took 0.59 of the default solver's CPU at a 20 ps step, and KLU with a 50 ps step 0.37. The ``guard`` runs took 3733 CPU s against 3559 s before, with KLU and the pump (27 more devices) added; KLU's share there was not measured apart. The run under ``taskset -c 0,1`` was not made.

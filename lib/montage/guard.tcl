@@ -606,8 +606,11 @@ proc ::montage::guard::transfer {corner netlist errors {cycles 8} {jobs 1} {cell
     }
     set ports [regexp -all -inline {[^\s+]+} $header]
     lassign [fixture $kit [dict get $cell sizes]] fixture_cells fixture
-    set fixture [lmap line $fixture {regsub { vctrl vdd 0 cp$} $line { vctrl_pump vdd 0 cp}}]
-    lappend fixture "vpump vctrl_pump vctrl 0"
+    set moved [lmap line $fixture {regsub { vctrl vdd 0 cp$} $line { vctrl_pump vdd 0 cp}}]
+    if {$moved eq $fixture} {
+        ::montage::fail guard "the fixture has no pump on VCTRL to measure"
+    }
+    set fixture [concat $moved [list "vpump vctrl_pump vctrl 0"]]
     set include [list {*}[::montage::sweep::model_lines $kit $corner] ".include [file normalize $netlist]" {*}$fixture_cells]
 
     set measure {}

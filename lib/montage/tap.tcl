@@ -81,11 +81,11 @@ proc ::montage::tap::deck {title include_lines ports vdd vstart cycles {max_step
     }
     lappend lines [format ".ic v(xdut.vctrl)=%.5f" $vstart]
     set probes [concat [lmap k [tap_numbers] {string cat "v(tap$k)"}] v(xdut.vctrl) v(xdut.resetb) v(clk) i(vdd)]
-    # KLU solves the extracted line's matrix in half the time of the
-    # default solver, with tap edges within 1 ps of it (CI budget, section
-    # 4). Its first Newton step of the operating point with VCTRL held
-    # finds the matrix singular at the models' noise nodes, so the
-    # operating point starts with gmin stepping instead.
+    # KLU solves the extracted line's matrix in 0.6 of the default
+    # solver's time, with tap edges within 1 ps of it. Its first Newton
+    # step of the operating point with VCTRL held finds the matrix singular
+    # at the models' noise nodes, so the operating point starts with gmin
+    # stepping instead.
     set print [dict get $bench print_step]
     lappend lines "" ".option klu noopiter" ".control" \
         [expr {$max_step eq "" ? [format "tran %s %.6gn" $print [expr {$stop * 1e9}]] \
