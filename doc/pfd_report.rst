@@ -148,7 +148,7 @@ Both models hold for the devices: on the schematic the current is within 2% of t
 4.1 Pump charge against phase error
 -----------------------------------
 
-``tclsh benches/checks/pfd_pump.tcl C 2`` runs the extracted detector (``signoff extract signoff/dll.toml pfd``) with the pump of ``::montage::cp::devices`` as its load, the wiring of the extracted ``dll`` on each pump net, and VCTRL held at the lock point of ``size dll``. Each point is a run of 8 cycles at 50% duty with TAP16 moved against the next TAP0 edge by the given error, at a 5 ps step limit, and the charge is the pump's own current integrated over the last three cycles, through a zero-volt source at the pump's VCTRL pin. The detector's starved stages kick VCTRL by several fC within a cycle, which a 200 ps step limit did not integrate to zero. The runs of 21 December 2026, on the committed layout, gave the figures of the following table (charge into VCTRL per cycle).
+``tclsh benches/checks/pfd_pump.tcl C 2`` runs the extracted detector (``signoff extract signoff/dll.toml pfd``) with the pump of ``::montage::cp::devices`` as its load, the wiring of the extracted ``dll`` on each pump net, and VCTRL held at the lock point of ``size dll``. Each point is a run of 8 cycles at 50% duty with TAP16 moved against the next TAP0 edge by the given error, at a 5 ps step limit, and the charge is the pump's own current integrated over the last three cycles, through a zero-volt source at the pump's VCTRL pin. The detector's starved stages kick VCTRL by several fC within a cycle, which a 200 ps step limit did not integrate to zero. The runs of 21 December 2026, on the committed layout but with the pump nets' wiring of the earlier ``dll`` (27.0, 21.4, 18.7, 14.7 and 12.4 fF, about 5% below the present), gave the figures of the following table (charge into VCTRL per cycle). A later run at tt and zero error with the present wiring gave +0.097 fC against +0.093 fC.
 
 =========  ========  ========  ========  ========  ========  ========  ========  ========  ========
 Corner     -100 ps   -50 ps    -25 ps    0 ps      +25 ps    +50 ps    +100 ps   Zero ps   Slope uA

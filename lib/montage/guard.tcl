@@ -514,6 +514,34 @@ proc ::montage::guard::both_on {table up dn vdd from} {
     return [expr {$total / $count}]
 }
 
+# Phase errors of a sweep, each a number below one period
+proc ::montage::guard::check_errors {errors} {
+    variable bench
+    foreach error $errors {
+        if {![string is double -strict $error] || abs($error) >= [dict get $bench period]} {
+            ::montage::fail guard "phase error '$error' is not a number below one period"
+        }
+    }
+}
+
+# What every run of the extracted detector alone needs at a corner: the
+# kit, the supply, the loop's row of design/dll.tcl, the detector's ports
+# and the fixture's subcircuits and instance lines, with the models and
+# the netlist in front of the subcircuits
+proc ::montage::guard::detector_setup {corner netlist cell_path design_path} {
+    set cell [::montage::cellfile::read $cell_path]
+    set kit [::montage::kit::get [dict get $cell kit]]
+    set row [design_row $design_path $corner]
+    set text [::montage::read_text $netlist]
+    if {![regexp {(?n)^\.subckt\s+pfd\s+((?:[^\n]*\n\+[^\n]*)*[^\n]*)} $text -> header]} {
+        ::montage::fail guard "$netlist holds no pfd subcircuit"
+    }
+    lassign [fixture $kit [dict get $cell sizes]] cells lines
+    return [dict create vdd [dict get $kit corners $corner vdd] row $row \
+        ports [regexp -all -inline {[^\s+]+} $header] fixture $lines \
+        include [list {*}[::montage::sweep::model_lines $kit $corner] ".include [file normalize $netlist]" {*}$cells]]
+}
+
 # Reset pulse and supply current of the extracted detector at a true lock
 # at 50% duty, on a supply of its own. Prints both_on_ps and idd_ua.
 # Pulse-to-pulse phase error of TAP16 against the next TAP0, swept by the
@@ -524,10 +552,6 @@ proc ::montage::guard::both_on {table up dn vdd from} {
 # late positive.
 proc ::montage::guard::window {corner netlist errors {duty 0.5} {probe inwin} {sense rise} {cycles 7} {jobs 1} {cell_path cells/gdc.tcl} {design_path design/dll.tcl}} {
     variable bench
-    set cell [::montage::cellfile::read $cell_path]
-    set kit [::montage::kit::get [dict get $cell kit]]
-    set sizes [dict get $cell sizes]
-    set vdd [dict get $kit corners $corner vdd]
     set period [dict get $bench period]
     if {$sense ni {rise fall}} {
         ::montage::fail guard "sense '$sense' is neither rise nor fall"
@@ -535,19 +559,9 @@ proc ::montage::guard::window {corner netlist errors {duty 0.5} {probe inwin} {s
     if {![string is double -strict $duty] || $duty <= 0 || $duty >= 1} {
         ::montage::fail guard "duty '$duty' is not between 0 and 1"
     }
-    foreach error $errors {
-        if {![string is double -strict $error] || abs($error) >= $period} {
-            ::montage::fail guard "phase error '$error' is not a number below one period"
-        }
-    }
-    set row [design_row $design_path $corner]
-    set text [::montage::read_text $netlist]
-    if {![regexp {(?n)^\.subckt\s+pfd\s+((?:[^\n]*\n\+[^\n]*)*[^\n]*)} $text -> header]} {
-        ::montage::fail guard "$netlist holds no pfd subcircuit"
-    }
-    set ports [regexp -all -inline {[^\s+]+} $header]
-    lassign [fixture $kit $sizes] fixture_cells fixture
-    set include [list {*}[::montage::sweep::model_lines $kit $corner] ".include [file normalize $netlist]" {*}$fixture_cells]
+    check_errors $errors
+    set setup [detector_setup $corner $netlist $cell_path $design_path]
+    dict with setup {}
 
     set decks [dict create]
     foreach error $errors {
@@ -587,31 +601,18 @@ proc ::montage::guard::window {corner netlist errors {duty 0.5} {probe inwin} {s
 # in s and C, the charge into VCTRL.
 proc ::montage::guard::transfer {corner netlist errors {cycles 8} {jobs 1} {cell_path cells/gdc.tcl} {design_path design/dll.tcl}} {
     variable bench
-    set cell [::montage::cellfile::read $cell_path]
-    set kit [::montage::kit::get [dict get $cell kit]]
-    set vdd [dict get $kit corners $corner vdd]
     set period [dict get $bench period]
     if {![string is integer -strict $cycles] || $cycles < [dict get $bench reset] + 4} {
         ::montage::fail guard "a transfer run needs at least [expr {[dict get $bench reset] + 4}] cycles, not '$cycles'"
     }
-    foreach error $errors {
-        if {![string is double -strict $error] || abs($error) >= $period} {
-            ::montage::fail guard "phase error '$error' is not a number below one period"
-        }
-    }
-    set row [design_row $design_path $corner]
-    set text [::montage::read_text $netlist]
-    if {![regexp {(?n)^\.subckt\s+pfd\s+((?:[^\n]*\n\+[^\n]*)*[^\n]*)} $text -> header]} {
-        ::montage::fail guard "$netlist holds no pfd subcircuit"
-    }
-    set ports [regexp -all -inline {[^\s+]+} $header]
-    lassign [fixture $kit [dict get $cell sizes]] fixture_cells fixture
+    check_errors $errors
+    set setup [detector_setup $corner $netlist $cell_path $design_path]
+    dict with setup {}
     set moved [lmap line $fixture {regsub { vctrl vdd 0 cp$} $line { vctrl_pump vdd 0 cp}}]
     if {$moved eq $fixture} {
         ::montage::fail guard "the fixture has no pump on VCTRL to measure"
     }
     set fixture [concat $moved [list "vpump vctrl_pump vctrl 0"]]
-    set include [list {*}[::montage::sweep::model_lines $kit $corner] ".include [file normalize $netlist]" {*}$fixture_cells]
 
     set measure {}
     for {set k [expr {$cycles - 3}]} {$k < $cycles} {incr k} {
@@ -714,19 +715,9 @@ proc ::montage::guard::window_edges {points} {
 
 proc ::montage::guard::check {corner netlist {cycles 30} {cell_path cells/gdc.tcl} {design_path design/dll.tcl}} {
     variable bench
-    set cell [::montage::cellfile::read $cell_path]
-    set kit [::montage::kit::get [dict get $cell kit]]
-    set sizes [dict get $cell sizes]
-    set vdd [dict get $kit corners $corner vdd]
     set period [dict get $bench period]
-    set row [design_row $design_path $corner]
-    set text [::montage::read_text $netlist]
-    if {![regexp {(?n)^\.subckt\s+pfd\s+((?:[^\n]*\n\+[^\n]*)*[^\n]*)} $text -> header]} {
-        ::montage::fail guard "$netlist holds no pfd subcircuit"
-    }
-    set ports [regexp -all -inline {[^\s+]+} $header]
-    lassign [fixture $kit $sizes] fixture_cells fixture
-    set include [list {*}[::montage::sweep::model_lines $kit $corner] ".include [file normalize $netlist]" {*}$fixture_cells]
+    set setup [detector_setup $corner $netlist $cell_path $design_path]
+    dict with setup {}
     set from [expr {($cycles - 10) * $period}]
     set to [expr {$cycles * $period}]
     set measure [list [format "meas tran idd avg i(vddd) from=%.6gn to=%.6gn" [expr {$from * 1e9}] [expr {$to * 1e9}]]]
