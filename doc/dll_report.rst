@@ -135,6 +135,97 @@ Without the DN dummy       4.9726     0.1009    +7.3       -66.4      8.04
 
 The decoupling keeps VCTRL's swing within a cycle 10% lower and the DNL 0.02 LSB lower, and moves the rising edges by 24 ps, so it earns a little; whether it earns its area against the jitter row is left to the ``jitter`` bench of step 6. The DN dummy moves the rising edges by 8 ps and leaves the DNL as it is. No case was found in which it matters more at these sizes, so the pump keeps the half-width dummy of *Charge pump cp*, section 1, and both faults stay listed (``misses:vcdl-decap-removed``, ``misses:cp-dn-dummy-removed``).
 
+4.7 Planted fault ``tap9_half_nmos``
+------------------------------------
+
+The fault draws the ninth cell (XC9, between TAP8 and TAP9) with one starving NMOS at half width, in the schematic and layout generators (``tests/faults/tap9_half_nmos.patch``), and the ``faults`` check of signoff builds it in a copy and runs the ``dnl_lsb`` row there. Two variants were built, on a clean clone of main with the patch applied (``tclsh bin/montage bench cells && make netlist layout``, then ``signoff sim signoff/dll.toml tap --corner C --samples 0``, one run a corner, on 21 December 2026 for MN2S and in the CI run of section 3 for MN1S). The following table gives ``dnl_lsb`` in LSB.
+
+==================================  ======  ======  =======  =======  ======
+Halved device of the ninth cell     tt      ss_hot  ss_cold  ff_cold  ff_hot
+==================================  ======  ======  =======  =======  ======
+None (section 4.2)                  0.101   0.043   0.047    0.102    0.083
+MN2S, second stage                  0.505   0.307   0.335    0.480    0.466
+MN1S, first stage                   0.254   0.176   0.186    0.262    0.288
+==================================  ======  ======  =======  =======  ======
+
+MN1S starves the first stage, whose output X carries the second stage's input and a short wire (about 2.9 fF, estimated from the 0.98 fF of wiring that the extracted line gives it and the devices on it). MN2S starves the second stage, whose output carries the next cell's input, the tap buffer's input and the tap wire (about 4.7 fF, with 1.87 fF of wiring, estimated the same way). Half the current of the heavier stage moves tap 9 twice as far, and only that variant lifts the row over its 0.3 LSB, at every corner, with the least margin at ss_hot (0.307). The fault of the specification is therefore drawn on MN2S, the output stage's starving NMOS. The MN1S variant is kept as ``tests/faults/tap9_half_mn1s.patch``, a ``[[fault]]`` of ``signoff/tap.toml`` outside CI, and stands as ``misses:tap9-first-stage``: the ``dnl_lsb`` row does not see a first-stage device at half width. The balance of section 4.8 would give both stages the same load, and with it the same weight in the DNL.
+
+4.8 Rise and fall balance of the line
+-------------------------------------
+
+The falling edges run early at the ff corners (section 4.2), and ``locked_ns``, the mean of both senses, misses there. The cause was traced on the extracted ``vcdl`` in open loop. A rising input edge crosses the cell as an NMOS-starved fall of X and a PMOS-starved rise of OUT, and a falling one as a PMOS-starved rise of X and an NMOS-starved fall of OUT. With X lighter than OUT (about 2.9 against 4.7 fF, section 4.7), any difference between the NMOS and PMOS currents of a stage shows as a difference of the two spans; with equal loads it cancels to first order.
+
+The runs used the deck of the ``accuracy`` bench (``::montage::accuracy::deck``: 5 ns reference at 50% duty, the third edge of each sense, 2 fF on each tap, a 5 ps step limit) on ``signoff extract signoff/dll.toml vcdl`` of the committed layout, with devices added to or changed in the netlist of every cell and both dummies. A secant search on VCTRL, from the corner's predicted lock VCTRL, made the rising TAP0 to TAP16 span 5.000 ns within 1 ps, and the table gives the falling span less the rising span in ps. Where the search did not reach 5.000 ns, because it passed VDD (at the ss corners with a load added) or was stopped, the figure is its last point, with its rising span in ns in brackets. The runs were scratch scripts on 21 December 2026, one ngspice process each, and are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Line
+     - tt
+     - ff_hot
+     - ff_cold
+     - ss_hot
+     - ss_cold
+   * - As drawn
+     - -73.0
+     - -138.4
+     - -139.4
+     - -12.9
+     - -27.4
+   * - 1.8 fF linear capacitor from each X to VSS
+     - -23.5
+     - -29.6
+     - not run
+     - -23.3 (5.25)
+     - not run
+   * - 2.5 fF linear capacitor from each X to VSS
+     - -12.2
+     - -8.2
+     - -14.7
+     - +11.3 (5.11)
+     - +6.2 (5.08)
+   * - NMOS 0.40/0.30 um gate to VSS and PMOS 0.40/0.30 um gate to VDD
+     - -20.2 (5.10)
+     - -1.8
+     - -13.3
+     - -11.0 (5.19)
+     - -14.2 (5.05)
+   * - NMOS 0.50/0.40 um gate to VSS alone
+     - -299.5 (4.88)
+     - not run
+     - not run
+     - not run
+     - not run
+   * - NMOS 0.40/0.30 um gate to VSS and NMOS 0.40/0.30 um with its gate on VDD and its diffusions on X
+     - +71.1
+     - +136.1
+     - +125.3
+     - +54.7 (5.14)
+     - not run
+   * - First stage's starving pair at 0.6 of its width
+     - +39.7
+     - +134.3
+     - +117.1
+     - +131.1
+     - not run
+   * - Second stage's input pair at 1.20/0.60 um
+     - -39.2
+     - -44.0
+     - -36.6
+     - -80.3
+     - not run
+   * - Second stage's input pair at 1.20/0.90 um
+     - -297.0
+     - -305.9
+     - -273.2
+     - -498.1
+     - not run
+
+A load on X of about 2.5 fF brings the difference within about 20 ps at every corner, from up to 139 ps, whether it is a linear capacitor or a pair of MOS gates, one NMOS to VSS and one PMOS to VDD, which load X over its whole swing as the tap buffer's input loads OUT. An NMOS gate to VSS alone loads X only while X is high, which slows the fall of X on a rising edge, and made the difference worse (-300 ps at tt, from the sweep of VCTRL that the search began with). With a second NMOS whose gate is VDD and whose diffusions are X, which loads X while it is low, the difference over-corrected to +55 to +136 ps. Scaling the first stage's current instead moved the ff and ss corners by different amounts (+113 to +273 ps). Doubling the second stage's input pair (1.20/0.60 um) helped at ff and hurt at ss_hot, and skewing it (1.20/0.90 um) moved every corner 134 to 485 ps the wrong way, which points to that stage's switching threshold. Neither holds over the corners.
+
+The load has a price: the line needs more current for the same span (at tt 0.643 V of VCTRL with 2.5 fF against 0.567 V as drawn), and at the ss corners it does not reach 5 ns within VDD, so the starving devices must be sized up, which costs area and current (review LL11 found the line 16% slower on the schematic with a load equal to the tap buffer's input). Such a change takes the cell's layout (the PMOS gate needs room in the NWell, where the cell has none free at the present height), the sweeps, the sizing and every block downstream, and was not made in this step; it stands as the next attempt on ``lock_ns`` and ``lock_mc_ns`` (review LL14).
+
 5. Bench cost
 =============
 
@@ -145,9 +236,9 @@ The extracted ``dll`` holds 1084 transistors (939 after lvs merges the fingers) 
 
 The following items are not done and stand on ``signoff/pending``.
 
-* ``lock_ns`` at the ff corners and ``lock_mc_ns`` on seven samples, from the falling edges (review LL11) and the detector's offset (review DV5).
+* ``lock_ns`` at the ff corners and ``lock_mc_ns`` on seven samples, from the falling edges (reviews LL11 and LL14, section 4.8) and the detector's offset (review DV5).
 * The supply current, over the 300 uA of the specification at every corner (review DV3).
-* The planted fault ``tap9_half_nmos``, which the ``dnl_lsb`` row does not catch (review LL13).
+* The first-stage variant of ``tap9_half_nmos``, which the ``dnl_lsb`` row does not catch (section 4.7, ``misses:tap9-first-stage``).
 * The trims' settling and the step check (``misses:tap-settling``, ``misses:tap-step-check``).
 * The decoupling's worth against the jitter row (section 4.6, step 6).
 * The changes of review LL3 to LL5 (the channel, the pump's supplies and VCP's decoupling) and of DV4, DV5 and DV8 (the reset's length, the detector's two sides and its release).
