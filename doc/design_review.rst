@@ -455,8 +455,8 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
    * - LL14
      - serious
      - Found in the project's own run: the falling edges run 118 and 152 ps early at ff_cold and ff_hot on the ``tap`` bench, so ``lock_ns`` misses there. On the extracted ``vcdl`` in open loop, at a rising span of 5.000 ns, the falling span is 73 ps short at tt, 138 and 139 ps short at the ff corners and 13 and 27 ps short at the ss corners. Each edge passes one NMOS-starved and one PMOS-starved transition, but on different loads: X, the first stage's output, carries about 2.9 fF and OUT about 4.7 fF (estimated from the extracted wiring and the devices on each node), so any difference of the NMOS and PMOS currents shows in the spans.
-     - Not fixed yet. A load of about 2.5 fF on X, as a linear capacitor or as an NMOS gate to VSS with a PMOS gate to VDD, brought the difference within about 20 ps at every corner; an NMOS gate alone, the first stage's current scaled, and a larger or skewed second-stage input pair did not. The load makes the line slower, so the ss corners need larger starving devices, and the PMOS gate needs room in the cell's NWell. The change of the cell, its sweeps, its sizing and the blocks downstream is the next attempt on ``lock_ns`` and ``lock_mc_ns``.
-     - Scratch runs of the ``accuracy`` deck on the extracted ``vcdl`` with the devices added (*Locked line dll*, section 4.8); the ``lock_ns`` rows in CI.
+     - Not fixed; two attempts recorded. (1) A load of about 2.5 fF on X, as a linear capacitor or as an NMOS gate to VSS with a PMOS gate to VDD, brought the open-loop difference within about 20 ps at every corner; an NMOS gate alone, the first stage's current scaled, and a larger or skewed second-stage input pair did not. The load slows the line, so the ss corners need larger starving devices and a wider cell, and the PMOS gate needs room in the cell's NWell; it was not drawn. (2) The replica's PMOS at 0.89 of the cells' width gave -12 to +54 ps open loop at the committed sizes. Carried through the sweeps and the sizer, it moved the least-area cell to 0.50/1.00 um, where the extracted line missed the range rule at ss_hot and ss_cold (4.572 and 4.431 ns against 4.25 ns) and the predicted delay by 6.7% and 6.2%; a line of 0.50/1.00 um with the cell's own replica erred the same way (4.1% and 6.5% at the ss lock points), so the model errs between the characterised widths at ss. It was not kept. Next: the skew in the cells' PMOS with the replica's operating point kept (10057 um2 by the floorplan model at 0.70 um), or sweeps at more widths.
+     - Scratch runs of the ``accuracy`` deck on the extracted ``vcdl`` with devices added or changed, and the stopped ``signoff run`` of the re-sized line (*Locked line dll*, section 4.8); the ``lock_ns`` rows in CI.
 
 1.11 Review of the detector's pump drive
 ----------------------------------------
@@ -485,8 +485,8 @@ The pump drive of LL10, the reset of LL12, the placement of LL2 and the delay ce
    * - DV3
      - serious
      - The detector alone draws about 261 uA at tt against the plan's 20 uA share; the new drivers add about 48 uA of it.
-     - Not fixed. The ``tap`` bench measures the whole line's current at every corner (*Locked line dll*, section 4), and ``misses:pfd-power`` stands. The reviewer's first step, the detector's current with its clocks stopped and with TAP0 alone, was not run.
-     - ``tap`` rows ``idd_ua``.
+     - Not fixed. The ``tap`` bench measures the whole line's current at every corner (*Locked line dll*, section 4), and ``misses:pfd-power`` stands. A split of the detector's current by net (*Phase detector and guard of the line*, section 4.2) accounts for 247 of the 266 uA measured at tt: 123 of 325 inner nets switch every cycle, every part of the guard takes 8 to 52 uA, and half the current charges routed wiring. The plan's 20 uA share is less than the wiring of the strong tap drivers alone, so it needs a guard that samples less often or shorter tap wires, not smaller gates. The reviewer's first step, the detector's current with its clocks stopped and with TAP0 alone, was not run.
+     - ``tap`` rows ``idd_ua``; the scratch run of *Phase detector and guard of the line*, section 4.2.
    * - DV4
      - serious
      - Both current switches are on for about 850 ps at zero error at tt, longer at ss, so every on-time error of the pump grows about six times against the 150 ps the ``cp`` bench assumes. With the pump's UP source in triode at ss (``misses:cp-up-headroom-ss``), the closed loop settled with rising edges 165 to 191 ps late at ss_cold and ss_hot before the cell change.

@@ -98,7 +98,14 @@ The mean VCTRL of each of the 28 cycles of the measured run is given in the foll
 * tt: starts 0.56262, 0.54357, 0.54237 V; cycle means 0.5700, 0.5717, 0.5721, 0.5728, 0.5719, 0.5705, 0.5704, 0.5710, 0.5703, 0.5691, 0.5691, 0.5700, 0.5693, 0.5681, then 0.5680, 0.5687, 0.5681, 0.5670, 0.5671, 0.5681, 0.5675, 0.5664, 0.5665, 0.5674, 0.5669, 0.5660, 0.5661, 0.5671 V.
 * ss_hot: starts 0.71001, 0.70954, 0.70915 V; cycle means 0.7298, 0.7311, 0.7315, 0.7322, 0.7318, 0.7304, 0.7303, 0.7308, 0.7304, 0.7291, 0.7289, 0.7296, 0.7293, 0.7280, then 0.7279, 0.7284, 0.7281, 0.7270, 0.7269, 0.7276, 0.7273, 0.7261, 0.7260, 0.7266, 0.7264, 0.7253, 0.7253, 0.7261 V.
 
-The first cycle of each run sits above the start by the jump of review LL9 (27.6 mV at tt and 20.7 mV at ss_hot), which the trims start below the settled VCTRL to meet. The bench keeps 28 cycles of the measured run and 8 of each trim, not the 30 cycles of one run.
+The first cycle of each run sits above the start by the jump of review LL9 (27.6 mV at tt and 20.7 mV at ss_hot), which the trims start below the settled VCTRL to meet. The bench keeps 28 cycles of the measured run and 8 of each trim.
+
+The first 30 cycles of one run from the external reset, without trims, were taken with ``signoff sim signoff/tap.toml tap_start --corner C --samples 0`` at tt and ss_hot on 21 December 2026 (``tclsh benches/tap.tcl start``: the deck of the ``tap`` bench, started at the lock VCTRL that ``size dll`` predicts, 199 and 180 CPU s). It prints VCTRL and RESETB as cycle means and the rising phase error of each cycle, TAP16 less the next TAP0:
+
+* tt: VCTRL 0.5900, 0.5900, 0.5884, 0.5866, 0.5846, 0.5831, 0.5815, 0.5802, 0.5788, 0.5777, 0.5766, 0.5757, 0.5747, 0.5739, 0.5735, 0.5733, 0.5737, 0.5728, 0.5713, 0.5711, 0.5716, 0.5710, 0.5697, 0.5696, 0.5703, 0.5697, 0.5684, 0.5685, 0.5691, 0.5686 V; rising error -342, -436, -444, -416, -376, -345, -315, -282, -259, -232, -209, -186, -169, -144, -134, -127, -132, -123, -91, -78, -85, -79, -46, -37, -48, -44, -18, -6 ps.
+* ss_hot: VCTRL 0.7306, 0.7319, 0.7323, 0.7330, 0.7326, 0.7312, 0.7310, 0.7315, 0.7311, 0.7298, 0.7296, 0.7303, 0.7299, 0.7286, 0.7284, 0.7290, 0.7287, 0.7275, 0.7274, 0.7281, 0.7278, 0.7265, 0.7265, 0.7271, 0.7268, 0.7257, 0.7257, 0.7264, 0.7262, 0.7250 V; rising error -9, -24, -36, -43, -41, -29, -34, -32, -30, -24, -16, -29, -23, -17, -14, -17, -16, -11, -8, -12, -11, -5, -1, 0, -9, 2, 5, -1 ps.
+
+RESETB's cycle mean is VDD in every cycle but the first (1.199 V at tt, 1.079 V at ss_hot, where it rises just after the external reset), and neither run restarted. The jump of review LL9 leaves the tt line 444 ps short in its third cycle, far inside the period, and its size then shrinks to 6 ps, with steps back of at most 11 ps; at ss_hot the start lies closer and the error stays within 44 ps. No error moves by a period, so neither run slips to another pairing of TAP16 and TAP0 edges (review LR2). VCTRL at tt is still falling at the end of the 30 cycles, which is why the ``tap`` bench trims before it measures.
 
 4.4 Step control
 ----------------
@@ -155,7 +162,7 @@ MN1S starves the first stage, whose output X carries the second stage's input an
 
 The falling edges run early at the ff corners (section 4.2), and ``locked_ns``, the mean of both senses, misses there. The cause was traced on the extracted ``vcdl`` in open loop. A rising input edge crosses the cell as an NMOS-starved fall of X and a PMOS-starved rise of OUT, and a falling one as a PMOS-starved rise of X and an NMOS-starved fall of OUT. With X lighter than OUT (about 2.9 against 4.7 fF, section 4.7), any difference between the NMOS and PMOS currents of a stage shows as a difference of the two spans; with equal loads it cancels to first order.
 
-The runs used the deck of the ``accuracy`` bench (``::montage::accuracy::deck``: 5 ns reference at 50% duty, the third edge of each sense, 2 fF on each tap, a 5 ps step limit) on ``signoff extract signoff/dll.toml vcdl`` of the committed layout, with devices added to or changed in the netlist of every cell and both dummies. A secant search on VCTRL, from the corner's predicted lock VCTRL, made the rising TAP0 to TAP16 span 5.000 ns within 1 ps, and the table gives the falling span less the rising span in ps. Where the search did not reach 5.000 ns, because it passed VDD (at the ss corners with a load added) or was stopped, the figure is its last point, with its rising span in ns in brackets. The runs were scratch scripts on 21 December 2026, one ngspice process each, and are not committed.
+The runs used the deck of the ``accuracy`` bench (``::montage::accuracy::deck``: 5 ns reference at 50% duty, the third edge of each sense, 2 fF on each tap, a 5 ps step limit) on ``signoff extract signoff/dll.toml vcdl`` of the committed layout, with devices added to or changed in the netlist of every cell and both dummies. A secant search on VCTRL of at most six runs, from the corner's predicted lock VCTRL, made the rising TAP0 to TAP16 span 5.000 ns within 4 ps, and the table gives the falling span less the rising span in ps. Where the search did not reach 5.000 ns, because it passed VDD (at the ss corners with a load added) or was stopped, the figure is its last point, with its rising span in ns in brackets. The runs were scratch scripts on 21 December 2026, one ngspice process each, and are not committed.
 
 .. list-table::
    :header-rows: 1
@@ -221,10 +228,40 @@ The runs used the deck of the ``accuracy`` bench (``::montage::accuracy::deck``:
      - -273.2
      - -498.1
      - not run
+   * - Replica PMOS at 1.27 um, cells' at 1.40 um
+     - +36.4
+     - -30.4
+     - -23.1
+     - +22.5
+     - +12.0
+   * - Replica PMOS at 1.25 um, cells' at 1.40 um
+     - +54.3
+     - -12.4
+     - -3.8
+     - +28.5
+     - +18.4
+   * - Replica PMOS at 1.17 um, cells' at 1.40 um
+     - +128.6
+     - +62.7
+     - +77.7
+     - +53.3
+     - +46.2
+   * - Replica with a copy of each series switch (PMOS 0.60, NMOS 0.30 and 0.60 um) in its branch
+     - -133.7
+     - -213.0
+     - not run
+     - -197.8
+     - not run
 
 A load on X of about 2.5 fF brings the difference within about 20 ps at every corner, from up to 139 ps, whether it is a linear capacitor or a pair of MOS gates, one NMOS to VSS and one PMOS to VDD, which load X over its whole swing as the tap buffer's input loads OUT. An NMOS gate to VSS alone loads X only while X is high, which slows the fall of X on a rising edge, and made the difference worse (-300 ps at tt, from the sweep of VCTRL that the search began with). With a second NMOS whose gate is VDD and whose diffusions are X, which loads X while it is low, the difference over-corrected to +55 to +136 ps. Scaling the first stage's current instead moved the ff and ss corners by different amounts (+113 to +273 ps). Doubling the second stage's input pair (1.20/0.60 um) helped at ff and hurt at ss_hot, and skewing it (1.20/0.90 um) moved every corner 134 to 485 ps the wrong way, which points to that stage's switching threshold. Neither holds over the corners.
 
-The load has a price: the line needs more current for the same span (at tt 0.643 V of VCTRL with 2.5 fF against 0.567 V as drawn), and at the ss corners it does not reach 5 ns within VDD, so the starving devices must be sized up, which costs area and current (review LL11 found the line 16% slower on the schematic with a load equal to the tap buffer's input). Such a change takes the cell's layout (the PMOS gate needs room in the NWell, where the cell has none free at the present height), the sweeps, the sizing and every block downstream, and was not made in this step; it stands as the next attempt on ``lock_ns`` and ``lock_mc_ns`` (review LL14).
+The load has a price: the line needs more current for the same span (at tt 0.643 V of VCTRL with 2.5 fF against 0.567 V as drawn), and at the ss corners it does not reach 5 ns within VDD. The starving devices would have to be sized up, which widens the cell and with it the line and the detector (the cell's width is 1.65 um plus twice the starving PMOS width), and the outline has 313 um2 left under the specification's 10000 um2. The PMOS gate also needs room in the cell's NWell, where it has none free at the present height. The load was therefore not drawn.
+
+The replica moves the balance without touching the cell. A narrower replica PMOS needs a lower VCP for the NMOS's current, so the cells' PMOS-starved transitions carry more current than the NMOS-starved ones, and the falling span grows against the rising one. From 1.40 to 1.25 um the shift is 126 to 136 ps at tt and the ff corners and 41 to 46 ps at the ss corners, where the difference was already small, so the corners close up: the spread of the difference fell from 126 to 67 ps. A copy of the cell's series switches in the replica's branch moved every corner the wrong way. The pump would keep its balance, because its DN sink mirrors a reference PMOS on VCP as its UP source does (*Charge pump cp*, section 1).
+
+The replica at 0.89 of the cells' PMOS width was then carried through the whole flow on the working tree (21 December 2026): the width in the line's bias, its layout and the characterisation fixture, and the ratio in the analytic model's VCP. The sweeps were run again (``make characterise``, delay fits within 2.3% at ss_hot and 4.3% at ss_cold), and ``size cell`` moved the least-area cell from 0.70/1.40 to 0.50/1.00 um, now bound by the range rule at ss_hot (4.239 ns predicted against 4.25 ns) instead of the loop-gain window (0.222 against 0.200). The ``dll`` built and passed drc, lvs and pex at 127.56 x 66.34 um (8462 um2), but the ``accuracy`` bench of that ``signoff run`` read the extracted line 6.7% slower than predicted at ss_hot and 6.2% at ss_cold (1.7% and 0.2% at the committed sizes), and ``tau_min_ns`` 4.572 ns at ss_hot and 4.431 ns at ss_cold, over the range rule's 4.25 ns. The same error came without the skew: a line of 0.50/1.00 um cells with the replica of the cell's own sizes, drawn on a scratch copy and extracted, ran 4.1% slower than the committed model predicts at the ss_hot lock VCTRL and 6.5% at ss_cold, and spanned 4.603 ns at ss_hot and 4.458 ns at ss_cold at VDD against 4.387 and 4.068 ns predicted, while tt agreed within 0.8%. The sweeps characterise the widths 0.3, 0.6 and 1.2 um, and a cell of 0.50 um lies between two of them, where the blended model errs at the ss corners; at 0.70 um the ``accuracy`` bench in CI read 1.7% at ss_hot and 0.2% at ss_cold. The run was stopped there, before the ``tap`` rows, and the change was not kept: the committed line is the one of section 3.
+
+The attempts so far on the falling edges are therefore the load on X (section above, not drawn for its area) and the replica's PMOS (not kept for the range rule at the sizes that the sizer then chose). Two further ways stand: the same skew in the cells' starving PMOS (2.25 rather than 2 times the NMOS width, the replica kept at the cell's old pair), which keeps the replica's operating point but widens the cell from 4.45 to 4.80 um at 0.70 um, 10057 um2 of outline by the floorplan model (``::montage::dll::outline`` with the strip as drawn), over the 10000 um2 of the area row unless the sizer then finds a narrower cell; and sweeps at more widths (0.45 and 0.9 um, about two thirds more characterisation time in CI), with which the sizer could trust a narrower cell at the ss corners (review LL14).
 
 5. Bench cost
 =============

@@ -145,6 +145,21 @@ Supply current, ff_cold         140.3 uA    244.3 uA     not run     0.57
 
 Both models hold for the devices: on the schematic the current is within 2% of the model and the reset pulse within 13%. The routed wiring (632.4 fF in all) adds 88 uA and 104 ps at tt, and the ratio to the extracted detector is nearly the same at every corner, so the wiring scales the model rather than changing its sense. The current miss is listed as ``misses:pfd-current-model``. With the sizer's other parts at tt (line 25.0, taps 40.7, bias 18.9 and pump 19.8 uA) the line's supply current comes near 317 uA, over the 300 uA of the specification's supply row. The row is measured on the whole line with the ``tap`` bench of step 4, and the detector's power is the first thing that step must bring down (``misses:pfd-power``).
 
+The same check on the present detector, with the pump drivers of section 2.2 and the layout of section 3 (``signoff extract signoff/dll.toml pfd`` into a scratch folder, then ``tclsh benches/checks/pfd_figures.tcl C NETLIST``), on 21 December 2026, gave the figures of the following table, 161 to 190 CPU s a corner with other runs on the machine. The fixture now holds the pump with the wiring of the extracted ``dll`` on its nets (section 5), so the current includes the charging of the pump's switch gates and that wiring. UP and DN are now the pump's inputs after the drivers, so the pulse is the time both stand high at the pump.
+
+==============================  ==========  ===========  =====================
+Figure                          size dll    Extracted    Ratio to extracted
+==============================  ==========  ===========  =====================
+Both UP and DN high, tt         310.8 ps    384.6 ps     0.81
+Both UP and DN high, ss_hot     500.3 ps    651.7 ps     0.77
+Both UP and DN high, ff_cold    209.0 ps    240.2 ps     0.87
+Supply current, tt              129.3 uA    265.4 uA     0.49
+Supply current, ss_hot          112.3 uA    235.4 uA     0.48
+Supply current, ff_cold         148.0 uA    301.6 uA     0.49
+==============================  ==========  ===========  =====================
+
+The current is twice the model's at every corner (``misses:pfd-current-model``), and 301.6 uA at ff_cold is the whole specification's 300 uA for the detector alone.
+
 4.1 Pump charge against phase error
 -----------------------------------
 
@@ -159,6 +174,28 @@ ff_cold    -0.256    -0.122    -0.046    +0.022    +0.095    +0.170    +0.321   
 =========  ========  ========  ========  ========  ========  ========  ========  ========  ========
 
 The charge is linear in the error at every corner, so the dead zone of the first detector (review LL10) is gone. A scratch sweep of the first detector, which integrated all the current into VCTRL at a 200 ps step limit, read about the same charge from -100 to +50 ps at tt. The zero lies on the early side at every corner. The slope is the pump's current as the detector delivers it, 3.84 uA at tt against the 5.00 uA that ``size dll`` designs for, so the loop gain is about a quarter lower than the sizer's 0.138. The charge differs by up to 0.4 fC from cycle to cycle within each run, the same at every error, which the three-cycle mean does not remove. The closed loop settles elsewhere than these zeros (*Locked line dll*, section 4), because there the pump is the extracted one, VCTRL is the line's own and moves, and VCP comes from the line's replica. The three corners took 1339 to 1354 CPU s each, with two runs at a time at low priority beside other simulations.
+
+4.2 Where the current goes
+--------------------------
+
+The present detector's current was split by net in a scratch run of 21 December 2026: the extracted detector of the committed layout (``signoff extract signoff/dll.toml pfd``) in the fixture of ``pfd_figures.tcl`` at tt (the pump with the wiring of the extracted ``dll`` on its nets, the bias replica, VCTRL at the lock point, TAP16 on the next TAP0 edge, 50% duty), 16 cycles at the guard's 200 ps step limit, with every inner net written. The detector's own supply drew 265.6 uA over cycles 8 to 16. Each net's share is C VDD times its crossings of VDD/2 per period over two, over the same cycles, with C the net's extracted wiring plus an estimate of its devices (13 fF per um2 of gate and 0.6 fF per um of gate width, 1 fF per um2 of drain or source). The pump's input nets, which are ports, are left out. The following table gives the shares by part of the detector.
+
+==================================  ======  ================  ==============
+Part                                Nets    Current, uA       Of it wiring
+==================================  ======  ================  ==============
+Flops, reset and pump drivers       19      52.4              28.9
+Strong tap drivers (13 inv4)        13      42.6              24.0
+Watchdog and restart counter        46      42.4              23.4
+Tap receivers                       17      32.5              5.9
+Lock window                         25      28.7              15.2
+Tap pattern                         20      24.4              14.3
+Lock counter                        31      14.1              7.7
+Arming, late flag and verdict       16      7.7               4.1
+Inner nodes of gates and flops      138     2.0               0.3
+Sum                                 325     246.8             123.8
+==================================  ======  ================  ==============
+
+The sum comes within 7% of the measured 265.6 uA, and the pump's input wiring outside the detector (85.7 fF, about 21 uA at one switching a cycle) makes up the rest. 123 of the 325 inner nets switch once a cycle or more, and half the current charges routed wiring. No single part dominates: every part of the guard samples at the reference rate, and each takes 8 to 52 uA. The plan's 20 uA for detector and guard is about 83 fF switched once a cycle at 1.2 V and 200 MHz, less than the wiring of the thirteen strong tap drivers' outputs alone (about 100 fF), so the share cannot be met by sizing; it needs a guard that samples less often, or a floorplan with shorter tap wires (review DV3, ``misses:pfd-power``).
 
 5. Guard
 ========
@@ -200,7 +237,7 @@ The outline is 79.68 x 45.36 um (3614.3 um2), with ten rows of 3.78 um. The TAP 
 
 The following items are not done and stand on ``signoff/pending`` or in the next steps.
 
-* The supply current of the detector, about 261 uA at tt with the pump drivers (``misses:pfd-power``, review DV3).
+* The supply current of the detector, 265.4 uA at tt with the pump drivers and 301.6 uA at ff_cold (section 4, ``misses:pfd-power``, review DV3).
 * The length of the pump's current pulses, about 850 ps at tt, and the ``cp`` bench at that length (``misses:pfd-reset-length``, review DV4).
 * The two sides of the phase detector, which differ in stages and wiring, and the zero of the pump's charge at -8 to -83 ps (``misses:pfd-sides-unlike``, review DV5).
 * A reset that ends only when both flops have cleared (``misses:pfd-release-first``, review DV8).

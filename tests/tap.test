@@ -262,4 +262,54 @@ test tap-4.5 {outside signoff the bench refuses to run} -body {
     set result
 } -result {MONTAGE {tap: SIGNOFF_CORNER is not set; the bench runs under signoff}}
 
+# ----------------------------------------------------------------------------
+# Start run
+# ----------------------------------------------------------------------------
+# Three rising edges with spans of 5.02 and 4.97 ns and falling edges
+# between them: one error a cycle, in the order of the edges
+test tap-5.1 {a rising error per cycle, late then early} -body {
+    set edges [list [line_edges rise 1e-9 [even [expr {5.02e-9 / 16}]]] [line_edges fall 3.5e-9 [even 300e-12]] \
+        [line_edges rise 6e-9 [even [expr {4.97e-9 / 16}]]] [line_edges fall 8.5e-9 [even 300e-12]] \
+        [line_edges rise 11e-9 [even 312.5e-12]]]
+    lmap e [montage::tap::rising_errors $edges] {format %.1f [expr {$e * 1e12}]}
+} -result {20.0 -30.0}
+
+test tap-5.2 {the same spans the other way round give the errors in that order} -body {
+    set edges [list [line_edges rise 1e-9 [even [expr {4.97e-9 / 16}]]] \
+        [line_edges rise 6e-9 [even [expr {5.02e-9 / 16}]]] [line_edges rise 11e-9 [even 312.5e-12]]]
+    lmap e [montage::tap::rising_errors $edges] {format %.1f [expr {$e * 1e12}]}
+} -result {-30.0 20.0}
+
+test tap-5.3 {one rising edge gives no error and fails} -body {
+    set edges [list [line_edges rise 1e-9 [even 312.5e-12]] [line_edges fall 3.5e-9 [even 312.5e-12]]]
+    failure {montage::tap::rising_errors $edges}
+} -result {MONTAGE {tap: the run holds fewer than two rising TAP0 edges}}
+
+test tap-5.4 {outside signoff the start run refuses to run} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    set result [failure {montage::tap::start_run}]
+    array set ::env $saved
+    set result
+} -result {MONTAGE {tap: SIGNOFF_CORNER is not set; the bench runs under signoff}}
+
+test tap-5.5 {a start run of two cycles fails} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} { set ::env($name) x }
+    set result [failure {montage::tap::start_run design/dll.predict.csv 2}]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    array set ::env $saved
+    set result
+} -result {MONTAGE {tap: a start run needs at least 3 cycles, not '2'}}
+
+test tap-5.6 {a garbled supply fails before any run} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} { set ::env($name) x }
+    set ::env(SIGNOFF_VDD) 1.2V
+    set result [failure {montage::tap::start_run}]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    array set ::env $saved
+    set result
+} -result {MONTAGE {tap: SIGNOFF_VDD '1.2V' is not a positive number}}
+
 cleanupTests

@@ -360,14 +360,14 @@ proc ::montage::tap::figures {table vdd cycles} {
 # signoff. The start is the lock VCTRL that size dll predicts at the
 # corner (tt for a mismatch sample); each trim run moves it to where the
 # loop's own drift settles.
-proc ::montage::tap::run {{predictions design/dll.predict.csv} {max_step ""}} {
-    variable bench
+# What a run under signoff takes from its environment: the corner, the
+# supply, the dll's ports in the netlist and the include lines
+proc ::montage::tap::signoff_setup {} {
     foreach variable {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($variable)] || $::env($variable) eq ""} {
             ::montage::fail tap "$variable is not set; the bench runs under signoff"
         }
     }
-    set corner $::env(SIGNOFF_CORNER)
     set vdd $::env(SIGNOFF_VDD)
     if {![string is double -strict $vdd] || $vdd <= 0} {
         ::montage::fail tap "SIGNOFF_VDD '$vdd' is not a positive number"
@@ -376,9 +376,16 @@ proc ::montage::tap::run {{predictions design/dll.predict.csv} {max_step ""}} {
     if {![regexp {(?n)^\.subckt\s+dll\s+((?:[^\n]*\n\+[^\n]*)*[^\n]*)} $netlist -> header]} {
         ::montage::fail tap "the netlist holds no dll subcircuit"
     }
-    set ports [regexp -all -inline {[^\s+]+} $header]
+    return [dict create corner $::env(SIGNOFF_CORNER) vdd $vdd \
+        ports [regexp -all -inline {[^\s+]+} $header] \
+        include [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]]
+}
+
+proc ::montage::tap::run {{predictions design/dll.predict.csv} {max_step ""}} {
+    variable bench
+    set setup [signoff_setup]
+    dict with setup {}
     set origin [lock_vctrl $predictions $corner]
-    set include [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
 
     set cpu [::montage::sweep::child_cpu]
     set vstart $origin
@@ -408,6 +415,58 @@ proc ::montage::tap::run {{predictions design/dll.predict.csv} {max_step ""}} {
     }
     lappend lines "# worst spacing: [lindex [dict get $figures dnl_at] 0]" \
         "# vctrl per cycle: [join [lindex [dict get $figures vctrl_cycles] 0] { }]"
+    return [join $lines \n]
+}
+
+# Rising phase error of each cycle: each TAP16 rising edge less the next
+# TAP0 rising edge, in s, in the order of the TAP0 edges. A TAP16 edge with
+# no later TAP0 edge, the last of a run, has no error.
+proc ::montage::tap::rising_errors {edges} {
+    set errors {}
+    set rising [lmap entry $edges {expr {[lindex $entry 0] eq "rise" ? [lindex $entry 1] : [continue]}}]
+    for {set i 0} {$i + 1 < [llength $rising]} {incr i} {
+        lappend errors [expr {[lindex $rising $i end] - [lindex $rising [expr {$i + 1}] 0]}]
+    }
+    if {![llength $errors]} {
+        ::montage::fail tap "the run holds fewer than two rising TAP0 edges"
+    }
+    return $errors
+}
+
+# One run of `start` cycles from the lock VCTRL that size dll predicts,
+# without trims, under signoff: the first cycles after the external reset,
+# which show whether a start near lock slips or restarts (review LR2).
+# Prints VCTRL and RESETB per cycle, the rising phase error per cycle and
+# the restarts.
+proc ::montage::tap::start_run {{predictions design/dll.predict.csv} {cycles 30}} {
+    variable bench
+    if {![string is integer -strict $cycles] || $cycles < 3} {
+        ::montage::fail tap "a start run needs at least 3 cycles, not '$cycles'"
+    }
+    set setup [signoff_setup]
+    dict with setup {}
+    set vstart [lock_vctrl $predictions $corner]
+    set cpu [::montage::sweep::child_cpu]
+    set deck [deck "dll start near lock, corner $corner" $include $ports $vdd $vstart $cycles]
+    set table [simulate start $deck]
+    set after [::montage::sweep::child_cpu]
+
+    set col [columns]
+    set delay [dict get $bench delay]
+    set period [dict get $bench period]
+    set vctrl [cycle_means $table [dict get $col vctrl] 0 $cycles]
+    set resetb [cycle_means $table [dict get $col resetb] 0 $cycles]
+    set edges [tap_edges $table $vdd $delay [expr {$delay + ($cycles - 1) * $period}]]
+    set errors [rising_errors $edges]
+    set lines [list [format "vctrl_start_v = %.5f" $vstart] [format "cycles = %d" $cycles]]
+    if {$cpu ne "" && $after ne ""} {
+        lappend lines [format "cpu_s = %.1f" [expr {$after - $cpu}]]
+    }
+    lappend lines "restarts = [llength [restarts $table $vdd [expr {$delay + $period}]]]" \
+        [format "phase_rise_last_ps = %.1f" [expr {[lindex $errors end] * 1e12}]] \
+        "# vctrl per cycle: [join [lmap v $vctrl {format %.4f $v}] { }]" \
+        "# resetb per cycle: [join [lmap v $resetb {format %.3f $v}] { }]" \
+        "# rising phase error per cycle, ps: [join [lmap e $errors {format %.1f [expr {$e * 1e12}]}] { }]"
     return [join $lines \n]
 }
 
