@@ -97,3 +97,25 @@ Bench                       CPU s    Runs
 The next run of ``.ci/run`` on a clean clone (f9bc04c, which changed only documents and the pending list), with nothing else on the machine, took 34 min 58 s with 180 min 27 s of user CPU: tests 127 s, build 282 s (the characterisation's delay runs 1466 CPU s), signoff 1556 s, check-cell 22 s, cp-bench 33 s and check-cp 78 s. Its benches took 3976 CPU s for the ``tap`` runs (230 to 299 s each), 1413 s for the ``tap`` runs under the fault and 2867 s for the ``guard`` runs, and every figure of the rows came out as in the first run. It ended SIGNOFF OPEN with ``374 passed, 0 failed``.
 
 The whole run takes 180 to 203 CPU minutes, against the 120 that would let a machine of two cores finish within the 60 minutes of CI. On 8 cores it ends in 35 to 40 minutes. The ``tap`` bench and its fault take 89 to 93 CPU minutes and the ``guard`` bench 48 to 62. This is over the budget and stands as ``misses:ci-budget``. The plan's estimate assumed about 450 devices in the extracted ``dll`` and 25 cycles a run, while the line has 1084 and each run needs two trim runs and 28 measured cycles to settle (``misses:tap-settling``). The detector's devices remain the lever (review LL7): it holds 761 of the 1084, and every closed-loop and guard run pays for each of them at each step. KLU, which the ``tap`` and ``guard`` decks now use, and the 50 ps step limit in place of 20 ps brought a cycle of the ``dll`` from 14 to 16 CPU s to 5.5 to 7.0 CPU s. On 8 cycles of the first ``dll`` at tt, KLU alone took 0.59 of the default solver's CPU at a 20 ps step, and KLU with a 50 ps step 0.37. The ``guard`` runs took 3733 CPU s against 3559 s before, with KLU and the pump (27 more devices) added; KLU's share there was not measured apart. The run under ``taskset -c 0,1`` was not made.
+
+6. Two cores and six
+====================
+
+The run under ``taskset -c 0,1`` was made on a clean clone of b0408fb with an empty HOME, while a second clean clone of the same commit ran ``.ci/run`` under ``taskset -c 2-7`` (``nproc`` then reads 6, so the make file and signoff start six runs at once). The two shared the machine's memory and caches for the first 37 minutes. The following table gives both runs.
+
+=====================  ===============  ===============
+Part                   Two cores        Six cores
+=====================  ===============  ===============
+Unit tests             131 s            141 s
+Rebuild and compare    918 s            379 s
+signoff                4528 s           1614 s
+check-cell             19 s             16 s
+cp-bench               95 s             18 s
+check-cp               110 s            55 s
+Whole ``.ci/run``      96 min 41 s      37 min 2 s
+User CPU               161 min 58 s     170 min 22 s
+=====================  ===============  ===============
+
+Both ended SIGNOFF OPEN with ``380 passed, 0 failed``. On six cores the ``tap`` bench took 4030 CPU s for its 15 runs (229 to 300 s each), the ``tap`` runs under ``tap9_half_nmos`` 872 s for five (148 to 211 s each) and the ``guard`` bench 2571 CPU s for 21 runs. On two cores the whole run took 96 min 41 s, 37 minutes over the 60 that CI allows, and signoff alone 75 min 28 s. The user CPU was lower there than on six cores (162 against 170 minutes), which points to the caches and memory bandwidth that more runs at once share. The budget stays over, as ``misses:ci-budget``, and the ``tap`` bench with its fault (82 CPU minutes here) and the ``guard`` bench (43) are the parts to cut.
+
+The runs outside CI of this step took the following CPU times: ``tap_start`` 199 s at tt and 180 s at ss_hot (30 cycles each, 6.0 to 6.6 s a cycle), and ``pfd_figures.tcl`` on the present detector 175 s at tt, 161 s at ss_hot and 190 s at ff_cold. The run of ``.ci/run`` on a clean clone of 04fdc71, which brought ``tap9_half_nmos`` on MN2S into CI, took 43 min 37 s and 196 min 23 s of user CPU on 8 cores, with a characterisation of four runs at a time and scratch simulations beside it.

@@ -244,7 +244,7 @@ Section 2 of the plan's design review holds five findings on the closed loop, ma
      - serious
      - Arming the detector from the first edge out of tap 16 races at lock, where TAP16 edge k and TAP0 edge k+1 arrive together. A late TAP16 lets TAP0 edge k+1 pass unseen, and the detector then asks for a full period more delay.
      - Both inputs are armed by the first tap-8 edge after the internal reset. At a line of 2T that edge coincides with a TAP0 edge, and the detector may take that comparison or the next. Both are pairs of the harmonic, so the guard counts 7 or 8 cycles there.
-     - Every ``guard`` case starts from reset and arms from tap 8 (*Phase detector and guard of the line*, section 5). The starts near lock of ``tap`` and ``jitter`` come with steps 4 and 6.
+     - Every ``guard`` case starts from reset and arms from tap 8 (*Phase detector and guard of the line*, section 5). The ``tap`` bench starts each run from the external reset, and ``tap_start`` (``signoff/tap.toml``) ran the first 30 cycles from the predicted lock VCTRL at tt and ss_hot with no restart and no slip (*Locked line dll*, section 4.3). The start near lock of ``jitter`` comes with step 6.
    * - LR3
      - serious
      - At 4T with a 50% reference, taps 2, 6, 10 and 14 sit on reference edges and tap 4 at T, so a part can read the correct pattern and hold LOCKED high on a 20 ns line.
@@ -455,7 +455,7 @@ The drawn ``dll`` (Locked line ``dll``, section 2) departs from the plan in two 
    * - LL14
      - serious
      - Found in the project's own run: the falling edges run 118 and 152 ps early at ff_cold and ff_hot on the ``tap`` bench, so ``lock_ns`` misses there. On the extracted ``vcdl`` in open loop, at a rising span of 5.000 ns, the falling span is 73 ps short at tt, 138 and 139 ps short at the ff corners and 13 and 27 ps short at the ss corners. Each edge passes one NMOS-starved and one PMOS-starved transition, but on different loads: X, the first stage's output, carries about 2.9 fF and OUT about 4.7 fF (estimated from the extracted wiring and the devices on each node), so any difference of the NMOS and PMOS currents shows in the spans.
-     - Not fixed; two attempts recorded. (1) A load of about 2.5 fF on X, as a linear capacitor or as an NMOS gate to VSS with a PMOS gate to VDD, brought the open-loop difference within about 20 ps at every corner; an NMOS gate alone, the first stage's current scaled, and a larger or skewed second-stage input pair did not. The load slows the line, so the ss corners need larger starving devices and a wider cell, and the PMOS gate needs room in the cell's NWell; it was not drawn. (2) The replica's PMOS at 0.89 of the cells' width gave -12 to +54 ps open loop at the committed sizes. Carried through the sweeps and the sizer, it moved the least-area cell to 0.50/1.00 um, where the extracted line missed the range rule at ss_hot and ss_cold (4.572 and 4.431 ns against 4.25 ns) and the predicted delay by 6.7% and 6.2%; a line of 0.50/1.00 um with the cell's own replica erred the same way (4.1% and 6.5% at the ss lock points), so the model errs between the characterised widths at ss. It was not kept. Next: the skew in the cells' PMOS with the replica's operating point kept (10057 um2 by the floorplan model at 0.70 um), or sweeps at more widths.
+     - Not fixed; two attempts recorded. (1) A load of about 2.5 fF on X, as a linear capacitor or as an NMOS gate to VSS with a PMOS gate to VDD, brought the open-loop difference within about 20 ps at every corner; an NMOS gate alone, the first stage's current scaled, and a larger or skewed second-stage input pair did not. The load slows the line, so the ss corners need larger starving devices and a wider cell, and the PMOS gate needs room in the cell's NWell; it was not drawn. (2) The replica's PMOS at 0.89 of the cells' width gave -12 to +54 ps open loop at the committed sizes. Carried through the sweeps and the sizer, it moved the least-area cell to 0.50/1.00 um, where the extracted line missed the range rule at ss_hot and ss_cold (4.572 and 4.431 ns against 4.25 ns) and the predicted delay by 6.7% and 6.2%; a line of 0.50/1.00 um with the cell's own replica erred the same way (4.1% and 6.5% at the ss lock points), so the model errs between the characterised widths at ss. It was not kept. (3) The cells' PMOS at 2.25 times the NMOS width, the replica kept at twice, on a scratch copy: the sizer chose 0.46/1.035 um, the open-loop difference lay within -59 and +11 ps, and the extracted line again missed the range rule at ss (4.621 and 4.472 ns). Next: sweeps at more widths, with one of the two skews.
      - Scratch runs of the ``accuracy`` deck on the extracted ``vcdl`` with devices added or changed, and the stopped ``signoff run`` of the re-sized line (*Locked line dll*, section 4.8); the ``lock_ns`` rows in CI.
 
 1.11 Review of the detector's pump drive

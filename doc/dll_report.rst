@@ -155,7 +155,7 @@ MN2S, second stage                  0.505   0.307   0.335    0.480    0.466
 MN1S, first stage                   0.254   0.176   0.186    0.262    0.288
 ==================================  ======  ======  =======  =======  ======
 
-MN1S starves the first stage, whose output X carries the second stage's input and a short wire (about 2.9 fF, estimated from the 0.98 fF of wiring that the extracted line gives it and the devices on it). MN2S starves the second stage, whose output carries the next cell's input, the tap buffer's input and the tap wire (about 4.7 fF, with 1.87 fF of wiring, estimated the same way). Half the current of the heavier stage moves tap 9 twice as far, and only that variant lifts the row over its 0.3 LSB, at every corner, with the least margin at ss_hot (0.307). The fault of the specification is therefore drawn on MN2S, the output stage's starving NMOS. The MN1S variant is kept as ``tests/faults/tap9_half_mn1s.patch``, a ``[[fault]]`` of ``signoff/tap.toml`` outside CI, and stands as ``misses:tap9-first-stage``: the ``dnl_lsb`` row does not see a first-stage device at half width. The balance of section 4.8 would give both stages the same load, and with it the same weight in the DNL.
+MN1S starves the first stage, whose output X carries the second stage's input and a short wire (about 2.9 fF, estimated from the 0.98 fF of wiring that the extracted line gives it and the devices on it). MN2S starves the second stage, whose output carries the next cell's input, the tap buffer's input and the tap wire (about 4.7 fF, with 1.87 fF of wiring, estimated the same way). Half the current of the heavier stage moves tap 9 twice as far, and only that variant lifts the row over its 0.3 LSB, at every corner, with the least margin at ss_hot (0.307). The fault of the specification is therefore drawn on MN2S, the output stage's starving NMOS, and the ``faults`` check of ``.ci/run`` on a clean clone at 04fdc71 passed with it (2 of 2 faults caught). The MN1S variant is kept as ``tests/faults/tap9_half_mn1s.patch``, a ``[[fault]]`` of ``signoff/tap.toml`` outside CI, and stands as ``misses:tap9-first-stage``: the ``dnl_lsb`` row does not see a first-stage device at half width. The balance of section 4.8 would give both stages the same load, and with it the same weight in the DNL.
 
 4.8 Rise and fall balance of the line
 -------------------------------------
@@ -261,7 +261,9 @@ The replica moves the balance without touching the cell. A narrower replica PMOS
 
 The replica at 0.89 of the cells' PMOS width was then carried through the whole flow on the working tree (21 December 2026): the width in the line's bias, its layout and the characterisation fixture, and the ratio in the analytic model's VCP. The sweeps were run again (``make characterise``, delay fits within 2.3% at ss_hot and 4.3% at ss_cold), and ``size cell`` moved the least-area cell from 0.70/1.40 to 0.50/1.00 um, now bound by the range rule at ss_hot (4.239 ns predicted against 4.25 ns) instead of the loop-gain window (0.222 against 0.200). The ``dll`` built and passed drc, lvs and pex at 127.56 x 66.34 um (8462 um2), but the ``accuracy`` bench of that ``signoff run`` read the extracted line 6.7% slower than predicted at ss_hot and 6.2% at ss_cold (1.7% and 0.2% at the committed sizes), and ``tau_min_ns`` 4.572 ns at ss_hot and 4.431 ns at ss_cold, over the range rule's 4.25 ns. The same error came without the skew: a line of 0.50/1.00 um cells with the replica of the cell's own sizes, drawn on a scratch copy and extracted, ran 4.1% slower than the committed model predicts at the ss_hot lock VCTRL and 6.5% at ss_cold, and spanned 4.603 ns at ss_hot and 4.458 ns at ss_cold at VDD against 4.387 and 4.068 ns predicted, while tt agreed within 0.8%. The sweeps characterise the widths 0.3, 0.6 and 1.2 um, and a cell of 0.50 um lies between two of them, where the blended model errs at the ss corners; at 0.70 um the ``accuracy`` bench in CI read 1.7% at ss_hot and 0.2% at ss_cold. The run was stopped there, before the ``tap`` rows, and the change was not kept: the committed line is the one of section 3.
 
-The attempts so far on the falling edges are therefore the load on X (section above, not drawn for its area) and the replica's PMOS (not kept for the range rule at the sizes that the sizer then chose). Two further ways stand: the same skew in the cells' starving PMOS (2.25 rather than 2 times the NMOS width, the replica kept at the cell's old pair), which keeps the replica's operating point but widens the cell from 4.45 to 4.80 um at 0.70 um, 10057 um2 of outline by the floorplan model (``::montage::dll::outline`` with the strip as drawn), over the 10000 um2 of the area row unless the sizer then finds a narrower cell; and sweeps at more widths (0.45 and 0.9 um, about two thirds more characterisation time in CI), with which the sizer could trust a narrower cell at the ss corners (review LL14).
+The third attempt put the same skew into the cells instead, on a scratch copy: the cells' starving PMOS at 2.25 times the NMOS width (on the 5 nm grid), the replica's PMOS kept at twice the NMOS width, the ratio in the model as before, and the sweeps run again with their PMOS at 2.25 times. ``size cell`` chose 0.46/1.035 um, again bound by the range rule at ss_hot (4.226 ns predicted) with the loop-gain window at 0.222, and ``size dll`` gave an outline of 8472 um2. The extracted line of that cell, with the ``accuracy`` deck as above, gave a falling less rising span of +11.1 ps at tt, -37.9 ps at ff_hot, -29.9 ps at ff_cold, -58.8 ps at ss_hot and -53.4 ps at ss_cold, so the balance holds. But it ran 7.8% slower than predicted at the ss_hot lock VCTRL and 7.3% at ss_cold, and spanned 4.621 and 4.472 ns at VDD, over the range rule, as the 0.50 um cell of the second attempt did. It was not carried further.
+
+Three attempts are therefore recorded on the falling edges: the load on X, not drawn for its area; the replica's PMOS and the cells' PMOS, each of which balances the edges but lets the sizer choose a cell near 0.5 um, where the model errs by 4 to 8% at the ss corners and the extracted line misses the range rule. The obstacle the last two share is the model between the characterised widths (0.3, 0.6 and 1.2 um), not the balance. The next step is sweeps at more widths (0.45 and 0.9 um, about two thirds more characterisation time in CI), so that the sizer stops where the line meets the range rule, with one of the two skews (review LL14).
 
 5. Bench cost
 =============
