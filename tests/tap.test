@@ -271,19 +271,19 @@ test tap-5.1 {a rising error per cycle, late then early} -body {
     set edges [list [line_edges rise 1e-9 [even [expr {5.02e-9 / 16}]]] [line_edges fall 3.5e-9 [even 300e-12]] \
         [line_edges rise 6e-9 [even [expr {4.97e-9 / 16}]]] [line_edges fall 8.5e-9 [even 300e-12]] \
         [line_edges rise 11e-9 [even 312.5e-12]]]
-    lmap e [montage::tap::rising_errors $edges] {format %.1f [expr {$e * 1e12}]}
+    lmap e [montage::tap::edge_errors $edges rise] {format %.1f [expr {$e * 1e12}]}
 } -result {20.0 -30.0}
 
 test tap-5.2 {the same spans the other way round give the errors in that order} -body {
     set edges [list [line_edges rise 1e-9 [even [expr {4.97e-9 / 16}]]] \
         [line_edges rise 6e-9 [even [expr {5.02e-9 / 16}]]] [line_edges rise 11e-9 [even 312.5e-12]]]
-    lmap e [montage::tap::rising_errors $edges] {format %.1f [expr {$e * 1e12}]}
+    lmap e [montage::tap::edge_errors $edges rise] {format %.1f [expr {$e * 1e12}]}
 } -result {-30.0 20.0}
 
 test tap-5.3 {one rising edge gives no error and fails} -body {
     set edges [list [line_edges rise 1e-9 [even 312.5e-12]] [line_edges fall 3.5e-9 [even 312.5e-12]]]
-    failure {montage::tap::rising_errors $edges}
-} -result {MONTAGE {tap: the run holds fewer than two rising TAP0 edges}}
+    failure {montage::tap::edge_errors $edges rise}
+} -result {MONTAGE {tap: no rise TAP16 edge is followed by a TAP0 edge of its sense}}
 
 test tap-5.4 {outside signoff the start run refuses to run} -body {
     set saved [array get ::env SIGNOFF_*]

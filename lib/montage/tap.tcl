@@ -263,11 +263,11 @@ proc ::montage::tap::spacing_figures {edges period} {
     return [dict create locked $locked dnl [expr {abs($worst)}] dnl_signed $worst dnl_at $where]
 }
 
-# Phase error: each TAP16 edge less the next TAP0 edge of the same sense,
-# over both senses or over the one given. The detector compares rising
-# edges only, so the rising error is its static phase error and the
-# falling one adds the line's difference of rise and fall delay.
-proc ::montage::tap::phase_error {edges {only ""}} {
+# Phase errors: each TAP16 edge less the next TAP0 edge of the same sense,
+# in the order of the TAP0 edges, over both senses or over the one given.
+# A TAP16 edge with no later TAP0 edge of its sense, the last of a run, has
+# no error.
+proc ::montage::tap::edge_errors {edges {only ""}} {
     set errors {}
     for {set i 0} {$i + 1 < [llength $edges]} {incr i} {
         lassign [lindex $edges $i] sense times
@@ -283,6 +283,14 @@ proc ::montage::tap::phase_error {edges {only ""}} {
     if {![llength $errors]} {
         ::montage::fail tap "no [expr {$only eq "" ? "" : "$only "}]TAP16 edge is followed by a TAP0 edge of its sense"
     }
+    return $errors
+}
+
+# Mean phase error. The detector compares rising edges only, so the rising
+# error is its static phase error and the falling one adds the line's
+# difference of rise and fall delay.
+proc ::montage::tap::phase_error {edges {only ""}} {
+    set errors [edge_errors $edges $only]
     return [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
 }
 
@@ -356,10 +364,6 @@ proc ::montage::tap::figures {table vdd cycles} {
 # ----------------------------------------------------------------------------
 # Signoff command
 # ----------------------------------------------------------------------------
-# Trims and measures the extracted dll at one corner or sample under
-# signoff. The start is the lock VCTRL that size dll predicts at the
-# corner (tt for a mismatch sample); each trim run moves it to where the
-# loop's own drift settles.
 # What a run under signoff takes from its environment: the corner, the
 # supply, the dll's ports in the netlist and the include lines
 proc ::montage::tap::signoff_setup {} {
@@ -381,6 +385,10 @@ proc ::montage::tap::signoff_setup {} {
         include [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]]
 }
 
+# Trims and measures the extracted dll at one corner or sample under
+# signoff. The start is the lock VCTRL that size dll predicts at the
+# corner (tt for a mismatch sample); each trim run moves it to where the
+# loop's own drift settles.
 proc ::montage::tap::run {{predictions design/dll.predict.csv} {max_step ""}} {
     variable bench
     set setup [signoff_setup]
@@ -418,21 +426,6 @@ proc ::montage::tap::run {{predictions design/dll.predict.csv} {max_step ""}} {
     return [join $lines \n]
 }
 
-# Rising phase error of each cycle: each TAP16 rising edge less the next
-# TAP0 rising edge, in s, in the order of the TAP0 edges. A TAP16 edge with
-# no later TAP0 edge, the last of a run, has no error.
-proc ::montage::tap::rising_errors {edges} {
-    set errors {}
-    set rising [lmap entry $edges {expr {[lindex $entry 0] eq "rise" ? [lindex $entry 1] : [continue]}}]
-    for {set i 0} {$i + 1 < [llength $rising]} {incr i} {
-        lappend errors [expr {[lindex $rising $i end] - [lindex $rising [expr {$i + 1}] 0]}]
-    }
-    if {![llength $errors]} {
-        ::montage::fail tap "the run holds fewer than two rising TAP0 edges"
-    }
-    return $errors
-}
-
 # One run of `start` cycles from the lock VCTRL that size dll predicts,
 # without trims, under signoff: the first cycles after the external reset,
 # which show whether a start near lock slips or restarts (review LR2).
@@ -457,7 +450,7 @@ proc ::montage::tap::start_run {{predictions design/dll.predict.csv} {cycles 30}
     set vctrl [cycle_means $table [dict get $col vctrl] 0 $cycles]
     set resetb [cycle_means $table [dict get $col resetb] 0 $cycles]
     set edges [tap_edges $table $vdd $delay [expr {$delay + ($cycles - 1) * $period}]]
-    set errors [rising_errors $edges]
+    set errors [edge_errors $edges rise]
     set lines [list [format "vctrl_start_v = %.5f" $vstart] [format "cycles = %d" $cycles]]
     if {$cpu ne "" && $after ne ""} {
         lappend lines [format "cpu_s = %.1f" [expr {$after - $cpu}]]
