@@ -515,8 +515,8 @@ The pump drive of LL10, the reset of LL12, the placement of LL2 and the delay ce
    * - DV9
      - minor
      - ngspice takes the output step as the step ceiling when no maximum is given, so the 50 ps output step is a 50 ps limit, and the falling delays, which the loop does not align, keep the step error of the open line.
-     - The bench's default is stated as a 50 ps limit. The check against a 20 ps limit compares ``phase_rise_ps`` and ``phase_fall_ps`` as well as ``locked_ns``. The shunt resistors the reviewer questioned were replaced by starting the operating point with gmin stepping.
-     - ``signoff sim signoff/tap.toml tap_step20 --corner tt``.
+     - The bench's search runs at the default 50 ps limit and its closed runs at a 20 ps limit. The check against a 10 ps limit compares ``phase_rise_ps`` and ``phase_fall_ps`` as well as ``locked_ns``. The shunt resistors the reviewer questioned were replaced by starting the operating point with gmin stepping.
+     - ``signoff sim signoff/tap.toml tap_step10 --corner C`` at tt and ff_cold.
    * - DV10
      - minor
      - Circuits that read pulse width (the late flag, the window) may read the longer pulses differently.

@@ -56,7 +56,15 @@ Density and antenna rules were not run, and the wiring was extracted without res
 4.1 Bench
 ---------
 
-The ``tap`` bench (``lib/montage/tap.tcl``, ``benches/tap.tcl``) closes the loop of the extracted ``dll`` from the external reset, released 20 ps into the run, so that the detector arms from tap 8 (review LR2). VCTRL starts, by ``.ic``, at the lock VCTRL that ``size dll`` predicts. Two trim runs of 8 cycles each take the mean VCTRL of each cycle, extrapolate where it settles from the last three (Aitken's rule, at most ten last steps), and start the next run that far below it by the jump that the reset gives VCTRL in the first cycle (review LL9). The measured run lasts 28 cycles, and the figures average its last 20 whole cycles: ``locked_ns`` is the mean TAP0 to TAP16 delay over rising and falling edges, ``dnl_lsb`` the worst absolute DNL of the sixteen spacings over both senses with LSB = locked delay / 16, ``idd_ua`` the mean supply current, ``phase_rise_ps`` and ``phase_fall_ps`` TAP16 less the next TAP0 edge of each sense, and ``vctrl_ripple_mv`` VCTRL's swing within a cycle. Every tap carries the fixture's 2 fF. ngspice solves with KLU, which took 0.59 of the default solver's CPU on a 41 ns run of the first ``dll`` at tt with tap edges within 0.7 ps of it, and starts the operating point with gmin stepping, because KLU's first Newton step found the matrix singular at the PSP models' noise nodes with VCTRL held. The output step of 50 ps is also ngspice's step limit.
+The ``tap`` bench (``lib/montage/tap.tcl``, ``benches/tap.tcl``) measures the closed loop of the extracted ``dll`` once it has settled. Every run starts from the external reset, released 20 ps into the run, so that the detector arms from tap 8 (review LR2), and every tap carries the fixture's 2 fF.
+
+The bench first searches with the loop open. VCTRL is held by a source, through a copy of the netlist that has VCTRL among the ports of ``dll``, at three levels in one run of 16 cycles, 5 cycles each after the first, spaced so that the span moves by about 150 ps at the delay gain that ``size dll`` predicts, about the predicted lock VCTRL. The mean TAP0 to TAP16 span of both senses over the last four cycles of each level gives the level at which the line spans one period, by linear interpolation between the two levels that bracket it; a fourth level, in a run of its own, is tried where none do. The source's current over the same cycles is printed as the pump's charge, for information only: at the default time step it is not accurate enough to locate the lock.
+
+The loop is then closed from that level. A closed run holds VCTRL at its start through a switch for the first 2 cycles, over the reset's release and the detector's arming, and then runs 8 cycles and 12 measured cycles on the loop capacitor. The cycle means of VCTRL after the switch opens are fitted by V + A r^n in groups of four cycles, the period of the lock counter's coupling; in the first run the rate r = 1 - g is fitted too, with g from 0.01 to 0.50 a cycle, and later runs keep it. The settling residual is the part of the measured cycles' mean VCTRL still to go, A times the mean of r^n over them, turned into span by the delay gain of the search. Each further run starts at the fitted V less the step that VCTRL takes in the first cycle after the switch opens. The bench prints its figures once the residual, or the change of ``locked_ns`` from the run before, is within 2 ps; two runs differ only by the loop's approach, because the lock counter's coupling runs the same from the reset in both. After four closed runs it prints no figures, which fails the rows.
+
+The figures average the measured cycles of the last run: ``locked_ns`` is the mean TAP0 to TAP16 delay over rising and falling edges, ``dnl_lsb`` the worst absolute DNL of the sixteen spacings over both senses with LSB = locked delay / 16, ``idd_ua`` the mean supply current, ``phase_rise_ps`` and ``phase_fall_ps`` TAP16 less the next TAP0 edge of each sense, and ``vctrl_ripple_mv`` VCTRL's swing within a cycle. The bench also prints the level that spans one period (``vctrl_period_v``), the delay gain (``kdl_ns_per_v``), the fitted loop gain (``loop_gain``), the residual and the number of closed runs.
+
+ngspice solves with KLU, which took 0.59 of the default solver's CPU on a 41 ns run of the first ``dll`` at tt with tap edges within 0.7 ps of it, and starts the operating point with gmin stepping, because KLU's first Newton step found the matrix singular at the PSP models' noise nodes with VCTRL held. The search runs at ngspice's default step, which the 50 ps output step limits to 50 ps, and the closed runs at a 20 ps limit. At 50 ps the open line at ff_cold spanned 5.0822 ns at 0.4918 V of VCTRL against 5.0537 ns at a 10 ps limit, 28 ps apart (scratch runs on 22 December 2026).
 
 4.2 Figures
 -----------
@@ -93,19 +101,12 @@ VCTRL still drifts by 0.5 to 8.1 mV over the measured cycles, so the figures car
 4.3 First cycles
 ----------------
 
-The mean VCTRL of each of the 28 cycles of the measured run is given in the following list for tt and ss_hot, with the starts of the two trim runs and the measured run. No run restarted: the internal reset fell only with the external reset at the start of each run.
-
-* tt: starts 0.56262, 0.54357, 0.54237 V; cycle means 0.5700, 0.5717, 0.5721, 0.5728, 0.5719, 0.5705, 0.5704, 0.5710, 0.5703, 0.5691, 0.5691, 0.5700, 0.5693, 0.5681, then 0.5680, 0.5687, 0.5681, 0.5670, 0.5671, 0.5681, 0.5675, 0.5664, 0.5665, 0.5674, 0.5669, 0.5660, 0.5661, 0.5671 V.
-* ss_hot: starts 0.71001, 0.70954, 0.70915 V; cycle means 0.7298, 0.7311, 0.7315, 0.7322, 0.7318, 0.7304, 0.7303, 0.7308, 0.7304, 0.7291, 0.7289, 0.7296, 0.7293, 0.7280, then 0.7279, 0.7284, 0.7281, 0.7270, 0.7269, 0.7276, 0.7273, 0.7261, 0.7260, 0.7266, 0.7264, 0.7253, 0.7253, 0.7261 V.
-
-The first cycle of each run sits above the start by the jump of review LL9 (27.6 mV at tt and 20.7 mV at ss_hot), which the trims start below the settled VCTRL to meet. The bench keeps 28 cycles of the measured run and 8 of each trim.
-
-The first 30 cycles of one run from the external reset, without trims, were taken with ``signoff sim signoff/tap.toml tap_start --corner C --samples 0`` at tt and ss_hot on 21 December 2026 (``tclsh benches/tap.tcl start``: the deck of the ``tap`` bench, started at the lock VCTRL that ``size dll`` predicts, 199 and 180 CPU s). It prints VCTRL and RESETB as cycle means and the rising phase error of each cycle, TAP16 less the next TAP0:
+The first 30 cycles of one run from the external reset, closed from the start, were taken with ``signoff sim signoff/tap.toml tap_start --corner C --samples 0`` at tt and ss_hot on 21 December 2026 (``tclsh benches/tap.tcl start``: the deck of the ``tap`` bench, started at the lock VCTRL that ``size dll`` predicts, 199 and 180 CPU s). It prints VCTRL and RESETB as cycle means and the rising phase error of each cycle, TAP16 less the next TAP0:
 
 * tt: VCTRL 0.5900, 0.5900, 0.5884, 0.5866, 0.5846, 0.5831, 0.5815, 0.5802, 0.5788, 0.5777, 0.5766, 0.5757, 0.5747, 0.5739, 0.5735, 0.5733, 0.5737, 0.5728, 0.5713, 0.5711, 0.5716, 0.5710, 0.5697, 0.5696, 0.5703, 0.5697, 0.5684, 0.5685, 0.5691, 0.5686 V; rising error -342, -436, -444, -416, -376, -345, -315, -282, -259, -232, -209, -186, -169, -144, -134, -127, -132, -123, -91, -78, -85, -79, -46, -37, -48, -44, -18, -6 ps.
 * ss_hot: VCTRL 0.7306, 0.7319, 0.7323, 0.7330, 0.7326, 0.7312, 0.7310, 0.7315, 0.7311, 0.7298, 0.7296, 0.7303, 0.7299, 0.7286, 0.7284, 0.7290, 0.7287, 0.7275, 0.7274, 0.7281, 0.7278, 0.7265, 0.7265, 0.7271, 0.7268, 0.7257, 0.7257, 0.7264, 0.7262, 0.7250 V; rising error -9, -24, -36, -43, -41, -29, -34, -32, -30, -24, -16, -29, -23, -17, -14, -17, -16, -11, -8, -12, -11, -5, -1, 0, -9, 2, 5, -1 ps.
 
-RESETB's cycle mean is VDD in every cycle but the first (1.199 V at tt, 1.079 V at ss_hot, where it rises just after the external reset), and neither run restarted. The jump of review LL9 leaves the tt line 444 ps short in its third cycle, far inside the period, and its size then shrinks to 6 ps, with steps back of at most 11 ps; at ss_hot the start lies closer and the error stays within 44 ps. No error moves by a period, so neither run slips to another pairing of TAP16 and TAP0 edges (review LR2). VCTRL at tt is still falling at the end of the 30 cycles, which is why the ``tap`` bench trims before it measures.
+RESETB's cycle mean is VDD in every cycle but the first (1.199 V at tt, 1.079 V at ss_hot, where it rises just after the external reset), and neither run restarted. The jump of review LL9 leaves the tt line 444 ps short in its third cycle, far inside the period, and its size then shrinks to 6 ps, with steps back of at most 11 ps; at ss_hot the start lies closer and the error stays within 44 ps. No error moves by a period, so neither run slips to another pairing of TAP16 and TAP0 edges (review LR2). VCTRL at tt is still falling at the end of the 30 cycles, which is why the ``tap`` bench closes the loop more than once before it measures. These runs set VCTRL by ``.ic`` on the dll's inner net. ``tap_start`` now sets the same net through the copy of the netlist that has VCTRL among its ports, and was not run again.
 
 4.4 Step control
 ----------------

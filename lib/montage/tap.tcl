@@ -1,38 +1,59 @@
 # ----------------------------------------------------------------------------
 # tap.tcl  tap bench: the locked line's delay, tap spacing and supply current
 # ----------------------------------------------------------------------------
-# The loop of the extracted dll is closed from a VCTRL found by a short trim
-# search on its own drift, started from the external reset so that the
-# detector arms from tap 8 (review LR2), and measured over its last cycles.
+# The lock VCTRL is first found with the loop open: VCTRL is held by a
+# source at three levels in one run, and the pump's net charge per cycle is
+# read at each. The loop is then closed on the loop capacitor from the zero
+# of that charge, and measured once it has settled.
 namespace eval ::montage::tap {
     # Bench settings; times in s, capacitances in F, counts in cycles.
-    #   delay        first reference edge
-    #   edge         reference rise and fall time
-    #   release      end of the external reset
-    #   tap_load     load on every tap, as in the characterisation fixture
-    #   trial        cycles of each trim run
-    #   trims        trim runs before the measured run
-    #   cycles       cycles of the measured run
-    #   measured     cycles at its end that the figures average
-    #   swing        largest trim step from the starting VCTRL, in V
-    #   reach        largest extrapolation of a trim, in last cycle steps,
-    #                that of a loop gain of 0.09 a cycle
-    #   print_step   ngspice's output step; with no maximum step given,
-    #                ngspice also takes it as the largest time step
+    #   delay          first reference edge
+    #   edge           reference rise and fall time
+    #   release        end of the external reset
+    #   tap_load       load on every tap, as in the characterisation fixture
+    #   segment        cycles at each held level of the search; the last
+    #                  group of them is measured
+    #   search_span    spacing of the search's three levels, as the span
+    #                  that they move the line by at the predicted delay gain
+    #   search_most    most levels of the search, the fourth in a run of
+    #                  its own
+    #   closed_step    ngspice's step limit in the closed runs; at the
+    #                  default step the ff spans came out 28 ps long
+    #   swing          farthest level from the predicted lock VCTRL, in V
+    #   hold           cycles of a closed run with VCTRL still held, over
+    #                  the reset's release and the detector's arming
+    #   settle         closed cycles before the measured ones
+    #   measured       closed cycles that the figures average
+    #   group          period of the lock counter's coupling onto VCTRL;
+    #                  drift and charge are read over whole groups
+    #   closed_most    most closed runs
+    #   residual       largest settling residual on locked_ns
+    #   gain_least, gain_most, gain_step  loop gains a cycle that the
+    #                  first closed run's settling fit tries
+    #   print_step     ngspice's output step; with no maximum step given,
+    #                  ngspice also takes it as the largest time step
     variable bench {
-        period     5e-9
-        delay      1e-9
-        edge       40e-12
-        release    20e-12
-        tap_load   2e-15
-        flag_load  5e-15
-        trial      8
-        trims      2
-        cycles     28
-        measured   20
-        swing      0.10
-        reach      10
-        print_step 50p
+        period      5e-9
+        delay       1e-9
+        edge        40e-12
+        release     20e-12
+        tap_load    2e-15
+        flag_load   5e-15
+        segment     5
+        search_span 150e-12
+        search_most 4
+        closed_step 20p
+        swing       0.10
+        hold        2
+        settle      8
+        measured    12
+        group       4
+        closed_most 4
+        residual    2e-12
+        gain_least  0.01
+        gain_most   0.50
+        gain_step   0.002
+        print_step  50p
     }
     # Stages of the line, as the detector counts them
     variable taps $::montage::pfd::taps
@@ -41,12 +62,15 @@ namespace eval ::montage::tap {
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-# ports is the port list of the dll subcircuit in the netlist. vstart is
-# VCTRL at the start, held by .ic through the operating point, in which
-# the external reset is high; the reset ends at `release`.
-proc ::montage::tap::deck {title include_lines ports vdd vstart cycles {max_step ""}} {
+# ports is the port list of the dll subcircuit with VCTRL exposed (see
+# expose_vctrl). drive sets VCTRL:
+#   ic V            VCTRL starts at V by .ic and the loop is closed
+#   levels {V ...}  VCTRL held by vhold, at each level for `segment`
+#                   cycles, the first level one cycle longer
+#   hold V T        VCTRL held at V through a switch that opens at T
+# The external reset is high in the operating point and ends at `release`.
+proc ::montage::tap::deck {title include_lines ports vdd drive cycles {max_step ""}} {
     variable bench
-    variable taps
     set period [dict get $bench period]
     set delay [dict get $bench delay]
     set edge [dict get $bench edge]
@@ -56,13 +80,14 @@ proc ::montage::tap::deck {title include_lines ports vdd vstart cycles {max_step
             CLK_REF { lappend nets clk }
             RESET   { lappend nets reset }
             LOCKED  { lappend nets locked }
+            VCTRL   { lappend nets vctrl }
             VDD     { lappend nets vdd }
             VSS     { lappend nets 0 }
             TAP*    { lappend nets [string tolower $port] }
             default { ::montage::fail tap "dll port '$port' is not known to the bench" }
         }
     }
-    foreach needed [concat CLK_REF RESET VDD VSS [lmap k [tap_numbers] {string cat TAP $k}]] {
+    foreach needed [concat CLK_REF RESET VCTRL VDD VSS [lmap k [tap_numbers] {string cat TAP $k}]] {
         if {$needed ni $ports} {
             ::montage::fail tap "the dll has no port $needed"
         }
@@ -79,8 +104,36 @@ proc ::montage::tap::deck {title include_lines ports vdd vstart cycles {max_step
     if {"LOCKED" in $ports} {
         lappend lines [format "clocked locked 0 %g" [dict get $bench flag_load]]
     }
-    lappend lines [format ".ic v(xdut.vctrl)=%.5f" $vstart]
-    set probes [concat [lmap k [tap_numbers] {string cat "v(tap$k)"}] v(xdut.vctrl) v(xdut.resetb) v(clk) i(vdd)]
+    set rest [lassign $drive mode]
+    switch -- $mode {
+        ic {
+            lappend lines [format ".ic v(vctrl)=%.5f" [lindex $rest 0]]
+        }
+        levels {
+            set levels [lindex $rest 0]
+            if {[llength $levels] < 1 || $cycles != 1 + [dict get $bench segment] * [llength $levels]} {
+                ::montage::fail tap "a search of [llength $levels] levels runs [expr {1 + [dict get $bench segment] * [llength $levels]}] cycles, not $cycles"
+            }
+            set points [list 0 [format %.5f [lindex $levels 0]]]
+            for {set k 1} {$k < [llength $levels]} {incr k} {
+                set step [expr {$delay + (1 + $k * [dict get $bench segment]) * $period}]
+                lappend points [format %.6g $step] [format %.5f [lindex $levels [expr {$k - 1}]]] \
+                    [format %.6g [expr {$step + 20e-12}]] [format %.5f [lindex $levels $k]]
+            }
+            lappend lines "vhold vctrl 0 pwl([join $points { }])"
+        }
+        hold {
+            lassign $rest level until
+            lappend lines [format "vhold held 0 %.5f" $level] "shold vctrl held free 0 hold_switch" \
+                [format "vfree free 0 pwl(0 1 %.6g 1 %.6g 0)" $until [expr {$until + 20e-12}]] \
+                ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15"
+        }
+        default {
+            ::montage::fail tap "VCTRL drive '$drive' is none of ic, levels and hold"
+        }
+    }
+    set probes [concat [lmap k [tap_numbers] {string cat "v(tap$k)"}] v(vctrl) v(xdut.resetb) v(clk) i(vdd)]
+    if {$mode ne "ic"} { lappend probes i(vhold) }
     # KLU solves the extracted line's matrix in 0.6 of the default
     # solver's time, with tap edges within 1 ps of it. Its first Newton
     # step of the operating point with VCTRL held finds the matrix singular
@@ -99,11 +152,37 @@ proc ::montage::tap::tap_numbers {} {
 }
 
 # Columns of the table that deck writes: taps 0 to 16, then VCTRL, RESETB,
-# CLK_REF and the supply current
-proc ::montage::tap::columns {} {
+# CLK_REF, the supply current and, where VCTRL is held, the holding
+# source's current
+proc ::montage::tap::columns {{held 0}} {
     variable taps
     return [dict create vctrl [expr {$taps + 2}] resetb [expr {$taps + 3}] clk [expr {$taps + 4}] \
-        idd [expr {$taps + 5}] count [expr {$taps + 5}]]
+        idd [expr {$taps + 5}] hold [expr {$taps + 6}] count [expr {$taps + 5 + ($held ? 1 : 0)}]]
+}
+
+# The dll subcircuit of a netlist with its inner net VCTRL added to its
+# ports, so that the bench can hold it
+proc ::montage::tap::expose_vctrl {text} {
+    if {![regexp -indices {(?n)^\.subckt\s+dll\M[^\n]*(?:\n\+[^\n]*)*} $text header]} {
+        ::montage::fail tap "the netlist holds no dll subcircuit"
+    }
+    set first [lindex $header 0]
+    set last [lindex $header 1]
+    set ports [lrange [regexp -all -inline {[^\s+]+} [string range $text $first $last]] 2 end]
+    if {[lsearch -nocase $ports VCTRL] >= 0} {
+        ::montage::fail tap "VCTRL is already a port of the dll"
+    }
+    set body [string range $text [expr {$last + 1}] end]
+    set end [string first "\n.ends" [string tolower $body]]
+    if {$end < 0} {
+        ::montage::fail tap "the dll subcircuit has no .ends"
+    }
+    if {![regexp -nocase {(?:^|\s)vctrl(?:\s|$)} [string range $body 0 $end]]} {
+        ::montage::fail tap "the dll has no net VCTRL"
+    }
+    regexp -indices {(?i)^\.subckt\s+dll} [string range $text $first $last] name
+    set at [expr {$first + [lindex $name 1] + 1}]
+    return "[string range $text 0 [expr {$at - 1}]] VCTRL[string range $text $at end]"
 }
 
 # ----------------------------------------------------------------------------
@@ -153,39 +232,6 @@ proc ::montage::tap::average {table column t0 t1} {
     return [expr {$sum / ($t1 - $t0)}]
 }
 
-# The settled value of a sequence that approaches it geometrically, from
-# its last three members (Aitken's extrapolation). Where the steps do not
-# shrink, or the sequence is flat, the last member is returned. The
-# extrapolation adds at most `reach` times the last step: two nearly equal
-# steps of a slow loop, each carrying the cycle-to-cycle scatter of VCTRL,
-# would otherwise ask for a move of many times the loop's own reach.
-proc ::montage::tap::settled {values {reach ""}} {
-    variable bench
-    if {$reach eq ""} { set reach [dict get $bench reach] }
-    if {[llength $values] < 3} {
-        ::montage::fail tap "the trim needs three cycle means, got [llength $values]"
-    }
-    lassign [lrange $values end-2 end] a b c
-    set d1 [expr {$b - $a}]
-    set d2 [expr {$c - $b}]
-    if {abs($d1) < 1e-9 || abs($d2) >= abs($d1) || $d1 * $d2 <= 0} {
-        return $c
-    }
-    return [expr {$c + $d2 * min($d2 / ($d1 - $d2), $reach)}]
-}
-
-# Start of the next run: the settled VCTRL less the jump that the external
-# reset gives VCTRL in the first cycle, held within swing of the first start
-proc ::montage::tap::next_start {table start origin} {
-    variable bench
-    set col [columns]
-    set cycles [expr {int(round(([lindex $table end 0] - [dict get $bench delay]) / [dict get $bench period]))}]
-    set means [cycle_means $table [dict get $col vctrl] 1 $cycles]
-    set jump [expr {[lindex $means 0] - $start}]
-    set next [expr {[settled $means] - $jump}]
-    set swing [dict get $bench swing]
-    return [expr {min(max($next, $origin - $swing), $origin + $swing)}]
-}
 
 # Edges of every tap through the measured window: for each TAP0 edge of
 # the window, the first edge of each tap in the same sense after it. The
@@ -331,7 +377,225 @@ proc ::montage::tap::restarts {table vdd after} {
     return $times
 }
 
-# Every figure of a measured run
+
+# ----------------------------------------------------------------------------
+# Open-loop search
+# ----------------------------------------------------------------------------
+# Each held level of a search run as {vctrl charge span}: the pump's net
+# charge per cycle into VCTRL (C) and the mean TAP0 to TAP16 span of both
+# senses (s), over the last group of the level's cycles. first is the
+# cycle at which the first level's segment starts.
+proc ::montage::tap::level_points {table levels vdd {first 1}} {
+    variable bench
+    set period [dict get $bench period]
+    set delay [dict get $bench delay]
+    set segment [dict get $bench segment]
+    set group [dict get $bench group]
+    if {$group >= $segment} {
+        ::montage::fail tap "a level of $segment cycles cannot hold a group of $group after its step"
+    }
+    set column [dict get [columns 1] hold]
+    set points {}
+    set k 0
+    foreach level $levels {
+        set end [expr {$delay + ($first + ($k + 1) * $segment) * $period}]
+        set from [expr {$end - $group * $period}]
+        set charge [expr {[average $table $column $from $end] * $period}]
+
+        # Edges that enter the line after the level's step and leave it
+        # before the next
+        set edges [tap_edges $table $vdd [expr {$from - $period}] [expr {$end - $period}]]
+        set span [dict get [spacing_figures $edges $period] locked]
+        lappend points [list $level $charge $span]
+        incr k
+    }
+    return $points
+}
+
+proc ::montage::tap::checked_points {points} {
+    foreach point $points {
+        if {[llength $point] != 3} {
+            ::montage::fail tap "search point '$point' is not {vctrl charge span}"
+        }
+        foreach value $point {
+            if {![string is double -strict $value]} {
+                ::montage::fail tap "search point '$point' is not {vctrl charge span}"
+            }
+        }
+    }
+    return [lsort -real -index 0 $points]
+}
+
+# Level at which the line spans one period, from {vctrl charge span}
+# points, taken between the two points that bracket it, as a dict of that
+# level (V), the span's slope there (s/V) and the pump's charge there (C),
+# interpolated. The span must fall as VCTRL rises. An empty dict is
+# returned where no two points bracket the period.
+proc ::montage::tap::period_level {points period} {
+    set sorted [checked_points $points]
+    for {set i 0} {$i + 1 < [llength $sorted]} {incr i} {
+        lassign [lindex $sorted $i] v0 q0 s0
+        lassign [lindex $sorted [expr {$i + 1}]] v1 q1 s1
+        if {$s1 >= $s0} {
+            ::montage::fail tap [format "the line's span does not fall from %.5f to %.5f V" $v0 $v1]
+        }
+    }
+    for {set i 0} {$i + 1 < [llength $sorted]} {incr i} {
+        lassign [lindex $sorted $i] v0 q0 s0
+        lassign [lindex $sorted [expr {$i + 1}]] v1 q1 s1
+        if {$s0 >= $period && $s1 <= $period} {
+            set part [expr {($s0 - $period) / ($s0 - $s1)}]
+            return [dict create vctrl [expr {$v0 + $part * ($v1 - $v0)}] \
+                kdl [expr {($s1 - $s0) / ($v1 - $v0)}] charge [expr {$q0 + $part * ($q1 - $q0)}]]
+        }
+    }
+    return {}
+}
+
+# Level of one more search point where none bracket the period: the line
+# through the two points of span nearest the period taken to it, and half
+# a step past it, so that the new point is likely to bracket it, at most
+# swing from origin. A level that was searched already fails.
+proc ::montage::tap::next_level {points period origin swing step} {
+    set sorted [checked_points $points]
+    if {[llength $sorted] < 2} {
+        ::montage::fail tap "the search needs two points to go on, got [llength $sorted]"
+    }
+    set nearest [lsort -real -command [list apply {{period a b} {
+        set da [expr {abs([lindex $a 2] - $period)}]
+        set db [expr {abs([lindex $b 2] - $period)}]
+        expr {$da < $db ? -1 : ($da > $db ? 1 : 0)}
+    }} $period] $sorted]
+    lassign [lindex $nearest 0] v0 q0 s0
+    lassign [lindex $nearest 1] v1 q1 s1
+    if {$s0 == $s1} {
+        ::montage::fail tap [format "the line's span is flat from %.5f to %.5f V" $v0 $v1]
+    }
+    set next [expr {$v0 + ($period - $s0) * ($v1 - $v0) / ($s1 - $s0)}]
+    set next [expr {$next + ($next > $v0 ? 0.5 : -0.5) * $step}]
+    set next [expr {min(max($next, $origin - $swing), $origin + $swing)}]
+    foreach point $sorted {
+        if {abs([lindex $point 0] - $next) < 1e-6} {
+            ::montage::fail tap [format "the line does not span one period within %.3f V of %.5f V" $swing $origin]
+        }
+    }
+    return $next
+}
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+# The approach of a closed run to its settled VCTRL, from the cycle means
+# after the switch opens, in whole groups ending with the last: the group
+# means are fitted by V + A r^n, n the group's middle in cycles from the
+# first, for every rate r = 1 - g with g from gain_least to gain_most in
+# steps of gain_step, and the best fit is taken; a given gain is used as
+# it is, since a run that starts close to settling tells little of the
+# loop's rate. measured is the number of
+# cycles at the end that the figures average; the residual is the part of
+# their mean VCTRL still to go, turned into span by kdl (s/V). Returns a
+# dict of vctrl (the settled VCTRL, V), gain (g a cycle), drift (the
+# fitted change over the measured cycles, V) and residual (s).
+proc ::montage::tap::settling {means group measured gain_most kdl {given ""}} {
+    variable bench
+    foreach value [concat $means [list $gain_most $kdl]] {
+        if {![string is double -strict $value]} {
+            ::montage::fail tap "settling input '$value' is not a number"
+        }
+    }
+    set count [llength $means]
+    if {![string is integer -strict $group] || $group < 1 || $count < 3 * $group} {
+        ::montage::fail tap "$count cycle means do not make three or more whole groups of $group"
+    }
+    if {![string is integer -strict $measured] || $measured < $group || $measured > $count} {
+        ::montage::fail tap "$measured measured cycles do not lie within $count cycle means"
+    }
+    set least [dict get $bench gain_least]
+    if {$gain_most <= $least} {
+        ::montage::fail tap [format "the loop gain %.4g a cycle is not above %.4g" $gain_most $least]
+    }
+    set skip [expr {$count % $group}]
+    set centres {}
+    set values {}
+    for {set k $skip} {$k < $count} {incr k $group} {
+        set part [lrange $means $k [expr {$k + $group - 1}]]
+        lappend centres [expr {$k + ($group - 1) / 2.0}]
+        lappend values [expr {[tcl::mathop::+ {*}$part] / double($group)}]
+    }
+
+    set best ""
+    set steps [expr {int(round(($gain_most - $least) / [dict get $bench gain_step]))}]
+    set gains {}
+    for {set i 0} {$i <= $steps} {incr i} {
+        lappend gains [expr {$least + $i * ($gain_most - $least) / $steps}]
+    }
+    if {$given ne ""} {
+        if {![string is double -strict $given] || $given <= 0 || $given >= 1} {
+            ::montage::fail tap "a given loop gain must lie between 0 and 1, not '$given'"
+        }
+        set gains [list $given]
+    }
+    foreach gain $gains {
+        set xs [lmap n $centres {expr {(1.0 - $gain) ** $n}}]
+        lassign [line_fit $xs $values] amplitude settled error
+        if {$best eq "" || $error < [lindex $best 3]} {
+            set best [list $gain $amplitude $settled $error]
+        }
+    }
+    lassign $best gain amplitude settled
+
+    # Mean of the approach over the measured cycles, and its change there
+    set sum 0.0
+    for {set n [expr {$count - $measured}]} {$n < $count} {incr n} {
+        set sum [expr {$sum + (1.0 - $gain) ** $n}]
+    }
+    set left [expr {$amplitude * $sum / $measured}]
+    set drift [expr {$amplitude * ((1.0 - $gain) ** ($count - 1) - (1.0 - $gain) ** ($count - $measured))}]
+    return [dict create vctrl $settled gain $gain drift $drift residual [expr {abs($left * $kdl)}]]
+}
+
+# Least-squares line y = a x + b, as {a b sum-of-squared-errors}
+proc ::montage::tap::line_fit {xs ys} {
+    set n [llength $xs]
+    set xm [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set ym [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $xm) ** 2}]
+        set sxy [expr {$sxy + ($x - $xm) * ($y - $ym)}]
+    }
+    set a [expr {$sxx > 0 ? $sxy / $sxx : 0.0}]
+    set b [expr {$ym - $a * $xm}]
+    set error 0.0
+    foreach x $xs y $ys {
+        set error [expr {$error + ($y - $a * $x - $b) ** 2}]
+    }
+    return [list $a $b $error]
+}
+
+# Two closed runs start from the external reset, so the lock counter's
+# coupling onto VCTRL runs the same in both, and their measured means
+# differ by the loop's approach alone. With each start nearer than the
+# last, what is left is within their difference. Returns it in s.
+proc ::montage::tap::agreement {previous locked} {
+    foreach value [list $previous $locked] {
+        if {![string is double -strict $value]} {
+            ::montage::fail tap "locked delay '$value' is not a number"
+        }
+    }
+    return [expr {abs($locked - $previous)}]
+}
+
+# Whether a settling residual lies within the bench's limit
+proc ::montage::tap::settled {residual} {
+    variable bench
+    return [expr {$residual <= [dict get $bench residual]}]
+}
+
+# Every figure of a closed run, over its measured cycles, the last but one
+# of which ends the window: TAP16 of the window's last edges lands in the
+# last cycle
 proc ::montage::tap::figures {table vdd cycles} {
     variable bench
     set period [dict get $bench period]
@@ -340,7 +604,8 @@ proc ::montage::tap::figures {table vdd cycles} {
     if {$cycles < $measured + 2} {
         ::montage::fail tap "a run of $cycles cycles cannot hold $measured measured cycles"
     }
-    set start [expr {$delay + ($cycles - $measured - 1) * $period}]
+    set first [expr {$cycles - $measured - 1}]
+    set start [expr {$delay + $first * $period}]
     set end [expr {$delay + ($cycles - 1) * $period}]
     set edges [tap_edges $table $vdd $start $end]
     set spacing [spacing_figures $edges $period]
@@ -356,16 +621,16 @@ proc ::montage::tap::figures {table vdd cycles} {
         phase_fall_ps [format %.1f [expr {[phase_error $edges fall] * 1e12}]] \
         restarts [llength [restarts $table $vdd [expr {$delay + $period}]]] \
         dnl_at [list [dict get $spacing dnl_at]] \
-        vctrl_drift_mv [format %.2f [expr {([lindex $vctrl end] - [lindex $vctrl end-$measured]) * 1e3}]] \
         vctrl_ripple_mv [format %.3f [expr {[ripple $table [dict get $col vctrl] $start $measured] * 1e3}]] \
-        vctrl_cycles [list [lmap v $vctrl {format %.4f $v}]]]
+        vctrl_cycles $vctrl]
 }
 
 # ----------------------------------------------------------------------------
 # Signoff command
 # ----------------------------------------------------------------------------
 # What a run under signoff takes from its environment: the corner, the
-# supply, the dll's ports in the netlist and the include lines
+# supply, the dll's ports and the include lines. The dll is included as a
+# copy in the run folder with VCTRL among its ports.
 proc ::montage::tap::signoff_setup {} {
     foreach variable {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($variable)] || $::env($variable) eq ""} {
@@ -376,61 +641,144 @@ proc ::montage::tap::signoff_setup {} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         ::montage::fail tap "SIGNOFF_VDD '$vdd' is not a positive number"
     }
-    set netlist [::montage::read_text $::env(SIGNOFF_NETLIST)]
-    if {![regexp {(?n)^\.subckt\s+dll\s+((?:[^\n]*\n\+[^\n]*)*[^\n]*)} $netlist -> header]} {
-        ::montage::fail tap "the netlist holds no dll subcircuit"
-    }
+    set netlist [expose_vctrl [::montage::read_text $::env(SIGNOFF_NETLIST)]]
+    regexp {(?n)^\.subckt\s+dll\s+((?:[^\n]*\n\+[^\n]*)*[^\n]*)} $netlist -> header
+    set copy [file join $::env(SIGNOFF_DIR) dll_vctrl.spice]
+    file mkdir $::env(SIGNOFF_DIR)
+    ::montage::write_files [list $copy $netlist]
     return [dict create corner $::env(SIGNOFF_CORNER) vdd $vdd \
         ports [regexp -all -inline {[^\s+]+} $header] \
-        include [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]]
+        include [list ".include $::env(SIGNOFF_HEADER)" ".include $copy"]]
 }
 
-# Trims and measures the extracted dll at one corner or sample under
-# signoff. The start is the lock VCTRL that size dll predicts at the
-# corner (tt for a mismatch sample); each trim run moves it to where the
-# loop's own drift settles.
+# Searches, closes and measures the extracted dll at one corner or sample
+# under signoff. The search starts at the lock VCTRL that size dll
+# predicts at the corner (tt for a mismatch sample) and finds the level at
+# which the open line spans one period. The first closed run starts there
+# and shows where the loop settles and how fast; each further one starts
+# where the last settles, up to closed_most runs, until the settling
+# residual, or the change of locked_ns from the run before, is within the
+# bench's limit. A loop that still drifts prints no figures. The search runs at the given step limit or ngspice's default,
+# the closed runs at closed_step or the given limit, whichever is finer.
 proc ::montage::tap::run {{predictions design/dll.predict.csv} {max_step ""}} {
     variable bench
     set setup [signoff_setup]
     dict with setup {}
     set origin [lock_vctrl $predictions $corner]
-
+    set step [expr {[dict get $bench search_span] / [predicted_gain $predictions $corner]}]
+    set period [dict get $bench period]
+    set delay [dict get $bench delay]
+    set segment [dict get $bench segment]
+    set swing [dict get $bench swing]
+    set closed_step [finer_step $max_step [dict get $bench closed_step]]
     set cpu [::montage::sweep::child_cpu]
-    set vstart $origin
-    set starts [list $vstart]
-    for {set trim 1} {$trim <= [dict get $bench trims]} {incr trim} {
-        set name trim$trim
-        set deck [deck "dll tap bench, trim run $trim, corner $corner" $include $ports $vdd $vstart \
-            [dict get $bench trial] $max_step]
-        set table [simulate $name $deck]
-        set vstart [next_start $table $vstart $origin]
-        lappend starts $vstart
-    }
-    set cycles [dict get $bench cycles]
-    set deck [deck "dll tap bench, corner $corner" $include $ports $vdd $vstart $cycles $max_step]
-    set table [simulate measure $deck]
-    set after [::montage::sweep::child_cpu]
-    set figures [figures $table $vdd $cycles]
+    set cycles 0
 
-    set lines [list [format "vctrl_start_v = %.5f" [lindex $starts end]] \
-        "# vctrl starts of the trim runs and the measured run: [join [lmap v $starts {format %.5f $v}] { }]" \
-        [format "cycles = %d" [expr {[dict get $bench trims] * [dict get $bench trial] + $cycles}]]]
-    if {$cpu ne "" && $after ne ""} {
-        lappend lines [format "cpu_s = %.1f" [expr {$after - $cpu}]]
+    # Open-loop search of the level that spans one period
+    set levels [list [expr {$origin - $step}] $origin [expr {$origin + $step}]]
+    set length [expr {1 + $segment * [llength $levels]}]
+    set deck [deck "dll tap bench, search, corner $corner" $include $ports $vdd [list levels $levels] $length $max_step]
+    set points [level_points [simulate search $deck 1] $levels $vdd]
+    incr cycles $length
+    set found [period_level $points $period]
+    while {![dict size $found] && [llength $points] < [dict get $bench search_most]} {
+        set level [next_level $points $period $origin $swing $step]
+        set length [expr {1 + $segment}]
+        set deck [deck "dll tap bench, search at [format %.5f $level] V, corner $corner" $include $ports $vdd \
+            [list levels [list $level]] $length $max_step]
+        lappend points {*}[level_points [simulate search[llength $points] $deck 1] [list $level] $vdd]
+        incr cycles $length
+        set found [period_level $points $period]
     }
-    foreach key {locked_ns dnl_lsb idd_ua phase_error_ps phase_rise_ps phase_fall_ps restarts vctrl_drift_mv vctrl_ripple_mv} {
+    set lines {}
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point v q s
+        lappend lines [format "# search: vctrl %.5f V, span %.5f ns, pump charge %+.4f fC a cycle" $v [expr {$s * 1e9}] [expr {$q * 1e15}]]
+    }
+    if {![dict size $found]} {
+        lappend lines "# the open line spans no period within the search, so the loop has no lock to measure"
+        return [finish $lines $cpu $cycles]
+    }
+    set kdl [dict get $found kdl]
+    lappend lines [format "vctrl_period_v = %.5f" [dict get $found vctrl]] \
+        [format "kdl_ns_per_v = %.3f" [expr {-$kdl * 1e9}]] \
+        [format "pump_charge_fc = %.4f" [expr {[dict get $found charge] * 1e15}]]
+
+    # Closed runs until the loop has settled
+    set hold [dict get $bench hold]
+    set measured [dict get $bench measured]
+    set length [expr {$hold + [dict get $bench settle] + $measured + 1}]
+    set rate ""
+    set last ""
+    set start [dict get $found vctrl]
+    for {set run 1} {$run <= [dict get $bench closed_most]} {incr run} {
+        set deck [deck "dll tap bench, closed run $run, corner $corner" $include $ports $vdd \
+            [list hold $start [expr {$delay + $hold * $period}]] $length $closed_step]
+        set figures [figures [simulate closed$run $deck 1] $vdd $length]
+        incr cycles $length
+        set after [lrange [dict get $figures vctrl_cycles] $hold end-1]
+        set fit [settling $after [dict get $bench group] $measured [dict get $bench gain_most] $kdl $rate]
+        set rate [dict get $fit gain]
+        set residual [dict get $fit residual]
+        set locked [expr {[dict get $figures locked_ns] * 1e-9}]
+        lappend lines [format "# closed run %d from %.5f V: locked %.5f ns, settles at %.5f V, gain %.3f a cycle, residual %.2f ps" \
+            $run $start [expr {$locked * 1e9}] [dict get $fit vctrl] $rate [expr {$residual * 1e12}]]
+        if {$last ne ""} {
+            set residual [expr {min($residual, [agreement $last $locked])}]
+        }
+        if {[settled $residual]} { break }
+        set last $locked
+
+        # Next start: the settled VCTRL less the step that VCTRL takes in
+        # the first cycle after the switch opens
+        set jump [expr {[lindex $after 0] - $start}]
+        set start [expr {min(max([dict get $fit vctrl] - $jump, $origin - $swing), $origin + $swing)}]
+    }
+    lappend lines [format "loop_gain = %.3f" $rate] [format "residual_ps = %.2f" [expr {$residual * 1e12}]] \
+        "closed_runs = [expr {min($run, [dict get $bench closed_most])}]"
+    if {![settled $residual]} {
+        lappend lines [format "# the loop still drifts after %d closed runs, so its figures are not printed" [dict get $bench closed_most]]
+        return [finish $lines $cpu $cycles]
+    }
+    foreach key {locked_ns dnl_lsb idd_ua phase_error_ps phase_rise_ps phase_fall_ps restarts vctrl_ripple_mv} {
         lappend lines "$key = [dict get $figures $key]"
     }
-    lappend lines "# worst spacing: [lindex [dict get $figures dnl_at] 0]" \
-        "# vctrl per cycle: [join [lindex [dict get $figures vctrl_cycles] 0] { }]"
-    return [join $lines \n]
+    lappend lines [format "vctrl_drift_mv = %.3f" [expr {[dict get $fit drift] * 1e3}]] \
+        "# worst spacing: [lindex [dict get $figures dnl_at] 0]" \
+        "# vctrl per cycle: [join [lmap v [dict get $figures vctrl_cycles] {format %.4f $v}] { }]"
+    return [finish $lines $cpu $cycles]
+}
+
+# The finer of two ngspice step limits such as 20p or 0.02n; an empty one
+# gives way to the other
+proc ::montage::tap::finer_step {first second} {
+    if {$first eq ""} { return $second }
+    if {$second eq ""} { return $first }
+    set values {}
+    foreach text [list $first $second] {
+        if {![regexp {^([0-9.]+)([pn]?)$} $text -> number unit] || ![string is double -strict $number]} {
+            ::montage::fail tap "step limit '$text' is not a number of ps or ns"
+        }
+        lappend values [expr {$number * ($unit eq "n" ? 1e-9 : ($unit eq "p" ? 1e-12 : 1.0))}]
+    }
+    return [expr {[lindex $values 0] <= [lindex $values 1] ? $first : $second}]
+}
+
+# The run's lines with its cycle count and CPU time in front
+proc ::montage::tap::finish {lines cpu cycles} {
+    set after [::montage::sweep::child_cpu]
+    set head [list "cycles = $cycles"]
+    if {$cpu ne "" && $after ne ""} {
+        lappend head [format "cpu_s = %.1f" [expr {$after - $cpu}]]
+    }
+    return [join [concat $head $lines] \n]
 }
 
 # One run of `start` cycles from the lock VCTRL that size dll predicts,
-# without trims, under signoff: the first cycles after the external reset,
-# which show whether a start near lock slips or restarts (review LR2).
-# Prints VCTRL and RESETB per cycle, the rising phase error per cycle and
-# the restarts.
+# without a search, under signoff: the first cycles after the external
+# reset, which show whether a start near lock slips or restarts (review
+# LR2). Prints VCTRL and RESETB per cycle, the rising phase error per
+# cycle and the restarts.
 proc ::montage::tap::start_run {{predictions design/dll.predict.csv} {cycles 30}} {
     variable bench
     if {![string is integer -strict $cycles] || $cycles < 3} {
@@ -440,7 +788,7 @@ proc ::montage::tap::start_run {{predictions design/dll.predict.csv} {cycles 30}
     dict with setup {}
     set vstart [lock_vctrl $predictions $corner]
     set cpu [::montage::sweep::child_cpu]
-    set deck [deck "dll start near lock, corner $corner" $include $ports $vdd $vstart $cycles]
+    set deck [deck "dll start near lock, corner $corner" $include $ports $vdd [list ic $vstart] $cycles]
     set table [simulate start $deck]
     set after [::montage::sweep::child_cpu]
 
@@ -463,6 +811,16 @@ proc ::montage::tap::start_run {{predictions design/dll.predict.csv} {cycles 30}
     return [join $lines \n]
 }
 
+# Delay gain that size dll predicts at a corner, in s/V
+proc ::montage::tap::predicted_gain {path corner} {
+    set row [::montage::prediction_row tap $path $corner "no loop prediction at '$path'; run montage size dll"]
+    set value [expr {[dict exists $row kdl_ns_per_v] ? [dict get $row kdl_ns_per_v] : ""}]
+    if {![string is double -strict $value] || $value <= 0} {
+        ::montage::fail tap "'$path' has no delay gain at $corner"
+    }
+    return [expr {$value * 1e-9}]
+}
+
 # Lock VCTRL that size dll predicts at a corner, from its prediction table
 proc ::montage::tap::lock_vctrl {path corner} {
     set row [::montage::prediction_row tap $path $corner "no loop prediction at '$path'; run montage size dll"]
@@ -473,11 +831,11 @@ proc ::montage::tap::lock_vctrl {path corner} {
     return $value
 }
 
-proc ::montage::tap::simulate {name deck} {
+proc ::montage::tap::simulate {name deck {held 0}} {
     set results [::montage::spice::run_batch [file join $::env(SIGNOFF_DIR) tap] [dict create $name $deck] -jobs 1]
     set result [dict get $results $name]
     if {[dict get $result status] ne "ok"} {
         ::montage::fail tap "the $name simulation failed: [dict get $result reason]"
     }
-    return [::montage::guard::read_table [file join [dict get $result folder] tap.out] [dict get [columns] count]]
+    return [::montage::guard::read_table [file join [dict get $result folder] tap.out] [dict get [columns $held] count]]
 }

@@ -26,8 +26,8 @@ The steps of the main job can also be run alone.
 | `make signoff` | `signoff run signoff/dll.toml` |
 | `montage layout dll` | `make netlist layout rules`, then `signoff run signoff/dll.toml`; prints signoff's last line and fails when a tool is missing, the build fails or signoff fails (`-jobs N` shares the cores) |
 | `signoff sim signoff/dll.toml tap --corner C --samples 0` | The locked line's `tap` bench at one corner, as CI runs it |
-| `signoff sim signoff/tap.toml tap_step20 --corner tt --samples 0` | The same bench with ngspice's step held at 20 ps, the check of its step control |
-| `signoff sim signoff/tap.toml tap_start --corner tt --samples 0` | The first 30 cycles of the locked line from the predicted lock VCTRL, without trims: VCTRL, RESETB and the rising phase error per cycle |
+| `signoff sim signoff/tap.toml tap_step10 --corner tt --samples 0` | The same bench with ngspice's step held at 10 ps, the check of its step control |
+| `signoff sim signoff/tap.toml tap_start --corner tt --samples 0` | The first 30 cycles of the locked line from the predicted lock VCTRL, closed from the start: VCTRL, RESETB and the rising phase error per cycle |
 | `signoff run signoff/tap.toml --only faults` | The planted faults with the first-stage variant of `tap9_half_nmos`, which the `dnl_lsb` row does not catch (a listed miss), outside CI |
 | `tclsh benches/checks/pfd_pump.tcl C N` | The pump's charge per cycle against the detector's phase error on the extracted detector, N runs at once (after `signoff extract signoff/dll.toml pfd`) |
 | `make cp-bench` | The project's own charge-pump bench: net charge per cycle at each corner's lock VCTRL, at most 0.1 fC |
