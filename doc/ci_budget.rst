@@ -119,3 +119,24 @@ User CPU               161 min 58 s     170 min 22 s
 Both ended SIGNOFF OPEN with ``380 passed, 0 failed``. On six cores the ``tap`` bench took 4030 CPU s for its 15 runs (229 to 300 s each), the ``tap`` runs under ``tap9_half_nmos`` 872 s for five (148 to 211 s each) and the ``guard`` bench 2571 CPU s for 21 runs. On two cores the whole run took 96 min 41 s, 37 minutes over the 60 that CI allows, and signoff alone 75 min 28 s. The user CPU was lower there than on six cores (162 against 170 minutes), which points to the caches and memory bandwidth that more runs at once share. The budget stays over, as ``misses:ci-budget``, and the ``tap`` bench with its fault (82 CPU minutes here) and the ``guard`` bench (43) are the parts to cut.
 
 The runs outside CI of this step took the following CPU times: ``tap_start`` 199 s at tt and 180 s at ss_hot (30 cycles each, 6.0 to 6.6 s a cycle), and ``pfd_figures.tcl`` on the present detector 175 s at tt, 161 s at ss_hot and 190 s at ff_cold. The run of ``.ci/run`` on a clean clone of 04fdc71, which brought ``tap9_half_nmos`` on MN2S into CI, took 43 min 37 s and 196 min 23 s of user CPU on 8 cores, with a characterisation of four runs at a time and scratch simulations beside it.
+
+7. Settled tap bench
+====================
+
+The ``tap`` bench now measures the settled loop, with a search of 16 cycles and 2 to 4 closed runs of 23 cycles at a 20 ps step limit (*Locked line dll*, section 4.1). The following table gives the times of ``.ci/run`` on a clean clone of main at 6597908, with an empty HOME, on the 8-core machine, on 22 December 2026, with nothing else running but the scratch runs of one or two ngspice processes for the first 20 minutes.
+
+=====================  ===========  ==============================================================
+Part                   Wall         Contents
+=====================  ===========  ==============================================================
+Unit tests             117 s        393 cases
+Rebuild and compare    211 s        characterisation, sizing, schematics, netlists, layouts, layout rule checks
+signoff                2998 s       drc, lvs and pex; the ``accuracy``, ``tap`` and ``guard`` benches (1528 s); the faults ``no_dummy`` and ``tap9_half_nmos`` (1469 s)
+check-cell             18 s         One fixture run
+cp-bench               20 s         Fifteen runs of the schematic pump
+check-cp               45 s         Ten runs of the extracted pump
+Whole ``.ci/run``      56 min 50 s  284 min 9 s of user CPU and 83 s of system CPU
+=====================  ===========  ==============================================================
+
+It ended SIGNOFF OPEN with ``393 passed, 0 failed``. The ``tap`` bench took 9540 CPU s for its 15 runs (430 to 757 s each, 68 to 114 cycles), against 4273 s before, the ``guard`` bench 1988 CPU s for 21 runs, and the ``tap`` runs under ``tap9_half_nmos`` 621 to 822 s each. signoff runs a fault's copy on four cores, so the five runs of the fault take two rounds and the fault check as long as the whole ``spec`` check. The run is inside the 60 minutes of CI by about 3 minutes on eight cores and far outside it on two, which was not run; it stands as ``misses:ci-budget``. The levers are the closed runs: each run after the first costs 23 cycles and the loop closes only 3 to 12% of its distance a cycle (*Locked line dll*, section 4.2).
+
+The runs outside CI took the following CPU times: ``tap_step10`` 1073 s at tt (92 cycles) and 940 s at ff_cold (79 cycles).

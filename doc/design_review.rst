@@ -522,3 +522,23 @@ The pump drive of LL10, the reset of LL12, the placement of LL2 and the delay ce
      - Circuits that read pulse width (the late flag, the window) may read the longer pulses differently.
      - Every ``guard`` case runs in CI on the new detector with the pump as load.
      - ``guard_*`` rows at tt and ss_hot.
+
+1.12 Findings of the settled loop
+---------------------------------
+
+The following table holds the findings of the ``tap`` bench once it measured the settled loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 28 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - SL1
+     - serious
+     - Settled, ``locked_ns`` reads 5.056 ns at ss_cold: the pump's switch pairs overlap for about 600 ps and the rising edges settle 50 to 100 ps late.
+     - Not fixed; attempts in ``signoff/pending``.
+     - ``tap`` rows ``lock_ns``.

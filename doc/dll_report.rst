@@ -60,7 +60,7 @@ The ``tap`` bench (``lib/montage/tap.tcl``, ``benches/tap.tcl``) measures the cl
 
 The bench first searches with the loop open. VCTRL is held by a source, through a copy of the netlist that has VCTRL among the ports of ``dll``, at three levels in one run of 16 cycles, 5 cycles each after the first, spaced so that the span moves by about 150 ps at the delay gain that ``size dll`` predicts, about the predicted lock VCTRL. The mean TAP0 to TAP16 span of both senses over the last four cycles of each level gives the level at which the line spans one period, by linear interpolation between the two levels that bracket it; a fourth level, in a run of its own, is tried where none do. The source's current over the same cycles is printed as the pump's charge, for information only: at the default time step it is not accurate enough to locate the lock.
 
-The loop is then closed from that level. A closed run holds VCTRL at its start through a switch for the first 2 cycles, over the reset's release and the detector's arming, and then runs 8 cycles and 12 measured cycles on the loop capacitor. The cycle means of VCTRL after the switch opens are fitted by V + A r^n in groups of four cycles, the period of the lock counter's coupling; in the first run the rate r = 1 - g is fitted too, with g from 0.01 to 0.50 a cycle, and later runs keep it. The settling residual is the part of the measured cycles' mean VCTRL still to go, A times the mean of r^n over them, turned into span by the delay gain of the search. Each further run starts at the fitted V less the step that VCTRL takes in the first cycle after the switch opens. The bench prints its figures once the residual, or the change of ``locked_ns`` from the run before, is within 2 ps; two runs differ only by the loop's approach, because the lock counter's coupling runs the same from the reset in both. After four closed runs it prints no figures, which fails the rows.
+The loop is then closed from that level. A closed run holds VCTRL at its start through a switch for the first 2 cycles, over the reset's release and the detector's arming, and then runs 8 cycles and 12 measured cycles on the loop capacitor. The cycle means of VCTRL after the switch opens are fitted by V + A r^n in groups of four cycles, the period of the lock counter's coupling; in the first run the rate r = 1 - g is fitted too, with g from 0.01 to 0.50 a cycle, and later runs keep it. The settling residual is the part of the measured cycles' mean VCTRL still to go, A times the mean of r^n over them, turned into span by the delay gain of the search. Each further run starts where the last did, moved by the fitted A, what was still to go in its first cycle after the switch opens; the first cycle's own mean would carry the lock counter's pattern into the start. The bench prints its figures once the residual, or the change of ``locked_ns`` from the run before, is within 2 ps; two runs differ only by the loop's approach, because the lock counter's coupling runs the same from the reset in both. After four closed runs it prints no figures, which fails the rows.
 
 The figures average the measured cycles of the last run: ``locked_ns`` is the mean TAP0 to TAP16 delay over rising and falling edges, ``dnl_lsb`` the worst absolute DNL of the sixteen spacings over both senses with LSB = locked delay / 16, ``idd_ua`` the mean supply current, ``phase_rise_ps`` and ``phase_fall_ps`` TAP16 less the next TAP0 edge of each sense, and ``vctrl_ripple_mv`` VCTRL's swing within a cycle. The bench also prints the level that spans one period (``vctrl_period_v``), the delay gain (``kdl_ns_per_v``), the fitted loop gain (``loop_gain``), the residual and the number of closed runs.
 
@@ -69,34 +69,34 @@ ngspice solves with KLU, which took 0.59 of the default solver's CPU on a 41 ns 
 4.2 Figures
 -----------
 
-The run of section 3 gave the figures of the following table, the five corners and the ten mismatch samples of the ``_mc`` rows (tt with the kit's mismatch models and signoff's fixed seeds 1 to 10). The drift is the change of VCTRL over the measured cycles.
+The ``.ci/run`` on a clean clone of main at 6597908, the commit that brought the settled bench, on 22 December 2026 (CI budget, section 7), gave the figures of the following table for the five corners and the ten mismatch samples of the ``_mc`` rows (tt with the kit's mismatch models and signoff's fixed seeds 1 to 10). No run restarted. The residual is the settling residual of the last closed run, or the change of ``locked_ns`` from the run before where that is smaller, and the gain is the loop gain a cycle that the first closed run's fit found.
 
-==============  =========  ========  ========  =========  =========  ========  =========  ========  ======
-Run             locked ns  DNL LSB   Idd uA    Rise ps    Fall ps    Restarts  Drift mV   Ripple    CPU s
-                                                                                          mV
-==============  =========  ========  ========  =========  =========  ========  =========  ========  ======
-tt                 4.9653    0.1006     393.4       -0.9      -73.4         0      -3.89      7.61     262
-ss_hot             4.9839    0.0428     370.8      -10.8      -23.3         0      -4.70      6.90     240
-ss_cold            4.9764    0.0470     374.8      -12.5      -38.7         0      -8.14      7.17     262
-ff_cold            4.9495    0.1016     448.4       11.2     -118.0         0      -2.41      8.54     295
-ff_hot             4.9165    0.0834     465.8      -19.5     -152.3         0      -1.83      8.33     297
-tt sample 1        4.8590    0.1299     395.3      -86.6     -196.2         0      -0.51      6.84     283
-tt sample 2        4.8873    0.1347     394.3      -87.0     -144.1         0      -4.54      7.05     267
-tt sample 3        4.8818    0.1957     392.2        3.4     -244.1         0      -3.51      7.62     279
-tt sample 4        4.9673    0.1474     392.4       44.8     -116.2         0      -4.95      8.05     308
-tt sample 5        4.8913    0.1463     392.4      -36.8     -185.5         0      -3.11      7.15     300
-tt sample 6        4.9070    0.1477     392.9      -28.3     -161.4         0      -2.68      7.14     296
-tt sample 7        5.0612    0.1221     391.1      111.5        6.4         0      -2.80      8.99     304
-tt sample 8        5.0634    0.1156     392.8       45.9       77.3         0      -1.92      7.46     301
-tt sample 9        4.9949    0.1628     392.1       30.4      -44.1         0      -2.09      8.52     292
-tt sample 10       4.9927    0.2664     395.0        3.9      -24.3         0      -4.52      7.70     288
-==============  =========  ========  ========  =========  =========  ========  =========  ========  ======
+==============  =========  ========  ========  =========  =========  ========  ========  =======  ======  ======
+Run             locked ns  DNL LSB   Idd uA    Rise ps    Fall ps    Ripple    Residual  Closed   Gain    CPU s
+                                                                      mV        ps        runs
+==============  =========  ========  ========  =========  =========  ========  ========  =======  ======  ======
+tt                5.03926    0.1130    390.35       80.0       -3.6     8.568      0.31        4   0.072   711.0
+ss_hot            5.04122    0.0383    368.11       48.4       33.4     7.234      1.15        4   0.032   685.8
+ss_cold           5.05532    0.0483    371.65       70.1       39.8     7.598      1.57        4   0.048   677.5
+ff_cold           5.03309    0.1156    441.14      101.1      -38.4     9.904      1.95        2   0.074   435.5
+ff_hot            4.99906    0.1020    456.83       66.5      -71.0     9.375      0.70        3   0.066   593.6
+tt sample 1       4.87161    0.1349    393.68      -71.6     -187.1     6.915      1.80        3   0.058   575.8
+tt sample 2       4.97393    0.1407    390.94        8.1      -62.2     7.597      0.53        4   0.084   753.3
+tt sample 3       4.94200    0.2152    389.67       74.2     -192.2     8.440      1.60        2   0.122   430.1
+tt sample 4       5.05373    0.1599    389.79      144.3      -34.7     9.021      0.33        3   0.082   552.9
+tt sample 5       4.96320    0.1619    389.10       42.3     -117.9     7.720      0.46        4   0.090   757.0
+tt sample 6       4.94975    0.1501    390.03       22.3     -124.8     7.524      1.59        3   0.106   598.9
+tt sample 7       5.10407    0.1375    389.17      162.1       48.0     9.289      0.86        3   0.072   571.7
+tt sample 8       5.09257    0.1224    390.51       74.6      108.4     7.662      0.86        4   0.086   735.6
+tt sample 9       5.03377    0.1678    389.81       70.9       -5.4     9.037      0.56        4   0.072   727.9
+tt sample 10      5.07445    0.2847    391.32       95.1       51.6     8.510      0.08        4   0.070   733.6
+==============  =========  ========  ========  =========  =========  ========  ========  =======  ======  ======
 
-signoff's verdict on the rows was as follows. ``dnl_lsb`` and ``dnl_mc_lsb`` are met: at most 0.102 LSB over the corners (ff_cold) and 0.266 LSB over the samples (sample 10), against 0.3. ``lock_ns`` is met at tt, ss_hot and ss_cold (4.965 to 4.984 ns) and missed at ff_cold, by 0.5 ps, and at ff_hot (4.916 ns). ``lock_mc_ns`` is met on samples 4, 9 and 10 and missed on the other seven (4.859 to 5.063 ns). ``idd_ua`` is missed at every corner (370.8 to 465.8 uA, against 300 uA). No run restarted.
+signoff's verdict on the rows was as follows. ``dnl_lsb`` and ``dnl_mc_lsb`` are met: at most 0.116 LSB over the corners (ff_cold) and 0.285 LSB over the samples (sample 10), against 0.3. ``lock_ns`` fails at ss_cold once the loop settles (5.0553 ns) and is met at tt, ss_hot, ff_cold and ff_hot (4.999 to 5.041 ns). ``lock_mc_ns`` is met on samples 2, 5 and 9 and missed on the other seven (4.872 to 5.104 ns). ``idd_ua`` is missed at every corner (368.1 to 456.8 uA, against 300 uA).
 
-The rising edges, which the detector aligns, settle within 20 ps of the next TAP0 edge at every corner (-19.5 to +11.2 ps), and within -87 to +112 ps on the samples. The falling edges run 23 to 152 ps early over the corners and up to 244 ps early on the samples. ``locked_ns`` is the mean of the two, so the rows miss where the falling edges run early: at the ff corners, where the cell's rise and fall difference is largest after the second enable switch, and on samples, where mismatch of the cells and of the shared replica can move the balance of PMOS and NMOS current (``misses:replica-mismatch``); the samples were not probed further. Before the second enable switch, in a run of the bench with one trim on the same detector at the earlier sizes, the falling edges ran 512 and 562 ps early at ss_hot and ss_cold and the rising edges 165 to 191 ps late, with ``locked_ns`` at 4.80 to 4.84 ns (review LL11).
+The rising edges, which the detector aligns, settle 48 to 101 ps late over the corners, against the 25 ps of static phase error that the plan budgets. The falling edges run from 71 ps early (ff_hot) to 40 ps late (ss_cold), so the mean that ``locked_ns`` takes lies inside the band at the ff corners only because the late rising edges make up for the early falling ones, and outside it at ss_cold, where both senses are late. The pump's switch pairs are far from complementary at its pins: the switch into VCTRL follows the flop's inner node and its dump twin the flop's output, so at tt both conduct for about 600 ps of each pulse (an open-loop run of the extracted ``dll`` with VCTRL held near lock) and the pump's charge balances with TAP16 late. On the samples the rising edges lie from 72 ps early to 162 ps late and the falling edges from 192 ps early to 108 ps late.
 
-VCTRL still drifts by 0.5 to 8.1 mV over the measured cycles, so the figures carry part of the loop's approach (``misses:tap-settling``). The cycle means of VCTRL also repeat with a period of four cycles, by about 1 mV, at every corner, which is the period of the detector's lock counter's second stage; the source of that pattern was not traced.
+The loop settles slowly: the first closed run's fit gives 0.032 to 0.074 of the remaining distance a cycle over the corners, against the 0.071 to 0.211 that ``size dll`` predicts (*Loop sizing*, section 4), so 2 to 4 closed runs were needed. In that run each further closed run started at the fitted V less the first cycle's own step, which carries the lock counter's pattern, and most runs needed a fourth; the bench now moves the start by the fitted A. The cycle means of VCTRL also repeat with a period of four cycles, by about 1 mV, at every corner, which is the period of the detector's lock counter's second stage; the source of that pattern was not traced.
 
 4.3 First cycles
 ----------------
@@ -111,7 +111,17 @@ RESETB's cycle mean is VDD in every cycle but the first (1.199 V at tt, 1.079 V 
 4.4 Step control
 ----------------
 
-``signoff sim signoff/tap.toml tap_step20 --corner tt --samples 0``, the same bench with the step held at 20 ps, gave ``locked_ns`` 4.9590 ns, ``dnl_lsb`` 0.1027 LSB, rising and falling errors of -8.0 and -79.5 ps, in 527.5 CPU s. Against the bench at its 50 ps limit (4.9653 ns and 0.1006 LSB) the locked delay differs by 6.3 ps, over the 5 ps that the check allows, and the DNL by 0.002 LSB, inside its 0.02 LSB. Each run has its own trims and still drifts by about 4 mV, so the difference holds the trims' scatter as well as the step's effect; it stands as ``misses:tap-step-check``.
+``signoff sim signoff/tap.toml tap_step10 --corner C --samples 0``, the same bench with the step held at 10 ps in the search and the closed runs, was run at tt and ff_cold on 22 December 2026, with the bench at 4 cycles of settling after the switch opens (8 now). The following table compares it with the bench at its 20 ps limit in the closed runs, from a ``signoff sim`` run of the same day with the same bench.
+
+==========  ==================  ==================  ==============  ==============  =======
+Corner      locked ns, 20 ps    locked ns, 10 ps    DNL, 20 ps      DNL, 10 ps      CPU s
+                                                                                    10 ps
+==========  ==================  ==================  ==============  ==============  =======
+tt          5.03984             5.0393              0.1130          0.1136          1073
+ff_cold     5.03422             5.0323              0.1156          0.1188          940
+==========  ==================  ==================  ==============  ==============  =======
+
+The locked delay differs by 0.5 and 1.9 ps and the DNL by 0.001 and 0.003 LSB, inside the 5 ps and 0.02 LSB that the check allows (architecture 4.2). ff_cold, where the line is fastest, is the corner that a coarse step errs at most.
 
 4.5 Against size dll
 --------------------
@@ -121,9 +131,10 @@ The comparison with the predictions of ``size dll`` at tt (*Loop sizing*, sectio
 =======================  ==============  ==================  ====================================
 Figure                   size dll        tap bench, tt       Note
 =======================  ==============  ==================  ====================================
-Static phase error       39.0 ps         -0.9 ps rising      the model's error is for rising edges; the pump's charge zero on the detector alone is -24.2 ps
-Supply current           230.4 uA        393.4 uA            the detector's wiring and pump drivers (misses:pfd-current-model, misses:pfd-power)
-VCTRL ripple             0.338 mV        7.607 mV            the model is the pump's charge on the loop capacitor only
+Static phase error       39.0 ps         80.0 ps rising      the model's error is for rising edges; the pump's switch pairs overlap (section 4.2)
+Supply current           230.4 uA        390.4 uA            the detector's wiring and pump drivers (misses:pfd-current-model, misses:pfd-power)
+VCTRL ripple             0.338 mV        8.568 mV            the model is the pump's charge on the loop capacitor only
+Loop gain a cycle        0.138           0.072               the first closed run's fit
 =======================  ==============  ==================  ====================================
 
 The ripple that the bench measures is VCTRL's whole swing within a cycle, which holds the kicks of every starving gate on VCTRL as the line switches, and was not split into its parts. The supply current's miss was foretold by the extracted detector alone (*Phase detector and guard of the line*, section 4).
@@ -131,7 +142,7 @@ The ripple that the bench measures is VCTRL's whole swing within a cycle, which 
 4.6 Decoupling and the pump's dummy
 -----------------------------------
 
-Two faults of a random draw passed every check of CI: both decoupling capacitors of ``vcdl`` removed, and the pump's DN dummy switch removed. Each was taken out of the extracted ``dll`` of section 3 (the devices deleted from the netlist, their wiring kept), and the ``tap`` bench was run at tt on it outside signoff, with signoff's environment variables pointing at the edited netlist, one run each. The following table gives the figures with those of the committed line.
+Two faults of a random draw passed every check of CI: both decoupling capacitors of ``vcdl`` removed, and the pump's DN dummy switch removed. Each was taken out of the extracted ``dll`` of section 3 (the devices deleted from the netlist, their wiring kept), and the ``tap`` bench of that time, which trimmed VCTRL twice and did not measure the settled loop, was run at tt on it outside signoff, with signoff's environment variables pointing at the edited netlist, one run each. The following table gives the figures with those of the committed line.
 
 =========================  =========  ========  =========  =========  ========
 Line                       locked ns  DNL LSB   Rise ps    Fall ps    Swing mV
@@ -151,10 +162,14 @@ The fault draws the ninth cell (XC9, between TAP8 and TAP9) with one starving NM
 ==================================  ======  ======  =======  =======  ======
 Halved device of the ninth cell     tt      ss_hot  ss_cold  ff_cold  ff_hot
 ==================================  ======  ======  =======  =======  ======
-None (section 4.2)                  0.101   0.043   0.047    0.102    0.083
+None, bench of that time            0.101   0.043   0.047    0.102    0.083
 MN2S, second stage                  0.505   0.307   0.335    0.480    0.466
 MN1S, first stage                   0.254   0.176   0.186    0.262    0.288
+None, settled bench (section 4.2)   0.113   0.038   0.048    0.116    0.102
+MN2S, settled bench                 0.514   none    0.357    0.481    0.468
 ==================================  ======  ======  =======  =======  ======
+
+The last two rows come from the CI run of section 4.2, whose ``faults`` check caught the fault. Under the fault at ss_hot the loop had not settled after four closed runs (residual 2.23 ps), so that run printed no figures and the row failed on the missing figure there.
 
 MN1S starves the first stage, whose output X carries the second stage's input and a short wire (about 2.9 fF, estimated from the 0.98 fF of wiring that the extracted line gives it and the devices on it). MN2S starves the second stage, whose output carries the next cell's input, the tap buffer's input and the tap wire (about 4.7 fF, with 1.87 fF of wiring, estimated the same way). Half the current of the heavier stage moves tap 9 twice as far, and only that variant lifts the row over its 0.3 LSB, at every corner, with the least margin at ss_hot (0.307). The fault of the specification is therefore drawn on MN2S, the output stage's starving NMOS, and the ``faults`` check of ``.ci/run`` on a clean clone at 04fdc71 passed with it (2 of 2 faults caught). The MN1S variant is kept as ``tests/faults/tap9_half_mn1s.patch``, a ``[[fault]]`` of ``signoff/tap.toml`` outside CI, and stands as ``misses:tap9-first-stage``: the ``dnl_lsb`` row does not see a first-stage device at half width. The balance of section 4.8 would give both stages the same load, and with it the same weight in the DNL.
 
@@ -269,16 +284,15 @@ Three attempts are therefore recorded on the falling edges: the load on X, not d
 5. Bench cost
 =============
 
-The extracted ``dll`` holds 1084 transistors (939 after lvs merges the fingers) and 4048 wiring capacitors. Its runs of section 4.2 took 240 to 308 CPU s for 44 cycles, 5.5 to 7.0 CPU s a cycle with eight runs at once on eight cores, against about 5 s in the plan (architecture 4.2) and 14 to 16 s a cycle for the first ``dll`` with the default solver and a 20 ps step. The 15 runs took 71 CPU minutes, and the planted fault ``tap9_half_nmos`` five more runs of the ``dnl_lsb`` row, so the bench is the largest part of ``.ci/run`` (*CI budget*, section 5).
+The extracted ``dll`` holds 1084 transistors (939 after lvs merges the fingers) and 4048 wiring capacitors. Its runs of section 4.2 took 68 to 114 cycles, 16 of them in the search at the default step and the rest in 2 to 4 closed runs of 23 cycles at a 20 ps limit, and 430 to 757 CPU s, with eight runs at once on eight cores. The 15 runs took 9541 CPU s (159 minutes), twice what the bench cost when it measured 20 cycles after two trims, and the planted fault ``tap9_half_nmos`` runs five more (*CI budget*, section 7). The closed runs are the cost: the loop closes only 3 to 12% of its distance a cycle, so each run after the first gains about a factor of four.
 
 6. Open items
 =============
 
 The following items are not done and stand on ``signoff/pending``.
 
-* ``lock_ns`` at the ff corners and ``lock_mc_ns`` on seven samples, from the falling edges (reviews LL11 and LL14, section 4.8) and the detector's offset (review DV5).
+* ``lock_ns`` at ss_cold, from the overlap of the pump's switch pairs (review SL1, section 4.2), and ``lock_mc_ns`` on seven samples, from the falling edges (reviews LL11 and LL14, section 4.8) and the detector's offset (review DV5).
 * The supply current, over the 300 uA of the specification at every corner (review DV3).
 * The first-stage variant of ``tap9_half_nmos``, which the ``dnl_lsb`` row does not catch (section 4.7, ``misses:tap9-first-stage``).
-* The trims' settling and the step check (``misses:tap-settling``, ``misses:tap-step-check``).
 * The decoupling's worth against the jitter row (section 4.6, step 6).
 * The changes of review LL3 to LL5 (the channel, the pump's supplies and VCP's decoupling) and of DV4, DV5 and DV8 (the reset's length, the detector's two sides and its release).

@@ -288,10 +288,11 @@ test tap-3.7 {the settled VCTRL, rate and residual of a loop settling from eithe
     foreach start {0.004 -0.004} {
         set fit [montage::tap::settling [approach $start] 4 16 0.2 -24e-9]
         lappend out [format %.5f [dict get $fit vctrl]] [format %.3f [dict get $fit gain]] \
-            [format %.2f [expr {[dict get $fit residual] * 1e12}]] [format %.3f [expr {[dict get $fit drift] * 1e3}]]
+            [format %.2f [expr {[dict get $fit residual] * 1e12}]] [format %.3f [expr {[dict get $fit drift] * 1e3}]] \
+            [format %.3f [expr {[dict get $fit offset] * 1e3}]]
     }
     set out
-} -result {0.56330 0.070 38.22 -1.722 0.56330 0.070 38.22 1.722}
+} -result {0.56330 0.070 38.22 -1.722 4.013 0.56330 0.070 38.22 1.722 -4.013}
 
 test tap-3.8 {a settled loop with the period-four pattern alone leaves no residual} -body {
     set fit [montage::tap::settling [approach 0.0] 4 16 0.2 -24e-9]

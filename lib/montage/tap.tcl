@@ -495,7 +495,8 @@ proc ::montage::tap::next_level {points period origin swing step} {
 # cycles at the end that the figures average; the residual is the part of
 # their mean VCTRL still to go, turned into span by kdl (s/V). Returns a
 # dict of vctrl (the settled VCTRL, V), gain (g a cycle), drift (the
-# fitted change over the measured cycles, V) and residual (s).
+# fitted change over the measured cycles, V), residual (s) and offset (A,
+# the VCTRL still to go in the first cycle, V).
 proc ::montage::tap::settling {means group measured gain_most kdl {given ""}} {
     variable bench
     foreach value [concat $means [list $gain_most $kdl]] {
@@ -551,7 +552,8 @@ proc ::montage::tap::settling {means group measured gain_most kdl {given ""}} {
     }
     set left [expr {$amplitude * $sum / $measured}]
     set drift [expr {$amplitude * ((1.0 - $gain) ** ($count - 1) - (1.0 - $gain) ** ($count - $measured))}]
-    return [dict create vctrl $settled gain $gain drift $drift residual [expr {abs($left * $kdl)}]]
+    return [dict create vctrl $settled gain $gain drift $drift residual [expr {abs($left * $kdl)}] \
+        offset $amplitude]
 }
 
 # Least-squares line y = a x + b, as {a b sum-of-squared-errors}
@@ -729,10 +731,10 @@ proc ::montage::tap::run {{predictions design/dll.predict.csv} {max_step ""}} {
         if {[settled $residual]} { break }
         set last $locked
 
-        # Next start: the settled VCTRL less the step that VCTRL takes in
-        # the first cycle after the switch opens
-        set jump [expr {[lindex $after 0] - $start}]
-        set start [expr {min(max([dict get $fit vctrl] - $jump, $origin - $swing), $origin + $swing)}]
+        # Next start: moved by what the fit leaves to go in the first cycle
+        # after the switch opens. The first cycle's own mean would carry the
+        # lock counter's pattern into the start.
+        set start [expr {min(max($start - [dict get $fit offset], $origin - $swing), $origin + $swing)}]
     }
     lappend lines [format "loop_gain = %.3f" $rate] [format "residual_ps = %.2f" [expr {$residual * 1e12}]] \
         "closed_runs = [expr {min($run, [dict get $bench closed_most])}]"
