@@ -542,3 +542,8 @@ The following table holds the findings of the ``tap`` bench once it measured the
      - Settled, ``locked_ns`` reads 5.056 ns at ss_cold: the pump's switch pairs overlap for about 600 ps and the rising edges settle 50 to 100 ps late.
      - Not fixed; attempts in ``signoff/pending``.
      - ``tap`` rows ``lock_ns``.
+   * - SL2
+     - minor
+     - The datasheet named no tap load, and the pending rows did not say that the noiseless loop already fails the jitter and lock-time rows.
+     - Words added to the port table and the pending rows.
+     - *Locked line dll*, section 1.

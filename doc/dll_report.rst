@@ -17,7 +17,7 @@ Port         Direction  Description
 CLK_REF      input      200 MHz reference, to the line's input stage and the detector's watchdog
 RESET        input      Active-high start-up reset
 VDD, VSS     supply     1.2 V and ground, also the substrate
-TAP0-TAP16   output     Buffered taps; TAP0 is the zero point, TAP16 is compared with the next TAP0 edge
+TAP0-TAP16   output     Buffered taps; TAP0 is the zero point, TAP16 is compared with the next TAP0 edge. Load every tap equally; the figures hold with 2 fF on each tap.
 LOCKED       output     Lock flag
 ===========  =========  ============================================================
 
@@ -96,7 +96,7 @@ signoff's verdict on the rows was as follows. ``dnl_lsb`` and ``dnl_mc_lsb`` are
 
 The rising edges, which the detector aligns, settle 48 to 101 ps late over the corners, against the 25 ps of static phase error that the plan budgets. The falling edges run from 71 ps early (ff_hot) to 40 ps late (ss_cold), so the mean that ``locked_ns`` takes lies inside the band at the ff corners only because the late rising edges make up for the early falling ones, and outside it at ss_cold, where both senses are late. The pump's switch pairs are far from complementary at its pins: the switch into VCTRL follows the flop's inner node and its dump twin the flop's output, so at tt both conduct for about 600 ps of each pulse (an open-loop run of the extracted ``dll`` with VCTRL held near lock) and the pump's charge balances with TAP16 late. On the samples the rising edges lie from 72 ps early to 162 ps late and the falling edges from 192 ps early to 108 ps late.
 
-The loop settles slowly: the first closed run's fit gives 0.032 to 0.074 of the remaining distance a cycle over the corners, against the 0.071 to 0.211 that ``size dll`` predicts (*Loop sizing*, section 4), so 2 to 4 closed runs were needed. In that run each further closed run started at the fitted V less the first cycle's own step, which carries the lock counter's pattern, and most runs needed a fourth; the bench now moves the start by the fitted A. The cycle means of VCTRL also repeat with a period of four cycles, by about 1 mV, at every corner, which is the period of the detector's lock counter's second stage; the source of that pattern was not traced.
+The loop settles slowly: the first closed run's fit gives 0.032 to 0.074 of the remaining distance a cycle over the corners, against the 0.071 to 0.211 that ``size dll`` predicts (*Loop sizing*, section 4), so 2 to 4 closed runs were needed. In that run each further closed run started at the fitted V less the first cycle's own step, which carries the lock counter's pattern, and most runs needed a fourth; the bench now moves the start by the fitted A. The cycle means of VCTRL also repeat with a period of four cycles, by about 1 mV, at every corner, which is the period of the detector's lock counter's second stage; it comes from the lock counter, which keeps counting after LOCKED and couples onto VCTRL, and it alone fails the jitter row at tt and at both ff corners.
 
 4.3 First cycles
 ----------------
