@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
 # tap.tcl  tap bench: the locked line's delay, tap spacing and supply current
 # ----------------------------------------------------------------------------
-# The lock VCTRL is first found with the loop open: VCTRL is held by a
-# source at three levels in one run, and the pump's net charge per cycle is
-# read at each. The loop is then closed on the loop capacitor from the zero
-# of that charge, and measured once it has settled.
+# The open line is first searched with VCTRL held by a source at three
+# levels in one run, for the level at which it spans one period. The loop
+# is then closed on the loop capacitor from there, and measured once it
+# has settled.
 namespace eval ::montage::tap {
     # Bench settings; times in s, capacitances in F, counts in cycles.
     #   delay          first reference edge
@@ -25,7 +25,7 @@ namespace eval ::montage::tap {
     #   settle         closed cycles before the measured ones
     #   measured       closed cycles that the figures average
     #   group          period of the lock counter's coupling onto VCTRL;
-    #                  drift and charge are read over whole groups
+    #                  charge, spans and the settling fit take whole groups
     #   closed_most    most closed runs
     #   residual       largest settling residual on locked_ns
     #   gain_least, gain_most, gain_step  loop gains a cycle that the
